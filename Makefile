@@ -1,0 +1,105 @@
+# Fractia build and checks
+
+PYTHON  ?= python3
+CELLS    = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+RTL      = rtl/fractia_ctrl.sv rtl/fractia_cosim.v
+export TMPDIR ?= /tmp
+
+.PHONY: all deps cosim ctrl power-record records test check logic-bench logic-gates logic-reset flow frame signoff clean
+
+OUT ?= build/logic
+
+all: cosim ctrl
+
+cosim: build/cosim/fractia_cosim.so
+
+ctrl: build/ctrl/fractia_ctrl.spice
+
+# Compile the control for ngspice d_cosim
+build/cosim/fractia_cosim.so: $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -- vlnggen -sv --top-module fractia_cosim \
+	    $(abspath rtl/fractia_ctrl.sv) $(abspath rtl/fractia_cosim.v) > vlnggen.log 2>&1
+	test -s $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
+
+# Map the control onto kit cells and write it as SPICE
+build/ctrl/fractia_ctrl.spice: rtl/fractia_ctrl.sv rtl/synth.ys fractia/spice_netlist.py
+	mkdir -p build/ctrl
+	cp $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/ctrl/typ.lib
+	yosys -q -l build/ctrl/synth.log rtl/synth.ys
+	$(PYTHON) -m fractia.spice_netlist build/ctrl/fractia_ctrl.json \
+	    $(CELLS)/spice/sg13g2_stdcell.spice fractia_ctrl $@
+
+# Self-checking bench of the control, against its reference model
+logic-bench:
+	rm -rf $(OUT)/bench && mkdir -p $(OUT)/bench
+	verilator --binary --timing --timescale 1ns/1ps -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+	    -Wno-ZERODLY --top-module fractia_ctrl_tb -Mdir $(OUT)/bench \
+	    rtl/fractia_ctrl.sv tests/logic/fractia_ctrl_tb.sv > $(OUT)/bench/build.log 2>&1 \
+	    || { tail -20 $(OUT)/bench/build.log; exit 1; }
+	$(OUT)/bench/Vfractia_ctrl_tb
+
+# The same bench on the synthesised kit-cell netlist, in Icarus
+CELL_MODELS = $(CELLS)/verilog/sg13g2_udp.v $(CELLS)/verilog/sg13g2_stdcell.v
+logic-gates: build/ctrl/fractia_ctrl.spice
+	mkdir -p $(OUT)
+	iverilog -g2012 -gno-specify -DFUNCTIONAL -o $(OUT)/gates.vvp -s fractia_ctrl_tb \
+	    $(CELL_MODELS) build/ctrl/fractia_ctrl.v tests/logic/fractia_ctrl_tb.sv 2> $(OUT)/gates_build.log \
+	    || { grep -v sorry $(OUT)/gates_build.log | tail -20; exit 1; }
+	vvp -n $(OUT)/gates.vvp
+
+# Reset test of the control in Icarus
+logic-reset:
+	mkdir -p $(OUT)
+	iverilog -g2012 -o $(OUT)/reset.vvp rtl/fractia_ctrl.sv tests/logic/fractia_ctrl_reset_tb.sv
+	vvp -n $(OUT)/reset.vvp
+
+# Place and route the control with the kit's flow, then time it at both corners
+FLOW_OUT  = $(abspath $(OUT))/orfs
+FLOW_LOGS = $(FLOW_OUT)/logs/ihp-sg13g2/fractia_ctrl/base
+FLOW_VARS = DESIGN_CONFIG=$(abspath flow/config.mk) FRACTIA_ROOT=$(CURDIR) WORK_HOME=$(FLOW_OUT) \
+            NUM_CORES=$(or $(CORES),2)
+flow:
+	rm -rf $(FLOW_OUT) && mkdir -p $(FLOW_OUT)
+	@echo "flow: place and route into $(FLOW_OUT)"
+	$(MAKE) -C $(FLOW_HOME) -f Makefile $(FLOW_VARS) > $(FLOW_OUT)/flow.log 2>&1 \
+	    || { tail -30 $(FLOW_OUT)/flow.log; exit 1; }
+	for corner in slow fast; do \
+	    echo "flow: timing at $$corner"; \
+	    TIMING_CORNER=$$corner $(MAKE) -s -C $(FLOW_HOME) -f Makefile $(FLOW_VARS) \
+	        RUN_SCRIPT=$(abspath flow/timing.tcl) RUN_LOG_NAME_STEM=timing_$$corner run \
+	        > /dev/null 2>&1 || { tail -30 $(FLOW_LOGS)/timing_$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) -m fractia.flow_report $(FLOW_LOGS)
+
+# Record the controller cells' power over 64 conversion cycles (about an hour)
+power-record: ctrl
+	mkdir -p build/power_record
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/power_record/
+	cd build/power_record && PDK=ihp-sg13g2 ngspice -b ../../benches/ctrl_power.sp > ctrl_power.log 2>&1
+	grep -E '^ctrl_uw' build/power_record/ctrl_power.log
+
+# Record the model's DNL, INL and photon transfer at typical, outside CI
+records:
+	signoff sim signoff/fractia.toml model noise --corner tt --at temp=27 --out build/records
+	$(PYTHON) -m fractia.records build/records
+
+deps:
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# Unit tests, then every sign-off check
+check: deps test
+	signoff run signoff/fractia.toml
+
+# Run the whole-macro frame bench at typical
+frame: all
+	signoff sim signoff/fractia.toml frame --corner tt
+
+signoff: all
+	signoff run signoff/fractia.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,169 @@
+* Fractia frame: wake-up and the first two rows
+
+.include design/fractia.spice
+.include benches/ctrl_cosim.spice
+
+* Relax the relative tolerance for this long run, which took 33 minutes of
+* CPU at 1e-4. The held levels it measures move by far less than a code.
+.options reltol=1e-3
+
+* Light and timing
+* Full swing is 1.2 V at the held output, so 60% of it over 20 us on the
+* nominal 25 fF feedback capacitor is 0.9 nA.
+.param cfb_nominal=25f fraction=0.6 t_integrate=20u
+.param i_light={fraction*1.2*cfb_nominal/t_integrate}
+.param t_pd=1u
+
+* Supplies
+vvdda VDDA 0 {vdd}
+vvddd VDDD 0 {vddd}
+vvssa VSSA 0 0
+vvssd VSSD 0 0
+
+* Copies of the bench's values for the measurements
+vlevel_vdd level_vdd 0 {vdd}
+vlevel_vddd level_vddd 0 {vddd}
+vlevel_light level_light 0 {i_light}
+
+* Clock and power-down from 50 ohm with 1 ns edges
+vclk clk_source 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+rclk clk_source CLK 50
+vpd pd_source 0 pwl(0 {vddd} {t_pd} {vddd} {t_pd+1n} 0)
+rpd pd_source PD 50
+
+* Reference current with 10 Mohm beside it
+ibias 0 IBIAS 1u
+rbias IBIAS 0 10Meg
+
+* Ramp generator, 5 mV a cycle from 0.5 V while RAMP_GO is high, from 1 kohm
+bramp_charge 0 ramp_state i = v(RAMP_GO) > {vddd/2} ? 50u : 0
+cramp_state ramp_state 0 1n
+sramp_reset ramp_state 0 ramp_idle 0 ramp_switch
+bramp_idle ramp_idle 0 v = v(RAMP_GO) > {vddd/2} ? 0 : 1
+.model ramp_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+bramp_sum ramp_out 0 v = 0.5 + v(ramp_state)
+rramp ramp_out RAMP 1k
+
+* Photodiodes, rows 0 and 1 lit
+ipd0 pix0 0 {i_light}
+cpd0 pix0 0 30f
+ipd1 pix1 0 {i_light}
+cpd1 pix1 0 30f
+ipd2 pix2 0 0
+cpd2 pix2 0 30f
+ipd3 pix3 0 0
+cpd3 pix3 0 30f
+ipd4 pix4 0 0
+cpd4 pix4 0 30f
+ipd5 pix5 0 0
+cpd5 pix5 0 30f
+ipd6 pix6 0 0
+cpd6 pix6 0 30f
+ipd7 pix7 0 0
+cpd7 pix7 0 30f
+ipd8 pix8 0 0
+cpd8 pix8 0 30f
+ipd9 pix9 0 0
+cpd9 pix9 0 30f
+ipd10 pix10 0 0
+cpd10 pix10 0 30f
+ipd11 pix11 0 0
+cpd11 pix11 0 30f
+ipd12 pix12 0 0
+cpd12 pix12 0 30f
+ipd13 pix13 0 0
+cpd13 pix13 0 30f
+ipd14 pix14 0 0
+cpd14 pix14 0 30f
+ipd15 pix15 0 0
+cpd15 pix15 0 30f
+
+* Macro
+xdut VDDA VSSA VDDD VSSD CLK PD IBIAS RAMP pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 VOUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 ROW0 ROW1 ROW2 ROW3 VALID RAMP_GO fractia
+
+* Loads: 100 fF on VOUT, a kit cell input on each logic output
+cvout VOUT 0 100f
+xload_code0 load_code0 CODE0 VDDD VSSD sg13g2_inv_1
+xload_code1 load_code1 CODE1 VDDD VSSD sg13g2_inv_1
+xload_code2 load_code2 CODE2 VDDD VSSD sg13g2_inv_1
+xload_code3 load_code3 CODE3 VDDD VSSD sg13g2_inv_1
+xload_code4 load_code4 CODE4 VDDD VSSD sg13g2_inv_1
+xload_code5 load_code5 CODE5 VDDD VSSD sg13g2_inv_1
+xload_code6 load_code6 CODE6 VDDD VSSD sg13g2_inv_1
+xload_code7 load_code7 CODE7 VDDD VSSD sg13g2_inv_1
+xload_row0 load_row0 ROW0 VDDD VSSD sg13g2_inv_1
+xload_row1 load_row1 ROW1 VDDD VSSD sg13g2_inv_1
+xload_row2 load_row2 ROW2 VDDD VSSD sg13g2_inv_1
+xload_row3 load_row3 ROW3 VDDD VSSD sg13g2_inv_1
+xload_valid load_valid VALID VDDD VSSD sg13g2_inv_1
+xload_ramp_go load_ramp_go RAMP_GO VDDD VSSD sg13g2_inv_1
+
+.control
+set num_threads=1
+save level_vdd level_vddd level_light VOUT RAMP RAMP_GO VALID PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 xdut.track_hv
+tran 5n 105u 0 10n
+let vdd_half = v(level_vdd)[0] / 2
+let vddd_half = v(level_vddd)[0] / 2
+let i_light = v(level_light)[0]
+
+* Wake-up: last departure of VOUT from 2 mV of its level at row 0's track
+* The level is read 10 ns before the track switch moves, so its kick is not counted.
+meas tran t_pd_fall when v(PD)=$&vddd_half fall=1
+meas tran t_track when v(xdut.track_hv)=$&vdd_half rise=1
+let t_settled = t_track - 10n
+meas tran v_settled find v(VOUT) at=$&t_settled
+let v_upper = v_settled + 2m
+let v_lower = v_settled - 2m
+meas tran t_upper when v(VOUT)=$&v_upper cross=last from=$&t_pd_fall to=$&t_settled
+meas tran t_lower when v(VOUT)=$&v_lower cross=last from=$&t_pd_fall to=$&t_settled
+let t_leave = t_upper
+if t_lower gt t_upper
+  let t_leave = t_lower
+end
+let wake_us = (t_leave - t_pd_fall) * 1e6
+
+* Held levels at RAMP_GO, codes at VALID
+* Vector names must differ from node names, or a let overwrites the node's waveform.
+meas tran t_go0 when v(RAMP_GO)=$&vddd_half rise=1
+meas tran t_go1 when v(RAMP_GO)=$&vddd_half rise=2
+meas tran held0 find v(VOUT) at=$&t_go0
+meas tran held1 find v(VOUT) at=$&t_go1
+meas tran t_valid0 when v(VALID)=$&vddd_half rise=1
+meas tran t_valid1 when v(VALID)=$&vddd_half rise=2
+let t_code0 = t_valid0 + 50n
+let t_code1 = t_valid1 + 50n
+let row0_code = 0
+let row1_code = 0
+let weight = 1
+let bit = 0
+repeat 8
+  meas tran level0 find v(CODE$&bit) at=$&t_code0
+  meas tran level1 find v(CODE$&bit) at=$&t_code1
+  let row0_code = row0_code + weight * (level0 gt vddd_half)
+  let row1_code = row1_code + weight * (level1 gt vddd_half)
+  let weight = weight * 2
+  let bit = bit + 1
+end
+
+* Codes against the charge over the corner's Cfb, and against their own held levels
+let cfb = @c.xdut.xcolumn.xpix0.xcore.xcfb.c1[capacitance]
+let ideal_code = i_light * 20u / cfb / 5m
+let error0_pct = abs(row0_code - ideal_code) / ideal_code * 100
+let error1_pct = abs(row1_code - ideal_code) / ideal_code * 100
+let error0_lsb = abs(row0_code + 0.5 - (held0 - 0.5) / 5m)
+let error1_lsb = abs(row1_code + 0.5 - (held1 - 0.5) / 5m)
+let code_error_pct = error0_pct
+if error1_pct gt error0_pct
+  let code_error_pct = error1_pct
+end
+let code_error_lsb = error0_lsb
+if error1_lsb gt error0_lsb
+  let code_error_lsb = error1_lsb
+end
+let first_row_mv = abs(held0 - held1) * 1e3
+let cfb_ff = cfb * 1e15
+print held0 held1 row0_code row1_code ideal_code cfb_ff
+print wake_us code_error_pct code_error_lsb first_row_mv
+.endc
+
+.end

@@ -1,0 +1,90 @@
+* Dark level and offset after delta-difference sampling
+
+.include design/bias.spice
+.include design/column.spice
+.include design/sample_hold.spice
+.include design/comparator.spice
+.include design/level_up.spice
+.include design/level_down.spice
+
+* apply the supplies
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vddd}
+
+* hold power-down low
+Vpd pd 0 0
+Vpdb pdb 0 {vdd}
+
+* bias from the bench reference
+Iref 0 ibias 1u
+Rref ibias 0 10meg
+Xbias ibias pd pdb vbn vcn vbp vcp vdda 0 bias
+
+* keep the photodiodes dark
+Cpd0 pix0 0 30f
+Cpd1 pix1 0 30f
+Cpd2 pix2 0 30f
+Cpd3 pix3 0 30f
+Cpd4 pix4 0 30f
+Cpd5 pix5 0 30f
+Cpd6 pix6 0 30f
+Cpd7 pix7 0 30f
+Cpd8 pix8 0 30f
+Cpd9 pix9 0 30f
+Cpd10 pix10 0 30f
+Cpd11 pix11 0 30f
+Cpd12 pix12 0 30f
+Cpd13 pix13 0 30f
+Cpd14 pix14 0 30f
+Cpd15 pix15 0 30f
+
+* drive the controls from the logic rail
+* Row 0 runs through the phase table up to its conversion, from 50 ohm
+* sources with 1 ns edges into the level shifters.
+Vsel0 sel0l 0 pwl(0 {vddd} 22.5u {vddd} 22.501u 0)
+Vrst rstl 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 21.2u 0 21.201u {vddd} 22.2u {vddd} 22.201u 0)
+Vsamp sampl 0 pwl(0 {vddd} 21u {vddd} 21.001u 0)
+Vtrack trackl 0 pwl(0 0 20u 0 20.001u {vddd} 22.4u {vddd} 22.401u 0)
+Vhold holdl 0 pwl(0 0 21.1u 0 21.101u {vddd})
+Rsel0 sel0l sel0s 50
+Rrst rstl rsts 50
+Rsamp sampl samps 50
+Rtrack trackl tracks 50
+Rhold holdl holds 50
+Xls0 sel0s sel0 sel0b pd vddl 0 vdda 0 level_up
+Xlsr rsts rst rstb pd vddl 0 vdda 0 level_up
+Xlss samps samp sampb pd vddl 0 vdda 0 level_up
+Xlst tracks track trackb pd vddl 0 vdda 0 level_up
+Xlsh holds hold holdb pd vddl 0 vdda 0 level_up
+
+* hold the ramp at V0
+Vramp rampsrc 0 0.5
+Rramp rampsrc ramp 1k
+
+* connect the column and the sample-and-hold
+Xcol pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 col
++ sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rst vcn vbp vcp vdda 0 column
+Xsh col ramp vout samp track trackb hold holdb pd vbn vcn vbp vcp vdda 0 sample_hold
+
+* load the output with its pin and the comparator
+Cpin vout 0 100f
+Xcmp ramp vout comp pd vbn vbp vdda 0 comparator
+Xld comp compl vddl 0 level_down
+
+* let deselected pixels float at DC
+* Every node gets 1 Tohm to ground, because deselected pixels leave pix and
+* x floating and the operating point fails without it.
+.options rshunt=1e12
+
+.control
+set num_threads=1
+save vout
+tran 5n 22.6u 0 20n
+
+* take the held level before the conversion
+meas tran dark_v find v(vout) at=22.55u
+let offset = (dark_v - 0.5) * 1000
+echo "offset_mv = $&offset"
+.endc
+.end

@@ -1,0 +1,60 @@
+* Fractia pixel column
+
+.include design/pixel.spice
+
+.subckt column pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 col
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ rst vcn vbp vcp vdda vssa
+
+* shared load
+* source: the bias unit pMOS (2/4 um, 1 uA), so the column current tracks IBIAS
+XMLOAD nl vbp vdda vdda sg13_hv_pmos w=2u l=4u
+* cascode: the bias unit pMOS cascode (2/1 um), which keeps the load's output resistance high up to about vcp plus a threshold on col (2.4 V at slow)
+XMLCAS col vcp nl vdda sg13_hv_pmos w=2u l=1u
+
+* pixels
+XPIX0 pix0 col sel0 rst vcn vssa pixel
+XPIX1 pix1 col sel1 rst vcn vssa pixel
+XPIX2 pix2 col sel2 rst vcn vssa pixel
+XPIX3 pix3 col sel3 rst vcn vssa pixel
+XPIX4 pix4 col sel4 rst vcn vssa pixel
+XPIX5 pix5 col sel5 rst vcn vssa pixel
+XPIX6 pix6 col sel6 rst vcn vssa pixel
+XPIX7 pix7 col sel7 rst vcn vssa pixel
+XPIX8 pix8 col sel8 rst vcn vssa pixel
+XPIX9 pix9 col sel9 rst vcn vssa pixel
+XPIX10 pix10 col sel10 rst vcn vssa pixel
+XPIX11 pix11 col sel11 rst vcn vssa pixel
+XPIX12 pix12 col sel12 rst vcn vssa pixel
+XPIX13 pix13 col sel13 rst vcn vssa pixel
+XPIX14 pix14 col sel14 rst vcn vssa pixel
+XPIX15 pix15 col sel15 rst vcn vssa pixel
+
+* wire loads
+* Estimate the column line as 200 um of Metal2 (16 pixels on an 8 um pitch plus the run to the sample-and-hold) at 0.15 fF/um.
+XWCOL col vssa cparasitic c=30f
+* Estimate each select line as 40 um of Metal1 across the pixel and from its level shifter at 0.12 fF/um.
+XWSEL0 sel0 vssa cparasitic c=5f
+XWSEL1 sel1 vssa cparasitic c=5f
+XWSEL2 sel2 vssa cparasitic c=5f
+XWSEL3 sel3 vssa cparasitic c=5f
+XWSEL4 sel4 vssa cparasitic c=5f
+XWSEL5 sel5 vssa cparasitic c=5f
+XWSEL6 sel6 vssa cparasitic c=5f
+XWSEL7 sel7 vssa cparasitic c=5f
+XWSEL8 sel8 vssa cparasitic c=5f
+XWSEL9 sel9 vssa cparasitic c=5f
+XWSEL10 sel10 vssa cparasitic c=5f
+XWSEL11 sel11 vssa cparasitic c=5f
+XWSEL12 sel12 vssa cparasitic c=5f
+XWSEL13 sel13 vssa cparasitic c=5f
+XWSEL14 sel14 vssa cparasitic c=5f
+XWSEL15 sel15 vssa cparasitic c=5f
+* Estimate the reset and vcn lines as 200 um of Metal1 each, running the full column height, at 0.12 fF/um.
+XWRST rst vssa cparasitic c=24f
+XWVCN vcn vssa cparasitic c=24f
+
+* Couple the column line to the reset line beside it, about 150 um at 0.03 fF/um.
+XWCOLRST col rst cparasitic c=4.5f
+
+.ends column

@@ -1,0 +1,61 @@
+* Delta-difference sample-and-hold
+
+.subckt sample_hold col ramp vout samp track trackb hold holdb pd vbn vcn vbp vcp vdda vssa
+Xnet col ramp vout g samp track trackb hold holdb vdda vssa sh_network
+Xamp g vout pd vbp vcp vdda vssa sh_amp
+.ends sample_hold
+
+.subckt sh_amp g out pd vbp vcp vdda vssa
+
+* input
+* The input is not cascoded. A cascode on vcn would hold its drain near
+* 0.5 V and leave no room for a 0.5 V output in the dark.
+Xin out g vssa vssa sg13_hv_nmos w=5u l=4u           $ near weak inversion, low Vdsat keeps 38 dB of loop gain at a 0.5 V output
+
+* cascoded load
+Xsrc1 s1 vbp vdda vdda sg13_hv_pmos w=2u l=4u        $ pMOS bias unit, 1 uA
+Xsrc2 s1 vbp vdda vdda sg13_hv_pmos w=2u l=4u        $ pMOS bias unit, 2 uA in all
+Xcas1 out vcp s1 vdda sg13_hv_pmos w=2u l=1u         $ pMOS bias unit cascode
+Xcas2 out vcp s1 vdda sg13_hv_pmos w=2u l=1u         $ pMOS bias unit cascode
+
+* power-down clamps
+Xpdo out pd vssa vssa sg13_hv_nmos w=1u l=0.45u      $ holds the output at VSSA once vbp is pulled up
+Xpdg g pd vssa vssa sg13_hv_nmos w=1u l=0.45u        $ holds the input at VSSA with the output
+
+.ends sh_amp
+
+.subckt sh_network col ramp vout g samp track trackb hold holdb vdda vssa
+
+* capacitors
+* g is on the top plate (PLUS), which has the smaller parasitic.
+XC1 g a cap_cmim w=11.5u l=11.5u                     $ 200 fF, kT/C near 0.2 mV and 8x Cfb against coupling
+XC2 g b cap_cmim w=11.5u l=11.5u                     $ equal to C1 for a gain of 1
+
+* unity feedback
+Xsamp g samp vout vssa sg13_hv_nmos w=1u l=0.45u     $ about 5 kohm, pole on g near 80 MHz, above the 5 MHz crossover
+
+* samp injection dummy
+* A dummy on g, shorted and driven from the complement of samp, takes back
+* the channel charge that Xsamp leaves on g. Without it the dark level sat
+* 25 mV above V0.
+Xsinvn sampb samp vssa vssa sg13_hv_nmos w=0.5u l=0.45u $ local inverter, one small gate load
+Xsinvp sampb samp vdda vdda sg13_hv_pmos w=1u l=0.45u   $ local inverter
+Xdummy g sampb g vssa sg13_hv_nmos w=0.8u l=0.45u      $ 0.8 of Xsamp, because most of its charge lands on the larger g side
+
+* C2 to V0 or the output
+Xramp b holdb ramp vssa sg13_hv_nmos w=1u l=0.45u    $ passes only 0.5 V
+Xhldn b hold vout vssa sg13_hv_nmos w=1u l=0.45u     $ low end of the output
+Xhldp b holdb vout vdda sg13_hv_pmos w=2u l=0.45u    $ up to 1.8 V
+
+* column to C1
+Xtrkn a track col vssa sg13_hv_nmos w=1u l=1u        $ low end, 1 um puts the dark level 1.5 to 3 mV nearer V0 than 0.45 um
+Xtrkp a trackb col vdda sg13_hv_pmos w=1u l=0.45u    $ up to 2.5 V, narrow for little well leakage onto a at 85 C
+
+* track injection dummy
+* Track opens with a at the reset level, where Xtrkp is nearly off, so the
+* injection is the nMOS charge and a constant offset (17 mV without the
+* dummy). A half-width nMOS dummy on trackb takes it back. A pMOS dummy as
+* well overcompensated by 5 mV.
+Xtdn a trackb a vssa sg13_hv_nmos w=0.5u l=1u          $ half of Xtrkn
+
+.ends sh_network

@@ -1,0 +1,227 @@
+Fractia datasheet
+=================
+
+Fractia reads out one column of 16 CTIA pixels on IHP SG13G2 and converts each row's held level to an 8-bit code with a single-slope converter. You supply the clock, the ramp, a 1 uA reference and PD, and you read the held analog level on VOUT and the code on CODE. All figures on this page come from the schematic, because no block is drawn yet. Each names the bench that made it.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+   * - VDDA
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - VDDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - CLK
+     -
+     - 10 MHz
+     -
+   * - IBIAS, into the pin
+     -
+     - 1 uA
+     -
+   * - RAMP rest level V0, step
+     -
+     - 0.5 V, 5 mV a cycle
+     -
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - VDDA, VSSA
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - VDDD, VSSD
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply and ground
+   * - CLK
+     - input
+     - VDDD
+     - conversion clock, may keep running in power-down
+   * - PD
+     - input
+     - VDDD
+     - power-down, active high
+   * - IBIAS
+     - input
+     - VDDA
+     - 1 uA reference into the pin, taken to VSSA in power-down
+   * - RAMP
+     - input
+     - VDDA
+     - single-slope ramp, rests at V0
+   * - pix0 to pix15
+     - inout
+     - VDDA
+     - photodiode nodes
+   * - VOUT
+     - output
+     - VDDA
+     - held analog level, VSSA in power-down
+   * - CODE[7:0], ROW[3:0], VALID
+     - output
+     - VDDD
+     - last code, its row and a one-cycle strobe, all 0 in power-down
+   * - RAMP_GO
+     - output
+     - VDDD
+     - starts the ramp generator, 0 in power-down
+
+Operation
+---------
+
+A row takes 484 cycles of the controller's clock, which is CLK inverted by the clock gate. The controller selects the row and resets its pixel for 10 cycles, lets it integrate for 200 cycles, and the sample-and-hold tracks the column during the last 10. It then samples, resets the pixel again for 10 cycles, releases the reset two cycles before the sample-and-hold releases C1, and deselects the row. VOUT then holds ``V0 + (C1/C2)(vsig - vrst)`` for the 256 conversion cycles, while RAMP_GO is high and your ramp rises from V0 by 5 mV a cycle. The code is the count at which the ramp passed VOUT, after the controller has subtracted the two cycles of its comparator synchroniser. A level that the ramp never reaches gives 255, and one that is already below the ramp at RAMP_GO gives 0. CODE and ROW change, and VALID is high for one cycle, at the end of the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - sel[r]
+     - rst
+     - track
+     - samp
+     - hold
+   * - reset
+     - 10
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+   * - integrate
+     - 200
+     - 1
+     - 0
+     - last 10
+     - 1
+     - 0
+   * - sample
+     - 2
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0, then 1
+   * - reference
+     - 12
+     - 1
+     - 1 for 10, then 0
+     - 1
+     - 0
+     - 1
+   * - release
+     - 2
+     - 1, then 0
+     - 0
+     - 0
+     - 0
+     - 1
+   * - convert
+     - 256
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+   * - latch
+     - 2
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+
+Power-down and wake-up
+----------------------
+
+While PD is high, a thick-oxide header switches off the controller's rail, the bias pulls every gate line to its off rail, the level shifters are held in their off state, and thick-oxide pull-downs hold every logic output at 0. Only the PD input stage, the clock gate and the reset hold stay on VDDD. When PD falls, the rail comes up within about 0.2 us, and the reset hold releases the controller only once the rail is above 70 to 85% of VDDD. The controller then waits 48 cycles in the sample-and-hold's unity-feedback state with row 0 selected and its reset closed, so the column has settled at its reset level before row 0 starts.
+
+Figures
+-------
+
+The table lists every figure with the run that made it. ``signoff sim`` runs are single runs of one bench at the named corners, on the schematic. The specification's limits are in the second column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Measured (tt / slow / fast)
+     - Source
+   * - Conversion gain, x 1/Cfb
+     - 0.9 to 1.1
+     - 0.974 / 0.974 / 0.973
+     - gain bench, schematic
+   * - Linear swing at slow
+     - at least 1.0 V
+     - 2.11 V at slow (2.47 V at tt, 2.84 V at fast)
+     - linearity bench, schematic
+   * - Offset sigma, 30 samples at tt
+     - at most 3 mV
+     - 0.94 mV (mean 11 mV above V0)
+     - offset bench, schematic
+   * - Output noise at 85 C
+     - at most 2.5 mV, stretch 1.5 mV
+     - 1.24 / 1.16 / 1.33 mV
+     - noise bench, .noise estimate with kT/C terms, schematic
+   * - CTIA phase margin
+     - at least 60 deg
+     - 97.2 / 98.0 / 96.4 deg
+     - ctia_loop bench, schematic
+   * - Sample-and-hold phase margin
+     - at least 60 deg
+     - 84.0 / 83.4 / 84.4 deg
+     - sh_loop bench, schematic
+   * - Comparator delay
+     - at most 50 ns
+     - 34.7 / 37.0 / 30.5 ns
+     - comparator bench, schematic
+   * - Level shifter delay, worst supply pair
+     - at most 10 ns
+     - 2.07 / 2.54 / 1.92 ns
+     - level_up bench, schematic
+   * - Power-down current at fast, both supplies
+     - at most 500 nA
+     - 34.4 nA (VDDA 10.6 nA, VDDD 23.8 nA)
+     - powerdown bench, controller as kit cells, schematic
+   * - Model against transistors, conversion gain
+     - at most 5%
+     - 0.03 / 0.07 / 0.04%
+     - model bench, schematic
+   * - Model DNL, INL at tt
+     -
+     - 0.005 LSB, 0.18 LSB
+     - model record, ``make records``
+   * - Model SNR at full well (184,500 electrons)
+     -
+     - 51.0 dB
+     - model record, ``make records``
+
+The model's records are plotted below. Both plots come from the model at typical, with parameters from the model bench at tt.
+
+.. image:: records/dnl_inl.png
+
+.. image:: records/photon_transfer.png

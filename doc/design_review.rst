@@ -1,0 +1,66 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who read only the specification and the plan. Each finding below is a failing case that they worked through by hand. The plan was changed as the table says, and no limit was eased. A second reading of the plan later found one more case (number 10), which is folded into the power switch.
+
+The last column names the bench, row or logic-bench case that covers each finding. Where that part is not built yet, the row stands in ``signoff/pending`` and the column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Power-down at ff, 85 C, 1.32 V with CLK running. About 40 kit flip-flops leak 10 to 24 nA each and a latch clock gate burns 0.1 to 0.3 uA on CLK edges, 0.6 to 1.8 uA in all against 500 nA.
+     - critical
+     - The controller sits behind a pMOS header that PD opens. Only the PD input stage, a NOR clock gate with PD on the upper pMOS and the reset hold stay on VDDD. Level shifters hold their off state with a thick-oxide device on pd_hv, and logic outputs are held at 0 by thick-oxide pull-downs.
+     - powerdown bench at fast, VDDA and VDDD apart (row powerdown_current); power_switch bench; logic_reset row
+   * - 2
+     - At ss, -40 C, 3.0 V an nMOS switch with its gate at VDDA stops passing near 1.8 V. A feedback select on the column side of Cfb opens the CTIA loop there, and a column-to-C1 nMOS switch clips the 70% point of the gain bench.
+     - major
+     - The feedback select sits between pix and x, Cfb runs from x to the column, and reset from the column to x. Track and hold switches are CMOS.
+     - linearity at slow (row linear_swing); gain at slow; sh_loop with VOUT at 1.8 V; the planted fault feedback_select_on_column
+   * - 3
+     - The reference sample was taken with reset closed, so the first reset's pedestal (about 27 mV) stayed in every held level, and the typical code error reached about 5.2% against 5%.
+     - major
+     - Reset is released two cycles before C1 is released, so both samples carry the same pedestal. Cfb rises to about 25 fF to keep the noise near 1.2 mV.
+     - frame (row function_typical); offset bench, which prints the mean dark level; noise; the logic bench checks rst falling at cycle 222 and track at 224
+   * - 4
+     - Latching a binary counter on the asynchronous comparator edge captures a torn count, and a plain two-flop synchroniser adds 2 counts, so the slow corner reaches 3 to 4 LSB against 2 LSB.
+     - major
+     - Two-flop synchroniser, latch on the synchronised edge, the fixed latency of 2 subtracted in the RTL and in the reference model, comparator delay under 50 ns at slow.
+     - logic bench, whose comparator edges sweep 0.03 to 0.97 of the clock period (row logic_bench); frame (row function); comparator bench (row comparator_delay)
+   * - 5
+     - A pixel at full well plus pedestal put VOUT above the ramp's last step, so the comparator never turned and CODE kept the last row's value. A held level already below the ramp at RAMP_GO gave no edge either.
+     - major
+     - 255 when no edge arrives by the last cycle, 0 when the comparator has already turned at RAMP_GO. Full swing is 1.2 V at the held output.
+     - logic bench cases for a comparator that never turns and one that turned before RAMP_GO; linearity past full swing; the model's DNL and INL record (not built yet, listed in ``signoff/pending``)
+   * - 6
+     - At ss, -40 C, 3.0 V a pMOS comparator pair with a cascoded tail loses its tail at a 1.775 V input, so the top 30 codes would lose the comparator.
+     - major
+     - pMOS input pair with its n-well tied to its common source, and a plain wide tail.
+     - comparator bench, crossings at 0.55 V and 1.75 V at every corner (row comparator_delay)
+   * - 7
+     - With the logic's reset state at samp 0 and hold 0, VOUT ran to a rail during the 4.8 us wait, so the wake-up time was about 27 us or meaningless.
+     - major
+     - The reset and wait state is the unity-feedback state (samp 1, hold 0, track 0), the amplifier input is clamped with VOUT in power-down, and wake_us is the last time VOUT leaves 2 mV of its value at cycle 248.
+     - frame (rows wake_up and first_row); the logic bench checks the wait state on every cycle; the wait also holds row 0 in reset, so the column's step at the row's start stays out of the wake-up window (design notes)
+   * - 8
+     - The level shifter's worst case, ss at -40 C with VDDA 3.6 V and VDDD 1.08 V, lies in no locked corner, and a shifter sized at the slow corner may not flip there.
+     - major
+     - The level_up bench runs every corner at VDDA 3.0 and 3.6 V and VDDD 1.08 and 1.32 V.
+     - level_up bench (row level_up_delay)
+   * - 9
+     - A power bench with the controller as kit cells over a 484-cycle row takes 20 to 50 minutes on one core.
+     - major
+     - power is a command bench: one row of the macro with the logic in d_cosim, plus the controller's cells alone over 64 conversion cycles as an upper bound.
+     - power bench (row active_power; listed in ``signoff/pending`` until it is built)
+   * - 10
+     - PD is the only reset source. When PD falls, the header turns on but the switched rail needs about 1 us, so reset is released before the flip-flops have a supply, and they can wake with several sel lines high, the wait skipped, or VALID high with a false code.
+     - major
+     - The power switch holds an always-on active-low reset that PD asserts and that releases only after the switched rail is up. The controller's own two-flop reset synchroniser then releases it on the clock.
+     - power_switch bench (rstn after the rail); the logic bench checks that row 0 starts exactly 50 edges after the release

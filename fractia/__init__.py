@@ -1,0 +1,1 @@
+# Fractia conversion model

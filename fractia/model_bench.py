@@ -1,0 +1,464 @@
+# Model against the transistors
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from fractia import gain, model
+
+GAIN_DECK = "benches/gain.sp"
+COMPARATOR_DECK = "benches/comparator.sp"
+PARAMETERS_NAME = "model_parameters.json"
+LOW_PHOTO_A = 0.3e-9
+HIGH_PHOTO_A = 1.05e-9
+MID_SWING_V = model.PEDESTAL_SWING_V + model.FULL_SWING_V / 2
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+SUPPLY_AND_BIAS = """
+Vdda vdda 0 {vdd}
+Iref 0 ibias 1u
+Rref ibias 0 10meg
+Vpd pd 0 0
+Vpdb pdb 0 {vdd}
+Xbias ibias pd pdb vbn vcn vbp vcp vdda 0 bias
+Vcarea carea 0 {cap_carea}
+"""
+
+# The loop is broken at the input gate as in the CTIA stability bench. The
+# 1 GH paths set the integrating level (col = gate + lift) at DC and are open
+# at AC, where pix sees the capacitive divider of Cfb against Cin. Keep the
+# header's tolerances, because reltol 1e-5 or tighter lost the fast corner's
+# operating point and left steps of the sweep unconverged.
+CTIA_DECK = """* CTIA open-loop gain and input capacitance
+.include "{header}"
+.include "{netlist}"
+.options rshunt=1e12
+{supply}
+Xcol p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 col
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 vcn vbp vcp vdda 0 column
+{photodiodes}
+Xamp gate pix col vdda 0 vcn 0 pixel_core
+Cpd pix 0 30f
+{replica}
+Vlift col cls 0.1
+Ldc cls gdc 1g
+Vinj gate gdc dc 0 ac 1
+Lbreak gate pix 1g
+.nodeset v(gate)=0.6 v(pix)=0.6 v(col)=0.7
+.control
+set num_threads=1
+save gate col pix carea
+op
+dc Vlift 0.05 1.5 0.01
+wrdata ctia_dc.txt v(col) v(gate)
+alter Vlift dc = {mid}
+ac lin 1 100k 100k
+let divider = real(v(pix) / v(col))
+let divider_phase = imag(v(pix) / v(col))
+echo "divider = $&divider"
+echo "divider_phase = $&divider_phase"
+op
+let carea_value = v(carea)
+echo "cap_carea = $&carea_value"
+.endc
+.end
+"""
+
+# The amplifier alone gives its DC transfer. A second copy in hold, with a
+# 1 GH path from vout to g for its unity-feedback level, gives the charge
+# balance on g at 1 kHz. A third copy with both nodes held at the trip level
+# gives the gate-drain capacitance, which acts in parallel with C2.
+SH_DECK = """* Sample-and-hold amplifier gain and input node
+.include "{header}"
+.include "{netlist}"
+.options rshunt=1e12
+{supply}
+Vhi hi 0 {{vdd}}
+Vg g1 0 0.8
+Xamp1 g1 out1 pd vbp vcp vdda 0 sh_amp
+Vcol col 0 dc 0.7 ac 1
+Vramp rampsrc 0 0.5
+Rramp rampsrc ramp 1k
+Xnet col ramp vout g 0 hi 0 hi 0 vdda 0 sh_network
+Xamp g vout pd vbp vcp vdda 0 sh_amp
+Cpin vout 0 100f
+Lfb vout g 1g
+Vg3 g3 0 0.75
+Vo3 out3 0 dc 0.75 ac 0
+Xamp3 g3 out3 pd vbp vcp vdda 0 sh_amp
+.control
+set num_threads=1
+save g1 out1 g vout i(Vg3)
+op
+let trip = v(g)
+echo "trip_v = $&trip"
+alter Vg3 dc = $&trip
+alter Vo3 dc = $&trip
+alter @Vo3[acmag] = 1
+ac lin 1 1k 1k
+let feedback = imag(i(Vg3)) / (2 * pi * 1k)
+echo "feedback_cap = $&feedback"
+let gate_real = real(v(g))
+let gate_imag = imag(v(g))
+let out_real = real(v(vout))
+let out_imag = imag(v(vout))
+echo "gate_real = $&gate_real"
+echo "gate_imag = $&gate_imag"
+echo "out_real = $&out_real"
+echo "out_imag = $&out_imag"
+dc Vg 0.3 1.6 2m
+meas dc input_top when v(out1)=2.2
+meas dc input_bottom when v(out1)=0.2
+let low = input_top - 2m
+let high = input_bottom + 2m
+dc Vg $&low $&high 20u
+wrdata sh_dc.txt v(out1)
+.endc
+.end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def spiceinit_lines(pdk_root):
+    # resolve the kit's osdi lines, because the header loads no OSDI models
+    path = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(path):
+        raise BenchError(f"no kit .spiceinit at {path}")
+    lines = ["set num_threads=1"]
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0] == "osdi":
+                target = " ".join(words[1:]).strip("'\"")
+                target = target.replace("$PDK_ROOT", pdk_root).replace("$PDK", "ihp-sg13g2")
+                if not os.path.isfile(target):
+                    raise BenchError(f"osdi model {target} is missing")
+                lines.append(f"osdi {target}")
+    if len(lines) != 5:
+        raise BenchError(f"expected four osdi lines in {path}, found {len(lines) - 1}")
+    return lines
+
+
+def subcircuit(text, name):
+    # join continuation lines and return the ports and devices of one subcircuit
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    ports, devices, inside = None, [], False
+    for line in joined:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            ports, inside = [word.lower() for word in words[2:]], True
+        elif keyword == ".ends" and inside:
+            return ports, devices
+        elif inside:
+            devices.append([word.lower() for word in words])
+    raise BenchError(f"the netlist has no subcircuit {name}")
+
+
+def input_replica(text):
+    # copy the pixel's input device and its cascode onto pix
+    ports, devices = subcircuit(text, "pixel_core")
+    if "gate" not in ports:
+        raise BenchError("pixel_core has no gate port")
+    inputs = [d for d in devices if d[0].startswith("x") and len(d) > 5 and d[2] == "gate"]
+    if len(inputs) != 1:
+        raise BenchError(f"pixel_core has {len(inputs)} devices on its gate port, expected one")
+    device = inputs[0]
+    cascodes = [d for d in devices if d[0].startswith("x") and len(d) > 5 and d[3] == device[1] and d is not device]
+    if len(cascodes) != 1:
+        raise BenchError("pixel_core has no single cascode above its input device")
+    cascode = cascodes[0]
+    return "\n".join([
+        "Xrin rn1 pix 0 0 " + " ".join(device[5:]),
+        "Xrcas vdda " + cascode[2] + " rn1 0 " + " ".join(cascode[5:]),
+    ])
+
+
+def hold_capacitors(text):
+    # find C1 (g to the track side) and C2 (g to the hold side) by their neighbours
+    ports, devices = subcircuit(text, "sh_network")
+    if len(ports) < 4:
+        raise BenchError("sh_network has too few ports")
+    column, output, node = ports[0], ports[2], ports[3]
+    sizes = {}
+    for device in devices:
+        if "cap_cmim" not in device or node not in device[1:3]:
+            continue
+        other = device[2] if device[1] == node else device[1]
+        params = dict(word.split("=", 1) for word in device if "=" in word)
+        size = (gain.spice_number(params["w"]), gain.spice_number(params["l"]))
+        neighbours = [d for d in devices if d is not device and other in d[1:5]]
+        if any(column in d[1:5] for d in neighbours):
+            sizes["c1"] = size
+        elif any(output in d[1:5] for d in neighbours):
+            sizes["c2"] = size
+    if set(sizes) != {"c1", "c2"}:
+        raise BenchError("could not tell C1 and C2 apart in sh_network")
+    return sizes["c1"], sizes["c2"]
+
+
+def photodiodes():
+    return "\n".join(f"Cp{index} p{index} 0 30f" for index in range(16))
+
+
+def read_figures(path, names):
+    if not os.path.isfile(path):
+        raise BenchError(f"no simulation log at {path}")
+    figures = {}
+    with open(path) as log:
+        for line in log:
+            match = FIGURE_LINE.match(line)
+            if match and match.group(1) in names:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise BenchError(f"{match.group(1)} in {path} is '{match.group(2)}', not a number") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{os.path.basename(path)} lacks {', '.join(missing)}")
+    bad = [name for name, value in figures.items() if not np.isfinite(value)]
+    if bad:
+        raise BenchError(f"{os.path.basename(path)} has {', '.join(bad)} not finite")
+    return figures
+
+
+def read_table(path, columns):
+    if not os.path.isfile(path):
+        raise BenchError(f"no table at {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} is not a numeric table: {error}") from None
+    if data.shape[0] < 10 or data.shape[1] != columns:
+        raise BenchError(f"{path} has shape {data.shape}, expected {columns} columns and 10 rows or more")
+    return data
+
+
+def run_deck(folder, name, text, tables=()):
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+
+    # remove old outputs so that a failed run cannot leave a stale table behind
+    for path in (log,) + tuple(os.path.join(folder, table) for table in tables):
+        if os.path.exists(path):
+            os.remove(path)
+    with open(deck, "w") as handle:
+        handle.write(text)
+    print(f"model: running {name}", file=sys.stderr)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice stopped with code {result.returncode} on {name}, see {log}")
+    return log
+
+
+def block_deck(path, header, netlist):
+    # swap the deck's own design includes for the corner's header and netlist
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    kept = [line for line in lines if not line.lower().startswith(".include design/")]
+    if len(kept) == len(lines):
+        raise BenchError(f"{path} includes no design file, so it is not the deck expected")
+    return "\n".join([kept[0], f'.include "{header}"', f'.include "{netlist}"'] + kept[1:]) + "\n"
+
+
+def ctia_parameters(folder, header, netlist, text, cfb_size):
+    deck = CTIA_DECK.format(header=header, netlist=netlist, supply=SUPPLY_AND_BIAS,
+                            photodiodes=photodiodes(), replica=input_replica(text), mid=MID_SWING_V)
+    log = run_deck(folder, "ctia", deck, ("ctia_dc.txt",))
+    figures = read_figures(log, ("divider", "divider_phase", "cap_carea"))
+    return ctia_loop(figures, read_table(os.path.join(folder, "ctia_dc.txt"), 4), cfb_size)
+
+
+def ctia_loop(figures, data, cfb_size):
+    swing = data[:, 0]
+    column, gate = data[:, 1], data[:, 3]
+    if swing[-1] < model.PEDESTAL_SWING_V + model.FULL_SWING_V:
+        raise BenchError(f"the CTIA sweep stopped {swing[-1]:.2f} V above the gate, short of the full swing")
+
+    # take the slope from neighbouring points
+    with np.errstate(divide="ignore", invalid="ignore"):
+        curve = -np.gradient(column, gate)
+    if np.any(curve <= 1) or not np.all(np.isfinite(curve)):
+        raise BenchError("the CTIA open-loop gain is not above 1 over the swing")
+    divider = figures["divider"]
+    if not 0 < divider < 1 or abs(figures["divider_phase"]) > 0.01 * divider:
+        raise BenchError(f"the capacitive divider at pix is {divider}, not a real ratio below 1")
+    carea = figures["cap_carea"]
+    cfb = gain.mim_capacitance(*cfb_size, carea)
+    return {
+        "cap_carea": carea,
+        "cfb": cfb,
+        "cin": cfb * (1.0 / divider - 1.0),
+        "ctia_gain": float(np.interp(MID_SWING_V, swing, curve)),
+        "ctia_swing_v": swing.tolist(),
+        "ctia_gain_curve": curve.tolist(),
+    }
+
+
+def sh_parameters(folder, header, netlist, c1, c2):
+    deck = SH_DECK.format(header=header, netlist=netlist, supply=SUPPLY_AND_BIAS)
+    log = run_deck(folder, "sh", deck, ("sh_dc.txt",))
+    figures = read_figures(log, ("trip_v", "gate_real", "gate_imag", "out_real", "out_imag", "feedback_cap"))
+    return hold_amplifier(figures, read_table(os.path.join(folder, "sh_dc.txt"), 2), c1, c2)
+
+
+def hold_amplifier(figures, data, c1, c2):
+    order = np.argsort(data[:, 1])
+    output, inputs = data[order, 1], data[order, 0]
+    if np.any(np.diff(output) <= 0) or np.any(np.diff(inputs) >= 0):
+        raise BenchError("the sample-and-hold amplifier's transfer is not monotonic and inverting")
+
+    # solve the charge balance on g for its capacitance to ground, with C2 as drawn
+    gate_ac = complex(figures["gate_real"], figures["gate_imag"])
+    out_ac = complex(figures["out_real"], figures["out_imag"])
+    feedback = figures["feedback_cap"]
+    if abs(gate_ac) == 0:
+        raise BenchError("the sample-and-hold input did not move in the AC run")
+    if not 0 <= feedback < c2:
+        raise BenchError(f"the amplifier's gate-drain capacitance is {feedback}, out of range")
+    feedback_side = c2 + feedback
+    node_cap = ((c1 + feedback_side * out_ac) / gate_ac - c1 - feedback_side).real
+    return {
+        "sh_trip_v": figures["trip_v"],
+        "sh_gain": (-out_ac / gate_ac).real,
+        "sh_node_cap": node_cap,
+        "sh_feedback_cap": feedback,
+        "sh_output_v": output.tolist(),
+        "sh_input_v": inputs.tolist(),
+        "sh_closed_loop": -out_ac.real,
+    }
+
+
+def comparator_lags(folder, header, netlist):
+    log = run_deck(folder, "comparator", block_deck(COMPARATOR_DECK, header, netlist))
+    figures = read_figures(log, ("delay_low_ns", "delay_high_ns"))
+    return figures["delay_low_ns"] * 1e-9, figures["delay_high_ns"] * 1e-9
+
+
+def transistor_gain(folder, header, netlist, cfb_size):
+    log = run_deck(folder, "gain", block_deck(GAIN_DECK, header, netlist))
+    try:
+        figures = gain.read_figures(log)
+    except gain.MeasurementError as error:
+        raise BenchError(str(error)) from None
+    cfb = gain.mim_capacitance(*cfb_size, figures["cap_carea"])
+    ratio = gain.conversion_gain(figures, cfb)
+    slope = (figures["held_70_v"] - figures["held_20_v"]) / (figures["photo_70_a"] - figures["photo_20_a"])
+    dark = figures["held_20_v"] - slope * figures["photo_20_a"]
+    return ratio, dark, figures
+
+
+def error_pct(model_ratio, transistor_ratio):
+    if not transistor_ratio > 0:
+        raise BenchError(f"the transistor conversion gain is {transistor_ratio}, not positive")
+    return abs(model_ratio - transistor_ratio) / transistor_ratio * 100.0
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "PDK_ROOT")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run this through signoff sim")
+    values = {name: os.path.abspath(os.environ[name]) for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(values[name]):
+            raise BenchError(f"{name} names {values[name]}, which does not exist")
+    return values
+
+
+def run():
+    env = environment()
+    folder, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    os.makedirs(folder, exist_ok=True)
+
+    # load the kit's OSDI models in every deck of this folder
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(spiceinit_lines(env["PDK_ROOT"])) + "\n")
+
+    # read the drawn capacitor sizes from the netlist
+    with open(netlist) as handle:
+        text = handle.read()
+    try:
+        cfb_size = gain.feedback_size(netlist)
+        c1_size, c2_size = hold_capacitors(text)
+    except (gain.MeasurementError, KeyError) as error:
+        raise BenchError(f"netlist: {error}") from None
+
+    # take the model's parameters from block runs
+    ctia = ctia_parameters(folder, header, netlist, text, cfb_size)
+    c1 = gain.mim_capacitance(*c1_size, ctia["cap_carea"])
+    c2 = gain.mim_capacitance(*c2_size, ctia["cap_carea"])
+    sh = sh_parameters(folder, header, netlist, c1, c2)
+    lag_low, lag_high = comparator_lags(folder, header, netlist)
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    parameters = model.Parameters(
+        corner=corner, temperature_c=temperature, cfb=ctia["cfb"], cin=ctia["cin"],
+        ctia_gain=ctia["ctia_gain"], c1=c1, c2=c2, sh_node_cap=sh["sh_node_cap"],
+        sh_feedback_cap=sh["sh_feedback_cap"], sh_gain=sh["sh_gain"],
+        sh_trip_v=sh["sh_trip_v"], comparator_lag_low_s=lag_low, comparator_lag_high_s=lag_high,
+        ctia_swing_v=ctia["ctia_swing_v"], ctia_gain_curve=ctia["ctia_gain_curve"],
+        sh_output_v=sh["sh_output_v"], sh_input_v=sh["sh_input_v"],
+        source=f"fractia.model_bench at corner {corner}")
+    try:
+        parameters.check()
+    except model.ModelError as error:
+        raise BenchError(f"parameters out of range: {error}") from None
+
+    # simulate the transistor conversion gain as the gain bench does
+    transistor_ratio, transistor_dark, _ = transistor_gain(folder, header, netlist, cfb_size)
+    parameters.pedestal_v = transistor_dark - float(model.held_output(0.0, parameters))
+    try:
+        model_ratio = model.two_point_ratio(parameters, LOW_PHOTO_A, HIGH_PHOTO_A)
+    except model.ModelError as error:
+        raise BenchError(f"model: {error}") from None
+
+    with open(os.path.join(folder, PARAMETERS_NAME), "w") as handle:
+        handle.write(parameters.to_json() + "\n")
+    print(f"model: Cfb {parameters.cfb * 1e15:.3f} fF, Cin {parameters.cin * 1e15:.2f} fF, "
+          f"A {parameters.ctia_gain:.0f}, C1 {c1 * 1e15:.1f} fF, Cg {parameters.sh_node_cap * 1e15:.2f} fF, "
+          f"Cgd {parameters.sh_feedback_cap * 1e15:.2f} fF, A2 {parameters.sh_gain:.0f}, AC transfer {sh['sh_closed_loop']:.5f}", file=sys.stderr)
+    figures = {
+        "model_cg_ratio": model_ratio,
+        "transistor_cg_ratio": transistor_ratio,
+        "cg_error_pct": error_pct(model_ratio, transistor_ratio),
+        "model_small_signal_ratio": model.conversion_gain(parameters) * parameters.cfb,
+        "cin_ff": parameters.cin * 1e15,
+        "ctia_open_loop_gain": parameters.ctia_gain,
+        "sh_open_loop_gain": parameters.sh_gain,
+        "sh_node_ff": parameters.sh_node_cap * 1e15,
+        "comparator_lag_low_ns": lag_low * 1e9,
+        "comparator_lag_high_ns": lag_high * 1e9,
+        "dark_level_v": transistor_dark,
+    }
+    return figures
+
+
+def main():
+    try:
+        figures = run()
+    except BenchError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,189 @@
+# Output noise of the pixel and column
+
+import math
+import os
+import sys
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+SAMPLE_SPACING_S = 1.4e-6
+HOLD_SPACING_S = 27.2e-6
+CAPS_NAME = "noise_caps.txt"
+SPECTRUM_NAME = "noise_spectrum.txt"
+TERMS_NAME = "noise_terms.txt"
+HOLD_SPECTRUM_NAME = "noise_hold_spectrum.txt"
+HOLD_TERMS_NAME = "noise_hold_terms.txt"
+REQUIRED_KEYS = ("temperature_c", "cfb_effective", "c_island", "c1", "c2", "spectrum_gain")
+SELECTED_SWITCHES = ("xpix0.xcore.xmfbsel.", "xpix0.xcore.xmsel.", "xpix0.xcore.xmrst.")
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_caps(path):
+    if not os.path.isfile(path):
+        raise MeasurementError(f"no capacitance file at {path}")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise MeasurementError(f"{path} line {number} is not 'name value': {line.strip()!r}")
+            try:
+                values[words[0]] = float(words[1])
+            except ValueError:
+                raise MeasurementError(f"{path} line {number} has no number: {line.strip()!r}") from None
+    missing = [key for key in REQUIRED_KEYS if key not in values]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    for key in REQUIRED_KEYS:
+        if not math.isfinite(values[key]):
+            raise MeasurementError(f"{key} in {path} is not finite")
+    for key in ("cfb_effective", "c_island", "c1", "c2", "spectrum_gain"):
+        if values[key] <= 0:
+            raise MeasurementError(f"{key} in {path} must be positive, found {values[key]}")
+    if not 5e-15 < values["cfb_effective"] < 1e-12 or not 5e-15 < values["c_island"] < 1e-12:
+        raise MeasurementError(f"the capacitances in {path} are not in farads")
+    if values["c_island"] <= values["cfb_effective"]:
+        raise MeasurementError("the island capacitance must exceed Cfb, because it contains Cfb")
+    return values
+
+
+def read_spectrum(path):
+    if not os.path.isfile(path):
+        raise MeasurementError(f"no noise spectrum at {path}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path} is not a numeric table: {error}") from None
+    if data.shape[0] < 10 or data.shape[1] != 2:
+        raise MeasurementError(f"{path} must hold rows of 'frequency density', found shape {data.shape}")
+    frequency, density = data[:, 0], data[:, 1]
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds values that are not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError(f"{path} has frequencies that are not positive and rising")
+    if np.any(density < 0):
+        raise MeasurementError(f"{path} holds a negative noise density")
+    return frequency, density
+
+
+def check_terms(path, switches=SELECTED_SWITCHES):
+    if not os.path.isfile(path):
+        raise MeasurementError(f"no noise contributions at {path}")
+    terms = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.startswith("onoise_total"):
+                continue
+            name, _, value = line.partition("=")
+            try:
+                terms[name.strip()] = float(value)
+            except ValueError:
+                raise MeasurementError(f"{path} has no number in {line.strip()!r}") from None
+    if "onoise_total" not in terms:
+        raise MeasurementError(f"{path} holds no onoise_total")
+
+    # fail on any device that adds negative or undefined noise
+    bad = [name for name, value in terms.items() if not math.isfinite(value) or value < 0]
+    if bad:
+        raise MeasurementError(f"negative or undefined noise from {', '.join(sorted(bad)[:5])}")
+    found = {}
+    for name, value in terms.items():
+        for switch in switches:
+            if name.endswith(switch + "nsg13_hv_nmos"):
+                found[switch.split(".")[-2]] = value
+    if len(found) != len(switches):
+        raise MeasurementError(f"{path} lacks the selected pixel's switches")
+    return found
+
+
+def cds_variance(frequency, density, spacing=SAMPLE_SPACING_S):
+    # weight the spectrum by the difference of two samples spacing apart
+    split = 20.0 / spacing
+    power = density ** 2
+    variance = 0.0
+    if frequency[0] < split:
+        top = min(split, frequency[-1])
+        fine = np.union1d(np.geomspace(frequency[0], top, 4000),
+                          np.linspace(frequency[0], top, 8000))
+        fine_power = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(np.maximum(power, 1e-300))))
+        weight = 4.0 * np.sin(np.pi * fine * spacing) ** 2
+        variance += np.trapezoid(fine_power * weight, fine)
+
+    # Use the mean weight of 2 above 20/spacing, where the log grid cannot follow the ripple.
+    above = frequency >= split
+    if np.count_nonzero(above) > 1:
+        variance += 2.0 * np.trapezoid(power[above], frequency[above])
+    if frequency[0] < split <= frequency[-1]:
+        edge = np.exp(np.interp(np.log(split), np.log(frequency), np.log(np.maximum(power, 1e-300))))
+        first = np.argmax(above)
+        variance += (edge + power[first]) * (frequency[first] - split)
+    return variance
+
+
+def noise_terms(caps, frequency, density, hold_frequency, hold_density):
+    kelvin = caps["temperature_c"] + 273.15
+    if kelvin <= 0:
+        raise MeasurementError(f"temperature {caps['temperature_c']} C is below absolute zero")
+    kt = BOLTZMANN * kelvin
+    gain = caps["c1"] / caps["c2"]
+
+    # amplifier noise, both samples
+    amplifier = cds_variance(frequency, density) * caps["spectrum_gain"] ** 2
+
+    # sample-and-hold amplifier while the level is held
+    # The samp switch stores the amplifier's slow noise up to 27.2 us before the last decision, so weight the held spectrum as a difference and halve it, because the first sample is already in the kT/C term.
+    hold = 0.5 * cds_variance(hold_frequency, hold_density, spacing=HOLD_SPACING_S)
+
+    # two frozen resets, each kT on the island carried onto Cfb
+    reset = 2.0 * kt * caps["c_island"] / caps["cfb_effective"] ** 2 * gain ** 2
+
+    # sample-and-hold samplings at the unity-feedback and track switches
+    sample_hold = kt * (caps["c1"] + caps["c2"]) / caps["c2"] ** 2 + kt * caps["c1"] / caps["c2"] ** 2
+
+    return {
+        "amplifier": math.sqrt(amplifier),
+        "hold": math.sqrt(hold),
+        "reset": math.sqrt(reset),
+        "sample_hold": math.sqrt(sample_hold),
+        "output": math.sqrt(amplifier + hold + reset + sample_hold),
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("noise: SIGNOFF_DIR is not set and no folder was given", file=sys.stderr)
+        return 2
+
+    # ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate from .noise plus the sampled kT/C terms.
+    print(f"noise: reading {folder}", file=sys.stderr)
+    try:
+        caps = read_caps(os.path.join(folder, CAPS_NAME))
+        frequency, density = read_spectrum(os.path.join(folder, SPECTRUM_NAME))
+        switches = check_terms(os.path.join(folder, TERMS_NAME))
+        hold_frequency, hold_density = read_spectrum(os.path.join(folder, HOLD_SPECTRUM_NAME))
+        check_terms(os.path.join(folder, HOLD_TERMS_NAME), switches=())
+        terms = noise_terms(caps, frequency, density, hold_frequency, hold_density)
+    except MeasurementError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+
+    print(f"noise: Cfb {caps['cfb_effective'] * 1e15:.2f} fF, island {caps['c_island'] * 1e15:.2f} fF, "
+          f"{caps['temperature_c']:.1f} C", file=sys.stderr)
+    for name, value in sorted(switches.items()):
+        print(f"noise: switch {name} adds {value * 1e6:.2f} uV rms, sign checked", file=sys.stderr)
+    for name in ("amplifier", "hold", "reset", "sample_hold"):
+        print(f"{name}_mv = {terms[name] * 1e3:.4g}")
+    print(f"output_mv = {terms['output'] * 1e3:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+# Tests of the conversion gain measurement
+
+import pytest
+
+from fractia import gain
+
+CFB = 1.5e-15 * 16 + 40e-18 * 16
+NETLIST = """* cells
+.subckt pixel_core gate pix col sel rst vcn vssa
+XMIN n1 gate vssa vssa sg13_hv_nmos w=2u l=1u
+XCFB x col cap_cmim w=4u l=4u
+.ends pixel_core
+.subckt sh_network col ramp vout g samp track trackb hold holdb vdda vssa
+XC1 g a cap_cmim w=11.5u l=11.5u
+.ends sh_network
+"""
+
+
+def run_log(held_20, held_70, photo_20=0.3e-9, photo_70=1.05e-9, extra=""):
+    return (f"held_20_v           =  {held_20:.9e}\n"
+            f"held_70_v           =  {held_70:.9e}\n"
+            "cap_carea           =  1.500000e-15\n"
+            f"photo_20_a = {photo_20}\nphoto_70_a = {photo_70}\nintegration_s = 20e-6\n" + extra)
+
+
+def write_case(tmp_path, log, netlist=NETLIST):
+    log_path = tmp_path / "run.log"
+    netlist_path = tmp_path / "cells.spice"
+    log_path.write_text(log)
+    netlist_path.write_text(netlist)
+    return str(log_path), str(netlist_path)
+
+
+def held(fraction_gain, photo):
+    return 0.5 + fraction_gain * photo * 20e-6 / CFB
+
+
+def test_mim_capacitance_matches_the_kit_equation():
+    print("gain: 4 x 4 um and 4 x 8 um at typical cap_carea")
+    assert gain.mim_capacitance(4e-6, 4e-6, 1.5e-15) == pytest.approx(24.64e-15, rel=1e-9)
+    assert gain.mim_capacitance(4e-6, 8e-6, 1.5e-15) == pytest.approx(48.96e-15, rel=1e-9)
+
+
+def test_exact_gain_reads_one(tmp_path, capsys):
+    print("gain: held levels exactly 1/Cfb apart")
+    log = run_log(held(1.0, 0.3e-9), held(1.0, 1.05e-9))
+    assert gain.main(list(write_case(tmp_path, log))) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["cg_ratio"]) == pytest.approx(1.0, rel=1e-5)
+    assert float(lines["cfb_ff"]) == pytest.approx(24.64, rel=1e-5)
+
+
+def test_half_gain_reads_half(tmp_path):
+    print("gain: held levels half as far apart")
+    figures = gain.read_figures(write_case(tmp_path, run_log(held(0.5, 0.3e-9), held(0.5, 1.05e-9)))[0])
+    assert gain.conversion_gain(figures, CFB) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_swapped_levels_give_a_negative_gain(tmp_path):
+    print("gain: 70% level below the 20% level")
+    figures = gain.read_figures(write_case(tmp_path, run_log(held(1.0, 1.05e-9), held(1.0, 0.3e-9)))[0])
+    assert gain.conversion_gain(figures, CFB) == pytest.approx(-1.0, rel=1e-6)
+
+
+def test_swapped_photocurrents_fail(tmp_path):
+    print("gain: 20% photocurrent above the 70% one")
+    figures = gain.read_figures(write_case(tmp_path, run_log(0.7, 1.3, photo_20=1.05e-9, photo_70=0.3e-9))[0])
+    with pytest.raises(gain.MeasurementError):
+        gain.conversion_gain(figures, CFB)
+
+
+def test_missing_log_fails(tmp_path, capsys):
+    print("gain: no run.log")
+    netlist_path = tmp_path / "cells.spice"
+    netlist_path.write_text(NETLIST)
+    assert gain.main([str(tmp_path / "run.log"), str(netlist_path)]) == 1
+    assert "no simulation log" in capsys.readouterr().err
+
+
+def test_missing_figure_fails(tmp_path, capsys):
+    print("gain: held_70_v absent, as after a failed measure")
+    log = run_log(0.7, 1.3).replace("held_70_v", "held_7O_v")
+    assert gain.main(list(write_case(tmp_path, log))) == 1
+    assert "lacks held_70_v" in capsys.readouterr().err
+
+
+def test_garbled_figure_fails(tmp_path, capsys):
+    print("gain: held_20_v is not a number")
+    log = run_log(0.7, 1.3).replace("held_20_v           =  7.000000000e-01", "held_20_v = 0.7x")
+    assert gain.main(list(write_case(tmp_path, log))) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_netlist_without_pixel_capacitor_fails(tmp_path, capsys):
+    print("gain: netlist with no cap_cmim in a pixel")
+    netlist = NETLIST.replace("XCFB x col cap_cmim w=4u l=4u\n", "")
+    assert gain.main(list(write_case(tmp_path, run_log(0.7, 1.3), netlist))) == 1
+    assert "no cap_cmim in a pixel" in capsys.readouterr().err
+
+
+def test_two_pixel_capacitor_sizes_fail(tmp_path, capsys):
+    print("gain: pixel with two different cap_cmim sizes")
+    netlist = NETLIST.replace("XCFB x col cap_cmim w=4u l=4u\n",
+                              "XCFB x col cap_cmim w=4u l=4u\nXCEX x vssa cap_cmim w=5u l=5u\n")
+    assert gain.main(list(write_case(tmp_path, run_log(0.7, 1.3), netlist))) == 1
+    assert "ambiguous" in capsys.readouterr().err
+
+
+def test_no_folder_fails(monkeypatch):
+    print("gain: neither SIGNOFF_DIR nor files")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert gain.main([]) == 2

@@ -1,0 +1,43 @@
+# Tests of the active power bench's parsing
+
+import pytest
+
+from fractia import power
+
+
+def test_figures_from_print_lines():
+    log = "\n".join([
+        "macro_vdda_uw       =  5.312000e+01 from=  7.2e-06 to=  5.5e-05",
+        "row_us = 4.840000e+01",
+        "macro_vdda_uw = 5.312000e+01",
+        "macro_vddd_uw = -2.5e+00",
+    ])
+    figures = power.parse_figures(log, "test")
+    assert figures["macro_vdda_uw"] == pytest.approx(53.12)
+    assert figures["macro_vddd_uw"] == pytest.approx(-2.5)
+    assert figures["row_us"] == pytest.approx(48.4)
+
+
+def test_missing_figure_fails():
+    figures = power.parse_figures("macro_vdda_uw = 1.0\n", "test")
+    with pytest.raises(power.SimulationError, match="macro_vddd_uw"):
+        power.require(figures, ["macro_vdda_uw", "macro_vddd_uw"], "macro_row")
+
+
+def test_garbled_value_is_not_a_figure():
+    figures = power.parse_figures("ctrl_uw = nan\nctrl_uw = 1.2.3\n", "test")
+    assert "ctrl_uw" not in figures
+
+
+def test_outside_signoff_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert power.main() == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_listed_includes_are_dropped(tmp_path):
+    design = tmp_path / "top.spice"
+    design.write_text("* top\n.include design/column.spice\n.include design/other.spice\n.subckt top a\n.ends\n")
+    text = power.circuit_text(design, {"column"})
+    assert ".include design/column.spice" not in text
+    assert ".include design/other.spice" in text

@@ -1,0 +1,75 @@
+# Fractia
+
+Fractia is a column read-out macro for a head-mounted brain-imaging sensor on IHP SG13G2. One column holds 16 capacitive-transimpedance-amplifier (CTIA) pixels that share a pMOS load, a delta-difference sample-and-hold and an 8-bit single-slope converter. The analog part runs from VDDA (3.0 to 3.6 V) on thick-oxide devices. The conversion control is SystemVerilog on VDDD (1.08 to 1.32 V) behind a power switch, and a power-down pin (PD) lets the imager sleep between frames.
+
+```
+            VDDA domain                                                         VDDD domain
+ pix0..15 ->+--------------------------+ col +-------------+ VOUT +------------+ comp +------------+
+            | column                   |---->| sample_hold |--+-->| comparator |----->| level_down |--+
+            | 16 pixels: input,        |     | DDS, C1, C2 |  |   | two-stage  |      +------------+  |
+            | cascode, selects, reset, |     +------^------+  |   +-----^------+                      v
+            | Cfb; shared pMOS load    |            |         |         |           +-----------------------+
+            +------------^-------------+   RAMP ----+---------(---------+           | controller on its own |
+                         |                                    +--> VOUT pin         | switched rail: rows,  |
+ IBIAS -> bias (cascode mirrors, PD gated) -> every bias line                       | wake-up wait, count,  |
+                                                                                    | latch                 |
+   sel[15:0], rst, samp, hold, track <---- level_up x 20 <--------------------------+-----------+-----------+
+   pd_hv <-------------------------------- level_up <-- power_switch <-- PD, CLK     CODE[7:0], ROW[3:0],
+                                                                                     VALID, RAMP_GO
+```
+
+The pixel whose row is selected integrates its photocurrent on its own 25 fF feedback capacitor, so the conversion gain is 1/Cfb (6.5 uV per electron). The feedback select sits on the photodiode side of Cfb, so it carries only photocurrent and never limits the column's swing. The sample-and-hold takes the difference between the end of integration and the level just after a second reset, and holds `VOUT = V0 + (C1/C2)(vsig - vrst)`, where V0 = 0.5 V is the ramp's rest level. The ramp's rest level is also the sample-and-hold reference, so the code's zero follows the ramp and the macro needs no internal voltage reference. The controller counts clock cycles from RAMP_GO until the comparator turns, through a two-flop synchroniser whose latency it subtracts.
+
+## Results
+
+Every figure below is from `signoff sim signoff/fractia.toml BENCH --corner C` on the schematic (no block is drawn yet), unless the source column says otherwise. The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml`.
+
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| conversion_gain (cg_ratio) | 0.9 to 1.1 of 1/Cfb | 0.974 | 0.974 | 0.973 | gain bench, schematic |
+| linear_swing | at least 1.0 V at slow | 2.47 V | 2.11 V | 2.84 V | linearity bench, schematic |
+| offset (sigma of 30 samples) | at most 3 mV | 0.94 mV | | | offset bench, `--samples 30`, schematic |
+| noise at 85 C | at most 2.5 mV (stretch 1.5 mV) | 1.24 mV | 1.16 mV | 1.33 mV | noise bench, .noise and kT/C estimate, schematic |
+| ctia_stability | at least 60 deg | 97.2 | 98.0 | 96.4 | ctia_loop bench, schematic |
+| sh_stability | at least 60 deg | 84.0 | 83.4 | 84.4 | sh_loop bench, schematic |
+| comparator_delay | at most 50 ns | 34.7 ns | 37.0 ns | 30.5 ns | comparator bench, schematic |
+| level_up_delay (worst of four supply pairs) | at most 10 ns | 2.07 ns | 2.54 ns | 1.92 ns | level_up bench, schematic |
+| bias_wake | at most 1.0 us | 0.73 us | 0.74 us | 0.72 us | bias_wake bench, schematic |
+| rail_wake, reset_hold | at most 1.0 us | 0.10, 0.11 us | 0.16, 0.18 us | 0.07, 0.08 us | power_switch bench, schematic |
+| powerdown_current | at most 500 nA at fast | | | 34.4 nA | powerdown bench, controller as kit cells, schematic |
+| wake_up, function_typical, function, first_row | see below | FRAME_TT | | | frame bench, logic in d_cosim, schematic |
+| logic_bench, logic_reset | 0 | 0, 0 | | | Verilator bench and Icarus reset test |
+| flow_violations, setup_slack, hold_slack | 0, at least 0, at least 0 | 0, 78.3 ns, 0.14 ns | | | kit's OpenROAD flow, slow and fast timing with a 5% derate |
+
+Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`. The CPU time of each bench in the last sign-off run is in `build/signoff/fractia/report.json`.
+
+## Running it
+
+You need the tools of the `chip` machine on the PATH (ngspice 45, Verilator, Yosys with read_slang, Icarus Verilog, OpenROAD with the flow in `$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT`, and the project's sign-off tool, `signoff`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+
+Run the main job, the whole macro waking from power-down and converting rows 0 and 1 at the typical corner, which prints both rows' held levels and codes:
+
+```
+make frame
+```
+
+Run the tests (Python packages, unit tests, then every sign-off check):
+
+```
+make check
+```
+
+`make check` installs the packages in `requirements.txt`, builds the control for d_cosim and as kit cells, runs pytest, and then runs `signoff run signoff/fractia.toml`. CI runs the same command through `.ci/run` and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| design/ | one SPICE subcircuit a block, and the top level `fractia.spice` |
+| rtl/ | the conversion control, its d_cosim wrapper and its synthesis script |
+| benches/ | plain ngspice testbenches, one a figure group |
+| fractia/ | measurement scripts and the model, in Python |
+| flow/ | the OpenROAD flow configuration and timing script of the control |
+| tests/ | pytest tests, logic benches, test cases and planted faults |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design notes and the datasheet |

@@ -1,0 +1,78 @@
+# Model and records
+
+The Python model in `fractia/model.py` follows one pixel's charge to the held output and the code. It reads its parameters from short block simulations at one corner, and you use it for records that are too long for transistor runs, such as the full 8-bit DNL and INL and the photon-transfer curve. Every CSV table and plot in this folder comes from the model, not from a transistor run.
+
+## Transfer
+
+The CTIA turns the charge Q on the island into a column step of Q / (Cfb + (Cin + Cfb) / A), where A is the open-loop gain of the pixel amplifier with the column load and Cin is the capacitance on pix apart from Cfb. A is taken along the swing, so the model integrates dQ = (Cfb + (Cin + Cfb) / A(v)) dv from the level after the reset pedestal.
+
+The delta-difference sample-and-hold balances the charge on the amplifier input g in hold:
+
+C2 (VOUT - V0) + Cgd (VOUT - Vtrip) - (C1 + C2 + Cgd + Cg) (g - Vtrip) = C1 (vsig - vrst)
+
+Here Vtrip is the unity-feedback level, Cgd the input device's gate-drain capacitance and Cg the rest of the capacitance on g. The model solves this on the amplifier's own DC transfer, so the gain of 200 at a 0.5 V output and of 530 at 1.8 V (typical) both count. Light keeps integrating for the 0.2 us between the second reset and the opening of the track switch, so the reference sample carries 1 % of the signal and the held step is 0.99 of the 20 us charge.
+
+The comparator's delay and offset act together as a lag behind the ramp. The lag is measured at 0.55 V and 1.75 V and taken as linear in between. A code is the count at which the ramp, rising 5 mV a clock from V0 = 0.5 V, passes the held level plus that lag. It is 0 below the ramp's start and 255 when the ramp never passes.
+
+Noise at the held output adds the two frozen resets (kT on Cin + Cfb, carried onto Cfb), the two sample-and-hold samplings and the amplifier and hold terms of the noise bench's .noise run. The records take the last two from a noise run at the same corner and temperature.
+
+## Parameters
+
+The model bench (`python3 -m fractia.model_bench`, bench `model`) takes every parameter from the corner's header and netlist:
+
+| Parameter | Source | Typical |
+|---|---|---|
+| Cfb, C1, C2 | cap_cmim sizes in the netlist, with the corner's cap_carea | 24.64 fF, 200.2 fF, 200.2 fF |
+| A | DC sweep of the pixel with the loop broken at its gate and 16 deselected pixels on the column | 8690 at 0.7 V above the gate level |
+| Cin | divider of Cfb against pix at 100 kHz, same circuit | 38.9 fF |
+| Amplifier transfer, Vtrip | DC sweep of sh_amp, and its unity-feedback level | 0.751 V |
+| Cg, Cgd | charge balance on g at 1 kHz in hold, and g against the output with both held | 54.3 fF, 1.92 fF |
+| Comparator lag | benches/comparator.sp as it stands | 34.7 ns at 0.55 V, 34.5 ns at 1.75 V |
+| Pedestal | dark level of the transistor gain run less the model's own | 5.1 mV |
+
+The pedestal is the one fitted figure. It holds the switch injection that the model does not compute, and it does not enter the gain.
+
+## Agreement with the transistors
+
+The bench runs benches/gain.sp again at the corner (rows at 20 % and 70 % of full scale), reads the same figures as fractia/gain.py, and compares the model's conversion gain at the same two photocurrents. The specification's limit is 5 %. These runs were made on the schematic.
+
+| Corner | Model (x 1/Cfb) | Transistors (x 1/Cfb) | Error |
+|---|---|---|---|
+| tt, 3.3 V, 27 C | 0.97432 | 0.97404 | 0.029 % |
+| slow, 3.0 V, -40 C | 0.97499 | 0.97428 | 0.073 % |
+| fast, 3.6 V, 85 C | 0.97330 | 0.97288 | 0.043 % |
+| slow at 3.6 V | 0.97498 | 0.97459 | 0.039 % |
+| fast at 3.0 V | 0.97331 | 0.97252 | 0.081 % |
+
+One corner takes about 35 s of CPU, 27 s of which is the transistor gain run.
+
+## Records
+
+Run `make records` to simulate the model and noise benches at typical (27 C) into build/records and write this folder from them. To redraw the plots from the committed parameters without a simulation, run `python3 -m fractia.records --parameters doc/records/model_parameters.json`.
+
+| File | Contents |
+|---|---|
+| model_parameters.json | the parameters used, with the run they came from in `source` |
+| dnl_inl.csv, dnl_inl.png | photocurrent at each code edge, DNL and INL (end-point line) |
+| photon_transfer.csv, photon_transfer.png | signal, shot, read and quantization noise and SNR from 1 electron to full well |
+
+At typical the model gives:
+
+| Figure | Value |
+|---|---|
+| First code that light reaches | 3 (dark level 9.7 mV above V0) |
+| Worst DNL | 0.005 LSB |
+| Worst INL | 0.18 LSB |
+| Read noise | 1.131 mV |
+| Full well (1.2 V over Cfb) | 184,500 electrons |
+| SNR at full well | 51.0 dB |
+
+The DNL and INL are those of the transfer from light to code, because the ramp itself is ideal in the model. The quantization noise (1.44 mV) is larger than the read noise, and shot noise passes it only above about 52,000 electrons.
+
+## What is not modelled
+
+- Mismatch. The offset row's sigma comes only from the offset bench.
+- Switch injection as a function of level. It is lumped into the pedestal.
+- Clipping of the pixel past the swing of its DC sweep (1.5 V above the gate level). The last gain of the sweep is kept beyond it.
+- Ramp nonlinearity, clock jitter and the droop of the held level during conversion (0.46 mV in 25 us at typical).
+- Noise of the comparator and the clock.
