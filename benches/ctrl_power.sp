@@ -5,7 +5,7 @@
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../../build/ctrl/fractia_ctrl.spice
-.options klu
+.options method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17
 .temp 27
 
 * Supply and stimulus

@@ -7,6 +7,11 @@
 * CPU at 1e-4. The held levels it measures move by far less than a code.
 .options reltol=1e-3
 
+* Give floating nodes a path to ground and every node 10 aF, because the
+* operating point failed at the slow corner with the row selects all off.
+* The 1 Tohm shunt takes under 1 pA from a pixel, 0.1% of its photocurrent.
+.options rshunt=1e12 cshunt=1e-17
+
 * Light and timing
 * Full swing is 1.2 V at the held output, so 60% of it over 20 us on the
 * nominal 25 fF feedback capacitor is 0.9 nA.
@@ -112,14 +117,9 @@ meas tran t_pd_fall when v(PD)=$&vddd_half fall=1
 meas tran t_track when v(xdut.track_hv)=$&vdd_half rise=1
 let t_settled = t_track - 10n
 meas tran v_settled find v(VOUT) at=$&t_settled
-let v_upper = v_settled + 2m
-let v_lower = v_settled - 2m
-meas tran t_upper when v(VOUT)=$&v_upper cross=last from=$&t_pd_fall to=$&t_settled
-meas tran t_lower when v(VOUT)=$&v_lower cross=last from=$&t_pd_fall to=$&t_settled
-let t_leave = t_upper
-if t_lower gt t_upper
-  let t_leave = t_lower
-end
+* Take the last time step outside the band, which is at most 10 ns early.
+let outside = time * (abs(v(VOUT) - v_settled) gt 2m) * (time lt t_settled)
+let t_leave = vecmax(outside)
 let wake_us = (t_leave - t_pd_fall) * 1e6
 
 * Held levels at RAMP_GO, codes at VALID

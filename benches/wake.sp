@@ -4,8 +4,10 @@
 .include build/ctrl/fractia_ctrl.spice
 
 * Give the unpowered controller's nodes a path to ground, because its
-* operating point with the rail off does not converge otherwise.
-.options rshunt=1e12
+* operating point with the rail off does not converge otherwise. Add 10 aF
+* on every node too, because without it the run stopped with a timestep too
+* small on CLK as the reset was released.
+.options rshunt=1e12 cshunt=1e-17
 
 * Supplies, with copies of their values for the measurements
 vvdda VDDA 0 {vdd}

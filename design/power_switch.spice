@@ -42,15 +42,15 @@ XNcg2 clkc pdl vssd vssd sg13_hv_nmos w=0.5u l=0.45u        $ holds clkc low in 
 XPdet railb vddc vddd vddd sg13_lv_pmos w=4u l=0.13u        $ strong, sets the trip point high
 XNdet railb vddc vssd vssd sg13_hv_nmos w=0.3u l=8u         $ weak, sets the trip point high
 XPdet2 railok railb vddd vddd sg13_hv_pmos w=2u l=0.45u     $ restores the slow edge
-XNdet2 railok railb vssd vssd sg13_hv_nmos w=0.5u l=0.45u
-XPdet3 railn railok vddd vddd sg13_hv_pmos w=2u l=0.45u
-XNdet3 railn railok vssd vssd sg13_hv_nmos w=0.5u l=0.45u
+XNdet2 railok railb vssd vssd sg13_hv_nmos w=0.5u l=0.45u    $ minimum, a quarter of the pMOS for a thick-oxide inverter
+XPdet3 railn railok vddd vddd sg13_hv_pmos w=2u l=0.45u     $ same inverter again for the complement
+XNdet3 railn railok vssd vssd sg13_hv_nmos w=0.5u l=0.45u    $ minimum
 
 * Reset hold, rstn = NOR(pdl, railn)
 XPrs1 rsmid pdl vddd vddd sg13_hv_pmos w=4u l=0.45u         $ series pair, drives one kit cell input
 XPrs2 rstn railn rsmid vddd sg13_hv_pmos w=4u l=0.45u       $ series pair, drives one kit cell input
-XNrs1 rstn pdl vssd vssd sg13_hv_nmos w=0.5u l=0.45u
-XNrs2 rstn railn vssd vssd sg13_hv_nmos w=0.5u l=0.45u
+XNrs1 rstn pdl vssd vssd sg13_hv_nmos w=0.5u l=0.45u        $ minimum, parallel pull-downs need no strength
+XNrs2 rstn railn vssd vssd sg13_hv_nmos w=0.5u l=0.45u      $ minimum
 
 * Output pull-downs
 XNo0 o0 pd_hv vssd vssd sg13_hv_nmos w=0.5u l=0.45u         $ minimum, outputs carry only a cell input

@@ -84,6 +84,9 @@ Frame run time
 Operating point of the unpowered controller
    With the controller as kit cells and its rail off, the operating point of the wake bench failed through gmin and source stepping. A 1 Tohm shunt on every node lets it converge. The power-down bench does not use the shunt, because it would add current to the figure it measures.
 
+Wake bench stopped on the CLK node
+   After the wait state changed, the wake bench stopped with "timestep too small" on CLK at the moment the reset was released, with gear or trapezoidal integration. 10 aF from every node to ground (ngspice's cshunt) lets it run through, with the same result as 100 aF and a lower gmin.
+
 Conversion control
 ------------------
 

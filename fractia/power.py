@@ -6,7 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+from fractia.model_bench import BenchError, spiceinit_lines
+
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -24,14 +25,11 @@ def environment():
 
 def write_spiceinit(folder):
     """Load the kit's compiled device models, which the run's header leaves out."""
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in OSDI:
-        path = osdi / name
-        if not path.exists():
-            raise SimulationError(f"kit model {path} is missing")
-        lines.append(f"osdi {path}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    try:
+        lines = spiceinit_lines(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    except BenchError as error:
+        raise SimulationError(str(error)) from None
+    (folder / ".spiceinit").write_text("\n".join(lines + ["set ng_nomodcheck"]) + "\n")
 
 
 def circuit_text(path, listed):

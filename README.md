@@ -36,12 +36,27 @@ Every figure below is from `signoff sim signoff/fractia.toml BENCH --corner C` o
 | level_up_delay (worst of four supply pairs) | at most 10 ns | 2.07 ns | 2.54 ns | 1.92 ns | level_up bench, schematic |
 | bias_wake | at most 1.0 us | 0.73 us | 0.74 us | 0.72 us | bias_wake bench, schematic |
 | rail_wake, reset_hold | at most 1.0 us | 0.10, 0.11 us | 0.16, 0.18 us | 0.07, 0.08 us | power_switch bench, schematic |
+| active_power | at most 330 uW at tt | 57.2 uW | | | power bench: macro over row 0 with the logic in d_cosim (36.4 uW), plus the controller's kit cells alone for 10 cycles after reset (20.8 uW), schematic |
 | powerdown_current | at most 500 nA at fast | | | 34.4 nA | powerdown bench, controller as kit cells, schematic |
-| wake_up, function_typical, function, first_row | see below | FRAME_TT | | | frame bench, logic in d_cosim, schematic |
+| controller_wake | 0 errors | 0 | WAKE_SLOW | 0 | wake bench, controller as kit cells, schematic |
+| model_gain | at most 5% | 0.03% | 0.07% | 0.04% | model bench against the gain bench's transistors, schematic |
+| wake_up | at most 5 us | 0.37 us | 0.41 us | 0.37 us | frame bench, logic in d_cosim, schematic |
+| function_typical | at most 5% at tt | 1.44% (codes 144 and 144 against 146.1) | 1.63% | 1.13% | frame bench, logic in d_cosim, schematic |
+| function | at most 2 LSB | 0.66 LSB | 0.11 LSB | 0.28 LSB | frame bench, logic in d_cosim, schematic |
+| first_row | at most 2 mV | 0.28 mV | 0.19 mV | 0.35 mV | frame bench, logic in d_cosim, schematic |
 | logic_bench, logic_reset | 0 | 0, 0 | | | Verilator bench and Icarus reset test |
 | flow_violations, setup_slack, hold_slack | 0, at least 0, at least 0 | 0, 78.3 ns, 0.14 ns | | | kit's OpenROAD flow, slow and fast timing with a 5% derate |
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`. The CPU time of each bench in the last sign-off run is in `build/signoff/fractia/report.json`.
+
+Note these limits of the first cut:
+
+- Every block is judged as a schematic with estimated wire loads. The drawn column is not built yet.
+- The power bench takes the controller's share from its kit cells alone over the 10 cycles after the reset is released, when the controller waits with its counters held, and not over the conversion phase. `make power-record` runs the cells over 64 conversion cycles, which takes about an hour of CPU time and is not part of CI.
+- The comparator's random offset is 6.2 mV sigma (1.2 LSB) at tt over 30 samples, measured once with a trip measurement in a copy of the offset bench. No row covers it, because the offset row holds the sample-and-hold's output.
+- The dark level sits 8 to 16 mV (2 to 3 codes) above V0 (offset bench, one run at slow and one at fast, and the 30-sample run at tt). About 11 to 13 mV of it comes from the column, which is still settling after the second reset when the track switch opens. The offset row is a sigma, so the mean does not count against it, but it is in every code.
+- The bench's 10 Mohm beside IBIAS takes about 90 nA at the pin's 0.9 V, so every bias unit runs at 0.88 to 0.95 uA instead of 1 uA.
+- In the frame bench the photodiode of row 1 is lit during row 0 too, so its pix node runs below VSSA, clamped by the junctions, until row 1's reset.
 
 ## Running it
 
