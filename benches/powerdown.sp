@@ -46,22 +46,23 @@ cpd15 pix15 0 30f
 * Macro, with the controller as kit cells behind its header
 xdut VDDA VSSA VDDD VSSD CLK PD IBIAS RAMP pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 VOUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 ROW0 ROW1 ROW2 ROW3 VALID RAMP_GO fractia
 
-* Loads
+* Loads, on a supply of their own so that their leakage stays out of VDDD's figure
+vvload VLOAD 0 {vddd}
 cvout VOUT 0 100f
-xload_code0 load_code0 CODE0 VDDD VSSD sg13g2_inv_1
-xload_code1 load_code1 CODE1 VDDD VSSD sg13g2_inv_1
-xload_code2 load_code2 CODE2 VDDD VSSD sg13g2_inv_1
-xload_code3 load_code3 CODE3 VDDD VSSD sg13g2_inv_1
-xload_code4 load_code4 CODE4 VDDD VSSD sg13g2_inv_1
-xload_code5 load_code5 CODE5 VDDD VSSD sg13g2_inv_1
-xload_code6 load_code6 CODE6 VDDD VSSD sg13g2_inv_1
-xload_code7 load_code7 CODE7 VDDD VSSD sg13g2_inv_1
-xload_row0 load_row0 ROW0 VDDD VSSD sg13g2_inv_1
-xload_row1 load_row1 ROW1 VDDD VSSD sg13g2_inv_1
-xload_row2 load_row2 ROW2 VDDD VSSD sg13g2_inv_1
-xload_row3 load_row3 ROW3 VDDD VSSD sg13g2_inv_1
-xload_valid load_valid VALID VDDD VSSD sg13g2_inv_1
-xload_ramp_go load_ramp_go RAMP_GO VDDD VSSD sg13g2_inv_1
+xload_code0 load_code0 CODE0 VLOAD VSSD sg13g2_inv_1
+xload_code1 load_code1 CODE1 VLOAD VSSD sg13g2_inv_1
+xload_code2 load_code2 CODE2 VLOAD VSSD sg13g2_inv_1
+xload_code3 load_code3 CODE3 VLOAD VSSD sg13g2_inv_1
+xload_code4 load_code4 CODE4 VLOAD VSSD sg13g2_inv_1
+xload_code5 load_code5 CODE5 VLOAD VSSD sg13g2_inv_1
+xload_code6 load_code6 CODE6 VLOAD VSSD sg13g2_inv_1
+xload_code7 load_code7 CODE7 VLOAD VSSD sg13g2_inv_1
+xload_row0 load_row0 ROW0 VLOAD VSSD sg13g2_inv_1
+xload_row1 load_row1 ROW1 VLOAD VSSD sg13g2_inv_1
+xload_row2 load_row2 ROW2 VLOAD VSSD sg13g2_inv_1
+xload_row3 load_row3 ROW3 VLOAD VSSD sg13g2_inv_1
+xload_valid load_valid VALID VLOAD VSSD sg13g2_inv_1
+xload_ramp_go load_ramp_go RAMP_GO VLOAD VSSD sg13g2_inv_1
 
 .control
 set num_threads=1

@@ -162,7 +162,7 @@ While PD is high, a thick-oxide header switches off the controller's rail, the b
 Figures
 -------
 
-The table lists every figure with the run that made it. ``signoff sim`` runs are single runs of one bench at the named corners, on the schematic. The specification's limits are in the second column.
+The table lists every figure with the bench that made it. The figures come from the sign-off run of commit 48fe1b9, except the power-down current, which comes from a ``signoff sim`` run at fast after the bench's load cells moved to a supply of their own. The specification's limits are in the second column.
 
 .. list-table::
    :header-rows: 1
@@ -203,9 +203,29 @@ The table lists every figure with the run that made it. ``signoff sim`` runs are
      - at most 10 ns
      - 2.07 / 2.54 / 1.92 ns
      - level_up bench, schematic
+   * - Wake-up, PD falling to VOUT within 2 mV
+     - at most 5 us
+     - 0.39 / 0.41 / 0.37 us
+     - frame bench, logic in d_cosim, schematic
+   * - Codes against the injected charge, 60% of full scale
+     - at most 5% at tt
+     - 0.76% at tt (code 145 against 146.1)
+     - frame bench, schematic
+   * - Codes against their held levels
+     - at most 2 LSB
+     - 1.24 / 0.11 / 0.88 LSB
+     - frame bench, schematic
+   * - First row against the second
+     - at most 2 mV
+     - 0.27 / 0.19 / 0.36 mV
+     - frame bench, schematic
+   * - Active power at tt
+     - at most 330 uW
+     - 57.2 uW
+     - power bench, controller cells over the 10 cycles after reset, schematic
    * - Power-down current at fast, both supplies
      - at most 500 nA
-     - 34.4 nA (VDDA 10.6 nA, VDDD 23.8 nA)
+     - 15.0 nA (VDDA 10.6 nA, VDDD 4.4 nA)
      - powerdown bench, controller as kit cells, schematic
    * - Model against transistors, conversion gain
      - at most 5%

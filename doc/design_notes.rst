@@ -78,11 +78,20 @@ Wake-up reference taken on the track edge
 Wake-up missed by 44 ns
    The first complete frame run at tt gave a wake-up of 5.044 us against 5 us, with every code and level within its row. VOUT had settled 2.1 us after PD fell, but row 0's start moved it by more than 2 mV for about 40 ns. With no row selected during the wait, the column sits at VDDA, and its 2.5 V step to the reset level reaches VOUT through the open track switch's overlap capacitance. The controller now selects row 0 with its reset closed for the whole wait, so the column has settled at its reset level before row 0 starts. Later rows still see the step at their start, outside the wake-up window.
 
+Bench loads on the macro's supply
+   The power-down bench's load cells took their leakage from VDDD, so the 35.1 nA of the first sign-off run includes them. The load cells of the whole-macro benches now have a supply of their own.
+
+Wake bench too long at slow
+   In the first sign-off run the wake bench at the slow corner had not finished after its 40 minutes, while tt and fast took 24 minutes each. The run now ends 1.6 us after PD falls instead of 2 us, which still covers the reset release and 11 cycles of the wait, and its limit is 60 minutes.
+
 Frame run time
    The first frame run did not finish in 30 minutes of CPU time. A 12 us slice took 3 min 47 s at a relative tolerance of 1e-4 and 2 min 5 s at 1e-3, so the frame bench sets 1e-3 for itself.
 
 Operating point of the unpowered controller
    With the controller as kit cells and its rail off, the operating point of the wake bench failed through gmin and source stepping. A 1 Tohm shunt on every node lets it converge. The power-down bench does not use the shunt, because it would add current to the figure it measures.
+
+Power record stopped on the clock input
+   ``make power-record`` runs the controller's kit cells alone for 35 us to reach the conversion phase. With KLU it ran through but selected row 0 eleven cycles early, where the gate-level logic bench in Icarus and the d_cosim runs agree on the expected cycle, so the KLU result was discarded. With the default solver, gear integration, a 1 Tohm shunt and 10 aF on every node it stopped with "timestep too small" on the clock input at 9.9 us. The record has no figure yet.
 
 Wake bench stopped on the CLK node
    After the wait state changed, the wake bench stopped with "timestep too small" on CLK at the moment the reset was released, with gear or trapezoidal integration. 10 aF from every node to ground (ngspice's cshunt) lets it run through, with the same result as 100 aF and a lower gmin.
