@@ -47,7 +47,7 @@ The figures below come from the sign-off run (`signoff run signoff/fractia.toml`
 | level_up_function, level_up_hold | 0 | 0 | 0 | 0 | level_up |
 | bias_wake | at most 1.0 us | 0.73 us | 0.74 us | 0.72 us | bias_wake |
 | rail_wake, reset_hold | at most 1.0 us | 0.10, 0.11 us | 0.16, 0.18 us | 0.07, 0.08 us | power_switch |
-| controller_wake | 0 errors | 0 | WAKE_SLOW | 0 | wake (controller as kit cells) |
+| controller_wake | 0 errors | 0 | 0 (from `signoff sim` of the shortened bench, reset released 0.15 us after PD with the rail at 97.6% of VDDD) | 0 | wake (controller as kit cells) |
 
 The power figure is the macro over row 0 with the logic in d_cosim (36.3 uW from VDDA, 0.06 uW from VDDD) plus the controller's kit cells alone over the 10 cycles after reset (20.8 uW). The model's records (DNL, INL and photon transfer at typical) are in `doc/records/`.
 
@@ -64,7 +64,7 @@ Note these limits of the first cut:
 
 ## Run time
 
-Each bench run is one ngspice thread, so its elapsed time is its CPU time. The table gives the runs of the sign-off run of commit 48fe1b9 on 8 cores, taken from the times of each run's files in `build/signoff/fractia/spec`, because `report.json` gives only the whole check's time (3,304 s for spec, 11 s for faults). That CI run took 55 minutes, past the 30-minute aim. It is set by the frame bench (about 30 minutes a corner) and by the wake bench, whose slow corner did not finish in its 40 minutes there. The wake bench has since been shortened from 2 us to 1.6 us after PD falls, and its limit raised to 60 minutes.
+Each bench run is one ngspice thread, so its elapsed time is its CPU time. The table gives the runs of the sign-off run of commit 48fe1b9 on 8 cores, taken from the times of each run's files in `build/signoff/fractia/spec`, because `report.json` gives only the whole check's time (3,304 s for spec, 11 s for faults). That CI run took 55 minutes, past the 30-minute aim. It is set by the frame bench (about 30 minutes a corner) and by the wake bench, whose slow corner did not finish in its 40 minutes there. The wake bench has since been shortened from 2 us to 1.6 us after PD falls, and its limit raised to 60 minutes. Its slow corner then took 33.4 minutes in a `signoff sim` run, so the next CI run should take about 35 to 40 minutes.
 
 | Bench | Runs | CPU minutes in all | Longest run, minutes |
 |---|---|---|---|
