@@ -119,9 +119,10 @@ meas tran t_pd_fall when v(PD)=$&vddd_half fall=1
 meas tran t_track when v(xdut.track_hv)=$&vdd_half rise=1
 let t_settled = t_track - 10n
 meas tran v_settled find v(VOUT) at=$&t_settled
-* Take the last time step outside the band, which is at most 10 ns early.
+* Take the last time step outside the band and add the 10 ns maximum step,
+* so that the figure is never earlier than the true return into the band.
 let outside = time * (abs(v(VOUT) - v_settled) gt 2m) * (time lt t_settled)
-let t_leave = vecmax(outside)
+let t_leave = vecmax(outside) + 10n
 let wake_us = (t_leave - t_pd_fall) * 1e6
 
 * Held levels at RAMP_GO, codes at VALID

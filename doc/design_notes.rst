@@ -76,7 +76,7 @@ Wake-up reference taken on the track edge
    The first frame run measured 25 us of wake-up, because it read VOUT's reference at the middle of the track switch's edge, when the switch's kick had already moved VOUT. The reference is now read 10 ns before the edge, at the start of cycle 248.
 
 Wake-up missed by 44 ns
-   The first complete frame run at tt gave a wake-up of 5.044 us against 5 us, with every code and level within its row. VOUT had settled 2.1 us after PD fell, but row 0's start moved it by more than 2 mV for about 40 ns. With no row selected during the wait, the column sits at VDDA, and its 2.5 V step to the reset level reaches VOUT through the open track switch's overlap capacitance. The controller now selects row 0 with its reset closed for the whole wait, so the column has settled at its reset level before row 0 starts. Later rows still see the step at their start, outside the wake-up window.
+   The first complete frame run at tt gave a wake-up of 5.044 us against 5 us, with every code and level within its row. VOUT had settled 2.1 us after PD fell, but row 0's start moved it by more than 2 mV for about 40 ns. With no row selected during the wait, the column sits at VDDA, and its 2.5 V step to the reset level reaches VOUT through the open track switch's overlap capacitance. The controller now selects row 0 with its reset closed for the whole wait, so the column has settled at its reset level before row 0 starts. Later rows still see the step at their start, outside the wake-up window. The step itself is not removed, so this treats only its effect on row 0. Every row's deselect at cycle 225 also moves the column by about 2.5 V while VOUT holds, and what that step does to the held level has not been measured. A clamp that keeps the unselected column near its reset level would treat it at its cause.
 
 Bench loads on the macro's supply
    The power-down bench's load cells took their leakage from VDDD, so the 35.1 nA of the first sign-off run includes them. The load cells of the whole-macro benches now have a supply of their own.

@@ -31,7 +31,7 @@ The figures below come from the sign-off run (`signoff run signoff/fractia.toml`
 | offset | at most 3 mV sigma | 0.94 mV (30 samples) | | | offset |
 | noise at 85 C | at most 2.5 mV | 1.24 mV | 1.17 mV | 1.33 mV | noise (.noise estimate with kT/C terms) |
 | noise_stretch at 85 C | at most 1.5 mV | 1.24 mV | 1.17 mV | 1.33 mV | noise |
-| wake_up | at most 5 us | 0.39 us | 0.41 us | 0.37 us | frame (logic in d_cosim) |
+| wake_up | at most 5 us | 0.39 us | 0.41 us | 0.37 us | frame (logic in d_cosim); the bench has since added its 10 ns maximum step to the figure, so that it is never early, which moves these by at most 0.01 us |
 | active_power | at most 330 uW at tt | 57.2 uW | | | power (command) |
 | powerdown_current | at most 500 nA at fast | | | 15.0 nA (10.6 nA VDDA, 4.4 nA VDDD) | powerdown (controller as kit cells), from `signoff sim` after its load cells moved to a supply of their own; the sign-off run gave 35.1 nA with their leakage in VDDD |
 | function_typical | at most 5% at tt | 0.76% | | | frame |
@@ -59,7 +59,7 @@ Note these limits of the first cut:
 - The power bench takes the controller's share from its kit cells alone over the 10 cycles after the reset is released, when the controller waits with its counters held, and not over the conversion phase. `make power-record` is meant to run the cells over 64 conversion cycles (about an hour of CPU time, outside CI). Its one run so far stopped with "timestep too small" on the clock input at 9.9 us, long before the conversion phase, so there is no conversion-phase figure yet.
 - The comparator's random offset is 6.2 mV sigma (1.2 LSB) at tt over 30 samples, measured once with a trip measurement in a copy of the offset bench. No row covers it, because the offset row holds the sample-and-hold's output.
 - The dark level sits 8 to 16 mV (2 to 3 codes) above V0 (offset bench, one run at slow and one at fast, and the 30-sample run at tt). About 11 to 13 mV of it comes from the column, which is still settling after the second reset when the track switch opens. The offset row is a sigma, so the mean does not count against it, but it is in every code.
-- The bench's 10 Mohm beside IBIAS takes about 90 nA at the pin's 0.9 V, so every bias unit runs at 0.88 to 0.95 uA instead of 1 uA.
+- The bench's 10 Mohm beside IBIAS takes about 90 nA at the pin's 0.9 V, so every bias unit runs at 0.88 to 0.95 uA instead of 1 uA (bias_wake bench, unit_n_ua and unit_p_ua at tt, slow and fast).
 - In the frame bench the photodiode of row 1 is lit during row 0 too, so its pix node runs below VSSA, clamped by the junctions, until row 1's reset.
 
 ## Run time
