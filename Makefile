@@ -1,19 +1,25 @@
 # Fractia build and checks
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS    = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL      = rtl/fractia_ctrl.sv rtl/fractia_cosim.v
 export TMPDIR ?= /tmp
 
-.PHONY: all deps cosim ctrl power-record records test check logic-bench logic-gates logic-reset flow frame signoff clean
+.PHONY: all deps cosim ctrl layout power-record records test check logic-bench logic-gates logic-reset flow frame signoff clean
 
 OUT ?= build/logic
 
-all: cosim ctrl
+all: cosim ctrl layout
 
 cosim: build/cosim/fractia_cosim.so
 
 ctrl: build/ctrl/fractia_ctrl.spice
+
+# Draw the column from the kit's PCells, then its picture for the documents
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/column.py
+	$(KLAYOUT_PYTHON) layout/plot_column.py
 
 # Compile the control for ngspice d_cosim
 build/cosim/fractia_cosim.so: $(RTL)
@@ -90,16 +96,20 @@ deps:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# Unit tests, then every sign-off check
+# Unit tests, then every sign-off configuration
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: deps test
-	signoff run signoff/fractia.toml
+	status=0; for config in $(CONFIGS); do \
+	    echo "check: signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 # Run the whole-macro frame bench at typical
 frame: all
 	signoff sim signoff/fractia.toml frame --corner tt
 
 signoff: all
-	signoff run signoff/fractia.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -30,31 +30,4 @@ XPIX13 pix13 col sel13 rst vcn vssa pixel
 XPIX14 pix14 col sel14 rst vcn vssa pixel
 XPIX15 pix15 col sel15 rst vcn vssa pixel
 
-* wire loads
-* Estimate the column line as 200 um of Metal2 (16 pixels on an 8 um pitch plus the run to the sample-and-hold) at 0.15 fF/um.
-XWCOL col vssa cparasitic c=30f
-* Estimate each select line as 40 um of Metal1 across the pixel and from its level shifter at 0.12 fF/um.
-XWSEL0 sel0 vssa cparasitic c=5f
-XWSEL1 sel1 vssa cparasitic c=5f
-XWSEL2 sel2 vssa cparasitic c=5f
-XWSEL3 sel3 vssa cparasitic c=5f
-XWSEL4 sel4 vssa cparasitic c=5f
-XWSEL5 sel5 vssa cparasitic c=5f
-XWSEL6 sel6 vssa cparasitic c=5f
-XWSEL7 sel7 vssa cparasitic c=5f
-XWSEL8 sel8 vssa cparasitic c=5f
-XWSEL9 sel9 vssa cparasitic c=5f
-XWSEL10 sel10 vssa cparasitic c=5f
-XWSEL11 sel11 vssa cparasitic c=5f
-XWSEL12 sel12 vssa cparasitic c=5f
-XWSEL13 sel13 vssa cparasitic c=5f
-XWSEL14 sel14 vssa cparasitic c=5f
-XWSEL15 sel15 vssa cparasitic c=5f
-* Estimate the reset and vcn lines as 200 um of Metal1 each, running the full column height, at 0.12 fF/um.
-XWRST rst vssa cparasitic c=24f
-XWVCN vcn vssa cparasitic c=24f
-
-* Couple the column line to the reset line beside it, about 150 um at 0.03 fF/um.
-XWCOLRST col rst cparasitic c=4.5f
-
 .ends column

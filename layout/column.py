@@ -1,0 +1,311 @@
+#!/usr/bin/env python3
+# Fractia column layout
+
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path.insert(0, os.path.join(KIT, "python"))
+sys.path.insert(0, os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+OUTPUT = "build/column.gds"
+ROWS = 16
+PITCH = 8.0
+
+# layers
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+METAL2_TEXT = (10, 25)
+METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOP_VIA1 = (125, 0)
+TOP_METAL1 = (126, 0)
+GATE_POLY = (5, 0)
+THICK_OXIDE = (44, 0)
+NWELL = (31, 0)
+P_IMPLANT = (14, 0)
+STACK_METALS = {"Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4}
+STACK_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+# vertical tracks on Metal2, x of their centres
+SELECT_X = [0.4 + 0.56 * row for row in range(ROWS)]
+# Keep the vssa track between rst and vcn as a shield, because rst swings the full supply and each fF from it to
+# vcn kicks the cascode gates of all 16 pixels.
+RST_X = 9.9
+VSSA_X = 11.39
+VCN_X = 12.5
+COL_X = 18.99
+TRACK_WIDTH = 0.28
+VSSA_WIDTH = 0.5
+COL_WIDTH = 0.4
+
+# pixel rows inside its pitch
+ACTIVE_Y = 3.0
+SELECT_Y = 2.3
+VCN_Y = 1.7
+RST_Y = 1.1
+PIX_Y = 5.6
+JOIN_Y = 3.15
+
+# feedback capacitor
+MIM_X = 23.2
+MIM_Y = 4.3
+MIM_SIZE = 4.0
+TOP_STACK_X = 25.2
+COL_STACK_Y = 6.0
+
+# column ends
+BOTTOM = -14.0
+TOP = (ROWS + 1) * PITCH
+LOAD_Y = -12.0
+
+
+def rectangle(cell, layer, left, bottom, right, top):
+    cell.shapes(cell.layout().layer(*layer)).insert(pya.DBox(left, bottom, right, top))
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(cell.layout().layer(*layer)).insert(pya.DText(text, x, y))
+
+
+def place(parent, child, x, y):
+    parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(pya.DVector(x, y))))
+
+
+class Kit:
+    def __init__(self, layout):
+        self.layout = layout
+        self.cells = {}
+
+    def pcell(self, name, **params):
+        # Create each PCell once, one at a time, and reuse it.
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            values = {k: v if isinstance(v, int) else str(v) for k, v in params.items()}
+            cell = self.layout.create_cell(name, "SG13_dev", values)
+            # KLayout goes on after a PCell fails, so stop on an empty cell.
+            if cell is None or cell.dbbox().empty():
+                raise RuntimeError(f"SG13_dev drew nothing for {name} {params}")
+            self.cells[key] = cell
+        return self.cells[key]
+
+    def via(self, bottom, top):
+        return self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1)
+
+
+def stack(kit, cell, bottom, top, x, y):
+    # Pad the inner metals of a via stack to their minimum area.
+    place(cell, kit.via(bottom, top), x, y)
+    inner = STACK_ORDER[STACK_ORDER.index(bottom):STACK_ORDER.index(top) + 1]
+    for name in inner:
+        if name in STACK_METALS:
+            rectangle(cell, STACK_METALS[name], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def strips(cell):
+    # source and drain Metal1 strips of a transistor PCell, left to right
+    layer = cell.layout().layer(*METAL1)
+    boxes = sorted((shape.dbbox() for shape in cell.shapes(layer).each()), key=lambda box: box.left)
+    return [(box.left, box.right, box.top) for box in boxes]
+
+
+def gate_box(cell):
+    box = pya.DBox()
+    for shape in cell.shapes(cell.layout().layer(*GATE_POLY)).each():
+        box += shape.dbbox()
+    return box
+
+
+class Transistor:
+    def __init__(self, kit, parent, model, width, length, x, y):
+        self.cell = kit.pcell(model, w=width, l=length, ng=1)
+        self.x = x
+        place(parent, self.cell, x, y)
+        self.left, self.right = [(left + x, right + x, top + y) for left, right, top in strips(self.cell)]
+        poly = gate_box(self.cell)
+        self.gate_left = poly.left + x
+        self.gate_right = poly.right + x
+        self.gate_bottom = poly.bottom + y
+        self.gate_top = poly.top + y
+
+    def gate_contact(self, kit, parent, y):
+        # Extend the gate to a poly contact at height y.
+        centre = (self.gate_left + self.gate_right) / 2
+        if y < self.gate_bottom:
+            rectangle(parent, GATE_POLY, self.gate_left, y - 0.15, self.gate_right, self.gate_bottom)
+        else:
+            rectangle(parent, GATE_POLY, self.gate_left, self.gate_top, self.gate_right, y + 0.15)
+        place(parent, kit.via("GatPoly", "Metal1"), centre, y)
+        return centre
+
+
+def join(parent, first, second, bottom, top):
+    # Metal1 bar between a strip of one device and a strip of the next
+    rectangle(parent, METAL1, first[0], bottom, second[1], top)
+
+
+def draw_pixel(kit):
+    pixel = kit.layout.create_cell("pixel")
+
+    # substrate tie and amplifier path
+    tap = kit.pcell("ptap1", w="0.78u", l="0.78u")
+    place(pixel, tap, VSSA_X - 0.39, ACTIVE_Y)
+    # input: 2/1 um
+    input_device = Transistor(kit, pixel, "nmosHV", "2u", "1u", 13.4, ACTIVE_Y)
+    # cascode: 1/1 um
+    cascode = Transistor(kit, pixel, "nmosHV", "1u", "1u", 15.5, ACTIVE_Y)
+    # current-path select: 0.6/0.5 um
+    select = Transistor(kit, pixel, "nmosHV", "0.6u", "0.5u", 17.6, ACTIVE_Y)
+    # reset: 0.3/0.45 um
+    reset = Transistor(kit, pixel, "nmosHV", "0.3u", "0.45u", 19.2, ACTIVE_Y)
+    # feedback select: 0.5/0.5 um
+    feedback = Transistor(kit, pixel, "nmosHV", "0.5u", "0.5u", 20.8, ACTIVE_Y)
+
+    # cover the devices with one thick-oxide region
+    rectangle(pixel, THICK_OXIDE, VSSA_X - 0.69, ACTIVE_Y - 0.6, feedback.right[1] + 0.5, ACTIVE_Y + 2.6)
+
+    # join source and drain strips
+    rectangle(pixel, METAL1, VSSA_X - 0.25, ACTIVE_Y + 0.1, input_device.left[1], ACTIVE_Y + 0.6)
+    join(pixel, input_device.right, cascode.left, ACTIVE_Y, ACTIVE_Y + 1.0)
+    join(pixel, cascode.right, select.left, ACTIVE_Y, ACTIVE_Y + 0.6)
+    join(pixel, select.right, reset.left, ACTIVE_Y, ACTIVE_Y + 0.3)
+    join(pixel, reset.right, feedback.left, ACTIVE_Y, ACTIVE_Y + 0.3)
+    place(pixel, kit.via("Metal1", "Metal2"), VSSA_X, ACTIVE_Y + 0.39)
+
+    # gate lanes from the tracks
+    select.gate_contact(kit, pixel, SELECT_Y)
+    select_end = feedback.gate_contact(kit, pixel, SELECT_Y)
+    rectangle(pixel, METAL1, SELECT_X[0] - 0.2, SELECT_Y - 0.1, select_end + 0.13, SELECT_Y + 0.1)
+    vcn = cascode.gate_contact(kit, pixel, VCN_Y)
+    rectangle(pixel, METAL1, VCN_X - 0.145, VCN_Y - 0.1, vcn + 0.13, VCN_Y + 0.1)
+    place(pixel, kit.via("Metal1", "Metal2"), VCN_X, VCN_Y)
+    rst = reset.gate_contact(kit, pixel, RST_Y)
+    rectangle(pixel, METAL1, RST_X - 0.145, RST_Y - 0.1, rst + 0.13, RST_Y + 0.1)
+    place(pixel, kit.via("Metal1", "Metal2"), RST_X, RST_Y)
+
+    # pix from the feedback select to the input gate
+    pix = input_device.gate_contact(kit, pixel, PIX_Y)
+    strip = feedback.right
+    rectangle(pixel, METAL1, strip[0], ACTIVE_Y, strip[1], PIX_Y + 0.1)
+    rectangle(pixel, METAL1, pix - 0.13, PIX_Y - 0.1, strip[1], PIX_Y + 0.1)
+
+    # col from the select and reset joint
+    col_join = (select.right[1] + reset.left[0]) / 2
+    if abs(col_join - COL_X) > 0.05:
+        raise RuntimeError(f"the col track at {COL_X} um misses the select and reset joint at {col_join:.2f} um")
+    place(pixel, kit.via("Metal1", "Metal2"), COL_X, JOIN_Y)
+
+    # x from the reset and feedback joint up to the top plate
+    x_join = (reset.right[1] + feedback.left[0]) / 2
+    place(pixel, kit.via("Metal1", "Metal2"), x_join, JOIN_Y)
+    rectangle(pixel, METAL2, x_join - 0.145, JOIN_Y - 0.1, TOP_STACK_X + 0.145, JOIN_Y + 0.1)
+    draw_plates(kit, pixel, True)
+    return pixel, pix
+
+
+def draw_plates(kit, cell, device):
+    # The top plate comes down beside the bottom plate, through a stack below the MIM.
+    stack(kit, cell, "Metal2", "TopMetal1", TOP_STACK_X, JOIN_Y)
+    rectangle(cell, TOP_METAL1, TOP_STACK_X - 0.82, JOIN_Y + 0.5, TOP_STACK_X + 0.82, MIM_Y + 0.5)
+
+    # bottom plate on col
+    stack(kit, cell, "Metal2", "Metal5", COL_X, COL_STACK_Y)
+    rectangle(cell, METAL5, COL_X - 0.31, COL_STACK_Y - 0.31, MIM_X - 0.5, COL_STACK_Y + 0.31)
+    if device:
+        place(cell, kit.pcell("cmim", w=f"{MIM_SIZE}u", l=f"{MIM_SIZE}u"), MIM_X, MIM_Y)
+    else:
+        # Draw the dummy as bare plates with no MIM layer, so that it is no device.
+        rectangle(cell, METAL5, MIM_X - 0.6, MIM_Y - 0.6, MIM_X + MIM_SIZE + 0.6, MIM_Y + MIM_SIZE + 0.6)
+        rectangle(cell, TOP_METAL1, MIM_X + 0.11, MIM_Y + 0.11, MIM_X + MIM_SIZE - 0.11, MIM_Y + MIM_SIZE - 0.11)
+
+
+def draw_dummy(kit):
+    # Put both dummy plates on col with one TopVia1. Each pixel's top plate faces its neighbours' top plates, which
+    # follow col through their own Cfb, so the end pixels must face plates on col too.
+    dummy = kit.layout.create_cell("dummy")
+    draw_plates(kit, dummy, False)
+    centre_x = MIM_X + MIM_SIZE / 2
+    centre_y = MIM_Y + MIM_SIZE / 2
+    rectangle(dummy, TOP_VIA1, centre_x - 0.21, centre_y - 0.21, centre_x + 0.21, centre_y + 0.21)
+    return dummy
+
+
+def draw_load(kit, top):
+    # source 2/4 um and cascode 2/1 um in one well, the cascode's drain under the column track
+    cascode_x = COL_X - 1.53
+    source = Transistor(kit, top, "pmosHV", "2u", "4u", cascode_x - 0.6 - 4.68, LOAD_Y)
+    cascode = Transistor(kit, top, "pmosHV", "2u", "1u", cascode_x, LOAD_Y)
+    drain = (cascode.right[0] + cascode.right[1]) / 2
+    if abs(drain - COL_X) > 0.01:
+        raise RuntimeError(f"the col track at {COL_X} um misses the load cascode's drain at {drain:.2f} um")
+    tap = kit.pcell("ntap1", w="1u", l="0.78u")
+    tap_x = source.x - 1.5
+    place(top, tap, tap_x, LOAD_Y + 0.6)
+
+    # well, implant and thick oxide over both
+    rectangle(top, P_IMPLANT, source.x - 0.18, LOAD_Y - 0.4, cascode.right[1] + 0.25, LOAD_Y + 2.4)
+    rectangle(top, NWELL, tap_x - 0.7, LOAD_Y - 1.3, cascode.right[1] + 0.8, LOAD_Y + 2.7)
+    rectangle(top, THICK_OXIDE, tap_x - 0.7, LOAD_Y - 1.3, cascode.right[1] + 0.8, LOAD_Y + 2.7)
+
+    # vdda, nl and col
+    rectangle(top, METAL1, tap_x + 0.08, LOAD_Y + 0.69, source.left[1], LOAD_Y + 1.29)
+    join(top, source.right, cascode.left, LOAD_Y, LOAD_Y + 2.0)
+    place(top, kit.via("Metal1", "Metal2"), COL_X, LOAD_Y + 1.0)
+
+    # gates
+    vbp = source.gate_contact(kit, top, LOAD_Y - 0.75)
+    vcp = cascode.gate_contact(kit, top, LOAD_Y - 0.75)
+    for x in (vbp, vcp):
+        rectangle(top, METAL1, x - 0.2, LOAD_Y - 0.95, x + 0.2, LOAD_Y - 0.55)
+    label(top, METAL1_TEXT, "vdda", tap_x + 0.5, LOAD_Y + 0.99)
+    label(top, METAL1_TEXT, "vbp", vbp, LOAD_Y - 0.75)
+    label(top, METAL1_TEXT, "vcp", vcp, LOAD_Y - 0.75)
+
+
+def draw_column():
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    kit = Kit(layout)
+    top = layout.create_cell("column")
+
+    # pixels on a fixed pitch, one orientation
+    pixel, pix_x = draw_pixel(kit)
+    dummy = draw_dummy(kit)
+    select_via = kit.via("Metal1", "Metal2")
+    for row in range(ROWS):
+        y = row * PITCH
+        place(top, pixel, 0, y)
+        place(top, select_via, SELECT_X[row], y + SELECT_Y)
+        label(top, METAL1_TEXT, f"pix{row}", pix_x, y + PIX_Y)
+    place(top, dummy, 0, -PITCH)
+    place(top, dummy, 0, ROWS * PITCH)
+
+    # full-height tracks
+    tracks = [(f"sel{row}", x, TRACK_WIDTH) for row, x in enumerate(SELECT_X)]
+    tracks += [("vcn", VCN_X, TRACK_WIDTH), ("rst", RST_X, TRACK_WIDTH),
+               ("vssa", VSSA_X, VSSA_WIDTH), ("col", COL_X, COL_WIDTH)]
+    for name, x, width in tracks:
+        rectangle(top, METAL2, x - width / 2, BOTTOM, x + width / 2, TOP)
+        label(top, METAL2_TEXT, name, x, BOTTOM + 0.3)
+
+    draw_load(kit, top)
+    return layout
+
+
+def main():
+    print("column: drawing 16 pixels and the shared load")
+    layout = draw_column()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    box = layout.top_cell().dbbox()
+    print(f"column: wrote {OUTPUT}, {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main()
