@@ -8,6 +8,8 @@ LOG_NAME = "run.log"
 NETLIST_NAME = "cells.spice"
 FIGURES = ("held_20_v", "held_70_v", "photo_20_a", "photo_70_a", "integration_s", "cap_carea")
 PERIMETER_F_PER_UM = 40e-18
+FEEDBACK_NET = "xpix{pixel}_xcore_x"
+COLUMN_NET = "col"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -47,32 +49,62 @@ def read_figures(path):
     return figures
 
 
-def feedback_size(path):
-    # take every cap_cmim inside a pixel subcircuit of the simulated netlist
+def subcircuits(path):
+    # collect every subcircuit's body by name, continuation lines joined
     if not os.path.isfile(path):
         raise MeasurementError(f"no netlist at {path}")
-    sizes = set()
-    subckt = None
+    bodies = {}
+    name = None
     with open(path) as netlist:
-        for line in netlist:
-            words = line.split()
-            if not words:
+        for raw in netlist:
+            text = raw.strip().lower()
+            if not text or text.startswith("*"):
                 continue
-            keyword = words[0].lower()
-            if keyword == ".subckt" and len(words) > 1:
-                subckt = words[1].lower()
-            elif keyword == ".ends":
-                subckt = None
-            elif subckt and subckt.startswith("pixel") and "cap_cmim" in (w.lower() for w in words):
-                params = dict(w.lower().split("=", 1) for w in words if "=" in w)
-                if "w" not in params or "l" not in params:
-                    raise MeasurementError(f"the pixel's cap_cmim has no w or l: {line.strip()}")
-                sizes.add((spice_number(params["w"]), spice_number(params["l"])))
-    if not sizes:
-        raise MeasurementError(f"no cap_cmim in a pixel subcircuit of {path}")
-    if len(sizes) > 1:
-        raise MeasurementError(f"the pixel holds cap_cmim of {len(sizes)} sizes, so Cfb is ambiguous")
-    return sizes.pop()
+            words = text.split()
+            if words[0] == ".subckt" and len(words) > 1:
+                name = words[1]
+                bodies[name] = []
+            elif words[0] == ".ends":
+                name = None
+            elif name and text.startswith("+") and bodies[name]:
+                bodies[name][-1] += " " + text[1:]
+            elif name:
+                bodies[name].append(text)
+    return bodies
+
+
+def capacitors(lines, top, bottom, area_f_per_um2):
+    # sum MIMs by the kit's equation and plain capacitors, both between two nets
+    mim = []
+    wiring = 0.0
+    pair = {top, bottom}
+    for line in lines:
+        words = line.split()
+        if "cap_cmim" in words and set(words[1:3]) == pair:
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            if "w" not in params or "l" not in params:
+                raise MeasurementError(f"the feedback cap_cmim has no w or l: {line}")
+            mim.append(mim_capacitance(spice_number(params["w"]), spice_number(params["l"]), area_f_per_um2))
+        elif words[0].startswith("c") and len(words) >= 4 and set(words[1:3]) == pair:
+            wiring += spice_number(words[3])
+    return mim, wiring
+
+
+def feedback_capacitance(path, area_f_per_um2, pixel=0):
+    # take the pixel's MIM plus every wiring capacitor from its x to col
+    bodies = subcircuits(path)
+    if "column" not in bodies:
+        raise MeasurementError(f"{path} holds no column subcircuit")
+    mim, wiring = capacitors(bodies["column"], FEEDBACK_NET.format(pixel=pixel), COLUMN_NET, area_f_per_um2)
+
+    # A schematic keeps Cfb inside the pixel and has no wiring.
+    if not mim and "pixel_core" in bodies:
+        mim, wiring = capacitors(bodies["pixel_core"], "x", COLUMN_NET, area_f_per_um2)
+    if len(mim) != 1:
+        raise MeasurementError(f"found {len(mim)} cap_cmim from x of pixel {pixel} to col, expected one")
+    if wiring < 0:
+        raise MeasurementError("the wiring capacitance from x to col is negative")
+    return mim[0], wiring
 
 
 def mim_capacitance(width, length, area_f_per_um2):
@@ -108,15 +140,15 @@ def main(argv=None):
     print(f"gain: reading {log_path} and {netlist_path}", file=sys.stderr)
     try:
         figures = read_figures(log_path)
-        width, length = feedback_size(netlist_path)
-        cfb = mim_capacitance(width, length, figures["cap_carea"])
-        ratio = conversion_gain(figures, cfb)
+        mim, wiring = feedback_capacitance(netlist_path, figures["cap_carea"])
+        ratio = conversion_gain(figures, mim + wiring)
     except MeasurementError as error:
         print(f"gain: {error}", file=sys.stderr)
         return 1
 
-    print(f"gain: Cfb is {width * 1e6:g} x {length * 1e6:g} um, {cfb * 1e15:.3f} fF", file=sys.stderr)
-    print(f"cfb_ff = {cfb * 1e15:.6g}")
+    print(f"cfb_ff = {(mim + wiring) * 1e15:.6g}")
+    print(f"cfb_mim_ff = {mim * 1e15:.6g}")
+    print(f"cfb_wiring_ff = {wiring * 1e15:.6g}")
     print(f"cg_ratio = {ratio:.6g}")
     return 0
 

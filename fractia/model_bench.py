@@ -11,6 +11,7 @@ from fractia import gain, model
 
 GAIN_DECK = "benches/gain.sp"
 COMPARATOR_DECK = "benches/comparator.sp"
+PIXEL_SCHEMATIC = "design/pixel.spice"
 PARAMETERS_NAME = "model_parameters.json"
 LOW_PHOTO_A = 0.3e-9
 HIGH_PHOTO_A = 1.05e-9
@@ -35,6 +36,7 @@ Vcarea carea 0 {cap_carea}
 CTIA_DECK = """* CTIA open-loop gain and input capacitance
 .include "{header}"
 .include "{netlist}"
+{pixel}
 .options rshunt=1e12
 {supply}
 Xcol p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 col
@@ -169,6 +171,30 @@ def subcircuit(text, name):
     raise BenchError(f"the netlist has no subcircuit {name}")
 
 
+def pixel_source(netlist):
+    # take pixel_core from the netlist, else from the schematic beside an extracted column
+    try:
+        if "pixel_core" in gain.subcircuits(netlist):
+            return netlist, ""
+        path = os.path.abspath(PIXEL_SCHEMATIC)
+        if "pixel_core" not in gain.subcircuits(path):
+            raise BenchError(f"{path} holds no pixel_core")
+    except gain.MeasurementError as error:
+        raise BenchError(str(error)) from None
+    return path, f'.include "{path}"'
+
+
+def pixel_feedback(path, area_f_per_um2):
+    # find the pixel_core's own MIM from x to col
+    try:
+        mim, _ = gain.capacitors(gain.subcircuits(path).get("pixel_core", []), "x", "col", area_f_per_um2)
+    except gain.MeasurementError as error:
+        raise BenchError(str(error)) from None
+    if len(mim) != 1:
+        raise BenchError(f"pixel_core in {path} has {len(mim)} cap_cmim from x to col, expected one")
+    return mim[0]
+
+
 def input_replica(text):
     # copy the pixel's input device and its cascode onto pix
     ports, devices = subcircuit(text, "pixel_core")
@@ -276,15 +302,18 @@ def block_deck(path, header, netlist):
     return "\n".join([kept[0], f'.include "{header}"', f'.include "{netlist}"'] + kept[1:]) + "\n"
 
 
-def ctia_parameters(folder, header, netlist, text, cfb_size):
-    deck = CTIA_DECK.format(header=header, netlist=netlist, supply=SUPPLY_AND_BIAS,
-                            photodiodes=photodiodes(), replica=input_replica(text), mid=MID_SWING_V)
+def ctia_parameters(folder, header, netlist, pixel_path, pixel_include):
+    with open(pixel_path) as handle:
+        replica = input_replica(handle.read())
+    deck = CTIA_DECK.format(header=header, netlist=netlist, pixel=pixel_include, supply=SUPPLY_AND_BIAS,
+                            photodiodes=photodiodes(), replica=replica, mid=MID_SWING_V)
     log = run_deck(folder, "ctia", deck, ("ctia_dc.txt",))
     figures = read_figures(log, ("divider", "divider_phase", "cap_carea"))
-    return ctia_loop(figures, read_table(os.path.join(folder, "ctia_dc.txt"), 4), cfb_size)
+    pixel_cfb = pixel_feedback(pixel_path, figures["cap_carea"])
+    return ctia_loop(figures, read_table(os.path.join(folder, "ctia_dc.txt"), 4), pixel_cfb)
 
 
-def ctia_loop(figures, data, cfb_size):
+def ctia_loop(figures, data, pixel_cfb):
     swing = data[:, 0]
     column, gate = data[:, 1], data[:, 3]
     if swing[-1] < model.PEDESTAL_SWING_V + model.FULL_SWING_V:
@@ -298,12 +327,11 @@ def ctia_loop(figures, data, cfb_size):
     divider = figures["divider"]
     if not 0 < divider < 1 or abs(figures["divider_phase"]) > 0.01 * divider:
         raise BenchError(f"the capacitive divider at pix is {divider}, not a real ratio below 1")
-    carea = figures["cap_carea"]
-    cfb = gain.mim_capacitance(*cfb_size, carea)
+
+    # The divider is that of the deck's own pixel, so Cin comes from its own MIM.
     return {
-        "cap_carea": carea,
-        "cfb": cfb,
-        "cin": cfb * (1.0 / divider - 1.0),
+        "cap_carea": figures["cap_carea"],
+        "cin": pixel_cfb * (1.0 / divider - 1.0),
         "ctia_gain": float(np.interp(MID_SWING_V, swing, curve)),
         "ctia_swing_v": swing.tolist(),
         "ctia_gain_curve": curve.tolist(),
@@ -350,13 +378,21 @@ def comparator_lags(folder, header, netlist):
     return figures["delay_low_ns"] * 1e-9, figures["delay_high_ns"] * 1e-9
 
 
-def transistor_gain(folder, header, netlist, cfb_size):
+def feedback(netlist, area_f_per_um2):
+    try:
+        mim, wiring = gain.feedback_capacitance(netlist, area_f_per_um2)
+    except gain.MeasurementError as error:
+        raise BenchError(f"netlist: {error}") from None
+    return mim + wiring, wiring
+
+
+def transistor_gain(folder, header, netlist):
     log = run_deck(folder, "gain", block_deck(GAIN_DECK, header, netlist))
     try:
         figures = gain.read_figures(log)
     except gain.MeasurementError as error:
         raise BenchError(str(error)) from None
-    cfb = gain.mim_capacitance(*cfb_size, figures["cap_carea"])
+    cfb, _ = feedback(netlist, figures["cap_carea"])
     ratio = gain.conversion_gain(figures, cfb)
     slope = (figures["held_70_v"] - figures["held_20_v"]) / (figures["photo_70_a"] - figures["photo_20_a"])
     dark = figures["held_20_v"] - slope * figures["photo_20_a"]
@@ -395,20 +431,24 @@ def run():
     with open(netlist) as handle:
         text = handle.read()
     try:
-        cfb_size = gain.feedback_size(netlist)
         c1_size, c2_size = hold_capacitors(text)
     except (gain.MeasurementError, KeyError) as error:
         raise BenchError(f"netlist: {error}") from None
+    pixel_path, pixel_include = pixel_source(netlist)
+    if pixel_include:
+        print(f"model: the CTIA deck takes pixel_core from {PIXEL_SCHEMATIC}, because the extracted column is flat",
+              file=sys.stderr)
 
     # take the model's parameters from block runs
-    ctia = ctia_parameters(folder, header, netlist, text, cfb_size)
+    ctia = ctia_parameters(folder, header, netlist, pixel_path, pixel_include)
+    cfb, wiring = feedback(netlist, ctia["cap_carea"])
     c1 = gain.mim_capacitance(*c1_size, ctia["cap_carea"])
     c2 = gain.mim_capacitance(*c2_size, ctia["cap_carea"])
     sh = sh_parameters(folder, header, netlist, c1, c2)
     lag_low, lag_high = comparator_lags(folder, header, netlist)
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     parameters = model.Parameters(
-        corner=corner, temperature_c=temperature, cfb=ctia["cfb"], cin=ctia["cin"],
+        corner=corner, temperature_c=temperature, cfb=cfb, cin=ctia["cin"],
         ctia_gain=ctia["ctia_gain"], c1=c1, c2=c2, sh_node_cap=sh["sh_node_cap"],
         sh_feedback_cap=sh["sh_feedback_cap"], sh_gain=sh["sh_gain"],
         sh_trip_v=sh["sh_trip_v"], comparator_lag_low_s=lag_low, comparator_lag_high_s=lag_high,
@@ -421,7 +461,7 @@ def run():
         raise BenchError(f"parameters out of range: {error}") from None
 
     # simulate the transistor conversion gain as the gain bench does
-    transistor_ratio, transistor_dark, _ = transistor_gain(folder, header, netlist, cfb_size)
+    transistor_ratio, transistor_dark, _ = transistor_gain(folder, header, netlist)
     parameters.pedestal_v = transistor_dark - float(model.held_output(0.0, parameters))
     try:
         model_ratio = model.two_point_ratio(parameters, LOW_PHOTO_A, HIGH_PHOTO_A)
@@ -438,6 +478,8 @@ def run():
         "transistor_cg_ratio": transistor_ratio,
         "cg_error_pct": error_pct(model_ratio, transistor_ratio),
         "model_small_signal_ratio": model.conversion_gain(parameters) * parameters.cfb,
+        "cfb_ff": parameters.cfb * 1e15,
+        "cfb_wiring_ff": wiring * 1e15,
         "cin_ff": parameters.cin * 1e15,
         "ctia_open_loop_gain": parameters.ctia_gain,
         "sh_open_loop_gain": parameters.sh_gain,

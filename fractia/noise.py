@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+from fractia.gain import MeasurementError, subcircuits
+
 BOLTZMANN = 1.380649e-23
 SAMPLE_SPACING_S = 1.4e-6
 HOLD_SPACING_S = 27.2e-6
@@ -14,12 +16,9 @@ SPECTRUM_NAME = "noise_spectrum.txt"
 TERMS_NAME = "noise_terms.txt"
 HOLD_SPECTRUM_NAME = "noise_hold_spectrum.txt"
 HOLD_TERMS_NAME = "noise_hold_terms.txt"
+NETLIST_NAME = "cells.spice"
 REQUIRED_KEYS = ("temperature_c", "cfb_effective", "c_island", "c1", "c2", "spectrum_gain")
-SELECTED_SWITCHES = ("xpix0.xcore.xmfbsel.", "xpix0.xcore.xmsel.", "xpix0.xcore.xmrst.")
-
-
-class MeasurementError(Exception):
-    pass
+INTEGRATING_COLUMN = "xint.xcol"
 
 
 def read_caps(path):
@@ -72,7 +71,44 @@ def read_spectrum(path):
     return frequency, density
 
 
-def check_terms(path, switches=SELECTED_SWITCHES):
+def switch_roles(x, pix, sel):
+    # name pixel 0's switches by gate and channel nets
+    return {
+        "feedback select": (sel, {pix, x}),
+        "select": (sel, {"col"}),
+        "reset": ("rst", {"col", x}),
+    }
+
+
+def find_switches(lines, roles, prefix):
+    found = {}
+    for role, (gate, channel) in roles.items():
+        matches = []
+        for line in lines:
+            words = line.split()
+            if len(words) > 5 and words[0].startswith("x") and words[5] == "sg13_hv_nmos" \
+                    and words[2] == gate and channel <= {words[1], words[3]}:
+                matches.append(prefix + words[0])
+        if len(matches) != 1:
+            raise MeasurementError(f"found {len(matches)} devices for pixel 0's {role} switch, expected one")
+        found[role] = matches[0]
+    return found
+
+
+def selected_switches(path):
+    # find pixel 0's three switches in the extracted column, or in the schematic pixel
+    bodies = subcircuits(path)
+    if "column" not in bodies:
+        raise MeasurementError(f"{path} holds no column subcircuit")
+    column = bodies["column"]
+    if any("cap_cmim" in line.split() for line in column):
+        return find_switches(column, switch_roles("xpix0_xcore_x", "pix0", "sel0"), "")
+    if "pixel_core" not in bodies:
+        raise MeasurementError(f"{path} holds neither a flat column nor pixel_core")
+    return find_switches(bodies["pixel_core"], switch_roles("x", "pix", "sel"), "xpix0.xcore.")
+
+
+def check_terms(path, switches=None):
     if not os.path.isfile(path):
         raise MeasurementError(f"no noise contributions at {path}")
     terms = {}
@@ -92,13 +128,14 @@ def check_terms(path, switches=SELECTED_SWITCHES):
     bad = [name for name, value in terms.items() if not math.isfinite(value) or value < 0]
     if bad:
         raise MeasurementError(f"negative or undefined noise from {', '.join(sorted(bad)[:5])}")
+
+    # take each selected switch's own total from the integrating column
     found = {}
-    for name, value in terms.items():
-        for switch in switches:
-            if name.endswith(switch + "nsg13_hv_nmos"):
-                found[switch.split(".")[-2]] = value
-    if len(found) != len(switches):
-        raise MeasurementError(f"{path} lacks the selected pixel's switches")
+    for role, device in (switches or {}).items():
+        name = f"onoise_total_n.{INTEGRATING_COLUMN}.{device}.nsg13_hv_nmos"
+        if name not in terms:
+            raise MeasurementError(f"{path} lacks the {role} switch of pixel 0 ({device})")
+        found[role] = terms[name]
     return found
 
 
@@ -167,9 +204,10 @@ def main(argv=None):
     try:
         caps = read_caps(os.path.join(folder, CAPS_NAME))
         frequency, density = read_spectrum(os.path.join(folder, SPECTRUM_NAME))
-        switches = check_terms(os.path.join(folder, TERMS_NAME))
+        devices = selected_switches(os.path.join(folder, NETLIST_NAME))
+        switches = check_terms(os.path.join(folder, TERMS_NAME), devices)
         hold_frequency, hold_density = read_spectrum(os.path.join(folder, HOLD_SPECTRUM_NAME))
-        check_terms(os.path.join(folder, HOLD_TERMS_NAME), switches=())
+        check_terms(os.path.join(folder, HOLD_TERMS_NAME))
         terms = noise_terms(caps, frequency, density, hold_frequency, hold_density)
     except MeasurementError as error:
         print(f"noise: {error}", file=sys.stderr)
@@ -177,8 +215,8 @@ def main(argv=None):
 
     print(f"noise: Cfb {caps['cfb_effective'] * 1e15:.2f} fF, island {caps['c_island'] * 1e15:.2f} fF, "
           f"{caps['temperature_c']:.1f} C", file=sys.stderr)
-    for name, value in sorted(switches.items()):
-        print(f"noise: switch {name} adds {value * 1e6:.2f} uV rms, sign checked", file=sys.stderr)
+    for role, value in switches.items():
+        print(f"noise: {role} switch {devices[role]} adds {value * 1e6:.2f} uV rms, sign checked", file=sys.stderr)
     for name in ("amplifier", "hold", "reset", "sample_hold"):
         print(f"{name}_mv = {terms[name] * 1e3:.4g}")
     print(f"output_mv = {terms['output'] * 1e3:.4g}")

@@ -5,7 +5,24 @@ import pytest
 from fractia import gain
 
 CFB = 1.5e-15 * 16 + 40e-18 * 16
+MIM = CFB
+WIRING = 0.8764e-15 + 0.1e-15
+EXTRACTED = """* column, extracted
+.subckt column pix0 pix1 col sel0 sel1 rst vcn vbp vcp vdda vssa
+X6 xpix1_xcore_x col cap_cmim l=4u w=4u
+X13 xpix0_xcore_x col cap_cmim l=4u w=4u
+X45 xpix0_xcore_x rst col vssa sg13_hv_nmos ad=0.102p pd=1.28u as=0.102p ps=1.28u w=0.3u l=0.45u
+X77 pix0 sel0 xpix0_xcore_x vssa sg13_hv_nmos w=0.5u l=0.5u
+Cw41 col xpix0_xcore_x 8.764e-16
+Cw42 xpix0_xcore_x col 1e-16
+Cw43 col xpix1_xcore_x 9.1e-16
+Cw530 vssa xpix0_xcore_x 9.0295e-16
+.ends column
+"""
 NETLIST = """* cells
+.subckt column pix0 col sel0 rst vcn vbp vcp vdda vssa
+XPIX0 pix0 col sel0 rst vcn vssa pixel
+.ends column
 .subckt pixel_core gate pix col sel rst vcn vssa
 XMIN n1 gate vssa vssa sg13_hv_nmos w=2u l=1u
 XCFB x col cap_cmim w=4u l=4u
@@ -91,19 +108,62 @@ def test_garbled_figure_fails(tmp_path, capsys):
     assert "not a number" in capsys.readouterr().err
 
 
+def test_extracted_gain_divides_by_mim_and_wiring(tmp_path, capsys):
+    print("gain: extracted column, held levels exactly 1/(MIM + wiring) apart")
+    cfb = MIM + WIRING
+    low = 0.5 + 0.3e-9 * 20e-6 / cfb
+    high = 0.5 + 1.05e-9 * 20e-6 / cfb
+    assert gain.main(list(write_case(tmp_path, run_log(low, high), EXTRACTED))) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["cg_ratio"]) == pytest.approx(1.0, rel=1e-5)
+    assert float(lines["cfb_ff"]) == pytest.approx(25.6164, rel=1e-5)
+    assert float(lines["cfb_mim_ff"]) == pytest.approx(24.64, rel=1e-5)
+    assert float(lines["cfb_wiring_ff"]) == pytest.approx(0.9764, rel=1e-5)
+
+
+def test_extracted_gain_against_the_mim_alone_reads_high(tmp_path, capsys):
+    print("gain: extracted column, held levels 1/MIM apart read 4% high")
+    log = run_log(held(1.0, 0.3e-9), held(1.0, 1.05e-9))
+    assert gain.main(list(write_case(tmp_path, log, EXTRACTED))) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["cg_ratio"]) == pytest.approx((MIM + WIRING) / MIM, rel=1e-5)
+
+
+def test_extracted_without_pixel_0_mim_fails(tmp_path, capsys):
+    print("gain: extracted column without pixel 0's MIM")
+    netlist = EXTRACTED.replace("X13 xpix0_xcore_x col cap_cmim l=4u w=4u\n", "")
+    assert gain.main(list(write_case(tmp_path, run_log(0.7, 1.3), netlist))) == 1
+    assert "found 0 cap_cmim" in capsys.readouterr().err
+
+
+def test_extracted_garbled_wiring_fails(tmp_path, capsys):
+    print("gain: extracted wiring capacitor with no number")
+    netlist = EXTRACTED.replace("Cw41 col xpix0_xcore_x 8.764e-16", "Cw41 col xpix0_xcore_x 8.764e-1.6")
+    assert gain.main(list(write_case(tmp_path, run_log(0.7, 1.3), netlist))) == 1
+    assert "not a SPICE number" in capsys.readouterr().err
+
+
 def test_netlist_without_pixel_capacitor_fails(tmp_path, capsys):
-    print("gain: netlist with no cap_cmim in a pixel")
+    print("gain: schematic with no cap_cmim in the pixel")
     netlist = NETLIST.replace("XCFB x col cap_cmim w=4u l=4u\n", "")
     assert gain.main(list(write_case(tmp_path, run_log(0.7, 1.3), netlist))) == 1
-    assert "no cap_cmim in a pixel" in capsys.readouterr().err
+    assert "found 0 cap_cmim" in capsys.readouterr().err
 
 
-def test_two_pixel_capacitor_sizes_fail(tmp_path, capsys):
-    print("gain: pixel with two different cap_cmim sizes")
+def test_two_feedback_capacitors_fail(tmp_path, capsys):
+    print("gain: pixel with two cap_cmim from x to col")
     netlist = NETLIST.replace("XCFB x col cap_cmim w=4u l=4u\n",
-                              "XCFB x col cap_cmim w=4u l=4u\nXCEX x vssa cap_cmim w=5u l=5u\n")
+                              "XCFB x col cap_cmim w=4u l=4u\nXCEX col x cap_cmim w=5u l=5u\n")
     assert gain.main(list(write_case(tmp_path, run_log(0.7, 1.3), netlist))) == 1
-    assert "ambiguous" in capsys.readouterr().err
+    assert "found 2 cap_cmim" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    print("gain: no cells.spice")
+    log_path = tmp_path / "run.log"
+    log_path.write_text(run_log(0.7, 1.3))
+    assert gain.main([str(log_path), str(tmp_path / "cells.spice")]) == 1
+    assert "no netlist" in capsys.readouterr().err
 
 
 def test_no_folder_fails(monkeypatch):

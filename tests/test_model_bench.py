@@ -6,9 +6,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fractia import gain, model_bench
+from fractia import model_bench
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+EXTRACTED = """* column, extracted
+.subckt column pix0 pix1 col sel0 sel1 rst vcn vbp vcp vdda vssa
+X6 xpix1_xcore_x col cap_cmim l=4u w=4u
+X13 xpix0_xcore_x col cap_cmim l=4u w=4u
+X29 xpix0_xcore_n1 pix0 vssa vssa sg13_hv_nmos w=2u l=1u
+Cw41 col xpix0_xcore_x 8.764e-16
+Cw62 col xpix1_xcore_x 6.8241e-16
+.ends column
+"""
 NETLIST = """* cells
 .subckt pixel_core gate pix col sel rst vcn vssa
 XMIN n1 gate vssa vssa sg13_hv_nmos w=2u l=1u
@@ -99,8 +109,7 @@ def test_non_inverting_hold_amplifier_fails():
 def test_ctia_loop_reads_gain_and_input_capacitance():
     print("model bench: CTIA of gain 5000 with a divider of 0.4")
     figures = {"divider": 0.4, "divider_phase": 0.0, "cap_carea": 1.5e-15}
-    result = model_bench.ctia_loop(figures, ctia_table(5000.0), (4e-6, 4e-6))
-    assert result["cfb"] == pytest.approx(24.64e-15, rel=1e-9)
+    result = model_bench.ctia_loop(figures, ctia_table(5000.0), 24.64e-15)
     assert result["cin"] == pytest.approx(1.5 * 24.64e-15, rel=1e-9)
     assert result["ctia_gain"] == pytest.approx(5000.0, rel=1e-3)
 
@@ -110,7 +119,7 @@ def test_ctia_loop_with_wrong_sign_fails():
     table = ctia_table()
     table[:, 3] = 1.2 - table[:, 3]
     with pytest.raises(model_bench.BenchError, match="not above 1"):
-        model_bench.ctia_loop({"divider": 0.4, "divider_phase": 0.0, "cap_carea": 1.5e-15}, table, (4e-6, 4e-6))
+        model_bench.ctia_loop({"divider": 0.4, "divider_phase": 0.0, "cap_carea": 1.5e-15}, table, 24.64e-15)
 
 
 def test_ctia_sweep_cut_short_fails():
@@ -118,14 +127,13 @@ def test_ctia_sweep_cut_short_fails():
     table = ctia_table()
     with pytest.raises(model_bench.BenchError, match="short of the full swing"):
         model_bench.ctia_loop({"divider": 0.4, "divider_phase": 0.0, "cap_carea": 1.5e-15}, table[table[:, 0] < 1.0],
-                              (4e-6, 4e-6))
+                              24.64e-15)
 
 
 def test_ctia_divider_above_one_fails():
     print("model bench: divider of 1.3")
     with pytest.raises(model_bench.BenchError, match="divider"):
-        model_bench.ctia_loop({"divider": 1.3, "divider_phase": 0.0, "cap_carea": 1.5e-15}, ctia_table(),
-                              (4e-6, 4e-6))
+        model_bench.ctia_loop({"divider": 1.3, "divider_phase": 0.0, "cap_carea": 1.5e-15}, ctia_table(), 24.64e-15)
 
 
 def test_failed_measure_fails():
@@ -224,8 +232,63 @@ def test_without_signoff_environment_fails(monkeypatch, capsys):
     assert "run this through signoff sim" in capsys.readouterr().err
 
 
-def test_feedback_size_is_the_gain_bench_reading(tmp_path):
-    print("model bench: Cfb read as the gain bench reads it")
+def test_ctia_input_capacitance_takes_the_deck_pixel_mim():
+    print("model bench: divider of 0.5 against a 20 fF and a 30 fF pixel MIM")
+    figures = {"divider": 0.5, "divider_phase": 0.0, "cap_carea": 1.5e-15}
+    assert model_bench.ctia_loop(figures, ctia_table(), 20e-15)["cin"] == pytest.approx(20e-15, rel=1e-9)
+    assert model_bench.ctia_loop(figures, ctia_table(), 30e-15)["cin"] == pytest.approx(30e-15, rel=1e-9)
+
+
+def test_schematic_cfb_is_the_gain_bench_reading(tmp_path):
+    print("model bench: schematic Cfb read as the gain bench reads it")
     path = tmp_path / "cells.spice"
-    path.write_text(NETLIST)
-    assert gain.feedback_size(str(path)) == (4e-6, 4e-6)
+    path.write_text(".subckt column pix0 col\nXPIX0 pix0 col pixel\n.ends column\n" + NETLIST)
+    assert model_bench.feedback(str(path), 1.5e-15) == (pytest.approx(24.64e-15, rel=1e-9), 0.0)
+    assert model_bench.pixel_source(str(path)) == (str(path), "")
+    assert model_bench.pixel_feedback(str(path), 1.5e-15) == pytest.approx(24.64e-15, rel=1e-9)
+
+
+def test_extracted_cfb_adds_the_wiring_of_pixel_0(tmp_path):
+    print("model bench: extracted Cfb of pixel 0, MIM and wiring")
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED)
+    cfb, wiring = model_bench.feedback(str(path), 1.5e-15)
+    assert cfb == pytest.approx(25.5164e-15, rel=1e-9)
+    assert wiring == pytest.approx(0.8764e-15, rel=1e-9)
+
+
+def test_extracted_column_takes_the_schematic_pixel(tmp_path, monkeypatch):
+    print("model bench: flat extracted column, pixel_core from the schematic")
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED)
+    monkeypatch.chdir(ROOT)
+    pixel_path, include = model_bench.pixel_source(str(path))
+    assert pixel_path == str(ROOT / model_bench.PIXEL_SCHEMATIC)
+    assert include == f'.include "{pixel_path}"'
+    assert model_bench.pixel_feedback(pixel_path, 1.5e-15) == pytest.approx(24.64e-15, rel=1e-9)
+
+
+def test_pixel_schematic_without_pixel_core_fails(tmp_path, monkeypatch):
+    print("model bench: extracted column beside a pixel file that lacks pixel_core")
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED)
+    monkeypatch.setattr(model_bench, "PIXEL_SCHEMATIC", str(path))
+    with pytest.raises(model_bench.BenchError, match="no pixel_core"):
+        model_bench.pixel_source(str(path))
+
+
+def test_extracted_column_without_pixel_0_mim_fails(tmp_path):
+    print("model bench: extracted column without pixel 0's MIM")
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED.replace("X13 xpix0_xcore_x col cap_cmim l=4u w=4u\n", ""))
+    with pytest.raises(model_bench.BenchError, match="found 0 cap_cmim from x of pixel 0"):
+        model_bench.feedback(str(path), 1.5e-15)
+
+
+def test_missing_pixel_schematic_fails(tmp_path, monkeypatch):
+    print("model bench: extracted column and no pixel schematic")
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED)
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(model_bench.BenchError, match="no netlist"):
+        model_bench.pixel_source(str(path))

@@ -14,10 +14,43 @@ CAPS = {"temperature_c": 85.0, "cfb_effective": 25e-15, "c_island": 62e-15,
         "c1": 200e-15, "c2": 200e-15, "spectrum_gain": 1.0}
 TERMS = """inoise_total = 2.1e-06
 onoise_total = 3.0e-04
-onoise_total_n.xcol.xpix0.xcore.xmin.nsg13_hv_nmos = 2.3e-04
-onoise_total_n.xcol.xpix0.xcore.xmfbsel.nsg13_hv_nmos = 4.3e-05
-onoise_total_n.xcol.xpix0.xcore.xmsel.nsg13_hv_nmos = 6.9e-06
-onoise_total_n.xcol.xpix0.xcore.xmrst.nsg13_hv_nmos = 1.6e-05
+onoise_total_n.xheld.xcol.xpix0.xcore.xmfbsel.nsg13_hv_nmos = 0.0
+onoise_total_n.xint.xcol.xpix0.xcore.xmin.nsg13_hv_nmos = 2.3e-04
+onoise_total_n.xint.xcol.xpix0.xcore.xmfbsel.nsg13_hv_nmos = 4.3e-05
+onoise_total_n.xint.xcol.xpix0.xcore.xmsel.nsg13_hv_nmos = 6.9e-06
+onoise_total_n.xint.xcol.xpix0.xcore.xmrst.nsg13_hv_nmos = 1.6e-05
+"""
+SCHEMATIC = """.subckt column pix0 col sel0 rst vcn vbp vcp vdda vssa
+XPIX0 pix0 col sel0 rst vcn vssa pixel
+.ends column
+.subckt pixel_core gate pix col sel rst vcn vssa
+XMIN n1 gate vssa vssa sg13_hv_nmos w=2u l=1u
+XMCAS n2 vcn n1 vssa sg13_hv_nmos w=1u l=1u
+XMSEL col sel n2 vssa sg13_hv_nmos w=0.6u l=0.5u
+XMFBSEL x sel pix vssa sg13_hv_nmos w=0.5u l=0.5u
+XCFB x col cap_cmim w=4u l=4u
+XMRST col rst x vssa sg13_hv_nmos w=0.3u l=0.45u
+.ends pixel_core
+"""
+EXTRACTED = """.subckt column pix0 pix1 col sel0 sel1 rst vcn vbp vcp vdda vssa
+X13 xpix0_xcore_x col cap_cmim l=4u w=4u
+X29 xpix0_xcore_n1 pix0 vssa vssa sg13_hv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=1u
+X45 xpix0_xcore_x rst col vssa sg13_hv_nmos w=0.3u l=0.45u
+X46 xpix1_xcore_x rst col vssa sg13_hv_nmos w=0.3u l=0.45u
+X60 col sel0 xpix0_xcore_n2 vssa sg13_hv_nmos w=0.6u l=0.5u
+X61 col sel1 xpix1_xcore_n2 vssa sg13_hv_nmos w=0.6u l=0.5u
+X77 pix0 sel0 xpix0_xcore_x vssa sg13_hv_nmos
++ w=0.5u l=0.5u
+X78 pix1 sel1 xpix1_xcore_x vssa sg13_hv_nmos w=0.5u l=0.5u
+Cw41 col xpix0_xcore_x 8.764e-16
+.ends column
+"""
+EXTRACTED_TERMS = """onoise_total = 3.0e-04
+onoise_total_n.xint.xcol.x29.nsg13_hv_nmos = 2.3e-04
+onoise_total_n.xint.xcol.x77.nsg13_hv_nmos = 4.3e-05
+onoise_total_n.xint.xcol.x60.nsg13_hv_nmos = 6.9e-06
+onoise_total_n.xint.xcol.x45.nsg13_hv_nmos = 1.6e-05
+onoise_total_n.xint.xcol.x78.nsg13_hv_nmos = 0.0
 """
 
 
@@ -26,7 +59,7 @@ def write_spectrum(path, frequency, density):
 
 
 def run_folder(folder, caps=None, density=None, frequency=None, terms=TERMS, hold_density=None,
-               hold_frequency=None):
+               hold_frequency=None, netlist=SCHEMATIC):
     caps = CAPS if caps is None else caps
     frequency = np.geomspace(100.0, 1e9, 141) if frequency is None else frequency
     density = np.full_like(frequency, 1e-15) if density is None else density
@@ -37,6 +70,7 @@ def run_folder(folder, caps=None, density=None, frequency=None, terms=TERMS, hol
     write_spectrum(folder / noise.HOLD_SPECTRUM_NAME, hold_frequency, hold_density)
     (folder / noise.TERMS_NAME).write_text(terms)
     (folder / noise.HOLD_TERMS_NAME).write_text("onoise_total = 1.0e-04\n")
+    (folder / noise.NETLIST_NAME).write_text(netlist)
     return folder
 
 
@@ -129,6 +163,55 @@ def test_missing_switch_fails(tmp_path):
     print("noise: contributions without the reset switch")
     terms = "".join(line + "\n" for line in TERMS.splitlines() if "xmrst" not in line)
     assert noise.main([str(run_folder(tmp_path, terms=terms))]) == 1
+
+
+def test_schematic_switches_are_found_by_their_nets(tmp_path):
+    print("noise: pixel 0's switches in the schematic pixel")
+    run_folder(tmp_path)
+    devices = noise.selected_switches(str(tmp_path / noise.NETLIST_NAME))
+    assert devices == {"feedback select": "xpix0.xcore.xmfbsel", "select": "xpix0.xcore.xmsel",
+                       "reset": "xpix0.xcore.xmrst"}
+    found = noise.check_terms(str(tmp_path / noise.TERMS_NAME), devices)
+    assert found == {"feedback select": 4.3e-05, "select": 6.9e-06, "reset": 1.6e-05}
+
+
+def test_extracted_switches_are_found_by_their_nets(tmp_path, capsys):
+    print("noise: pixel 0's switches in the extracted column, beside pixel 1's")
+    run_folder(tmp_path, terms=EXTRACTED_TERMS, netlist=EXTRACTED)
+    devices = noise.selected_switches(str(tmp_path / noise.NETLIST_NAME))
+    assert devices == {"feedback select": "x77", "select": "x60", "reset": "x45"}
+    found = noise.check_terms(str(tmp_path / noise.TERMS_NAME), devices)
+    assert found == {"feedback select": 4.3e-05, "select": 6.9e-06, "reset": 1.6e-05}
+    assert noise.main([str(tmp_path)]) == 0
+    assert "feedback select switch x77 adds 43.00 uV" in capsys.readouterr().err
+
+
+def test_extracted_negative_switch_noise_fails(tmp_path):
+    print("noise: the extracted feedback select with negative noise")
+    terms = EXTRACTED_TERMS.replace("x77.nsg13_hv_nmos = 4.3e-05", "x77.nsg13_hv_nmos = -4.3e-05")
+    assert noise.main([str(run_folder(tmp_path, terms=terms, netlist=EXTRACTED))]) == 1
+
+
+def test_extracted_switch_without_a_term_fails(tmp_path, capsys):
+    print("noise: the extracted reset switch has no contribution")
+    terms = EXTRACTED_TERMS.replace("onoise_total_n.xint.xcol.x45.nsg13_hv_nmos = 1.6e-05\n", "")
+    assert noise.main([str(run_folder(tmp_path, terms=terms, netlist=EXTRACTED))]) == 1
+    assert "lacks the reset switch" in capsys.readouterr().err
+
+
+def test_extracted_column_without_its_feedback_select_fails(tmp_path, capsys):
+    print("noise: the extracted column has no device from pix0 to x")
+    netlist = EXTRACTED.replace("X77 pix0 sel0 xpix0_xcore_x", "X77 pix0 sel0 xpix0_xcore_n2")
+    assert noise.main([str(run_folder(tmp_path, terms=EXTRACTED_TERMS, netlist=netlist))]) == 1
+    assert "found 0 devices for pixel 0's feedback select" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    print("noise: run folder without cells.spice")
+    run_folder(tmp_path)
+    (tmp_path / noise.NETLIST_NAME).unlink()
+    assert noise.main([str(tmp_path)]) == 1
+    assert "no netlist" in capsys.readouterr().err
 
 
 def test_garbled_caps_fail(tmp_path):
