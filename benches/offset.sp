@@ -1,4 +1,4 @@
-* Dark level and offset after delta-difference sampling
+* Dark level and code offset after delta-difference sampling
 
 .include design/bias.spice
 .include design/column.spice
@@ -57,8 +57,11 @@ Xlss samps samp sampb pd vddl 0 vdda 0 level_up
 Xlst tracks track trackb pd vddl 0 vdda 0 level_up
 Xlsh holds hold holdb pd vddl 0 vdda 0 level_up
 
-* hold the ramp at V0
-Vramp rampsrc 0 0.5
+* ramp from V0 once the row is released
+* The ramp rests at V0 through the phases and then rises 5 mV per 100 ns
+* cycle from 22.6 us, where the controller raises RAMP_GO. 2.5 us reaches
+* 125 mV, well past the dark level and the comparator's offset.
+Vramp rampsrc 0 pwl(0 0.5 22.6u 0.5 25.1u 0.625)
 Rramp rampsrc ramp 1k
 
 * connect the column and the sample-and-hold
@@ -79,12 +82,22 @@ Xld comp compl vddl 0 level_down
 
 .control
 set num_threads=1
-save vout
-tran 5n 22.6u 0 20n
+save vout ramp compl vddl
+tran 5n 25.1u 0 10n
 
 * take the held level before the conversion
 meas tran dark_v find v(vout) at=22.55u
-let offset = (dark_v - 0.5) * 1000
+let dark = (dark_v - 0.5) * 1000
+echo "dark_mv = $&dark"
+
+* take the ramp level at the comparator's edge
+* The edge is read at the logic side of level_down, where the controller
+* samples it. The code's offset is that level less V0, so it holds the dark
+* level, the comparator's offset and its delay at 5 mV per cycle.
+let logic_half = v(vddl)[0] / 2
+meas tran t_edge when v(compl)=$&logic_half rise=1 from=22.6u
+meas tran ramp_edge find v(ramp) at=t_edge
+let offset = (ramp_edge - 0.5) * 1000
 echo "offset_mv = $&offset"
 .endc
 .end

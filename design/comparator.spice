@@ -3,37 +3,45 @@
 .subckt comparator ramp vin out pd vbn vbp vdda vssa
 
 * tail
-Xtail1 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u     $ pMOS bias unit, 1 uA
-Xtail2 tail vbp vdda vdda sg13_hv_pmos w=2u l=4u     $ pMOS bias unit, 2 uA in all, no cascode for headroom at 1.75 V
+* One short device on vbp gives about nine times a bias unit's current with
+* half a unit's gate area, so vbp carries less gate load than before.
+Xtail tail vbp vdda vdda sg13_hv_pmos w=4u l=1u      $ about 9 uA, no cascode for headroom at 1.75 V
 
 * input pair, n-well on the common source
-Xinv d1 vin tail tail sg13_hv_pmos w=5u l=1u         $ weak inversion, Vsg near Vth leaves the tail 0.2 V at 1.75 V, slow
-Xinr d2 ramp tail tail sg13_hv_pmos w=5u l=1u        $ same as Xinv
+Xinv d1 vin tail tail sg13_hv_pmos w=30u l=2u        $ 60 um2, 0.8 mV of pair offset, weak inversion for gm per uA
+Xinr d2 ramp tail tail sg13_hv_pmos w=30u l=2u       $ same as Xinv
 
 * first-stage load
 * Diode loads with a smaller cross-coupled pair give a gain of a few on
 * nodes that never saturate. A mirror load sat near the tail before the
 * crossing and took 190 ns to come back at 5 mV per 100 ns.
-Xd1 d1 d1 vssa vssa sg13_hv_nmos w=1u l=2u           $ diode, 2 um2 against Vth mismatch
-Xd2 d2 d2 vssa vssa sg13_hv_nmos w=1u l=2u           $ same as Xd1
-Xx1 d1 d2 vssa vssa sg13_hv_nmos w=0.7u l=2u         $ 0.7 of the diode, to stay clear of latching under Vth mismatch
-Xx2 d2 d1 vssa vssa sg13_hv_nmos w=0.7u l=2u         $ same as Xx1
+* The loads are long, so that their gm per uA is a fraction of the pair's
+* and their Vth mismatch reaches the input divided down.
+Xd1 d1 d1 vssa vssa sg13_hv_nmos w=2u l=6u           $ diode, 12 um2, low gm per uA
+Xd2 d2 d2 vssa vssa sg13_hv_nmos w=2u l=6u           $ same as Xd1
+Xx1 d1 d2 vssa vssa sg13_hv_nmos w=1.4u l=6u         $ 0.7 of the diode, to stay clear of latching under Vth mismatch
+Xx2 d2 d1 vssa vssa sg13_hv_nmos w=1.4u l=6u         $ same as Xx1
 
 * second stage, both sides mirrored
 * Both sides are taken so that o2 balances at zero input at every corner.
 * One side against a bias unit left the trip point 2 to 4 mV off.
-Xma ca d1 vssa vssa sg13_hv_nmos w=0.8u l=0.5u       $ about 1.1 uA at balance, short for a light load on d1
-Xmb cb d2 vssa vssa sg13_hv_nmos w=0.8u l=0.5u       $ same as Xma
-Xca pm vbn ca vssa sg13_hv_nmos w=1u l=0.5u          $ cascode on vbn keeps Miller charge off d1
-Xcb o2 vbn cb vssa sg13_hv_nmos w=1u l=0.5u          $ cascode on vbn keeps Miller charge off d2
-Xpd pm pm vdda vdda sg13_hv_pmos w=1u l=2u           $ narrow for a light o2, long for output resistance
-Xpo o2 pm vdda vdda sg13_hv_pmos w=1u l=2u           $ same as Xpd
+Xma ca d1 vssa vssa sg13_hv_nmos w=2u l=4u           $ 8 um2 against Vth mismatch, about 3 uA at balance
+Xmb cb d2 vssa vssa sg13_hv_nmos w=2u l=4u           $ same as Xma
+* The cascodes' overlap couples the o2 swing into vbn, and through the bias
+* into vbp and the sample-and-hold's load. At 1 um they limited the 3 uA
+* and the trip came 1 mV early, so they are 4 um and no wider.
+Xca pm vbn ca vssa sg13_hv_nmos w=4u l=0.5u          $ carries 3 uA with margin at slow
+Xcb o2 vbn cb vssa sg13_hv_nmos w=4u l=0.5u          $ same as Xca
+Xpd pm pm vdda vdda sg13_hv_pmos w=2u l=2u           $ narrow for a light o2, long for output resistance
+Xpo o2 pm vdda vdda sg13_hv_pmos w=2u l=2u           $ same as Xpd
 
 * threshold stage
 * o2 rests near VSSA and only has to rise to the Vgs of Xdt at 1 uA, which
 * tracks the corners. A logic threshold reached from VDDA cost 70 ns.
 Xdt o3 o2 vssa vssa sg13_hv_nmos w=1.2u l=0.5u       $ small gate on o2, low Vgs at 1 uA
-Xdl o3 vbp vdda vdda sg13_hv_pmos w=2u l=4u          $ pMOS bias unit, draws 1 uA only after the crossing
+* Xdl is small because a bias unit here passed the 3 V fall of o3 into vbp,
+* which moved VOUT through the sample-and-hold's load by several mV.
+Xdl o3 vbp vdda vdda sg13_hv_pmos w=0.5u l=1u        $ bias unit's W/L, a sixteenth of its gate
 
 * output NOR with power-down
 * The NOR holds out at VSSA while pd is high and o3 floats.
