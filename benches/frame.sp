@@ -7,6 +7,10 @@
 * CPU at 1e-4. The held levels it measures move by far less than a code.
 .options reltol=1e-3
 
+* Use the KLU solver, which took 14% less time than the default one over
+* the first 10 us, with the same time points and iterations.
+.options klu
+
 * Give floating nodes a path to ground and every node 10 aF, because the
 * operating point failed at the slow corner with the row selects all off.
 * The 1 Tohm shunt takes under 1 pA from a pixel, 0.1% of its photocurrent.
@@ -29,6 +33,8 @@ vvssd VSSD 0 0
 vlevel_vdd level_vdd 0 {vdd}
 vlevel_vddd level_vddd 0 {vddd}
 vlevel_light level_light 0 {i_light}
+vlevel_integrate level_integrate 0 {t_integrate}
+vlevel_carea level_carea 0 {cap_carea}
 
 * Clock and power-down from 50 ohm with 1 ns edges
 vclk clk_source 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
@@ -107,11 +113,19 @@ xload_ramp_go load_ramp_go RAMP_GO VLOAD VSSD sg13g2_inv_1
 
 .control
 set num_threads=1
-save level_vdd level_vddd level_light VOUT RAMP RAMP_GO VALID PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 xdut.track_hv
+
+* Keep ngspice's truncation tolerance of 7. With d_cosim and its bridges in
+* the deck ngspice lowers it to 1 for the whole circuit, which cost 1.5 times
+* the time points and 15 times the rejected steps.
+set xtrtol=7
+
+save level_vdd level_vddd level_light level_integrate level_carea VOUT RAMP RAMP_GO VALID PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 xdut.track_hv
 tran 5n 105u 0 10n
 let vdd_half = v(level_vdd)[0] / 2
 let vddd_half = v(level_vddd)[0] / 2
 let i_light = v(level_light)[0]
+let integration_s = v(level_integrate)[0]
+let cap_carea = v(level_carea)[0]
 
 * Wake-up: last departure of VOUT from 2 mV of its level at row 0's track
 * The level is read 10 ns before the track switch moves, so its kick is not counted.
@@ -148,25 +162,18 @@ repeat 8
   let bit = bit + 1
 end
 
-* Codes against the charge over the corner's Cfb, and against their own held levels
-let cfb = @c.xdut.xcolumn.xpix0.xcore.xcfb.c1[capacitance]
-let ideal_code = i_light * 20u / cfb / 5m
-let error0_pct = abs(row0_code - ideal_code) / ideal_code * 100
-let error1_pct = abs(row1_code - ideal_code) / ideal_code * 100
+* Codes against their own held levels
+* The codes against the charge over the extracted Cfb are taken by the post
+* script, which reads each pixel's Cfb from the simulated netlist.
 let error0_lsb = abs(row0_code + 0.5 - (held0 - 0.5) / 5m)
 let error1_lsb = abs(row1_code + 0.5 - (held1 - 0.5) / 5m)
-let code_error_pct = error0_pct
-if error1_pct gt error0_pct
-  let code_error_pct = error1_pct
-end
 let code_error_lsb = error0_lsb
 if error1_lsb gt error0_lsb
   let code_error_lsb = error1_lsb
 end
 let first_row_mv = abs(held0 - held1) * 1e3
-let cfb_ff = cfb * 1e15
-print held0 held1 row0_code row1_code ideal_code cfb_ff
-print wake_us code_error_pct code_error_lsb first_row_mv
+print held0 held1 row0_code row1_code i_light integration_s cap_carea
+print wake_us code_error_lsb first_row_mv
 .endc
 
 .end

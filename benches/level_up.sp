@@ -1,7 +1,6 @@
 Level shifters to VDDA, toggling and held
 
 .include design/level_up.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Supplies
 * vddc stands for the controller's switched rail. It drops to 0 in the
@@ -28,77 +27,60 @@ Rclkb clkbsrc clkb 50
 * Loads: a select line with its row's switch gates and run, the reset
 * line of 16 pixels, and the sample-and-hold's switch pairs.
 Xbuf_sel0 in_sel0 clk vddc 0 sg13g2_buf_1
-Xsel0 in_sel0 out_sel0 outb_sel0 pd_hv vddc 0 vdda 0 level_up
+Xsel0 in_sel0 out_sel0 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel0 out_sel0 0 cparasitic c=30f
-XCoutb_sel0 outb_sel0 0 cparasitic c=5f
 Xbuf_sel1 in_sel1 clkb vddc 0 sg13g2_buf_1
-Xsel1 in_sel1 out_sel1 outb_sel1 pd_hv vddc 0 vdda 0 level_up
+Xsel1 in_sel1 out_sel1 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel1 out_sel1 0 cparasitic c=30f
-XCoutb_sel1 outb_sel1 0 cparasitic c=5f
 Xbuf_sel2 in_sel2 clk vddc 0 sg13g2_buf_1
-Xsel2 in_sel2 out_sel2 outb_sel2 pd_hv vddc 0 vdda 0 level_up
+Xsel2 in_sel2 out_sel2 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel2 out_sel2 0 cparasitic c=30f
-XCoutb_sel2 outb_sel2 0 cparasitic c=5f
 Xbuf_sel3 in_sel3 clkb vddc 0 sg13g2_buf_1
-Xsel3 in_sel3 out_sel3 outb_sel3 pd_hv vddc 0 vdda 0 level_up
+Xsel3 in_sel3 out_sel3 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel3 out_sel3 0 cparasitic c=30f
-XCoutb_sel3 outb_sel3 0 cparasitic c=5f
 Xbuf_sel4 in_sel4 clk vddc 0 sg13g2_buf_1
-Xsel4 in_sel4 out_sel4 outb_sel4 pd_hv vddc 0 vdda 0 level_up
+Xsel4 in_sel4 out_sel4 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel4 out_sel4 0 cparasitic c=30f
-XCoutb_sel4 outb_sel4 0 cparasitic c=5f
 Xbuf_sel5 in_sel5 clkb vddc 0 sg13g2_buf_1
-Xsel5 in_sel5 out_sel5 outb_sel5 pd_hv vddc 0 vdda 0 level_up
+Xsel5 in_sel5 out_sel5 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel5 out_sel5 0 cparasitic c=30f
-XCoutb_sel5 outb_sel5 0 cparasitic c=5f
 Xbuf_sel6 in_sel6 clk vddc 0 sg13g2_buf_1
-Xsel6 in_sel6 out_sel6 outb_sel6 pd_hv vddc 0 vdda 0 level_up
+Xsel6 in_sel6 out_sel6 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel6 out_sel6 0 cparasitic c=30f
-XCoutb_sel6 outb_sel6 0 cparasitic c=5f
 Xbuf_sel7 in_sel7 clkb vddc 0 sg13g2_buf_1
-Xsel7 in_sel7 out_sel7 outb_sel7 pd_hv vddc 0 vdda 0 level_up
+Xsel7 in_sel7 out_sel7 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel7 out_sel7 0 cparasitic c=30f
-XCoutb_sel7 outb_sel7 0 cparasitic c=5f
 Xbuf_sel8 in_sel8 clk vddc 0 sg13g2_buf_1
-Xsel8 in_sel8 out_sel8 outb_sel8 pd_hv vddc 0 vdda 0 level_up
+Xsel8 in_sel8 out_sel8 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel8 out_sel8 0 cparasitic c=30f
-XCoutb_sel8 outb_sel8 0 cparasitic c=5f
 Xbuf_sel9 in_sel9 clkb vddc 0 sg13g2_buf_1
-Xsel9 in_sel9 out_sel9 outb_sel9 pd_hv vddc 0 vdda 0 level_up
+Xsel9 in_sel9 out_sel9 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel9 out_sel9 0 cparasitic c=30f
-XCoutb_sel9 outb_sel9 0 cparasitic c=5f
 Xbuf_sel10 in_sel10 clk vddc 0 sg13g2_buf_1
-Xsel10 in_sel10 out_sel10 outb_sel10 pd_hv vddc 0 vdda 0 level_up
+Xsel10 in_sel10 out_sel10 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel10 out_sel10 0 cparasitic c=30f
-XCoutb_sel10 outb_sel10 0 cparasitic c=5f
 Xbuf_sel11 in_sel11 clkb vddc 0 sg13g2_buf_1
-Xsel11 in_sel11 out_sel11 outb_sel11 pd_hv vddc 0 vdda 0 level_up
+Xsel11 in_sel11 out_sel11 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel11 out_sel11 0 cparasitic c=30f
-XCoutb_sel11 outb_sel11 0 cparasitic c=5f
 Xbuf_sel12 in_sel12 clk vddc 0 sg13g2_buf_1
-Xsel12 in_sel12 out_sel12 outb_sel12 pd_hv vddc 0 vdda 0 level_up
+Xsel12 in_sel12 out_sel12 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel12 out_sel12 0 cparasitic c=30f
-XCoutb_sel12 outb_sel12 0 cparasitic c=5f
 Xbuf_sel13 in_sel13 clkb vddc 0 sg13g2_buf_1
-Xsel13 in_sel13 out_sel13 outb_sel13 pd_hv vddc 0 vdda 0 level_up
+Xsel13 in_sel13 out_sel13 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel13 out_sel13 0 cparasitic c=30f
-XCoutb_sel13 outb_sel13 0 cparasitic c=5f
 Xbuf_sel14 in_sel14 clk vddc 0 sg13g2_buf_1
-Xsel14 in_sel14 out_sel14 outb_sel14 pd_hv vddc 0 vdda 0 level_up
+Xsel14 in_sel14 out_sel14 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel14 out_sel14 0 cparasitic c=30f
-XCoutb_sel14 outb_sel14 0 cparasitic c=5f
 Xbuf_sel15 in_sel15 clkb vddc 0 sg13g2_buf_1
-Xsel15 in_sel15 out_sel15 outb_sel15 pd_hv vddc 0 vdda 0 level_up
+Xsel15 in_sel15 out_sel15 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_sel15 out_sel15 0 cparasitic c=30f
-XCoutb_sel15 outb_sel15 0 cparasitic c=5f
 Xbuf_rst in_rst clk vddc 0 sg13g2_buf_1
 Xrst in_rst out_rst outb_rst pd_hv vddc 0 vdda 0 level_up
 XCout_rst out_rst 0 cparasitic c=60f
 XCoutb_rst outb_rst 0 cparasitic c=5f
 Xbuf_samp in_samp clkb vddc 0 sg13g2_buf_1
-Xsamp in_samp out_samp outb_samp pd_hv vddc 0 vdda 0 level_up
+Xsamp in_samp out_samp pd_hv pdb_hv vddc 0 vdda 0 level_up_single
 XCout_samp out_samp 0 cparasitic c=50f
-XCoutb_samp outb_samp 0 cparasitic c=20f
 Xbuf_track in_track clk vddc 0 sg13g2_buf_1
 Xtrack in_track out_track outb_track pd_hv vddc 0 vdda 0 level_up
 XCout_track out_track 0 cparasitic c=200f
@@ -111,27 +93,30 @@ XCoutb_hold outb_hold 0 cparasitic c=200f
 .control
 set num_threads=1
 save i(vdda) v(vdda) v(vddd) v(pdl) v(pd_hv) v(pdb_hv)
-save v(in_sel0) v(out_sel0) v(outb_sel0)
-save v(in_sel1) v(out_sel1) v(outb_sel1)
-save v(in_sel2) v(out_sel2) v(outb_sel2)
-save v(in_sel3) v(out_sel3) v(outb_sel3)
-save v(in_sel4) v(out_sel4) v(outb_sel4)
-save v(in_sel5) v(out_sel5) v(outb_sel5)
-save v(in_sel6) v(out_sel6) v(outb_sel6)
-save v(in_sel7) v(out_sel7) v(outb_sel7)
-save v(in_sel8) v(out_sel8) v(outb_sel8)
-save v(in_sel9) v(out_sel9) v(outb_sel9)
-save v(in_sel10) v(out_sel10) v(outb_sel10)
-save v(in_sel11) v(out_sel11) v(outb_sel11)
-save v(in_sel12) v(out_sel12) v(outb_sel12)
-save v(in_sel13) v(out_sel13) v(outb_sel13)
-save v(in_sel14) v(out_sel14) v(outb_sel14)
-save v(in_sel15) v(out_sel15) v(outb_sel15)
+save v(in_sel0) v(out_sel0)
+save v(in_sel1) v(out_sel1)
+save v(in_sel2) v(out_sel2)
+save v(in_sel3) v(out_sel3)
+save v(in_sel4) v(out_sel4)
+save v(in_sel5) v(out_sel5)
+save v(in_sel6) v(out_sel6)
+save v(in_sel7) v(out_sel7)
+save v(in_sel8) v(out_sel8)
+save v(in_sel9) v(out_sel9)
+save v(in_sel10) v(out_sel10)
+save v(in_sel11) v(out_sel11)
+save v(in_sel12) v(out_sel12)
+save v(in_sel13) v(out_sel13)
+save v(in_sel14) v(out_sel14)
+save v(in_sel15) v(out_sel15)
 save v(in_rst) v(out_rst) v(outb_rst)
-save v(in_samp) v(out_samp) v(outb_samp)
+save v(in_samp) v(out_samp)
 save v(in_track) v(out_track) v(outb_track)
 save v(in_hold) v(out_hold) v(outb_hold)
-tran 0.25n 3u
+
+* Cap the step at 2 ns rather than at the 0.25 ns print step, which the
+* run took as its maximum step. The edges set their own steps.
+tran 0.25n 3u 0 2n
 
 * Find the logic and analog mid-levels
 * Measures write to /dev/null so that only the summary figures are printed.
@@ -143,76 +128,42 @@ let half_vddd = vddd_v/2
 * Delays in active mode, input pin to output, 50 % to 50 %
 meas tran dr_sel0 trig v(in_sel0) val=$&half_vddd rise=2 targ v(out_sel0) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel0 trig v(in_sel0) val=$&half_vddd fall=2 targ v(out_sel0) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel0 trig v(in_sel0) val=$&half_vddd fall=2 targ v(outb_sel0) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel0 trig v(in_sel0) val=$&half_vddd rise=2 targ v(outb_sel0) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel1 trig v(in_sel1) val=$&half_vddd rise=2 targ v(out_sel1) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel1 trig v(in_sel1) val=$&half_vddd fall=2 targ v(out_sel1) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel1 trig v(in_sel1) val=$&half_vddd fall=2 targ v(outb_sel1) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel1 trig v(in_sel1) val=$&half_vddd rise=2 targ v(outb_sel1) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel2 trig v(in_sel2) val=$&half_vddd rise=2 targ v(out_sel2) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel2 trig v(in_sel2) val=$&half_vddd fall=2 targ v(out_sel2) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel2 trig v(in_sel2) val=$&half_vddd fall=2 targ v(outb_sel2) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel2 trig v(in_sel2) val=$&half_vddd rise=2 targ v(outb_sel2) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel3 trig v(in_sel3) val=$&half_vddd rise=2 targ v(out_sel3) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel3 trig v(in_sel3) val=$&half_vddd fall=2 targ v(out_sel3) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel3 trig v(in_sel3) val=$&half_vddd fall=2 targ v(outb_sel3) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel3 trig v(in_sel3) val=$&half_vddd rise=2 targ v(outb_sel3) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel4 trig v(in_sel4) val=$&half_vddd rise=2 targ v(out_sel4) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel4 trig v(in_sel4) val=$&half_vddd fall=2 targ v(out_sel4) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel4 trig v(in_sel4) val=$&half_vddd fall=2 targ v(outb_sel4) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel4 trig v(in_sel4) val=$&half_vddd rise=2 targ v(outb_sel4) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel5 trig v(in_sel5) val=$&half_vddd rise=2 targ v(out_sel5) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel5 trig v(in_sel5) val=$&half_vddd fall=2 targ v(out_sel5) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel5 trig v(in_sel5) val=$&half_vddd fall=2 targ v(outb_sel5) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel5 trig v(in_sel5) val=$&half_vddd rise=2 targ v(outb_sel5) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel6 trig v(in_sel6) val=$&half_vddd rise=2 targ v(out_sel6) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel6 trig v(in_sel6) val=$&half_vddd fall=2 targ v(out_sel6) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel6 trig v(in_sel6) val=$&half_vddd fall=2 targ v(outb_sel6) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel6 trig v(in_sel6) val=$&half_vddd rise=2 targ v(outb_sel6) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel7 trig v(in_sel7) val=$&half_vddd rise=2 targ v(out_sel7) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel7 trig v(in_sel7) val=$&half_vddd fall=2 targ v(out_sel7) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel7 trig v(in_sel7) val=$&half_vddd fall=2 targ v(outb_sel7) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel7 trig v(in_sel7) val=$&half_vddd rise=2 targ v(outb_sel7) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel8 trig v(in_sel8) val=$&half_vddd rise=2 targ v(out_sel8) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel8 trig v(in_sel8) val=$&half_vddd fall=2 targ v(out_sel8) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel8 trig v(in_sel8) val=$&half_vddd fall=2 targ v(outb_sel8) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel8 trig v(in_sel8) val=$&half_vddd rise=2 targ v(outb_sel8) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel9 trig v(in_sel9) val=$&half_vddd rise=2 targ v(out_sel9) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel9 trig v(in_sel9) val=$&half_vddd fall=2 targ v(out_sel9) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel9 trig v(in_sel9) val=$&half_vddd fall=2 targ v(outb_sel9) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel9 trig v(in_sel9) val=$&half_vddd rise=2 targ v(outb_sel9) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel10 trig v(in_sel10) val=$&half_vddd rise=2 targ v(out_sel10) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel10 trig v(in_sel10) val=$&half_vddd fall=2 targ v(out_sel10) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel10 trig v(in_sel10) val=$&half_vddd fall=2 targ v(outb_sel10) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel10 trig v(in_sel10) val=$&half_vddd rise=2 targ v(outb_sel10) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel11 trig v(in_sel11) val=$&half_vddd rise=2 targ v(out_sel11) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel11 trig v(in_sel11) val=$&half_vddd fall=2 targ v(out_sel11) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel11 trig v(in_sel11) val=$&half_vddd fall=2 targ v(outb_sel11) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel11 trig v(in_sel11) val=$&half_vddd rise=2 targ v(outb_sel11) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel12 trig v(in_sel12) val=$&half_vddd rise=2 targ v(out_sel12) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel12 trig v(in_sel12) val=$&half_vddd fall=2 targ v(out_sel12) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel12 trig v(in_sel12) val=$&half_vddd fall=2 targ v(outb_sel12) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel12 trig v(in_sel12) val=$&half_vddd rise=2 targ v(outb_sel12) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel13 trig v(in_sel13) val=$&half_vddd rise=2 targ v(out_sel13) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel13 trig v(in_sel13) val=$&half_vddd fall=2 targ v(out_sel13) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel13 trig v(in_sel13) val=$&half_vddd fall=2 targ v(outb_sel13) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel13 trig v(in_sel13) val=$&half_vddd rise=2 targ v(outb_sel13) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel14 trig v(in_sel14) val=$&half_vddd rise=2 targ v(out_sel14) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel14 trig v(in_sel14) val=$&half_vddd fall=2 targ v(out_sel14) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel14 trig v(in_sel14) val=$&half_vddd fall=2 targ v(outb_sel14) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel14 trig v(in_sel14) val=$&half_vddd rise=2 targ v(outb_sel14) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel15 trig v(in_sel15) val=$&half_vddd rise=2 targ v(out_sel15) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel15 trig v(in_sel15) val=$&half_vddd fall=2 targ v(out_sel15) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_sel15 trig v(in_sel15) val=$&half_vddd fall=2 targ v(outb_sel15) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_sel15 trig v(in_sel15) val=$&half_vddd rise=2 targ v(outb_sel15) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_rst trig v(in_rst) val=$&half_vddd rise=2 targ v(out_rst) val=$&half_vdda rise=2 > /dev/null
 meas tran df_rst trig v(in_rst) val=$&half_vddd fall=2 targ v(out_rst) val=$&half_vdda fall=2 > /dev/null
 meas tran dbr_rst trig v(in_rst) val=$&half_vddd fall=2 targ v(outb_rst) val=$&half_vdda rise=2 > /dev/null
 meas tran dbf_rst trig v(in_rst) val=$&half_vddd rise=2 targ v(outb_rst) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_samp trig v(in_samp) val=$&half_vddd rise=2 targ v(out_samp) val=$&half_vdda rise=2 > /dev/null
 meas tran df_samp trig v(in_samp) val=$&half_vddd fall=2 targ v(out_samp) val=$&half_vdda fall=2 > /dev/null
-meas tran dbr_samp trig v(in_samp) val=$&half_vddd fall=2 targ v(outb_samp) val=$&half_vdda rise=2 > /dev/null
-meas tran dbf_samp trig v(in_samp) val=$&half_vddd rise=2 targ v(outb_samp) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_track trig v(in_track) val=$&half_vddd rise=2 targ v(out_track) val=$&half_vdda rise=2 > /dev/null
 meas tran df_track trig v(in_track) val=$&half_vddd fall=2 targ v(out_track) val=$&half_vdda fall=2 > /dev/null
 meas tran dbr_track trig v(in_track) val=$&half_vddd fall=2 targ v(outb_track) val=$&half_vdda rise=2 > /dev/null
@@ -229,132 +180,84 @@ meas tran dbf_pd trig v(pdl) val=$&half_vddd rise=1 targ v(pdb_hv) val=$&half_vd
 * Levels settled after an edge, active and after wake-up
 meas tran hi_sel0 find v(out_sel0) at=390n > /dev/null
 meas tran lo_sel0 find v(out_sel0) at=290n > /dev/null
-meas tran bhi_sel0 find v(outb_sel0) at=290n > /dev/null
-meas tran blo_sel0 find v(outb_sel0) at=390n > /dev/null
 meas tran wake_hi_sel0 find v(out_sel0) at=2.39u > /dev/null
 meas tran wake_lo_sel0 find v(out_sel0) at=2.29u > /dev/null
 meas tran pd_max_sel0 max v(out_sel0) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel0 min v(outb_sel0) from=1.1u to=2u > /dev/null
 meas tran hi_sel1 find v(out_sel1) at=290n > /dev/null
 meas tran lo_sel1 find v(out_sel1) at=390n > /dev/null
-meas tran bhi_sel1 find v(outb_sel1) at=390n > /dev/null
-meas tran blo_sel1 find v(outb_sel1) at=290n > /dev/null
 meas tran wake_hi_sel1 find v(out_sel1) at=2.29u > /dev/null
 meas tran wake_lo_sel1 find v(out_sel1) at=2.39u > /dev/null
 meas tran pd_max_sel1 max v(out_sel1) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel1 min v(outb_sel1) from=1.1u to=2u > /dev/null
 meas tran hi_sel2 find v(out_sel2) at=390n > /dev/null
 meas tran lo_sel2 find v(out_sel2) at=290n > /dev/null
-meas tran bhi_sel2 find v(outb_sel2) at=290n > /dev/null
-meas tran blo_sel2 find v(outb_sel2) at=390n > /dev/null
 meas tran wake_hi_sel2 find v(out_sel2) at=2.39u > /dev/null
 meas tran wake_lo_sel2 find v(out_sel2) at=2.29u > /dev/null
 meas tran pd_max_sel2 max v(out_sel2) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel2 min v(outb_sel2) from=1.1u to=2u > /dev/null
 meas tran hi_sel3 find v(out_sel3) at=290n > /dev/null
 meas tran lo_sel3 find v(out_sel3) at=390n > /dev/null
-meas tran bhi_sel3 find v(outb_sel3) at=390n > /dev/null
-meas tran blo_sel3 find v(outb_sel3) at=290n > /dev/null
 meas tran wake_hi_sel3 find v(out_sel3) at=2.29u > /dev/null
 meas tran wake_lo_sel3 find v(out_sel3) at=2.39u > /dev/null
 meas tran pd_max_sel3 max v(out_sel3) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel3 min v(outb_sel3) from=1.1u to=2u > /dev/null
 meas tran hi_sel4 find v(out_sel4) at=390n > /dev/null
 meas tran lo_sel4 find v(out_sel4) at=290n > /dev/null
-meas tran bhi_sel4 find v(outb_sel4) at=290n > /dev/null
-meas tran blo_sel4 find v(outb_sel4) at=390n > /dev/null
 meas tran wake_hi_sel4 find v(out_sel4) at=2.39u > /dev/null
 meas tran wake_lo_sel4 find v(out_sel4) at=2.29u > /dev/null
 meas tran pd_max_sel4 max v(out_sel4) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel4 min v(outb_sel4) from=1.1u to=2u > /dev/null
 meas tran hi_sel5 find v(out_sel5) at=290n > /dev/null
 meas tran lo_sel5 find v(out_sel5) at=390n > /dev/null
-meas tran bhi_sel5 find v(outb_sel5) at=390n > /dev/null
-meas tran blo_sel5 find v(outb_sel5) at=290n > /dev/null
 meas tran wake_hi_sel5 find v(out_sel5) at=2.29u > /dev/null
 meas tran wake_lo_sel5 find v(out_sel5) at=2.39u > /dev/null
 meas tran pd_max_sel5 max v(out_sel5) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel5 min v(outb_sel5) from=1.1u to=2u > /dev/null
 meas tran hi_sel6 find v(out_sel6) at=390n > /dev/null
 meas tran lo_sel6 find v(out_sel6) at=290n > /dev/null
-meas tran bhi_sel6 find v(outb_sel6) at=290n > /dev/null
-meas tran blo_sel6 find v(outb_sel6) at=390n > /dev/null
 meas tran wake_hi_sel6 find v(out_sel6) at=2.39u > /dev/null
 meas tran wake_lo_sel6 find v(out_sel6) at=2.29u > /dev/null
 meas tran pd_max_sel6 max v(out_sel6) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel6 min v(outb_sel6) from=1.1u to=2u > /dev/null
 meas tran hi_sel7 find v(out_sel7) at=290n > /dev/null
 meas tran lo_sel7 find v(out_sel7) at=390n > /dev/null
-meas tran bhi_sel7 find v(outb_sel7) at=390n > /dev/null
-meas tran blo_sel7 find v(outb_sel7) at=290n > /dev/null
 meas tran wake_hi_sel7 find v(out_sel7) at=2.29u > /dev/null
 meas tran wake_lo_sel7 find v(out_sel7) at=2.39u > /dev/null
 meas tran pd_max_sel7 max v(out_sel7) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel7 min v(outb_sel7) from=1.1u to=2u > /dev/null
 meas tran hi_sel8 find v(out_sel8) at=390n > /dev/null
 meas tran lo_sel8 find v(out_sel8) at=290n > /dev/null
-meas tran bhi_sel8 find v(outb_sel8) at=290n > /dev/null
-meas tran blo_sel8 find v(outb_sel8) at=390n > /dev/null
 meas tran wake_hi_sel8 find v(out_sel8) at=2.39u > /dev/null
 meas tran wake_lo_sel8 find v(out_sel8) at=2.29u > /dev/null
 meas tran pd_max_sel8 max v(out_sel8) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel8 min v(outb_sel8) from=1.1u to=2u > /dev/null
 meas tran hi_sel9 find v(out_sel9) at=290n > /dev/null
 meas tran lo_sel9 find v(out_sel9) at=390n > /dev/null
-meas tran bhi_sel9 find v(outb_sel9) at=390n > /dev/null
-meas tran blo_sel9 find v(outb_sel9) at=290n > /dev/null
 meas tran wake_hi_sel9 find v(out_sel9) at=2.29u > /dev/null
 meas tran wake_lo_sel9 find v(out_sel9) at=2.39u > /dev/null
 meas tran pd_max_sel9 max v(out_sel9) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel9 min v(outb_sel9) from=1.1u to=2u > /dev/null
 meas tran hi_sel10 find v(out_sel10) at=390n > /dev/null
 meas tran lo_sel10 find v(out_sel10) at=290n > /dev/null
-meas tran bhi_sel10 find v(outb_sel10) at=290n > /dev/null
-meas tran blo_sel10 find v(outb_sel10) at=390n > /dev/null
 meas tran wake_hi_sel10 find v(out_sel10) at=2.39u > /dev/null
 meas tran wake_lo_sel10 find v(out_sel10) at=2.29u > /dev/null
 meas tran pd_max_sel10 max v(out_sel10) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel10 min v(outb_sel10) from=1.1u to=2u > /dev/null
 meas tran hi_sel11 find v(out_sel11) at=290n > /dev/null
 meas tran lo_sel11 find v(out_sel11) at=390n > /dev/null
-meas tran bhi_sel11 find v(outb_sel11) at=390n > /dev/null
-meas tran blo_sel11 find v(outb_sel11) at=290n > /dev/null
 meas tran wake_hi_sel11 find v(out_sel11) at=2.29u > /dev/null
 meas tran wake_lo_sel11 find v(out_sel11) at=2.39u > /dev/null
 meas tran pd_max_sel11 max v(out_sel11) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel11 min v(outb_sel11) from=1.1u to=2u > /dev/null
 meas tran hi_sel12 find v(out_sel12) at=390n > /dev/null
 meas tran lo_sel12 find v(out_sel12) at=290n > /dev/null
-meas tran bhi_sel12 find v(outb_sel12) at=290n > /dev/null
-meas tran blo_sel12 find v(outb_sel12) at=390n > /dev/null
 meas tran wake_hi_sel12 find v(out_sel12) at=2.39u > /dev/null
 meas tran wake_lo_sel12 find v(out_sel12) at=2.29u > /dev/null
 meas tran pd_max_sel12 max v(out_sel12) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel12 min v(outb_sel12) from=1.1u to=2u > /dev/null
 meas tran hi_sel13 find v(out_sel13) at=290n > /dev/null
 meas tran lo_sel13 find v(out_sel13) at=390n > /dev/null
-meas tran bhi_sel13 find v(outb_sel13) at=390n > /dev/null
-meas tran blo_sel13 find v(outb_sel13) at=290n > /dev/null
 meas tran wake_hi_sel13 find v(out_sel13) at=2.29u > /dev/null
 meas tran wake_lo_sel13 find v(out_sel13) at=2.39u > /dev/null
 meas tran pd_max_sel13 max v(out_sel13) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel13 min v(outb_sel13) from=1.1u to=2u > /dev/null
 meas tran hi_sel14 find v(out_sel14) at=390n > /dev/null
 meas tran lo_sel14 find v(out_sel14) at=290n > /dev/null
-meas tran bhi_sel14 find v(outb_sel14) at=290n > /dev/null
-meas tran blo_sel14 find v(outb_sel14) at=390n > /dev/null
 meas tran wake_hi_sel14 find v(out_sel14) at=2.39u > /dev/null
 meas tran wake_lo_sel14 find v(out_sel14) at=2.29u > /dev/null
 meas tran pd_max_sel14 max v(out_sel14) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel14 min v(outb_sel14) from=1.1u to=2u > /dev/null
 meas tran hi_sel15 find v(out_sel15) at=290n > /dev/null
 meas tran lo_sel15 find v(out_sel15) at=390n > /dev/null
-meas tran bhi_sel15 find v(outb_sel15) at=390n > /dev/null
-meas tran blo_sel15 find v(outb_sel15) at=290n > /dev/null
 meas tran wake_hi_sel15 find v(out_sel15) at=2.29u > /dev/null
 meas tran wake_lo_sel15 find v(out_sel15) at=2.39u > /dev/null
 meas tran pd_max_sel15 max v(out_sel15) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_sel15 min v(outb_sel15) from=1.1u to=2u > /dev/null
 meas tran hi_rst find v(out_rst) at=390n > /dev/null
 meas tran lo_rst find v(out_rst) at=290n > /dev/null
 meas tran bhi_rst find v(outb_rst) at=290n > /dev/null
@@ -365,12 +268,9 @@ meas tran pd_max_rst max v(out_rst) from=1.1u to=2u > /dev/null
 meas tran pd_bmin_rst min v(outb_rst) from=1.1u to=2u > /dev/null
 meas tran hi_samp find v(out_samp) at=290n > /dev/null
 meas tran lo_samp find v(out_samp) at=390n > /dev/null
-meas tran bhi_samp find v(outb_samp) at=390n > /dev/null
-meas tran blo_samp find v(outb_samp) at=290n > /dev/null
 meas tran wake_hi_samp find v(out_samp) at=2.29u > /dev/null
 meas tran wake_lo_samp find v(out_samp) at=2.39u > /dev/null
 meas tran pd_max_samp max v(out_samp) from=1.1u to=2u > /dev/null
-meas tran pd_bmin_samp min v(outb_samp) from=1.1u to=2u > /dev/null
 meas tran hi_track find v(out_track) at=390n > /dev/null
 meas tran lo_track find v(out_track) at=290n > /dev/null
 meas tran bhi_track find v(outb_track) at=290n > /dev/null
@@ -398,24 +298,24 @@ let pd_vdda_na = -1e9*pd_vdda_a
 
 * Take the worst delay over every shifter and edge
 let delay = 0
-let delay = max(delay, max(max(dr_sel0, df_sel0), max(dbr_sel0, dbf_sel0)))
-let delay = max(delay, max(max(dr_sel1, df_sel1), max(dbr_sel1, dbf_sel1)))
-let delay = max(delay, max(max(dr_sel2, df_sel2), max(dbr_sel2, dbf_sel2)))
-let delay = max(delay, max(max(dr_sel3, df_sel3), max(dbr_sel3, dbf_sel3)))
-let delay = max(delay, max(max(dr_sel4, df_sel4), max(dbr_sel4, dbf_sel4)))
-let delay = max(delay, max(max(dr_sel5, df_sel5), max(dbr_sel5, dbf_sel5)))
-let delay = max(delay, max(max(dr_sel6, df_sel6), max(dbr_sel6, dbf_sel6)))
-let delay = max(delay, max(max(dr_sel7, df_sel7), max(dbr_sel7, dbf_sel7)))
-let delay = max(delay, max(max(dr_sel8, df_sel8), max(dbr_sel8, dbf_sel8)))
-let delay = max(delay, max(max(dr_sel9, df_sel9), max(dbr_sel9, dbf_sel9)))
-let delay = max(delay, max(max(dr_sel10, df_sel10), max(dbr_sel10, dbf_sel10)))
-let delay = max(delay, max(max(dr_sel11, df_sel11), max(dbr_sel11, dbf_sel11)))
-let delay = max(delay, max(max(dr_sel12, df_sel12), max(dbr_sel12, dbf_sel12)))
-let delay = max(delay, max(max(dr_sel13, df_sel13), max(dbr_sel13, dbf_sel13)))
-let delay = max(delay, max(max(dr_sel14, df_sel14), max(dbr_sel14, dbf_sel14)))
-let delay = max(delay, max(max(dr_sel15, df_sel15), max(dbr_sel15, dbf_sel15)))
+let delay = max(delay, max(dr_sel0, df_sel0))
+let delay = max(delay, max(dr_sel1, df_sel1))
+let delay = max(delay, max(dr_sel2, df_sel2))
+let delay = max(delay, max(dr_sel3, df_sel3))
+let delay = max(delay, max(dr_sel4, df_sel4))
+let delay = max(delay, max(dr_sel5, df_sel5))
+let delay = max(delay, max(dr_sel6, df_sel6))
+let delay = max(delay, max(dr_sel7, df_sel7))
+let delay = max(delay, max(dr_sel8, df_sel8))
+let delay = max(delay, max(dr_sel9, df_sel9))
+let delay = max(delay, max(dr_sel10, df_sel10))
+let delay = max(delay, max(dr_sel11, df_sel11))
+let delay = max(delay, max(dr_sel12, df_sel12))
+let delay = max(delay, max(dr_sel13, df_sel13))
+let delay = max(delay, max(dr_sel14, df_sel14))
+let delay = max(delay, max(dr_sel15, df_sel15))
 let delay = max(delay, max(max(dr_rst, df_rst), max(dbr_rst, dbf_rst)))
-let delay = max(delay, max(max(dr_samp, df_samp), max(dbr_samp, dbf_samp)))
+let delay = max(delay, max(dr_samp, df_samp))
 let delay = max(delay, max(max(dr_track, df_track), max(dbr_track, dbf_track)))
 let delay = max(delay, max(max(dr_hold, df_hold), max(dbr_hold, dbf_hold)))
 let delay = max(delay, max(max(dr_pd, df_pd), max(dbr_pd, dbf_pd)))
@@ -425,41 +325,41 @@ let delay_ns = 1e9*delay
 let high = 0.95*vdda_v
 let low = 0.05*vdda_v
 let fail_count = 0
-let fail_count = fail_count + (hi_sel0 lt high) + (lo_sel0 gt low) + (bhi_sel0 lt high) + (blo_sel0 gt low)
+let fail_count = fail_count + (hi_sel0 lt high) + (lo_sel0 gt low)
 let fail_count = fail_count + (wake_hi_sel0 lt high) + (wake_lo_sel0 gt low)
-let fail_count = fail_count + (hi_sel1 lt high) + (lo_sel1 gt low) + (bhi_sel1 lt high) + (blo_sel1 gt low)
+let fail_count = fail_count + (hi_sel1 lt high) + (lo_sel1 gt low)
 let fail_count = fail_count + (wake_hi_sel1 lt high) + (wake_lo_sel1 gt low)
-let fail_count = fail_count + (hi_sel2 lt high) + (lo_sel2 gt low) + (bhi_sel2 lt high) + (blo_sel2 gt low)
+let fail_count = fail_count + (hi_sel2 lt high) + (lo_sel2 gt low)
 let fail_count = fail_count + (wake_hi_sel2 lt high) + (wake_lo_sel2 gt low)
-let fail_count = fail_count + (hi_sel3 lt high) + (lo_sel3 gt low) + (bhi_sel3 lt high) + (blo_sel3 gt low)
+let fail_count = fail_count + (hi_sel3 lt high) + (lo_sel3 gt low)
 let fail_count = fail_count + (wake_hi_sel3 lt high) + (wake_lo_sel3 gt low)
-let fail_count = fail_count + (hi_sel4 lt high) + (lo_sel4 gt low) + (bhi_sel4 lt high) + (blo_sel4 gt low)
+let fail_count = fail_count + (hi_sel4 lt high) + (lo_sel4 gt low)
 let fail_count = fail_count + (wake_hi_sel4 lt high) + (wake_lo_sel4 gt low)
-let fail_count = fail_count + (hi_sel5 lt high) + (lo_sel5 gt low) + (bhi_sel5 lt high) + (blo_sel5 gt low)
+let fail_count = fail_count + (hi_sel5 lt high) + (lo_sel5 gt low)
 let fail_count = fail_count + (wake_hi_sel5 lt high) + (wake_lo_sel5 gt low)
-let fail_count = fail_count + (hi_sel6 lt high) + (lo_sel6 gt low) + (bhi_sel6 lt high) + (blo_sel6 gt low)
+let fail_count = fail_count + (hi_sel6 lt high) + (lo_sel6 gt low)
 let fail_count = fail_count + (wake_hi_sel6 lt high) + (wake_lo_sel6 gt low)
-let fail_count = fail_count + (hi_sel7 lt high) + (lo_sel7 gt low) + (bhi_sel7 lt high) + (blo_sel7 gt low)
+let fail_count = fail_count + (hi_sel7 lt high) + (lo_sel7 gt low)
 let fail_count = fail_count + (wake_hi_sel7 lt high) + (wake_lo_sel7 gt low)
-let fail_count = fail_count + (hi_sel8 lt high) + (lo_sel8 gt low) + (bhi_sel8 lt high) + (blo_sel8 gt low)
+let fail_count = fail_count + (hi_sel8 lt high) + (lo_sel8 gt low)
 let fail_count = fail_count + (wake_hi_sel8 lt high) + (wake_lo_sel8 gt low)
-let fail_count = fail_count + (hi_sel9 lt high) + (lo_sel9 gt low) + (bhi_sel9 lt high) + (blo_sel9 gt low)
+let fail_count = fail_count + (hi_sel9 lt high) + (lo_sel9 gt low)
 let fail_count = fail_count + (wake_hi_sel9 lt high) + (wake_lo_sel9 gt low)
-let fail_count = fail_count + (hi_sel10 lt high) + (lo_sel10 gt low) + (bhi_sel10 lt high) + (blo_sel10 gt low)
+let fail_count = fail_count + (hi_sel10 lt high) + (lo_sel10 gt low)
 let fail_count = fail_count + (wake_hi_sel10 lt high) + (wake_lo_sel10 gt low)
-let fail_count = fail_count + (hi_sel11 lt high) + (lo_sel11 gt low) + (bhi_sel11 lt high) + (blo_sel11 gt low)
+let fail_count = fail_count + (hi_sel11 lt high) + (lo_sel11 gt low)
 let fail_count = fail_count + (wake_hi_sel11 lt high) + (wake_lo_sel11 gt low)
-let fail_count = fail_count + (hi_sel12 lt high) + (lo_sel12 gt low) + (bhi_sel12 lt high) + (blo_sel12 gt low)
+let fail_count = fail_count + (hi_sel12 lt high) + (lo_sel12 gt low)
 let fail_count = fail_count + (wake_hi_sel12 lt high) + (wake_lo_sel12 gt low)
-let fail_count = fail_count + (hi_sel13 lt high) + (lo_sel13 gt low) + (bhi_sel13 lt high) + (blo_sel13 gt low)
+let fail_count = fail_count + (hi_sel13 lt high) + (lo_sel13 gt low)
 let fail_count = fail_count + (wake_hi_sel13 lt high) + (wake_lo_sel13 gt low)
-let fail_count = fail_count + (hi_sel14 lt high) + (lo_sel14 gt low) + (bhi_sel14 lt high) + (blo_sel14 gt low)
+let fail_count = fail_count + (hi_sel14 lt high) + (lo_sel14 gt low)
 let fail_count = fail_count + (wake_hi_sel14 lt high) + (wake_lo_sel14 gt low)
-let fail_count = fail_count + (hi_sel15 lt high) + (lo_sel15 gt low) + (bhi_sel15 lt high) + (blo_sel15 gt low)
+let fail_count = fail_count + (hi_sel15 lt high) + (lo_sel15 gt low)
 let fail_count = fail_count + (wake_hi_sel15 lt high) + (wake_lo_sel15 gt low)
 let fail_count = fail_count + (hi_rst lt high) + (lo_rst gt low) + (bhi_rst lt high) + (blo_rst gt low)
 let fail_count = fail_count + (wake_hi_rst lt high) + (wake_lo_rst gt low)
-let fail_count = fail_count + (hi_samp lt high) + (lo_samp gt low) + (bhi_samp lt high) + (blo_samp gt low)
+let fail_count = fail_count + (hi_samp lt high) + (lo_samp gt low)
 let fail_count = fail_count + (wake_hi_samp lt high) + (wake_lo_samp gt low)
 let fail_count = fail_count + (hi_track lt high) + (lo_track gt low) + (bhi_track lt high) + (blo_track gt low)
 let fail_count = fail_count + (wake_hi_track lt high) + (wake_lo_track gt low)
@@ -469,24 +369,24 @@ let fail_count = fail_count + (pd_hv_on lt high) + (pd_hv_off gt low) + (pdb_hv_
 
 * Count outputs that leave the off state while pd is high
 let hold_fail_count = 0
-let hold_fail_count = hold_fail_count + (pd_max_sel0 gt low) + (pd_bmin_sel0 lt high)
-let hold_fail_count = hold_fail_count + (pd_max_sel1 gt low) + (pd_bmin_sel1 lt high)
-let hold_fail_count = hold_fail_count + (pd_max_sel2 gt low) + (pd_bmin_sel2 lt high)
-let hold_fail_count = hold_fail_count + (pd_max_sel3 gt low) + (pd_bmin_sel3 lt high)
-let hold_fail_count = hold_fail_count + (pd_max_sel4 gt low) + (pd_bmin_sel4 lt high)
-let hold_fail_count = hold_fail_count + (pd_max_sel5 gt low) + (pd_bmin_sel5 lt high)
-let hold_fail_count = hold_fail_count + (pd_max_sel6 gt low) + (pd_bmin_sel6 lt high)
-let hold_fail_count = hold_fail_count + (pd_max_sel7 gt low) + (pd_bmin_sel7 lt high)
-let hold_fail_count = hold_fail_count + (pd_max_sel8 gt low) + (pd_bmin_sel8 lt high)
-let hold_fail_count = hold_fail_count + (pd_max_sel9 gt low) + (pd_bmin_sel9 lt high)
-let hold_fail_count = hold_fail_count + (pd_max_sel10 gt low) + (pd_bmin_sel10 lt high)
-let hold_fail_count = hold_fail_count + (pd_max_sel11 gt low) + (pd_bmin_sel11 lt high)
-let hold_fail_count = hold_fail_count + (pd_max_sel12 gt low) + (pd_bmin_sel12 lt high)
-let hold_fail_count = hold_fail_count + (pd_max_sel13 gt low) + (pd_bmin_sel13 lt high)
-let hold_fail_count = hold_fail_count + (pd_max_sel14 gt low) + (pd_bmin_sel14 lt high)
-let hold_fail_count = hold_fail_count + (pd_max_sel15 gt low) + (pd_bmin_sel15 lt high)
+let hold_fail_count = hold_fail_count + (pd_max_sel0 gt low)
+let hold_fail_count = hold_fail_count + (pd_max_sel1 gt low)
+let hold_fail_count = hold_fail_count + (pd_max_sel2 gt low)
+let hold_fail_count = hold_fail_count + (pd_max_sel3 gt low)
+let hold_fail_count = hold_fail_count + (pd_max_sel4 gt low)
+let hold_fail_count = hold_fail_count + (pd_max_sel5 gt low)
+let hold_fail_count = hold_fail_count + (pd_max_sel6 gt low)
+let hold_fail_count = hold_fail_count + (pd_max_sel7 gt low)
+let hold_fail_count = hold_fail_count + (pd_max_sel8 gt low)
+let hold_fail_count = hold_fail_count + (pd_max_sel9 gt low)
+let hold_fail_count = hold_fail_count + (pd_max_sel10 gt low)
+let hold_fail_count = hold_fail_count + (pd_max_sel11 gt low)
+let hold_fail_count = hold_fail_count + (pd_max_sel12 gt low)
+let hold_fail_count = hold_fail_count + (pd_max_sel13 gt low)
+let hold_fail_count = hold_fail_count + (pd_max_sel14 gt low)
+let hold_fail_count = hold_fail_count + (pd_max_sel15 gt low)
 let hold_fail_count = hold_fail_count + (pd_max_rst gt low) + (pd_bmin_rst lt high)
-let hold_fail_count = hold_fail_count + (pd_max_samp gt low) + (pd_bmin_samp lt high)
+let hold_fail_count = hold_fail_count + (pd_max_samp gt low)
 let hold_fail_count = hold_fail_count + (pd_max_track gt low) + (pd_bmin_track lt high)
 let hold_fail_count = hold_fail_count + (pd_max_hold gt low) + (pd_bmin_hold lt high)
 

@@ -83,7 +83,7 @@ Xld comp compl vddl 0 level_down
 .control
 set num_threads=1
 save vout ramp compl vddl
-tran 5n 25.1u 0 10n
+tran 5n 25.1u 0 20n
 
 * take the held level before the conversion
 meas tran dark_v find v(vout) at=22.55u

@@ -2,7 +2,6 @@ Power switch: wake-up, clock gate, reset hold and output pull-downs
 
 .include design/power_switch.spice
 .include design/level_up.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Supplies
 * The output loads have their own VDDD source so that pd_vddd_na counts

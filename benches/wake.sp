@@ -9,6 +9,10 @@
 * small on CLK as the reset was released.
 .options rshunt=1e12 cshunt=1e-17
 
+* Use the KLU solver, because factoring the matrix of some 16,700 equations
+* took over a quarter of the run with the default one.
+.options klu
+
 * Supplies, with copies of their values for the measurements
 vvdda VDDA 0 {vdd}
 vvddd VDDD 0 {vddd}

@@ -27,24 +27,24 @@ xcomp_shift comp_hv comp vdd_ctrl VSSD level_down
 xctrl clk_ctrl rst_n comp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 rst samp hold track RAMP_GO CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 ROW0 ROW1 ROW2 ROW3 VALID vdd_ctrl VSSD fractia_ctrl
 
 * Level shifters to VDDA, held off in power-down
-xsel0_shift sel0 sel0_hv selb0_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsel1_shift sel1 sel1_hv selb1_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsel2_shift sel2 sel2_hv selb2_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsel3_shift sel3 sel3_hv selb3_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsel4_shift sel4 sel4_hv selb4_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsel5_shift sel5 sel5_hv selb5_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsel6_shift sel6 sel6_hv selb6_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsel7_shift sel7 sel7_hv selb7_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsel8_shift sel8 sel8_hv selb8_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsel9_shift sel9 sel9_hv selb9_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsel10_shift sel10 sel10_hv selb10_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsel11_shift sel11 sel11_hv selb11_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsel12_shift sel12 sel12_hv selb12_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsel13_shift sel13 sel13_hv selb13_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsel14_shift sel14 sel14_hv selb14_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsel15_shift sel15 sel15_hv selb15_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
+xsel0_shift sel0 sel0_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
+xsel1_shift sel1 sel1_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
+xsel2_shift sel2 sel2_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
+xsel3_shift sel3 sel3_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
+xsel4_shift sel4 sel4_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
+xsel5_shift sel5 sel5_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
+xsel6_shift sel6 sel6_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
+xsel7_shift sel7 sel7_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
+xsel8_shift sel8 sel8_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
+xsel9_shift sel9 sel9_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
+xsel10_shift sel10 sel10_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
+xsel11_shift sel11 sel11_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
+xsel12_shift sel12 sel12_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
+xsel13_shift sel13 sel13_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
+xsel14_shift sel14 sel14_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
+xsel15_shift sel15 sel15_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
 xrst_shift rst rst_hv rstb_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
-xsamp_shift samp samp_hv sampb_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
+xsamp_shift samp samp_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
 xtrack_shift track track_hv trackb_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
 xhold_shift hold hold_hv holdb_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
 

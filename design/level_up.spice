@@ -36,3 +36,32 @@ XNb2 outb bb1 vssa vssa sg13_hv_nmos w=3u l=0.45u       $ drives up to 0.5 pF in
 XPb2 outb bb1 vdda vdda sg13_hv_pmos w=6u l=0.45u       $ twice the nMOS for equal edges
 
 .ends level_up
+
+* Level shifter to VDDA with one light output
+
+.subckt level_up_single in out pd pdb vddl vssl vdda vssa
+
+* Complement drive on the logic rail
+XNinv inb in vssl vssl sg13_hv_nmos w=0.5u l=0.45u      $ drives one pull-down gate
+XPinv inb in vddl vddl sg13_hv_pmos w=2u l=0.45u        $ 4x the nMOS, weak at 1.08 V gate drive
+
+* Pull-downs
+* The enable takes pdb from the pd shifter, so the shifter needs no local
+* complement of pd.
+XNpull1 na in ena vssa sg13_hv_nmos w=4u l=0.45u        $ wide for the 0.24 V overdrive case
+XNena ena pdb vssa vssa sg13_hv_nmos w=4u l=0.45u       $ enable, fully on, opens the in side in power-down
+XNpull2 nb inb vssa vssa sg13_hv_nmos w=4u l=0.45u      $ same as the in side so both edges match
+XNhold nb pd vssa vssa sg13_hv_nmos w=0.5u l=0.45u      $ power-down hold, no contention because the in side is open
+
+* Cross-coupled latch
+XPlat1 na nb vdda vdda sg13_hv_pmos w=0.5u l=1u         $ narrow and long so the weak pull-downs can flip it
+XPlat2 nb na vdda vdda sg13_hv_pmos w=0.5u l=1u         $ narrow and long so the weak pull-downs can flip it
+
+* Output inverter
+* One inverter from na gives the same polarity as nb. Its loads are a select
+* line or the samp gate, 30 to 50 fF. The reset line keeps the two-output
+* shifter, because its slower edge here raised the held level by 13 mV.
+XNo out na vssa vssa sg13_hv_nmos w=1u l=0.45u          $ under 1 ns into 50 fF
+XPo out na vdda vdda sg13_hv_pmos w=2u l=0.45u          $ twice the nMOS for equal edges
+
+.ends level_up_single

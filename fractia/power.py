@@ -25,24 +25,41 @@ def environment():
 
 def write_spiceinit(folder):
     """Load the kit's compiled device models, which the run's header leaves out."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
     try:
-        lines = spiceinit_lines(os.environ.get("PDK_ROOT", "/opt/pdk"))
+        lines = spiceinit_lines(pdk_root)
     except BenchError as error:
         raise SimulationError(str(error)) from None
     (folder / ".spiceinit").write_text("\n".join(lines + ["set ng_nomodcheck"]) + "\n")
 
 
 def circuit_text(path, listed):
-    """A design or bench file without its includes of the netlist's own cells."""
+    """A design or bench file without its includes of the netlist's own cells.
+
+    A cell's file may hold further subcircuits that the netlist lacks, such as
+    the one-output level shifter, so those are kept in place of the include.
+    """
+    root = Path(path).resolve().parents[1]
     kept = []
     for line in Path(path).read_text().splitlines():
         match = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
         if match and Path(match.group(1)).stem in listed:
+            kept.extend(unlisted_subcircuits(root / match.group(1), listed))
             continue
         if match and match.group(1) in ("design/fractia.spice", "benches/ctrl_cosim.spice"):
             continue
         kept.append(line)
     return "\n".join(kept)
+
+
+def unlisted_subcircuits(path, listed):
+    if not path.exists():
+        return []
+    blocks = re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", path.read_text(),
+                         re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    return [block.group(0) for block in blocks if block.group(1) not in listed]
 
 
 def listed_cells(netlist):
@@ -84,6 +101,8 @@ def macro_deck(header, netlist, listed, root):
     """The macro from PD falling to the end of row 0, logic in d_cosim.
 
     Row 0 is the 484 cycles before VALID, and its reset ends 10 cycles in.
+    The truncation tolerance stays at ngspice's 7, as in the frame bench,
+    because d_cosim would lower it to 1 for the whole circuit.
     """
     bench = circuit_text(root / "benches/frame.sp", listed)
     bench = bench.split(".control")[0]
@@ -98,6 +117,7 @@ def macro_deck(header, netlist, listed, root):
         control,
         bench.split("\n", 1)[1],
         ".control",
+        "set xtrtol=7",
         "save vvdda#branch vvddd#branch VALID level_vddd xdut.rst_hv level_vdd",
         "tran 5n 57u 0 10n",
         "let vdd_half = v(level_vdd)[0] / 2",

@@ -1,5 +1,7 @@
 # Tests of the active power bench's parsing
 
+from pathlib import Path
+
 import pytest
 
 from fractia import power
@@ -41,3 +43,36 @@ def test_listed_includes_are_dropped(tmp_path):
     text = power.circuit_text(design, {"column"})
     assert ".include design/column.spice" not in text
     assert ".include design/other.spice" in text
+
+
+def test_missing_pdk_root_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(power.SimulationError, match="PDK_ROOT is not set"):
+        power.write_spiceinit(tmp_path)
+    assert not (tmp_path / ".spiceinit").exists()
+
+
+def test_wrong_pdk_root_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(power.SimulationError, match="spiceinit"):
+        power.write_spiceinit(tmp_path)
+
+
+def test_macro_deck_keeps_truncation_tolerance():
+    root = Path(__file__).resolve().parents[1]
+    deck = power.macro_deck("header.spice", "netlist.spice", set(), root)
+    control = deck.split(".control")[1]
+    assert control.index("set xtrtol=7") < control.index("tran ")
+
+
+def test_unlisted_subcircuits_of_a_cell_file_are_kept(tmp_path):
+    (tmp_path / "design").mkdir()
+    (tmp_path / "design" / "shift.spice").write_text(
+        "* shifters\n.subckt shift a b\nR1 a b 1k\n.ends shift\n"
+        ".subckt shift_single a b\nR1 a b 2k\n.ends shift_single\n")
+    top = tmp_path / "design" / "top.spice"
+    top.write_text("* top\n.include design/shift.spice\n.subckt top a\n.ends\n")
+    text = power.circuit_text(top, {"shift"})
+    assert ".include design/shift.spice" not in text
+    assert ".subckt shift_single a b" in text and "R1 a b 2k" in text
+    assert ".subckt shift a b" not in text
