@@ -24,6 +24,27 @@ Reset level picked from the coupling dip
 Planted fault caught by stability, not swing
    The feedback select moved to the column side opens the CTIA loop near 1.98 V at the slow corner. The pixel's reset level there is only 0.76 V, so 1.25 V of swing remains, which still meets linear_swing. The loop's phase margin falls from 98 to 3.9 degrees at slow, so the fault is aimed at ctia_stability. The pixel is not made worse to let linear_swing catch it.
 
+Via stack PCell failed on string parameters
+   Passing the via counts of via_stack as strings raised a TypeError inside the PCell, and KLayout printed it and went on. The counts are now integers, and the layout script stops when any PCell draws nothing.
+
+First DRC of the column
+   The two load pMOS each had their own pSD 0.24 um apart (pSD.b), the load's poly contacts left 0.04 um2 of Metal1 (M1.d), and the via stacks left Metal2 to Metal4 islands under their minimum area (M2.d to M4.d). One pSD rectangle now covers both pMOS, and every contact and stack island has a 0.4 um square pad.
+
+End pixels with a different feedback capacitance
+   With the dummy plates beyond the end pixels on vssa, pixel 0 had 0.614 fF of wiring from x to col against 0.682 fF in the others, because the pixel below it had no bottom plate on col. Each top plate also couples 0.216 fF to each neighbouring top plate, and a deselected neighbour follows col through its own Cfb, so the end pixels lacked one such neighbour. Both dummy plates are now on col. The wiring from x to col plus the coupling to the neighbouring top plates is 1.115 fF in the inner pixels and 1.090 to 1.093 fF at the ends, 0.1% of Cfb. A column_gain run of pixels 0, 1, 8 and 15 at tt gave column steps within 0.04% of each other.
+
+Reset kick on vcn
+   The full-height rst and vcn tracks were adjacent, with 32 fF between them, so every rst edge would kick the cascode gates of all 16 pixels. The vssa track now runs between them, which leaves 6.1 fF.
+
+Pix labels off their metal
+   Moving the pixel devices left the pix labels beside the pix wire, and LVS found the pix ports without their devices. The script now places each label on the pix contact that it draws.
+
+Feedback capacitor read from a pixel subcircuit
+   Once the column was simulated as extracted, the gain and model benches stopped with "no cap_cmim in a pixel subcircuit", because Magic's netlist is flat and renumbers its devices at every layout change. Cfb is now read by its nets: the pixel's cap_cmim from ``xpix0_xcore_x`` to ``col`` at the corner's cap_carea, plus every extracted capacitor between those two nets (0.876 fF for pixel 0). The noise script finds pixel 0's feedback select, select and reset the same way, by gate and channel nets, so each switch's noise is still checked for sign. The model bench's CTIA deck needs ``pixel_core`` with its gate on a port, which the flat column cannot give, so that deck places the schematic pixel beside the extracted column. The frame bench's post script holds each row's code against its own pixel's Cfb, because pixel 1 has 0.19 fF less wiring from x to col than pixel 0.
+
+Feedback coupling that Cfb leaves out
+   On the schematic the column step of column_gain reads 1.002 of 1/Cfb at tt. On the extracted column the effective feedback capacitance is 25.77 fF, against 24.64 fF of MIM and 0.876 fF of wiring from x to col. The rest is about the size of the top plates' coupling to their neighbours (0.43 fF) and of pix to col (0.09 fF), so column_gain reads 0.988 to 0.992. In the gain bench the held step is 4.6% smaller than on the schematic and Cfb is 3.6% larger, so conversion_gain falls from 0.974 to 0.962 at tt.
+
 Sample-and-hold and comparator
 ------------------------------
 
@@ -44,6 +65,18 @@ Droop at fast and 85 C
 
 No nMOS cascode in the sample-and-hold amplifier
    A cascode on vcn would hold the input device's drain near 0.5 V and leave no room for a 0.5 V output in the dark. The amplifier is a long nMOS input into a cascoded pMOS load, so the vbn and vcn ports of sample_hold are unused.
+
+Comparator offset missing from the offset row
+   The offset row took the held level before the conversion, so the comparator's random offset never reached it, though it is in every code. The offset bench now converts the dark row with the ramp from V0 and reports the ramp level at the comparator's edge, read at the logic side of level_down, less V0 (offset_mv). It still reports the held level as dark_mv. With the first comparator, 2 of 30 samples at tt had tripped before the ramp started, which gives code 0, and the other 28 gave 5.1 mV sigma.
+
+Comparator sized for offset
+   The input pair (5/1 um), the 2 um loads and the 0.8/0.5 um second stage gave 5.3 mV sigma in a deck of 30 comparators, mostly from the loads and the pair. The pair is now 30/2 um, the loads 6 um long so that their gm per uA is a fraction of the pair's, and the second stage 2/4 um. The tail is one 4/1 um device on vbp at about 9 uA. This gives 1.4 mV sigma with a stiff input (0.8 mV pair, 0.8 mV loads, 0.7 mV second stage) and delays of 26.8, 36.1 and 16.6 ns at tt, slow and fast. With 1 um cascodes the current was limited and the trip came 1 mV early, so the cascodes are 4 um.
+
+Kickback through the bias lines
+   With the sizes above, the offset bench still gave 3.02 mV sigma at tt, against 1.4 mV for the comparator alone, and its samples fell into two groups. Around the trip, VOUT rose by 3 to 5 mV for about 100 ns and pushed the comparator back. The threshold stage's load, a full bias unit on vbp, passed the 3 V fall of o3 into vbp, which moved the comparator's tail and the sample-and-hold's load current. The o2 swing also reaches vbn through the cascodes. The load is now 0.5/1 um, which cut the kick at a 50 kohm source from 8 to 2.9 mV, and the offset bench gives 2.27 mV sigma over 30 samples at tt. A stiff vbn would bring the comparator to about 1.5 mV at a 50 kohm source, so separate bias lines for the comparator are the next step if the offset must fall further.
+
+Lag in the code at 60% of full scale
+   The function row's 1.24 LSB at tt in the first sign-off run is made up as follows. The frame run put held level 1 at 144.263 LSB above V0 with code 145. The controller gives floor(x + L) for a lag L in LSB, so the error is 0.5 LSB of mid-code reference plus 0.737 LSB to the next code edge, which L had passed. Of L, 0.347 LSB is the comparator bench's delay (34.7 ns, with its systematic offset) and 0.022 LSB the RAMP_GO delay. At least 0.37 LSB (about 1.8 mV) is not explained by any bench. VOUT moving after RAMP_GO, where the held level is read, and the comparator's kick onto VOUT are the likely causes. The row allows L up to 1.5 LSB for every level. The frame bench carries no mismatch, so the comparator's random offset of about 2 mV sigma (0.4 LSB) is in real codes but not in that row.
 
 Bias, level shifters and power switch
 -------------------------------------
@@ -95,6 +128,30 @@ Power record stopped on the clock input
 
 Wake bench stopped on the CLK node
    After the wait state changed, the wake bench stopped with "timestep too small" on CLK at the moment the reset was released, with gear or trapezoidal integration. 10 aF from every node to ground (ngspice's cshunt) lets it run through, with the same result as 100 aF and a lower gmin.
+
+Run time
+--------
+
+Truncation tolerance lowered by d_cosim
+   ngspice lowers trtol from 7 to 1 for the whole circuit when a deck holds XSPICE devices, as it prints in its log. The first 10 us of the frame bench then took 259 s, with 5,551 accepted and 1,194 rejected time points. ``set xtrtol=7`` gave 3,611 accepted and 80 rejected points in 153 s. The power bench's macro run sets it too. Together with KLU the held levels moved by 3.5 mV (0.7 LSB) and the codes stayed the same.
+
+Level shifters sized for their loads
+   The 21 level shifters held 378 of the frame bench's 720 PSP devices, each with two output buffers sized for 0.5 pF. The select and samp shifters (``level_up_single``) now have one 1/2 um inverter from the latch and take pdb from the pd shifter, 10 devices instead of 18. The 10 us frame slice took 110 s instead of 153 s, and the power-down current at fast fell from 12.3 to 9.2 nA. The reset shifter keeps both buffers, because the slower edge of a single inverter on the 16-pixel reset line raised the held levels by 13 mV (3 codes). Keeping samp, or sel0 and sel1, on the full shifter changed nothing.
+
+Solver and integration trials
+   KLU saved 14% of the frame slice with the same time points. In the wake bench it gave the same figures as the default solver (reset release, rail level, errors and the VALID peak) in half the time. Trapezoidal integration saved 7% of the frame slice and was not kept. A tanh clock with a switchless ramp generator had 1,011 rejected steps and took 196 s against 110 s. A relative tolerance of 1e-3 stopped the wake run and the power bench's cells run with "timestep too small" on CLK.
+
+Wake bench cost
+   The kit-cell controller is 305 cells and 3,854 devices (76 flip-flops), not the 1,600 devices first estimated, which gives 16,735 equations. Loading the devices takes 90% of the run, and a quarter of its time steps are rejected. With KLU and the smaller shifters a tt run took 13.5 CPU-minutes instead of 28.3.
+
+Level shifter bench step
+   ``tran 0.25n 3u`` made the 0.25 ns print step the maximum step. With a 2 ns maximum step a run takes 109 s instead of 3 to 4 minutes, and the delay moves by 0.001 ns.
+
+Power-down operating point
+   Gmin stepping, true gmin stepping and source stepping all fail before the transient operating point succeeds at fast, which costs about 40% of the power-down run. A 1 Pohm shunt and skipping straight to the transient operating point did not help. This is not mended.
+
+Power bench lost the one-output shifter
+   The power bench dropped the whole level_up file because the netlist holds level_up, and ngspice stopped with "unknown subckt level_up_single". The bench now keeps the subcircuits of a cell's file that the netlist lacks.
 
 Conversion control
 ------------------

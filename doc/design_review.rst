@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who read only the specification and the plan. Each finding below is a failing case that they worked through by hand. The plan was changed as the table says, and no limit was eased. A second reading of the plan later found one more case (number 10), which is folded into the power switch.
 
+The first circuit was then read as a design review reads it, with its benches, run times and pending list. Findings 11, 12 and 16 of that reading are in the table below with the rows that now cover them. Findings 13 to 15 and 17 to 19 are not acted on yet and stand in ``signoff/pending``.
+
 The last column names the bench, row or logic-bench case that covers each finding. Where that part is not built yet, the row stands in ``signoff/pending`` and the column says so.
 
 .. list-table::
@@ -64,3 +66,18 @@ The last column names the bench, row or logic-bench case that covers each findin
      - major
      - The power switch holds an always-on active-low reset that PD asserts and that releases only after the switched rail is up. The controller's own two-flop reset synchroniser then releases it on the clock.
      - power_switch bench (rstn after the rail); the logic bench checks that row 0 starts exactly 50 edges after the release
+   * - 11
+     - The sign-off run of the first circuit cost about 270 CPU-minutes (frame 83, wake about 90, level_up 37, power 26), so a 2-core CI machine needs well over its 120 minutes. The wake bench spent 24 to 40 minutes on 2.6 us, and frame 30 minutes a corner.
+     - critical
+     - The cause of each slow bench was found and mended without dropping a row, corner or check (design notes, section Run time). The whole run stays under 160 CPU-minutes with no run over 20 minutes, and each bench's limit is at least twice its run time.
+     - the run-time table of the README, taken from the sign-off run; the time that ``.ci/run`` prints
+   * - 12
+     - The offset row held the dark VOUT before the conversion, so the comparator's random offset (6.2 mV sigma at tt) never reached it, though it sits in every code. The code-referred offset was about 6.3 mV sigma against 3 mV.
+     - major
+     - The offset bench converts the dark row and prints the ramp level at the comparator's edge less V0. The comparator was resized for offset within its 50 ns delay (design notes, section Sample-and-hold and comparator).
+     - offset bench, 30 fixed-seed samples (row offset); comparator bench (row comparator_delay)
+   * - 16
+     - Once the column is extracted, the wiring between x and the column adds to the real feedback capacitance, and 1 fF of it is 4% of gain that a row dividing by the drawn MIM alone would not see.
+     - major
+     - Cfb is taken from the extracted netlist as pixel 0's MIM, by the kit's area and perimeter equation at the corner, plus every extracted capacitor between x and the column.
+     - gain bench on the extracted column (row conversion_gain); column_gain bench of the drawn column (row column_gain of ``signoff/column.toml``)

@@ -66,19 +66,34 @@ def listed_cells(netlist):
     return set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE))
 
 
-def run_deck(folder, name, text):
+def start_deck(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     print(f"power: running {deck.name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice failed on {deck.name}; see {name}.log")
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_deck(folder, name, process):
+    returncode = process.wait()
+    log = (folder / f"{name}.log").read_text()
+    if returncode != 0:
+        raise SimulationError(f"ngspice failed on {name}.sp; see {name}.log")
     errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
     if errors:
-        raise SimulationError(f"{deck.name}: {errors[0].strip()}")
-    return parse_figures(log, deck.name)
+        raise SimulationError(f"{name}.sp: {errors[0].strip()}")
+    return parse_figures(log, f"{name}.sp")
+
+
+def run_decks(folder, decks):
+    # Start the decks side by side, because their sum ran past 20 minutes one after the other.
+    processes = {name: start_deck(folder, name, text) for name, text in decks.items()}
+    try:
+        return {name: finish_deck(folder, name, process) for name, process in processes.items()}
+    finally:
+        for process in processes.values():
+            if process.poll() is None:
+                process.kill()
 
 
 def parse_figures(log, source):
@@ -156,6 +171,7 @@ def cells_deck(header, root, cycles):
         "rclk clk_source clk 50",
         "vrst rst_n 0 pwl(0 0 200n 0 201n {vddd})",
         "vcomp comp 0 0",
+        ".options klu",
         f"xctrl clk rst_n comp {' '.join(outputs)} vddc 0 fractia_ctrl",
         loads,
         ".control",
@@ -177,13 +193,15 @@ def main():
         listed = listed_cells(netlist)
         write_spiceinit(folder)
 
-        figures = run_deck(folder, "macro_row", macro_deck(header, netlist, listed, root))
-        vdda_uw, vddd_uw, row_us = require(figures, ["macro_vdda_uw", "macro_vddd_uw", "row_us"], "macro_row")
+        figures = run_decks(folder, {
+            "macro_row": macro_deck(header, netlist, listed, root),
+            "ctrl_cells": cells_deck(header, root, cycles=20),
+        })
+        vdda_uw, vddd_uw, row_us = require(
+            figures["macro_row"], ["macro_vdda_uw", "macro_vddd_uw", "row_us"], "macro_row")
         if not 48.0 < row_us < 49.0:
             raise SimulationError(f"row 0 lasted {row_us:.2f} us, not 484 cycles")
-
-        cells = run_deck(folder, "ctrl_cells", cells_deck(header, root, cycles=20))
-        (ctrl_uw,) = require(cells, ["ctrl_uw"], "ctrl_cells")
+        (ctrl_uw,) = require(figures["ctrl_cells"], ["ctrl_uw"], "ctrl_cells")
     except (OSError, SimulationError) as error:
         print(f"fractia.power: {error}", file=sys.stderr)
         return 1

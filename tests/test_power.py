@@ -76,3 +76,14 @@ def test_unlisted_subcircuits_of_a_cell_file_are_kept(tmp_path):
     assert ".include design/shift.spice" not in text
     assert ".subckt shift_single a b" in text and "R1 a b 2k" in text
     assert ".subckt shift a b" not in text
+
+
+def test_failed_deck_fails_after_both_finish(tmp_path, monkeypatch):
+    print("power: one deck that ngspice refuses, one that runs")
+    monkeypatch.setenv("PATH", str(tmp_path), prepend=":")
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\ncase \"$2\" in bad.sp) echo broken; exit 1;; esac\necho 'ctrl_uw = 2.5'\n")
+    fake.chmod(0o755)
+    with pytest.raises(power.SimulationError, match="bad.sp"):
+        power.run_decks(tmp_path, {"good": "* good\n", "bad": "* bad\n"})
+    assert power.run_decks(tmp_path, {"good": "* good\n"}) == {"good": {"ctrl_uw": 2.5}}
