@@ -31,7 +31,10 @@ First DRC of the column
    The two load pMOS each had their own pSD 0.24 um apart (pSD.b), the load's poly contacts left 0.04 um2 of Metal1 (M1.d), and the via stacks left Metal2 to Metal4 islands under their minimum area (M2.d to M4.d). One pSD rectangle now covers both pMOS, and every contact and stack island has a 0.4 um square pad.
 
 End pixels with a different feedback capacitance
-   With the dummy plates beyond the end pixels on vssa, pixel 0 had 0.614 fF of wiring from x to col against 0.682 fF in the others, because the pixel below it had no bottom plate on col. Each top plate also couples 0.216 fF to each neighbouring top plate, and a deselected neighbour follows col through its own Cfb, so the end pixels lacked one such neighbour. Both dummy plates are now on col. The wiring from x to col plus the coupling to the neighbouring top plates is 1.115 fF in the inner pixels and 1.090 to 1.093 fF at the ends, 0.1% of Cfb. A column_gain run of pixels 0, 1, 8 and 15 at tt gave column steps within 0.04% of each other.
+   With the dummy plates beyond the end pixels on vssa, pixel 0 had 0.614 fF of wiring from x to col against 0.682 fF in the others, because the pixel below it had no bottom plate on col. Each top plate also couples 0.216 fF to each neighbouring top plate, and a deselected neighbour follows col through its own Cfb, so the end pixels lacked one such neighbour. Both dummy plates are now on col. The wiring from x to col plus the coupling to the neighbouring top plates is 1.115 fF in the inner pixels and 1.090 to 1.093 fF at the ends, 0.1% of Cfb. A column_gain run of pixels 0, 1, 8 and 15 at tt gave column steps within 0.04% of each other. Each dummy now also carries the col strip of a pixel (next entry), so the end pixels have the same neighbours as the inner ones.
+
+Crosstalk between neighbouring pixels
+   On the extracted column the frame bench's first_row figure was 3.09 mV at tt and 4.49 mV at slow, against 0.27 mV on the schematic. A lit pixel that is not selected drives its pix node below VSSA, so its feedback select and reset leak and its floating x node drifts. The top plates of neighbouring feedback capacitors faced each other with 0.216 fF between them, and the drift reached the selected pixel's integrating node through that coupling. Two runs of the gain deck at tt showed it: with both pixels lit throughout, the rows held 3.0 mV apart, and with each pixel lit only in its own row, 0.2 mV apart. Every top plate now lies between two TopMetal1 strips on col, and x is taken down at the right edge of its plate instead of through a tab below it. The strips and the 1.64 um TopMetal1 space on both sides of them set the pixel pitch at 8.8 um instead of 8 um, and the column is 29.7 x 166.3 um (4940 um2). Each x now couples 6 aF to each neighbouring x. The strips add about 0.8 fF from x to col, which the extracted Cfb includes. With both pixels lit throughout, rows 0 and 1 now hold within 0.17 mV of each other and of the case where each pixel is lit only in its own row, at tt and slow, and the frame bench gives first_row of 0.32 mV at tt and 0.23 mV at slow. The Metal5 under each strip belongs to its own pixel and stops 0.98 um short of the next bottom plate, so the Metal2 col track stays the only link between pixels and LVS still finds a cut in it.
 
 Reset kick on vcn
    The full-height rst and vcn tracks were adjacent, with 32 fF between them, so every rst edge would kick the cascode gates of all 16 pixels. The vssa track now runs between them, which leaves 6.1 fF.
@@ -40,10 +43,10 @@ Pix labels off their metal
    Moving the pixel devices left the pix labels beside the pix wire, and LVS found the pix ports without their devices. The script now places each label on the pix contact that it draws.
 
 Feedback capacitor read from a pixel subcircuit
-   Once the column was simulated as extracted, the gain and model benches stopped with "no cap_cmim in a pixel subcircuit", because Magic's netlist is flat and renumbers its devices at every layout change. Cfb is now read by its nets: the pixel's cap_cmim from ``xpix0_xcore_x`` to ``col`` at the corner's cap_carea, plus every extracted capacitor between those two nets (0.876 fF for pixel 0). The noise script finds pixel 0's feedback select, select and reset the same way, by gate and channel nets, so each switch's noise is still checked for sign. The model bench's CTIA deck needs ``pixel_core`` with its gate on a port, which the flat column cannot give, so that deck places the schematic pixel beside the extracted column. The frame bench's post script holds each row's code against its own pixel's Cfb, because pixel 1 has 0.19 fF less wiring from x to col than pixel 0.
+   Once the column was simulated as extracted, the gain and model benches stopped with "no cap_cmim in a pixel subcircuit", because Magic's netlist is flat and renumbers its devices at every layout change. Cfb is now read by its nets: the pixel's cap_cmim from ``xpix0_xcore_x`` to ``col`` at the corner's cap_carea, plus every extracted capacitor between those two nets (1.652 fF for pixel 0 on the shielded layout). The noise script finds pixel 0's feedback select, select and reset the same way, by gate and channel nets, so each switch's noise is still checked for sign. The model bench's CTIA deck needs ``pixel_core`` with its gate on a port, which the flat column cannot give, so that deck places the schematic pixel beside the extracted column. The frame bench's post script holds each row's code against its own pixel's Cfb, because the end pixels may differ from the inner ones (6 aF today).
 
 Feedback coupling that Cfb leaves out
-   On the schematic the column step of column_gain reads 1.002 of 1/Cfb at tt. On the extracted column the effective feedback capacitance is 25.77 fF, against 24.64 fF of MIM and 0.876 fF of wiring from x to col. The rest is about the size of the top plates' coupling to their neighbours (0.43 fF) and of pix to col (0.09 fF), so column_gain reads 0.988 to 0.992. In the gain bench the held step is 4.6% smaller than on the schematic and Cfb is 3.6% larger, so conversion_gain falls from 0.974 to 0.962 at tt.
+   On the schematic the column step of column_gain reads 1.002 of 1/Cfb at tt. On the extracted column the effective feedback capacitance is 25.77 fF, against 24.64 fF of MIM and 0.876 fF of wiring from x to col. The rest is about the size of the top plates' coupling to their neighbours (0.43 fF) and of pix to col (0.09 fF), so column_gain read 0.988 to 0.992 on the first layout. With the col strips between the plates the coupling to the neighbouring plates is counted in Cfb, and column_gain reads 0.997 to 0.999 at the three corners. On the first layout the gain bench's held step was 4.6% smaller than on the schematic and Cfb 3.6% larger, so conversion_gain fell from 0.974 to 0.962 at tt.
 
 Sample-and-hold and comparator
 ------------------------------

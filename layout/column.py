@@ -13,7 +13,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 OUTPUT = "build/column.gds"
 ROWS = 16
-PITCH = 8.0
+# TopMetal1 space (1.64 um) on both sides of each col shield sets the pitch.
+PITCH = 8.8
 
 # layers
 METAL1 = (8, 0)
@@ -56,8 +57,15 @@ JOIN_Y = 3.15
 MIM_X = 23.2
 MIM_Y = 4.3
 MIM_SIZE = 4.0
-TOP_STACK_X = 25.2
+TOP_STACK_X = 28.35
+TOP_STACK_Y = 6.3
 COL_STACK_Y = 6.0
+
+# col shield between neighbouring top plates
+SHIELD_LEFT = 22.5
+SHIELD_RIGHT = 29.9
+SHIELD_Y = 10.7
+TOP_METAL1_WIDTH = 1.64
 
 # column ends
 BOTTOM = -14.0
@@ -204,18 +212,30 @@ def draw_pixel(kit):
     x_join = (reset.right[1] + feedback.left[0]) / 2
     place(pixel, kit.via("Metal1", "Metal2"), x_join, JOIN_Y)
     rectangle(pixel, METAL2, x_join - 0.145, JOIN_Y - 0.1, TOP_STACK_X + 0.145, JOIN_Y + 0.1)
+    rectangle(pixel, METAL2, TOP_STACK_X - 0.145, JOIN_Y - 0.1, TOP_STACK_X + 0.145, TOP_STACK_Y)
     draw_plates(kit, pixel, True)
     return pixel, pix
 
 
 def draw_plates(kit, cell, device):
-    # The top plate comes down beside the bottom plate, through a stack below the MIM.
-    stack(kit, cell, "Metal2", "TopMetal1", TOP_STACK_X, JOIN_Y)
-    rectangle(cell, TOP_METAL1, TOP_STACK_X - 0.82, JOIN_Y + 0.5, TOP_STACK_X + 0.82, MIM_Y + 0.5)
+    # Take the top plate down at its right edge, level with the plate. A tab below the plate would reach past the
+    # shield toward the next pixel's plate.
+    stack(kit, cell, "Metal2", "TopMetal1", TOP_STACK_X, TOP_STACK_Y)
+    half = TOP_METAL1_WIDTH / 2
+    rectangle(cell, TOP_METAL1, MIM_X + MIM_SIZE - 0.5, TOP_STACK_Y - half, TOP_STACK_X, TOP_STACK_Y + half)
 
     # bottom plate on col
     stack(kit, cell, "Metal2", "Metal5", COL_X, COL_STACK_Y)
     rectangle(cell, METAL5, COL_X - 0.31, COL_STACK_Y - 0.31, MIM_X - 0.5, COL_STACK_Y + 0.31)
+
+    # Shield the plate with a TopMetal1 strip on col above it. Every pixel and dummy carries the strip above its own
+    # plate, so every top plate lies between two strips.
+    plate_top = MIM_Y + MIM_SIZE + 0.6
+    rectangle(cell, METAL5, MIM_X - 0.6, plate_top - 0.1, MIM_X + MIM_SIZE + 0.6, SHIELD_Y + half)
+    rectangle(cell, TOP_METAL1, SHIELD_LEFT, SHIELD_Y - half, SHIELD_RIGHT, SHIELD_Y + half)
+    for x in (MIM_X + 0.5, MIM_X + MIM_SIZE / 2, MIM_X + MIM_SIZE - 0.5):
+        rectangle(cell, TOP_VIA1, x - 0.21, SHIELD_Y - 0.21, x + 0.21, SHIELD_Y + 0.21)
+
     if device:
         place(cell, kit.pcell("cmim", w=f"{MIM_SIZE}u", l=f"{MIM_SIZE}u"), MIM_X, MIM_Y)
     else:
@@ -225,8 +245,8 @@ def draw_plates(kit, cell, device):
 
 
 def draw_dummy(kit):
-    # Put both dummy plates on col with one TopVia1. Each pixel's top plate faces its neighbours' top plates, which
-    # follow col through their own Cfb, so the end pixels must face plates on col too.
+    # Put both dummy plates on col with one TopVia1. The dummies give the end pixels the same neighbouring bottom
+    # plates and col shields as the inner pixels, so that every Cfb carries the same wiring.
     dummy = kit.layout.create_cell("dummy")
     draw_plates(kit, dummy, False)
     centre_x = MIM_X + MIM_SIZE / 2
