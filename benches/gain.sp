@@ -58,10 +58,11 @@ Rrst rstl rsts 50
 Rsamp sampl samps 50
 Rtrack trackl tracks 50
 Rhold holdl holds 50
-Xls0 sel0s sel0 sel0b pd vddl 0 vdda 0 level_up
-Xls1 sel1s sel1 sel1b pd vddl 0 vdda 0 level_up
+* The select and samp shifters have one output, as in the macro.
+Xls0 sel0s sel0 pd pdb vddl 0 vdda 0 level_up_single
+Xls1 sel1s sel1 pd pdb vddl 0 vdda 0 level_up_single
 Xlsr rsts rst rstb pd vddl 0 vdda 0 level_up
-Xlss samps samp sampb pd vddl 0 vdda 0 level_up
+Xlss samps samp pd pdb vddl 0 vdda 0 level_up_single
 Xlst tracks track trackb pd vddl 0 vdda 0 level_up
 Xlsh holds hold holdb pd vddl 0 vdda 0 level_up
 

@@ -16,6 +16,9 @@ Xpdbuf pdl pdpin vddd 0 sg13g2_buf_1
 Xpd pdl pd_hv pdb_hv 0 vddd 0 vdda 0 level_up
 XCpd pd_hv 0 cparasitic c=500f
 XCpdb pdb_hv 0 cparasitic c=250f
+* gates of the 14 select shifters left out
+XCpd_selects pd_hv 0 cparasitic c=10f
+XCpdb_selects pdb_hv 0 cparasitic c=60f
 
 * Data clocks, 5 MHz with 1 ns edges through 50 ohm, odd shifters inverted
 Vclk clksrc 0 pulse(0 {vddd} 100n 1n 1n 99n 200n)
@@ -23,57 +26,18 @@ Vclkb clkbsrc 0 pulse({vddd} 0 100n 1n 1n 99n 200n)
 Rclk clksrc clk 50
 Rclkb clkbsrc clkb 50
 
-* Twenty shifters on the switched rail, each behind a kit buffer
+* Shifters on the switched rail, each behind a kit buffer
+* Two of the 16 select shifters stand for all of them, one on each clock
+* phase, because the others are the same circuit with the same load. The
+* gates of the other 14 stay on pd_hv and pdb_hv as capacitors.
 * Loads: a select line with its row's switch gates and run, the reset
 * line of 16 pixels, and the sample-and-hold's switch pairs.
 Xbuf_sel0 in_sel0 clk vddc 0 sg13g2_buf_1
 Xsel0 in_sel0 out_sel0 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel0 out_sel0 0 cparasitic c=30f
+XCout_sel0 out_sel0 0 cparasitic c=60f
 Xbuf_sel1 in_sel1 clkb vddc 0 sg13g2_buf_1
 Xsel1 in_sel1 out_sel1 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel1 out_sel1 0 cparasitic c=30f
-Xbuf_sel2 in_sel2 clk vddc 0 sg13g2_buf_1
-Xsel2 in_sel2 out_sel2 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel2 out_sel2 0 cparasitic c=30f
-Xbuf_sel3 in_sel3 clkb vddc 0 sg13g2_buf_1
-Xsel3 in_sel3 out_sel3 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel3 out_sel3 0 cparasitic c=30f
-Xbuf_sel4 in_sel4 clk vddc 0 sg13g2_buf_1
-Xsel4 in_sel4 out_sel4 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel4 out_sel4 0 cparasitic c=30f
-Xbuf_sel5 in_sel5 clkb vddc 0 sg13g2_buf_1
-Xsel5 in_sel5 out_sel5 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel5 out_sel5 0 cparasitic c=30f
-Xbuf_sel6 in_sel6 clk vddc 0 sg13g2_buf_1
-Xsel6 in_sel6 out_sel6 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel6 out_sel6 0 cparasitic c=30f
-Xbuf_sel7 in_sel7 clkb vddc 0 sg13g2_buf_1
-Xsel7 in_sel7 out_sel7 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel7 out_sel7 0 cparasitic c=30f
-Xbuf_sel8 in_sel8 clk vddc 0 sg13g2_buf_1
-Xsel8 in_sel8 out_sel8 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel8 out_sel8 0 cparasitic c=30f
-Xbuf_sel9 in_sel9 clkb vddc 0 sg13g2_buf_1
-Xsel9 in_sel9 out_sel9 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel9 out_sel9 0 cparasitic c=30f
-Xbuf_sel10 in_sel10 clk vddc 0 sg13g2_buf_1
-Xsel10 in_sel10 out_sel10 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel10 out_sel10 0 cparasitic c=30f
-Xbuf_sel11 in_sel11 clkb vddc 0 sg13g2_buf_1
-Xsel11 in_sel11 out_sel11 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel11 out_sel11 0 cparasitic c=30f
-Xbuf_sel12 in_sel12 clk vddc 0 sg13g2_buf_1
-Xsel12 in_sel12 out_sel12 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel12 out_sel12 0 cparasitic c=30f
-Xbuf_sel13 in_sel13 clkb vddc 0 sg13g2_buf_1
-Xsel13 in_sel13 out_sel13 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel13 out_sel13 0 cparasitic c=30f
-Xbuf_sel14 in_sel14 clk vddc 0 sg13g2_buf_1
-Xsel14 in_sel14 out_sel14 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel14 out_sel14 0 cparasitic c=30f
-Xbuf_sel15 in_sel15 clkb vddc 0 sg13g2_buf_1
-Xsel15 in_sel15 out_sel15 pd_hv pdb_hv vddc 0 vdda 0 level_up_single
-XCout_sel15 out_sel15 0 cparasitic c=30f
+XCout_sel1 out_sel1 0 cparasitic c=60f
 Xbuf_rst in_rst clk vddc 0 sg13g2_buf_1
 Xrst in_rst out_rst outb_rst pd_hv vddc 0 vdda 0 level_up
 XCout_rst out_rst 0 cparasitic c=60f
@@ -95,20 +59,6 @@ set num_threads=1
 save i(vdda) v(vdda) v(vddd) v(pdl) v(pd_hv) v(pdb_hv)
 save v(in_sel0) v(out_sel0)
 save v(in_sel1) v(out_sel1)
-save v(in_sel2) v(out_sel2)
-save v(in_sel3) v(out_sel3)
-save v(in_sel4) v(out_sel4)
-save v(in_sel5) v(out_sel5)
-save v(in_sel6) v(out_sel6)
-save v(in_sel7) v(out_sel7)
-save v(in_sel8) v(out_sel8)
-save v(in_sel9) v(out_sel9)
-save v(in_sel10) v(out_sel10)
-save v(in_sel11) v(out_sel11)
-save v(in_sel12) v(out_sel12)
-save v(in_sel13) v(out_sel13)
-save v(in_sel14) v(out_sel14)
-save v(in_sel15) v(out_sel15)
 save v(in_rst) v(out_rst) v(outb_rst)
 save v(in_samp) v(out_samp)
 save v(in_track) v(out_track) v(outb_track)
@@ -130,34 +80,6 @@ meas tran dr_sel0 trig v(in_sel0) val=$&half_vddd rise=2 targ v(out_sel0) val=$&
 meas tran df_sel0 trig v(in_sel0) val=$&half_vddd fall=2 targ v(out_sel0) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_sel1 trig v(in_sel1) val=$&half_vddd rise=2 targ v(out_sel1) val=$&half_vdda rise=2 > /dev/null
 meas tran df_sel1 trig v(in_sel1) val=$&half_vddd fall=2 targ v(out_sel1) val=$&half_vdda fall=2 > /dev/null
-meas tran dr_sel2 trig v(in_sel2) val=$&half_vddd rise=2 targ v(out_sel2) val=$&half_vdda rise=2 > /dev/null
-meas tran df_sel2 trig v(in_sel2) val=$&half_vddd fall=2 targ v(out_sel2) val=$&half_vdda fall=2 > /dev/null
-meas tran dr_sel3 trig v(in_sel3) val=$&half_vddd rise=2 targ v(out_sel3) val=$&half_vdda rise=2 > /dev/null
-meas tran df_sel3 trig v(in_sel3) val=$&half_vddd fall=2 targ v(out_sel3) val=$&half_vdda fall=2 > /dev/null
-meas tran dr_sel4 trig v(in_sel4) val=$&half_vddd rise=2 targ v(out_sel4) val=$&half_vdda rise=2 > /dev/null
-meas tran df_sel4 trig v(in_sel4) val=$&half_vddd fall=2 targ v(out_sel4) val=$&half_vdda fall=2 > /dev/null
-meas tran dr_sel5 trig v(in_sel5) val=$&half_vddd rise=2 targ v(out_sel5) val=$&half_vdda rise=2 > /dev/null
-meas tran df_sel5 trig v(in_sel5) val=$&half_vddd fall=2 targ v(out_sel5) val=$&half_vdda fall=2 > /dev/null
-meas tran dr_sel6 trig v(in_sel6) val=$&half_vddd rise=2 targ v(out_sel6) val=$&half_vdda rise=2 > /dev/null
-meas tran df_sel6 trig v(in_sel6) val=$&half_vddd fall=2 targ v(out_sel6) val=$&half_vdda fall=2 > /dev/null
-meas tran dr_sel7 trig v(in_sel7) val=$&half_vddd rise=2 targ v(out_sel7) val=$&half_vdda rise=2 > /dev/null
-meas tran df_sel7 trig v(in_sel7) val=$&half_vddd fall=2 targ v(out_sel7) val=$&half_vdda fall=2 > /dev/null
-meas tran dr_sel8 trig v(in_sel8) val=$&half_vddd rise=2 targ v(out_sel8) val=$&half_vdda rise=2 > /dev/null
-meas tran df_sel8 trig v(in_sel8) val=$&half_vddd fall=2 targ v(out_sel8) val=$&half_vdda fall=2 > /dev/null
-meas tran dr_sel9 trig v(in_sel9) val=$&half_vddd rise=2 targ v(out_sel9) val=$&half_vdda rise=2 > /dev/null
-meas tran df_sel9 trig v(in_sel9) val=$&half_vddd fall=2 targ v(out_sel9) val=$&half_vdda fall=2 > /dev/null
-meas tran dr_sel10 trig v(in_sel10) val=$&half_vddd rise=2 targ v(out_sel10) val=$&half_vdda rise=2 > /dev/null
-meas tran df_sel10 trig v(in_sel10) val=$&half_vddd fall=2 targ v(out_sel10) val=$&half_vdda fall=2 > /dev/null
-meas tran dr_sel11 trig v(in_sel11) val=$&half_vddd rise=2 targ v(out_sel11) val=$&half_vdda rise=2 > /dev/null
-meas tran df_sel11 trig v(in_sel11) val=$&half_vddd fall=2 targ v(out_sel11) val=$&half_vdda fall=2 > /dev/null
-meas tran dr_sel12 trig v(in_sel12) val=$&half_vddd rise=2 targ v(out_sel12) val=$&half_vdda rise=2 > /dev/null
-meas tran df_sel12 trig v(in_sel12) val=$&half_vddd fall=2 targ v(out_sel12) val=$&half_vdda fall=2 > /dev/null
-meas tran dr_sel13 trig v(in_sel13) val=$&half_vddd rise=2 targ v(out_sel13) val=$&half_vdda rise=2 > /dev/null
-meas tran df_sel13 trig v(in_sel13) val=$&half_vddd fall=2 targ v(out_sel13) val=$&half_vdda fall=2 > /dev/null
-meas tran dr_sel14 trig v(in_sel14) val=$&half_vddd rise=2 targ v(out_sel14) val=$&half_vdda rise=2 > /dev/null
-meas tran df_sel14 trig v(in_sel14) val=$&half_vddd fall=2 targ v(out_sel14) val=$&half_vdda fall=2 > /dev/null
-meas tran dr_sel15 trig v(in_sel15) val=$&half_vddd rise=2 targ v(out_sel15) val=$&half_vdda rise=2 > /dev/null
-meas tran df_sel15 trig v(in_sel15) val=$&half_vddd fall=2 targ v(out_sel15) val=$&half_vdda fall=2 > /dev/null
 meas tran dr_rst trig v(in_rst) val=$&half_vddd rise=2 targ v(out_rst) val=$&half_vdda rise=2 > /dev/null
 meas tran df_rst trig v(in_rst) val=$&half_vddd fall=2 targ v(out_rst) val=$&half_vdda fall=2 > /dev/null
 meas tran dbr_rst trig v(in_rst) val=$&half_vddd fall=2 targ v(outb_rst) val=$&half_vdda rise=2 > /dev/null
@@ -188,76 +110,6 @@ meas tran lo_sel1 find v(out_sel1) at=390n > /dev/null
 meas tran wake_hi_sel1 find v(out_sel1) at=2.29u > /dev/null
 meas tran wake_lo_sel1 find v(out_sel1) at=2.39u > /dev/null
 meas tran pd_max_sel1 max v(out_sel1) from=1.1u to=2u > /dev/null
-meas tran hi_sel2 find v(out_sel2) at=390n > /dev/null
-meas tran lo_sel2 find v(out_sel2) at=290n > /dev/null
-meas tran wake_hi_sel2 find v(out_sel2) at=2.39u > /dev/null
-meas tran wake_lo_sel2 find v(out_sel2) at=2.29u > /dev/null
-meas tran pd_max_sel2 max v(out_sel2) from=1.1u to=2u > /dev/null
-meas tran hi_sel3 find v(out_sel3) at=290n > /dev/null
-meas tran lo_sel3 find v(out_sel3) at=390n > /dev/null
-meas tran wake_hi_sel3 find v(out_sel3) at=2.29u > /dev/null
-meas tran wake_lo_sel3 find v(out_sel3) at=2.39u > /dev/null
-meas tran pd_max_sel3 max v(out_sel3) from=1.1u to=2u > /dev/null
-meas tran hi_sel4 find v(out_sel4) at=390n > /dev/null
-meas tran lo_sel4 find v(out_sel4) at=290n > /dev/null
-meas tran wake_hi_sel4 find v(out_sel4) at=2.39u > /dev/null
-meas tran wake_lo_sel4 find v(out_sel4) at=2.29u > /dev/null
-meas tran pd_max_sel4 max v(out_sel4) from=1.1u to=2u > /dev/null
-meas tran hi_sel5 find v(out_sel5) at=290n > /dev/null
-meas tran lo_sel5 find v(out_sel5) at=390n > /dev/null
-meas tran wake_hi_sel5 find v(out_sel5) at=2.29u > /dev/null
-meas tran wake_lo_sel5 find v(out_sel5) at=2.39u > /dev/null
-meas tran pd_max_sel5 max v(out_sel5) from=1.1u to=2u > /dev/null
-meas tran hi_sel6 find v(out_sel6) at=390n > /dev/null
-meas tran lo_sel6 find v(out_sel6) at=290n > /dev/null
-meas tran wake_hi_sel6 find v(out_sel6) at=2.39u > /dev/null
-meas tran wake_lo_sel6 find v(out_sel6) at=2.29u > /dev/null
-meas tran pd_max_sel6 max v(out_sel6) from=1.1u to=2u > /dev/null
-meas tran hi_sel7 find v(out_sel7) at=290n > /dev/null
-meas tran lo_sel7 find v(out_sel7) at=390n > /dev/null
-meas tran wake_hi_sel7 find v(out_sel7) at=2.29u > /dev/null
-meas tran wake_lo_sel7 find v(out_sel7) at=2.39u > /dev/null
-meas tran pd_max_sel7 max v(out_sel7) from=1.1u to=2u > /dev/null
-meas tran hi_sel8 find v(out_sel8) at=390n > /dev/null
-meas tran lo_sel8 find v(out_sel8) at=290n > /dev/null
-meas tran wake_hi_sel8 find v(out_sel8) at=2.39u > /dev/null
-meas tran wake_lo_sel8 find v(out_sel8) at=2.29u > /dev/null
-meas tran pd_max_sel8 max v(out_sel8) from=1.1u to=2u > /dev/null
-meas tran hi_sel9 find v(out_sel9) at=290n > /dev/null
-meas tran lo_sel9 find v(out_sel9) at=390n > /dev/null
-meas tran wake_hi_sel9 find v(out_sel9) at=2.29u > /dev/null
-meas tran wake_lo_sel9 find v(out_sel9) at=2.39u > /dev/null
-meas tran pd_max_sel9 max v(out_sel9) from=1.1u to=2u > /dev/null
-meas tran hi_sel10 find v(out_sel10) at=390n > /dev/null
-meas tran lo_sel10 find v(out_sel10) at=290n > /dev/null
-meas tran wake_hi_sel10 find v(out_sel10) at=2.39u > /dev/null
-meas tran wake_lo_sel10 find v(out_sel10) at=2.29u > /dev/null
-meas tran pd_max_sel10 max v(out_sel10) from=1.1u to=2u > /dev/null
-meas tran hi_sel11 find v(out_sel11) at=290n > /dev/null
-meas tran lo_sel11 find v(out_sel11) at=390n > /dev/null
-meas tran wake_hi_sel11 find v(out_sel11) at=2.29u > /dev/null
-meas tran wake_lo_sel11 find v(out_sel11) at=2.39u > /dev/null
-meas tran pd_max_sel11 max v(out_sel11) from=1.1u to=2u > /dev/null
-meas tran hi_sel12 find v(out_sel12) at=390n > /dev/null
-meas tran lo_sel12 find v(out_sel12) at=290n > /dev/null
-meas tran wake_hi_sel12 find v(out_sel12) at=2.39u > /dev/null
-meas tran wake_lo_sel12 find v(out_sel12) at=2.29u > /dev/null
-meas tran pd_max_sel12 max v(out_sel12) from=1.1u to=2u > /dev/null
-meas tran hi_sel13 find v(out_sel13) at=290n > /dev/null
-meas tran lo_sel13 find v(out_sel13) at=390n > /dev/null
-meas tran wake_hi_sel13 find v(out_sel13) at=2.29u > /dev/null
-meas tran wake_lo_sel13 find v(out_sel13) at=2.39u > /dev/null
-meas tran pd_max_sel13 max v(out_sel13) from=1.1u to=2u > /dev/null
-meas tran hi_sel14 find v(out_sel14) at=390n > /dev/null
-meas tran lo_sel14 find v(out_sel14) at=290n > /dev/null
-meas tran wake_hi_sel14 find v(out_sel14) at=2.39u > /dev/null
-meas tran wake_lo_sel14 find v(out_sel14) at=2.29u > /dev/null
-meas tran pd_max_sel14 max v(out_sel14) from=1.1u to=2u > /dev/null
-meas tran hi_sel15 find v(out_sel15) at=290n > /dev/null
-meas tran lo_sel15 find v(out_sel15) at=390n > /dev/null
-meas tran wake_hi_sel15 find v(out_sel15) at=2.29u > /dev/null
-meas tran wake_lo_sel15 find v(out_sel15) at=2.39u > /dev/null
-meas tran pd_max_sel15 max v(out_sel15) from=1.1u to=2u > /dev/null
 meas tran hi_rst find v(out_rst) at=390n > /dev/null
 meas tran lo_rst find v(out_rst) at=290n > /dev/null
 meas tran bhi_rst find v(outb_rst) at=290n > /dev/null
@@ -292,7 +144,7 @@ meas tran pd_hv_off find v(pd_hv) at=2.9u > /dev/null
 meas tran pdb_hv_on find v(pdb_hv) at=2.9u > /dev/null
 meas tran pdb_hv_off find v(pdb_hv) at=1.9u > /dev/null
 
-* Leakage of the 21 shifters from VDDA with the logic rail off
+* Leakage of the bench's shifters from VDDA with the logic rail off
 meas tran pd_vdda_a avg i(vdda) from=1.45u to=1.65u > /dev/null
 let pd_vdda_na = -1e9*pd_vdda_a
 
@@ -300,20 +152,6 @@ let pd_vdda_na = -1e9*pd_vdda_a
 let delay = 0
 let delay = max(delay, max(dr_sel0, df_sel0))
 let delay = max(delay, max(dr_sel1, df_sel1))
-let delay = max(delay, max(dr_sel2, df_sel2))
-let delay = max(delay, max(dr_sel3, df_sel3))
-let delay = max(delay, max(dr_sel4, df_sel4))
-let delay = max(delay, max(dr_sel5, df_sel5))
-let delay = max(delay, max(dr_sel6, df_sel6))
-let delay = max(delay, max(dr_sel7, df_sel7))
-let delay = max(delay, max(dr_sel8, df_sel8))
-let delay = max(delay, max(dr_sel9, df_sel9))
-let delay = max(delay, max(dr_sel10, df_sel10))
-let delay = max(delay, max(dr_sel11, df_sel11))
-let delay = max(delay, max(dr_sel12, df_sel12))
-let delay = max(delay, max(dr_sel13, df_sel13))
-let delay = max(delay, max(dr_sel14, df_sel14))
-let delay = max(delay, max(dr_sel15, df_sel15))
 let delay = max(delay, max(max(dr_rst, df_rst), max(dbr_rst, dbf_rst)))
 let delay = max(delay, max(dr_samp, df_samp))
 let delay = max(delay, max(max(dr_track, df_track), max(dbr_track, dbf_track)))
@@ -329,34 +167,6 @@ let fail_count = fail_count + (hi_sel0 lt high) + (lo_sel0 gt low)
 let fail_count = fail_count + (wake_hi_sel0 lt high) + (wake_lo_sel0 gt low)
 let fail_count = fail_count + (hi_sel1 lt high) + (lo_sel1 gt low)
 let fail_count = fail_count + (wake_hi_sel1 lt high) + (wake_lo_sel1 gt low)
-let fail_count = fail_count + (hi_sel2 lt high) + (lo_sel2 gt low)
-let fail_count = fail_count + (wake_hi_sel2 lt high) + (wake_lo_sel2 gt low)
-let fail_count = fail_count + (hi_sel3 lt high) + (lo_sel3 gt low)
-let fail_count = fail_count + (wake_hi_sel3 lt high) + (wake_lo_sel3 gt low)
-let fail_count = fail_count + (hi_sel4 lt high) + (lo_sel4 gt low)
-let fail_count = fail_count + (wake_hi_sel4 lt high) + (wake_lo_sel4 gt low)
-let fail_count = fail_count + (hi_sel5 lt high) + (lo_sel5 gt low)
-let fail_count = fail_count + (wake_hi_sel5 lt high) + (wake_lo_sel5 gt low)
-let fail_count = fail_count + (hi_sel6 lt high) + (lo_sel6 gt low)
-let fail_count = fail_count + (wake_hi_sel6 lt high) + (wake_lo_sel6 gt low)
-let fail_count = fail_count + (hi_sel7 lt high) + (lo_sel7 gt low)
-let fail_count = fail_count + (wake_hi_sel7 lt high) + (wake_lo_sel7 gt low)
-let fail_count = fail_count + (hi_sel8 lt high) + (lo_sel8 gt low)
-let fail_count = fail_count + (wake_hi_sel8 lt high) + (wake_lo_sel8 gt low)
-let fail_count = fail_count + (hi_sel9 lt high) + (lo_sel9 gt low)
-let fail_count = fail_count + (wake_hi_sel9 lt high) + (wake_lo_sel9 gt low)
-let fail_count = fail_count + (hi_sel10 lt high) + (lo_sel10 gt low)
-let fail_count = fail_count + (wake_hi_sel10 lt high) + (wake_lo_sel10 gt low)
-let fail_count = fail_count + (hi_sel11 lt high) + (lo_sel11 gt low)
-let fail_count = fail_count + (wake_hi_sel11 lt high) + (wake_lo_sel11 gt low)
-let fail_count = fail_count + (hi_sel12 lt high) + (lo_sel12 gt low)
-let fail_count = fail_count + (wake_hi_sel12 lt high) + (wake_lo_sel12 gt low)
-let fail_count = fail_count + (hi_sel13 lt high) + (lo_sel13 gt low)
-let fail_count = fail_count + (wake_hi_sel13 lt high) + (wake_lo_sel13 gt low)
-let fail_count = fail_count + (hi_sel14 lt high) + (lo_sel14 gt low)
-let fail_count = fail_count + (wake_hi_sel14 lt high) + (wake_lo_sel14 gt low)
-let fail_count = fail_count + (hi_sel15 lt high) + (lo_sel15 gt low)
-let fail_count = fail_count + (wake_hi_sel15 lt high) + (wake_lo_sel15 gt low)
 let fail_count = fail_count + (hi_rst lt high) + (lo_rst gt low) + (bhi_rst lt high) + (blo_rst gt low)
 let fail_count = fail_count + (wake_hi_rst lt high) + (wake_lo_rst gt low)
 let fail_count = fail_count + (hi_samp lt high) + (lo_samp gt low)
@@ -371,20 +181,6 @@ let fail_count = fail_count + (pd_hv_on lt high) + (pd_hv_off gt low) + (pdb_hv_
 let hold_fail_count = 0
 let hold_fail_count = hold_fail_count + (pd_max_sel0 gt low)
 let hold_fail_count = hold_fail_count + (pd_max_sel1 gt low)
-let hold_fail_count = hold_fail_count + (pd_max_sel2 gt low)
-let hold_fail_count = hold_fail_count + (pd_max_sel3 gt low)
-let hold_fail_count = hold_fail_count + (pd_max_sel4 gt low)
-let hold_fail_count = hold_fail_count + (pd_max_sel5 gt low)
-let hold_fail_count = hold_fail_count + (pd_max_sel6 gt low)
-let hold_fail_count = hold_fail_count + (pd_max_sel7 gt low)
-let hold_fail_count = hold_fail_count + (pd_max_sel8 gt low)
-let hold_fail_count = hold_fail_count + (pd_max_sel9 gt low)
-let hold_fail_count = hold_fail_count + (pd_max_sel10 gt low)
-let hold_fail_count = hold_fail_count + (pd_max_sel11 gt low)
-let hold_fail_count = hold_fail_count + (pd_max_sel12 gt low)
-let hold_fail_count = hold_fail_count + (pd_max_sel13 gt low)
-let hold_fail_count = hold_fail_count + (pd_max_sel14 gt low)
-let hold_fail_count = hold_fail_count + (pd_max_sel15 gt low)
 let hold_fail_count = hold_fail_count + (pd_max_rst gt low) + (pd_bmin_rst lt high)
 let hold_fail_count = hold_fail_count + (pd_max_samp gt low)
 let hold_fail_count = hold_fail_count + (pd_max_track gt low) + (pd_bmin_track lt high)

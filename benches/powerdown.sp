@@ -3,6 +3,10 @@
 .include design/fractia.spice
 .include build/ctrl/fractia_ctrl.spice
 
+* Use the KLU solver, because the kit-cell controller gives some 16,700
+* equations, whose factoring took a quarter of the wake bench's run.
+.options klu
+
 * Supplies, with copies of their values for the measurements
 vvdda VDDA 0 {vdd}
 vvddd VDDD 0 {vddd}

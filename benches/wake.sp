@@ -24,7 +24,9 @@ vlevel_vddd level_vddd 0 {vddd}
 * Clock and power-down from 50 ohm with 1 ns edges
 vclk clk_source 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
 rclk clk_source CLK 50
-vpd pd_source 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
+* PD falls at 0.3 us, because the operating point already holds the
+* power-down state and a longer lead-in only cost run time.
+vpd pd_source 0 pwl(0 {vddd} 0.3u {vddd} 0.301u 0)
 rpd pd_source PD 50
 
 * Reference current with 10 Mohm beside it
@@ -77,7 +79,7 @@ xload_ramp_go load_ramp_go RAMP_GO VLOAD VSSD sg13g2_inv_1
 .control
 set num_threads=1
 save level_vdd level_vddd PD VALID xdut.vdd_ctrl xdut.rst_n xdut.samp_hv xdut.hold_hv xdut.track_hv xdut.rst_hv xdut.sel0_hv xdut.sel1_hv xdut.sel2_hv xdut.sel3_hv xdut.sel4_hv xdut.sel5_hv xdut.sel6_hv xdut.sel7_hv xdut.sel8_hv xdut.sel9_hv xdut.sel10_hv xdut.sel11_hv xdut.sel12_hv xdut.sel13_hv xdut.sel14_hv xdut.sel15_hv
-tran 2n 2.6u 0 5n
+tran 2n 1.9u 0 5n
 let vdd_half = v(level_vdd)[0] / 2
 let vddd_half = v(level_vddd)[0] / 2
 
@@ -92,43 +94,43 @@ let wake_errors = (rail_fraction lt 0.9)
 * Controller in reset until release, then in its wait state with row 0 held in reset
 meas tran sel0_early max v(xdut.sel0_hv) from=$&t_pd to=$&t_release
 let wake_errors = wake_errors + (sel0_early gt vdd_half)
-meas tran sel1_peak max v(xdut.sel1_hv) from=$&t_pd to=2.6u
+meas tran sel1_peak max v(xdut.sel1_hv) from=$&t_pd to=1.9u
 let wake_errors = wake_errors + (sel1_peak gt vdd_half)
-meas tran sel2_peak max v(xdut.sel2_hv) from=$&t_pd to=2.6u
+meas tran sel2_peak max v(xdut.sel2_hv) from=$&t_pd to=1.9u
 let wake_errors = wake_errors + (sel2_peak gt vdd_half)
-meas tran sel3_peak max v(xdut.sel3_hv) from=$&t_pd to=2.6u
+meas tran sel3_peak max v(xdut.sel3_hv) from=$&t_pd to=1.9u
 let wake_errors = wake_errors + (sel3_peak gt vdd_half)
-meas tran sel4_peak max v(xdut.sel4_hv) from=$&t_pd to=2.6u
+meas tran sel4_peak max v(xdut.sel4_hv) from=$&t_pd to=1.9u
 let wake_errors = wake_errors + (sel4_peak gt vdd_half)
-meas tran sel5_peak max v(xdut.sel5_hv) from=$&t_pd to=2.6u
+meas tran sel5_peak max v(xdut.sel5_hv) from=$&t_pd to=1.9u
 let wake_errors = wake_errors + (sel5_peak gt vdd_half)
-meas tran sel6_peak max v(xdut.sel6_hv) from=$&t_pd to=2.6u
+meas tran sel6_peak max v(xdut.sel6_hv) from=$&t_pd to=1.9u
 let wake_errors = wake_errors + (sel6_peak gt vdd_half)
-meas tran sel7_peak max v(xdut.sel7_hv) from=$&t_pd to=2.6u
+meas tran sel7_peak max v(xdut.sel7_hv) from=$&t_pd to=1.9u
 let wake_errors = wake_errors + (sel7_peak gt vdd_half)
-meas tran sel8_peak max v(xdut.sel8_hv) from=$&t_pd to=2.6u
+meas tran sel8_peak max v(xdut.sel8_hv) from=$&t_pd to=1.9u
 let wake_errors = wake_errors + (sel8_peak gt vdd_half)
-meas tran sel9_peak max v(xdut.sel9_hv) from=$&t_pd to=2.6u
+meas tran sel9_peak max v(xdut.sel9_hv) from=$&t_pd to=1.9u
 let wake_errors = wake_errors + (sel9_peak gt vdd_half)
-meas tran sel10_peak max v(xdut.sel10_hv) from=$&t_pd to=2.6u
+meas tran sel10_peak max v(xdut.sel10_hv) from=$&t_pd to=1.9u
 let wake_errors = wake_errors + (sel10_peak gt vdd_half)
-meas tran sel11_peak max v(xdut.sel11_hv) from=$&t_pd to=2.6u
+meas tran sel11_peak max v(xdut.sel11_hv) from=$&t_pd to=1.9u
 let wake_errors = wake_errors + (sel11_peak gt vdd_half)
-meas tran sel12_peak max v(xdut.sel12_hv) from=$&t_pd to=2.6u
+meas tran sel12_peak max v(xdut.sel12_hv) from=$&t_pd to=1.9u
 let wake_errors = wake_errors + (sel12_peak gt vdd_half)
-meas tran sel13_peak max v(xdut.sel13_hv) from=$&t_pd to=2.6u
+meas tran sel13_peak max v(xdut.sel13_hv) from=$&t_pd to=1.9u
 let wake_errors = wake_errors + (sel13_peak gt vdd_half)
-meas tran sel14_peak max v(xdut.sel14_hv) from=$&t_pd to=2.6u
+meas tran sel14_peak max v(xdut.sel14_hv) from=$&t_pd to=1.9u
 let wake_errors = wake_errors + (sel14_peak gt vdd_half)
-meas tran sel15_peak max v(xdut.sel15_hv) from=$&t_pd to=2.6u
+meas tran sel15_peak max v(xdut.sel15_hv) from=$&t_pd to=1.9u
 let wake_errors = wake_errors + (sel15_peak gt vdd_half)
-meas tran valid_peak max v(VALID) from=$&t_pd to=2.6u
-meas tran hold_peak max v(xdut.hold_hv) from=$&t_pd to=2.6u
-meas tran track_peak max v(xdut.track_hv) from=$&t_pd to=2.6u
+meas tran valid_peak max v(VALID) from=$&t_pd to=1.9u
+meas tran hold_peak max v(xdut.hold_hv) from=$&t_pd to=1.9u
+meas tran track_peak max v(xdut.track_hv) from=$&t_pd to=1.9u
 let wait_after_release = t_release + 400n
-meas tran samp_low min v(xdut.samp_hv) from=$&wait_after_release to=2.6u
-meas tran sel0_low min v(xdut.sel0_hv) from=$&wait_after_release to=2.6u
-meas tran rst_low min v(xdut.rst_hv) from=$&wait_after_release to=2.6u
+meas tran samp_low min v(xdut.samp_hv) from=$&wait_after_release to=1.9u
+meas tran sel0_low min v(xdut.sel0_hv) from=$&wait_after_release to=1.9u
+meas tran rst_low min v(xdut.rst_hv) from=$&wait_after_release to=1.9u
 let wake_errors = wake_errors + (valid_peak gt vddd_half) + (hold_peak gt vdd_half) + (track_peak gt vdd_half)
 let wake_errors = wake_errors + (samp_low lt vdd_half) + (sel0_low lt vdd_half) + (rst_low lt vdd_half)
 print release_us rail_fraction wake_errors

@@ -1,34 +1,16 @@
 # Code error of the frame bench
 
-import os
-import re
 import sys
 
-from fractia.gain import MeasurementError, feedback_capacitance
+from fractia import gain
+from fractia.gain import MeasurementError, feedback_capacitance, run_paths
 
-LOG_NAME = "run.log"
-NETLIST_NAME = "cells.spice"
 FIGURES = ("row0_code", "row1_code", "i_light", "integration_s", "cap_carea")
 RAMP_STEP_V = 5e-3
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def read_figures(path):
-    if not os.path.isfile(path):
-        raise MeasurementError(f"no simulation log at {path}")
-    figures = {}
-    with open(path) as log:
-        for line in log:
-            match = FIGURE_LINE.match(line)
-            if match and match.group(1) in FIGURES:
-                try:
-                    figures[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise MeasurementError(
-                        f"{match.group(1)} in {path} is '{match.group(2)}', not a number") from None
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    figures = gain.read_figures(path, FIGURES)
     for name in ("i_light", "integration_s", "cap_carea"):
         if not figures[name] > 0:
             raise MeasurementError(f"{name} in {path} is {figures[name]}, not positive")
@@ -46,18 +28,10 @@ def code_error_pct(code, ideal):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) == 2:
-        log_path, netlist_path = argv
-    elif not argv:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("frame: SIGNOFF_DIR is not set and no files were given", file=sys.stderr)
-            return 2
-        log_path = os.path.join(folder, LOG_NAME)
-        netlist_path = os.path.join(folder, NETLIST_NAME)
-    else:
-        print("usage: python3 -m fractia.frame [RUN.LOG CELLS.SPICE]", file=sys.stderr)
+    paths = run_paths(argv, "frame")
+    if paths is None:
         return 2
+    log_path, netlist_path = paths
 
     # Row r integrates on pixel r, so each row's code is held against its own pixel's Cfb.
     print(f"frame: reading {log_path} and {netlist_path}", file=sys.stderr)

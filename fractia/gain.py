@@ -30,23 +30,37 @@ def spice_number(text):
     return float(match.group(1)) * SCALE[suffix[:1]]
 
 
-def read_figures(path):
+def read_figures(path, names=FIGURES):
     if not os.path.isfile(path):
         raise MeasurementError(f"no simulation log at {path}")
     figures = {}
     with open(path) as log:
         for line in log:
             match = FIGURE_LINE.match(line)
-            if match and match.group(1) in FIGURES:
+            if match and match.group(1) in names:
                 try:
                     figures[match.group(1)] = float(match.group(2))
                 except ValueError:
                     raise MeasurementError(
                         f"{match.group(1)} in {path} is '{match.group(2)}', not a number") from None
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise MeasurementError(f"{path} lacks {', '.join(missing)}")
     return figures
+
+def run_paths(argv, script):
+    # the run's log and netlist, from the arguments or from SIGNOFF_DIR
+    if len(argv) == 2:
+        return argv[0], argv[1]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not argv and folder:
+        return os.path.join(folder, LOG_NAME), os.path.join(folder, NETLIST_NAME)
+    if not argv:
+        print(f"{script}: SIGNOFF_DIR is not set and no files were given", file=sys.stderr)
+    else:
+        print(f"usage: python3 -m fractia.{script} [RUN.LOG CELLS.SPICE]", file=sys.stderr)
+    return None
+
 
 
 def subcircuits(path):
@@ -124,18 +138,10 @@ def conversion_gain(figures, cfb):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) == 2:
-        log_path, netlist_path = argv
-    elif not argv:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("gain: SIGNOFF_DIR is not set and no files were given", file=sys.stderr)
-            return 2
-        log_path = os.path.join(folder, LOG_NAME)
-        netlist_path = os.path.join(folder, NETLIST_NAME)
-    else:
-        print("usage: python3 -m fractia.gain [RUN.LOG CELLS.SPICE]", file=sys.stderr)
+    paths = run_paths(argv, "gain")
+    if paths is None:
         return 2
+    log_path, netlist_path = paths
 
     print(f"gain: reading {log_path} and {netlist_path}", file=sys.stderr)
     try:

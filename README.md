@@ -81,7 +81,7 @@ Each bench run is one ngspice thread, so its elapsed time is its CPU time. The t
 
 ## Running it
 
-You need the tools of the `chip` machine on the PATH (ngspice 45, Verilator, Yosys with read_slang, Icarus Verilog, OpenROAD with the flow in `$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT`, and the project's sign-off tool, `signoff`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+You need the tools of the `chip` machine on the PATH (ngspice 45, Verilator, Yosys with read_slang, Icarus Verilog, OpenROAD with the flow in `$FLOW_HOME`, Magic and Netgen for signoff's LVS), a Python with the klayout module in `$PYTHON_EXE` (or python3), the IHP SG13G2 kit under `$PDK_ROOT`, and the project's sign-off tool, `signoff`. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 Run the main job, the whole macro waking from power-down and converting rows 0 and 1 at the typical corner, which prints both rows' held levels and codes:
 
@@ -95,13 +95,14 @@ Run the tests (Python packages, unit tests, then every sign-off check):
 make check
 ```
 
-`make check` installs the packages in `requirements.txt`, builds the control for d_cosim and as kit cells, runs pytest, and then runs `signoff run signoff/fractia.toml`. CI runs the same command through `.ci/run` and prints `signoff/pending`.
+`make check` installs the packages in `requirements.txt`, builds the control for d_cosim and as kit cells, draws the column into `build/column.gds`, runs pytest, and then runs `signoff run` on each configuration in `signoff/`: `signoff/column.toml` (the drawn column, kind analog, with DRC, LVS, extraction and its own row) and `signoff/fractia.toml` (every row of the specification, with the column simulated as extracted). CI runs the same command through `.ci/run`, which needs PDK_ROOT set and prints `signoff/pending` and each configuration's verdict.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit a block, and the top level `fractia.spice` |
+| layout/ | the KLayout script that draws the column from the kit's PCells, and its picture |
 | rtl/ | the conversion control, its d_cosim wrapper and its synthesis script |
 | benches/ | plain ngspice testbenches, one a figure group |
 | fractia/ | measurement scripts and the model, in Python |
