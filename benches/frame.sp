@@ -120,9 +120,9 @@ set num_threads=1
 set xtrtol=7
 
 save level_vdd level_vddd level_light level_integrate level_carea VOUT RAMP RAMP_GO VALID PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 xdut.track_hv
-* Let the step grow up to the clock's own breakpoints, 50 ns apart, and end
-* once row 1's code has settled. A 10 ns maximum step cost 7% more time.
-tran 5n 103.5u 0 50n
+* End once row 1's code has settled. A 50 ns maximum step saved 7% but
+* stopped with a timestep too small at the ramp generator's reset switch.
+tran 5n 103.5u 0 10n
 let vdd_half = v(level_vdd)[0] / 2
 let vddd_half = v(level_vddd)[0] / 2
 let i_light = v(level_light)[0]
@@ -135,10 +135,10 @@ meas tran t_pd_fall when v(PD)=$&vddd_half fall=1
 meas tran t_track when v(xdut.track_hv)=$&vdd_half rise=1
 let t_settled = t_track - 10n
 meas tran v_settled find v(VOUT) at=$&t_settled
-* Take the last time step outside the band and add the 50 ns maximum step,
+* Take the last time step outside the band and add the 10 ns maximum step,
 * so that the figure is never earlier than the true return into the band.
 let outside = time * (abs(v(VOUT) - v_settled) gt 2m) * (time lt t_settled)
-let t_leave = vecmax(outside) + 50n
+let t_leave = vecmax(outside) + 10n
 let wake_us = (t_leave - t_pd_fall) * 1e6
 
 * Held levels at RAMP_GO, codes at VALID

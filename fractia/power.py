@@ -134,7 +134,7 @@ def macro_deck(header, netlist, listed, root):
         ".control",
         "set xtrtol=7",
         "save vvdda#branch vvddd#branch VALID level_vddd xdut.rst_hv level_vdd",
-        "tran 5n 57u 0 50n",
+        "tran 5n 57u 0 10n",
         "let vdd_half = v(level_vdd)[0] / 2",
         "let vddd_half = v(level_vddd)[0] / 2",
         "meas tran t_end when v(VALID)=$&vddd_half rise=1",
