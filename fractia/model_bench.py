@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -292,6 +293,18 @@ def run_deck(folder, name, text, tables=()):
     return log
 
 
+def unlisted_subcircuits(path, listed):
+    if not path.exists():
+        return []
+    blocks = re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", path.read_text(),
+                         re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    return [block.group(0) for block in blocks if block.group(1) not in listed]
+
+
+def listed_cells(netlist):
+    return set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE))
+
+
 def block_deck(path, header, netlist):
     # swap the deck's own design includes for the corner's header and netlist
     with open(path) as handle:
@@ -299,7 +312,18 @@ def block_deck(path, header, netlist):
     kept = [line for line in lines if not line.lower().startswith(".include design/")]
     if len(kept) == len(lines):
         raise BenchError(f"{path} includes no design file, so it is not the deck expected")
-    return "\n".join([kept[0], f'.include "{header}"', f'.include "{netlist}"'] + kept[1:]) + "\n"
+
+    # keep the subcircuits of a design file that the netlist lacks, such as the one-output shifter
+    try:
+        listed = listed_cells(netlist)
+    except OSError as error:
+        raise BenchError(f"netlist: {error}") from None
+    root = Path(path).resolve().parents[1]
+    extra = []
+    for line in lines:
+        if line.lower().startswith(".include design/"):
+            extra.extend(unlisted_subcircuits(root / line.split()[1], listed))
+    return "\n".join([kept[0], f'.include "{header}"', f'.include "{netlist}"'] + extra + kept[1:]) + "\n"
 
 
 def ctia_parameters(folder, header, netlist, pixel_path, pixel_include):

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from fractia.model_bench import BenchError, spiceinit_lines
+from fractia.model_bench import BenchError, listed_cells, spiceinit_lines, unlisted_subcircuits
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -52,18 +52,6 @@ def circuit_text(path, listed):
             continue
         kept.append(line)
     return "\n".join(kept)
-
-
-def unlisted_subcircuits(path, listed):
-    if not path.exists():
-        return []
-    blocks = re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", path.read_text(),
-                         re.MULTILINE | re.IGNORECASE | re.DOTALL)
-    return [block.group(0) for block in blocks if block.group(1) not in listed]
-
-
-def listed_cells(netlist):
-    return set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE))
 
 
 def start_deck(folder, name, text):

@@ -173,10 +173,16 @@ def test_error_in_both_directions():
 
 def test_block_deck_swaps_the_design_includes(tmp_path):
     print("model bench: gain deck with its includes replaced")
-    deck = model_bench.block_deck(model_bench.GAIN_DECK, "/run/header.spice", "/run/cells.spice")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt level_up in out outb pd vddl vssl vdda vssa\n.ends level_up\n")
+    deck = model_bench.block_deck(model_bench.GAIN_DECK, "/run/header.spice", str(netlist))
     lines = deck.splitlines()
-    assert lines[1:3] == ['.include "/run/header.spice"', '.include "/run/cells.spice"']
+    assert lines[1:3] == ['.include "/run/header.spice"', f'.include "{netlist}"']
     assert not any(line.startswith(".include design/") for line in lines)
+    assert sum(line.lower().startswith(".subckt level_up_single ") for line in lines) == 1
+    assert not any(line.lower().startswith(".subckt level_up ") for line in lines)
+    with pytest.raises(model_bench.BenchError, match="netlist"):
+        model_bench.block_deck(model_bench.GAIN_DECK, "h", str(tmp_path / "missing.spice"))
     plain = tmp_path / "plain.sp"
     plain.write_text("* no includes\nV1 a 0 1\n.end\n")
     with pytest.raises(model_bench.BenchError, match="includes no design file"):
