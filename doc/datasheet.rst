@@ -1,7 +1,7 @@
 Fractia datasheet
 =================
 
-Fractia reads out one column of 16 CTIA pixels on IHP SG13G2 and converts each row's held level to an 8-bit code with a single-slope converter. You supply the clock, the ramp, a 1 uA reference and PD, and you read the held analog level on VOUT and the code on CODE. All figures on this page come from the schematic, because no block is drawn yet. Each names the bench that made it.
+Fractia reads out one column of 16 CTIA pixels on IHP SG13G2 and converts each row's held level to an 8-bit code with a single-slope converter. You supply the clock, the ramp, a 1 uA reference and PD, and you read the held analog level on VOUT and the code on CODE. The column is drawn, and its figures come from its extracted netlist. The other blocks are schematics. Each figure names the bench that made it.
 
 Operating conditions
 --------------------
@@ -162,7 +162,7 @@ While PD is high, a thick-oxide header switches off the controller's rail, the b
 Figures
 -------
 
-The table lists every figure with the bench that made it. The figures come from the sign-off run of commit 48fe1b9, except the power-down current, which comes from a ``signoff sim`` run at fast after the bench's load cells moved to a supply of their own. The specification's limits are in the second column.
+The table lists every figure with the bench that made it. The figures come from the sign-off run of commit e4bd192 in a clean clone, with the column extracted and the other blocks as schematics. The specification's limits are in the second column.
 
 .. list-table::
    :header-rows: 1
@@ -171,74 +171,84 @@ The table lists every figure with the bench that made it. The figures come from 
      - Limit
      - Measured (tt / slow / fast)
      - Source
-   * - Conversion gain, x 1/Cfb
+   * - Conversion gain, x 1/Cfb, Cfb being the MIM and its extracted wiring (26.29 fF at tt)
      - 0.9 to 1.1
-     - 0.974 / 0.974 / 0.973
-     - gain bench, schematic
+     - 0.970 / 0.971 / 0.969
+     - gain bench, extracted column
    * - Linear swing at slow
      - at least 1.0 V
-     - 2.11 V at slow (2.47 V at tt, 2.84 V at fast)
-     - linearity bench, schematic
-   * - Offset sigma, 30 samples at tt
+     - 2.10 V at slow
+     - linearity bench, extracted column
+   * - Offset of the code, referred to VOUT, sigma of 30 samples at tt
      - at most 3 mV
-     - 0.94 mV (mean 11 mV above V0)
-     - offset bench, schematic
+     - 1.64 mV (mean 6.1 mV above V0, dark level 5.5 mV)
+     - offset bench, extracted column, schematic sample-and-hold and comparator
    * - Output noise at 85 C
      - at most 2.5 mV, stretch 1.5 mV
-     - 1.24 / 1.16 / 1.33 mV
-     - noise bench, .noise estimate with kT/C terms, schematic
+     - 1.17 / 1.11 / 1.24 mV
+     - noise bench, .noise estimate with kT/C terms, extracted column
    * - CTIA phase margin
      - at least 60 deg
-     - 97.2 / 98.0 / 96.4 deg
-     - ctia_loop bench, schematic
+     - 96.2 / 97.0 / 95.4 deg
+     - ctia_loop bench, extracted column with a schematic selected pixel
    * - Sample-and-hold phase margin
      - at least 60 deg
-     - 84.0 / 83.4 / 84.4 deg
+     - 88.8 / 89.4 / 87.8 deg
      - sh_loop bench, schematic
    * - Comparator delay
      - at most 50 ns
-     - 34.7 / 37.0 / 30.5 ns
+     - 26.8 / 36.1 / 16.6 ns
      - comparator bench, schematic
    * - Level shifter delay, worst supply pair
      - at most 10 ns
-     - 2.07 / 2.54 / 1.92 ns
+     - 2.20 / 2.69 / 1.95 ns
      - level_up bench, schematic
    * - Wake-up, PD falling to VOUT within 2 mV
      - at most 5 us
-     - 0.39 / 0.41 / 0.37 us
-     - frame bench, logic in d_cosim, schematic
+     - 0.36 / 0.38 / 0.34 us
+     - frame bench, logic in d_cosim, extracted column
    * - Codes against the injected charge, 60% of full scale
      - at most 5% at tt
-     - 0.76% at tt (code 145 against 146.1)
-     - frame bench, schematic
+     - 2.16% at tt (code 134 against 136.9)
+     - frame bench, extracted column
    * - Codes against their held levels
      - at most 2 LSB
-     - 1.24 / 0.11 / 0.88 LSB
-     - frame bench, schematic
+     - 0.66 / 0.69 / 0.33 LSB
+     - frame bench, extracted column
    * - First row against the second
      - at most 2 mV
-     - 0.27 / 0.19 / 0.36 mV
-     - frame bench, schematic
+     - 0.32 / 0.23 / 0.37 mV
+     - frame bench, extracted column
    * - Active power at tt
      - at most 330 uW
-     - 57.2 uW
-     - power bench, controller cells over the 10 cycles after reset, schematic
+     - 82.5 uW (macro 61.6 uW, controller cells 20.8 uW)
+     - power bench, controller cells over 20 cycles of the wake-up wait
    * - Power-down current at fast, both supplies
      - at most 500 nA
-     - 15.0 nA (VDDA 10.6 nA, VDDD 4.4 nA)
-     - powerdown bench, controller as kit cells, schematic
+     - 9.5 nA (VDDA 5.1 nA, VDDD 4.4 nA)
+     - powerdown bench, controller as kit cells
    * - Model against transistors, conversion gain
      - at most 5%
-     - 0.03 / 0.07 / 0.04%
-     - model bench, schematic
+     - 0.44 / 0.43 / 0.42%
+     - model bench, extracted column
+   * - Column conversion gain, x 1/Cfb
+     - 0.97 to 1.01
+     - 0.998 / 0.999 / 0.997
+     - column_gain bench of ``signoff/column.toml``, extracted column
+   * - Column area
+     -
+     - 29.7 x 166.3 um, 4940 um2
+     - ``signoff/column.toml``, drawn column
    * - Model DNL, INL at tt
      -
      - 0.005 LSB, 0.18 LSB
-     - model record, ``make records``
+     - model record, ``make records``, schematic column of commit 48fe1b9
    * - Model SNR at full well (184,500 electrons)
      -
      - 51.0 dB
-     - model record, ``make records``
+     - model record, ``make records``, schematic column of commit 48fe1b9
+
+.. image:: column_layout.png
 
 The model's records are plotted below. Both plots come from the model at typical, with parameters from the model bench at tt.
 

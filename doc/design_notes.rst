@@ -157,7 +157,10 @@ Power bench lost the one-output shifter
    The power bench dropped the whole level_up file because the netlist holds level_up, and ngspice stopped with "unknown subckt level_up_single". The bench now keeps the subcircuits of a cell's file that the netlist lacks. The model bench met the same failure in a clean-clone CI run, once the gain deck's select and samp shifters had one output as in the macro, and its block decks now keep those subcircuits too.
 
 Whole run over its budget
-   A sign-off run with the changes above, on 7 cores beside another designer's runs, cost 198 CPU-minutes in 34 minutes (frame 17.2, 19.9 and 22.9 minutes at tt, slow and fast, wake about 12.5 a corner, level_up 17.7 over its 12 runs, offset 12.2). The power-down bench did not finish within its 30-minute limit there. Each bench was then cut where its time went, at one corner each. The wake bench lets PD fall at 0.3 us instead of 1 us, because its operating point already holds the power-down state, and it still checks the 1.6 us after PD falls. That saved almost nothing (12.2 minutes at tt against 12.3), because the time goes into the controller's cells once its rail is up. The power-down bench uses KLU (6.4 minutes instead of 16.6, 9.49 nA against 9.19 nA before). The level_up bench keeps two of the 16 identical select shifters, one on each clock phase, with the gates of the other 14 as capacitors on pd_hv and pdb_hv, and loads each select line with 60 fF, the extracted line's 37 to 59 fF plus its gates (a run takes 0.4 minutes instead of 1.5, and the worst delay at tt, 3.0 V and 1.08 V moved from 2.29 to 2.20 ns). The frame bench ends at 103.5 us, once row 1's code has settled. A 50 ns maximum step saved 7% of a 10 us slice, but the whole run at tt stopped at 42 us with a timestep too small at the ramp generator's reset switch, so the step stays at 10 ns. A 2 ns clock edge cost 17% more, and trapezoidal integration saved 5% and was not kept. The power bench runs its macro and controller decks side by side, so that the bench takes 14 minutes instead of 21, with the same CPU time. The offset bench's maximum step is 20 ns, as before the code's offset was added to it (10.3 CPU-minutes for 30 samples instead of 16, and 2.24 mV sigma against 2.27 mV).
+   A sign-off run with the changes above, on 7 cores beside another designer's runs, cost 198 CPU-minutes in 34 minutes (frame 17.2, 19.9 and 22.9 minutes at tt, slow and fast, wake about 12.5 a corner, level_up 17.7 over its 12 runs, offset 12.2). The power-down bench did not finish within its 30-minute limit there. Each bench was then cut where its time went, at one corner each. The wake bench lets PD fall at 0.3 us instead of 1 us, because its operating point already holds the power-down state, and it still checks the 1.6 us after PD falls. That saved almost nothing (12.2 minutes at tt against 12.3), because the time goes into the controller's cells once its rail is up. The power-down bench uses KLU (6.4 minutes instead of 16.6, 9.49 nA against 9.19 nA before). The level_up bench keeps two of the 16 identical select shifters, one on each clock phase, with the gates of the other 14 as capacitors on pd_hv and pdb_hv, and loads each select line with 60 fF, the extracted line's 37 to 59 fF plus its gates (a run takes 0.4 minutes instead of 1.5, and the worst delay at tt, 3.0 V and 1.08 V moved from 2.29 to 2.20 ns). The frame bench ends at 103.5 us, once row 1's code has settled. A 50 ns maximum step saved 7% of a 10 us slice, but the whole run at tt stopped at 42 us with a timestep too small at the ramp generator's reset switch, so the step stays at 10 ns. A 2 ns clock edge cost 17% more, and trapezoidal integration saved 5% and was not kept. The power bench runs its macro and controller decks side by side, so that the bench takes 14 minutes instead of 21, with the same CPU time. The offset bench's maximum step is 20 ns, as before the code's offset was added to it (10.3 CPU-minutes for 30 samples instead of 16, and 2.24 mV sigma against 2.27 mV). The offset and gain benches then drove their select and samp switches through full two-output shifters, where the macro has one-output shifters. With the macro's shifters the offset row reads 1.64 mV sigma over the same 30 samples instead of 2.24 mV (sign-off run of commit e4bd192), because the single inverter's slower samp edge injects less charge, and conversion_gain at tt is unchanged at 0.970.
+
+Run time still over its aim
+   The clean-clone sign-off runs of commits 7863152 and e4bd192 took 157 and 173 CPU-minutes, against an aim of 160, in 25 and 27 minutes on 8 cores. The frame bench's fast corner took 22.4 and 24.4 minutes, and each wake run 12.6 to 15.1. The frame bench spends about 36 time points a clock cycle at the clock source's breakpoints, each evaluating some 600 PSP devices, and none of the trials above removed more than a few percent of that without stopping the run. The wake bench's time goes into the 3,854 devices of the kit-cell controller once its rail is up. Both stay listed in ``signoff/pending``.
 
 Conversion control
 ------------------

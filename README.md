@@ -22,62 +22,75 @@ The pixel whose row is selected integrates its photocurrent on its own 25 fF fee
 
 ## Results
 
-The figures below come from the sign-off run (`signoff run signoff/fractia.toml`) of commit 48fe1b9 in a clean clone, on the schematic, because no block is drawn yet. The exceptions are powerdown_current and controller_wake at slow, noted in their rows. The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml`.
+The figures below come from the sign-off run of commit e4bd192 in a clean clone (`.ci/run`, which ran `signoff run` on `signoff/column.toml` and `signoff/fractia.toml`, both ending in SIGNOFF PASS). The column is drawn, and every bench that holds the column simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted column (the gain bench reads 1.652 fF of extracted wiring from x to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and `signoff/column.toml`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| conversion_gain | 0.9 to 1.1 of 1/Cfb | 0.974 | 0.974 | 0.973 | gain |
-| linear_swing | at least 1.0 V at slow | | 2.11 V | | linearity |
-| offset | at most 3 mV sigma | 0.94 mV (30 samples) | | | offset |
-| noise at 85 C | at most 2.5 mV | 1.24 mV | 1.17 mV | 1.33 mV | noise (.noise estimate with kT/C terms) |
-| noise_stretch at 85 C | at most 1.5 mV | 1.24 mV | 1.17 mV | 1.33 mV | noise |
-| wake_up | at most 5 us | 0.39 us | 0.41 us | 0.37 us | frame (logic in d_cosim); the bench has since added its 10 ns maximum step to the figure, so that it is never early, which moves these by at most 0.01 us |
-| active_power | at most 330 uW at tt | 57.2 uW | | | power (command) |
-| powerdown_current | at most 500 nA at fast | | | 15.0 nA (10.6 nA VDDA, 4.4 nA VDDD) | powerdown (controller as kit cells), from `signoff sim` after its load cells moved to a supply of their own; the sign-off run gave 35.1 nA with their leakage in VDDD |
-| function_typical | at most 5% at tt | 0.76% | | | frame |
-| function | at most 2 LSB | 1.24 LSB | 0.11 LSB | 0.88 LSB | frame |
-| first_row | at most 2 mV | 0.27 mV | 0.19 mV | 0.36 mV | frame |
-| ctia_stability | at least 60 deg | 97.6 | 98.5 | 96.8 | ctia_loop |
-| sh_stability | at least 60 deg | 84.0 | 83.4 | 84.4 | sh_loop |
-| model_gain | at most 5% | 0.029% | 0.073% | 0.043% | model (command) |
+| conversion_gain (Cfb = MIM plus extracted wiring, 26.29 fF at tt) | 0.9 to 1.1 of 1/Cfb | 0.970 | 0.971 | 0.969 | gain |
+| linear_swing | at least 1.0 V at slow | | 2.10 V | | linearity |
+| offset, code path referred to VOUT | at most 3 mV sigma | 1.64 mV (30 samples, mean 6.1 mV) | | | offset |
+| noise at 85 C | at most 2.5 mV | 1.17 mV | 1.11 mV | 1.24 mV | noise (.noise estimate with kT/C terms) |
+| noise_stretch at 85 C | at most 1.5 mV | 1.17 mV | 1.11 mV | 1.24 mV | noise |
+| wake_up | at most 5 us | 0.36 us | 0.38 us | 0.34 us | frame (logic in d_cosim) |
+| active_power | at most 330 uW at tt | 82.5 uW | | | power (command) |
+| powerdown_current | at most 500 nA at fast | | | 9.5 nA (5.1 nA VDDA, 4.4 nA VDDD) | powerdown (controller as kit cells) |
+| function_typical | at most 5% at tt | 2.16% | | | frame |
+| function | at most 2 LSB | 0.66 LSB | 0.69 LSB | 0.33 LSB | frame |
+| first_row | at most 2 mV | 0.32 mV | 0.23 mV | 0.37 mV | frame |
+| ctia_stability | at least 60 deg | 96.2 | 97.0 | 95.4 | ctia_loop (extracted column, schematic selected pixel) |
+| sh_stability | at least 60 deg | 88.8 | 89.4 | 87.8 | sh_loop |
+| model_gain | at most 5% | 0.44% | 0.43% | 0.42% | model (command) |
 | logic_bench, logic_gates, logic_reset | 0 | 0, 0, 0 | | | Verilator bench, the same bench on the kit-cell netlist in Icarus, Icarus reset test |
 | flow_violations, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, 78.2 ns, 0.14 ns | | | kit's OpenROAD flow, timed at slow and fast with a 5% derate |
-| comparator_delay | at most 50 ns | 34.7 ns | 37.0 ns | 30.5 ns | comparator |
-| level_up_delay (worst of four supply pairs) | at most 10 ns | 2.07 ns | 2.54 ns | 1.92 ns | level_up |
+| comparator_delay | at most 50 ns | 26.8 ns | 36.1 ns | 16.6 ns | comparator |
+| level_up_delay (worst of four supply pairs) | at most 10 ns | 2.20 ns | 2.69 ns | 1.95 ns | level_up |
 | level_up_function, level_up_hold | 0 | 0 | 0 | 0 | level_up |
 | bias_wake | at most 1.0 us | 0.73 us | 0.74 us | 0.72 us | bias_wake |
 | rail_wake, reset_hold | at most 1.0 us | 0.10, 0.11 us | 0.16, 0.18 us | 0.07, 0.08 us | power_switch |
-| controller_wake | 0 errors | 0 | 0 (from `signoff sim` of the shortened bench, reset released 0.15 us after PD with the rail at 97.6% of VDDD) | 0 | wake (controller as kit cells) |
+| controller_wake | 0 errors | 0 | 0 | 0 | wake (controller as kit cells) |
+| column_gain (`signoff/column.toml`) | 0.97 to 1.01 of 1/Cfb | 0.998 | 0.999 | 0.997 | column_gain |
 
-The power figure is the macro over row 0 with the logic in d_cosim (36.3 uW from VDDA, 0.06 uW from VDDD) plus the controller's kit cells alone over the 10 cycles after reset (20.8 uW). The model's records (DNL, INL and photon transfer at typical) are in `doc/records/`.
+The drawn column passes the kit's DRC with no error and matches its schematic in LVS. It measures 29.7 x 166.3 um (column.area_um2 = 4940 um2, 662 fF of extracted wiring), and `doc/column_layout.png` shows it. The planted layout fault (the column line cut between pixels 7 and 8) is caught by LVS, and the two circuit and logic faults by ctia_stability and logic_bench.
 
-Parts that are not built yet are listed with their reasons in `signoff/pending`, which CI prints. Every row of the specification that has a bench is met on the schematic.
+The rows that the specification takes on the extracted column, beside the same benches on the schematic column:
 
-Note these limits of the first cut:
+| Row | Schematic column | Extracted column |
+|---|---|---|
+| conversion_gain, tt / slow / fast | 0.974 / 0.973 / 0.974 | 0.970 / 0.971 / 0.969 |
+| linear_swing at slow | 2.13 V | 2.10 V |
+| noise at 85 C, tt / slow / fast | 1.35 / 1.29 / 1.42 mV | 1.17 / 1.11 / 1.24 mV |
+| column_gain at tt | 1.002 | 0.998 |
 
-- Every block is judged as a schematic with estimated wire loads. The drawn column is not built yet.
-- The power bench takes the controller's share from its kit cells alone over the 10 cycles after the reset is released, when the controller waits with its counters held, and not over the conversion phase. `make power-record` is meant to run the cells over 64 conversion cycles (about an hour of CPU time, outside CI). Its one run so far stopped with "timestep too small" on the clock input at 9.9 us, long before the conversion phase, so there is no conversion-phase figure yet.
-- The comparator's random offset is 6.2 mV sigma (1.2 LSB) at tt over 30 samples, measured once with a trip measurement in a copy of the offset bench. No row covers it, because the offset row holds the sample-and-hold's output.
-- The dark level sits 8 to 16 mV (2 to 3 codes) above V0 (offset bench, one run at slow and one at fast, and the 30-sample run at tt). About 11 to 13 mV of it comes from the column, which is still settling after the second reset when the track switch opens. The offset row is a sigma, so the mean does not count against it, but it is in every code.
+The schematic figures come from a `signoff sim signoff/fractia.toml gain linearity noise --schematic` run of commit db7d737 (the schematic column without wire loads), and the schematic column_gain from a `signoff sim signoff/column.toml column_gain --corner tt --schematic` run, where Cfb is the MIM alone. The extracted column's larger Cfb (1.65 fF of wiring) lowers the held step and the reset noise term, and its 66 fF on the column line narrows the amplifier's noise bandwidth. The power figure is the macro over row 0 with the logic in d_cosim (61.6 uW from VDDA) plus the controller's kit cells alone over 20 cycles of the wake-up wait (20.8 uW). The model's records (DNL, INL and photon transfer at typical) are in `doc/records/` and were not made again on the extracted column.
+
+Parts that are not built yet, and review findings not acted on yet, are listed with their reasons in `signoff/pending`, which CI prints.
+
+Note these limits of the current design:
+
+- The whole sign-off run is over its budget of 160 CPU-minutes in some runs (next section), and the frame bench's fast corner runs past 20 minutes on a busy 8-core machine.
+- The power bench takes the controller's share from its kit cells alone over 20 cycles of the wake-up wait, when the count, latch and row sequencing never toggle, and not over the conversion phase. `make power-record` is meant to run the cells over 64 conversion cycles (about an hour of CPU time, outside CI). Its one run so far stopped with "timestep too small" on the clock input at 9.9 us, so there is no conversion-phase figure yet.
+- The dark level sits about 5.5 mV (one code) above V0 (offset bench, mean of 30 samples at tt), partly because the column still settles after the second reset when the track switch opens. No row holds it yet.
 - The bench's 10 Mohm beside IBIAS takes about 90 nA at the pin's 0.9 V, so every bias unit runs at 0.88 to 0.95 uA instead of 1 uA (bias_wake bench, unit_n_ua and unit_p_ua at tt, slow and fast).
-- In the frame bench the photodiode of row 1 is lit during row 0 too, so its pix node runs below VSSA, clamped by the junctions, until row 1's reset.
+- In the frame bench every pixel's photodiode is lit throughout, as in a sensor, so a deselected lit pixel's pix node runs below VSSA, clamped by the junctions, until its row's reset. The col strips of the drawn column keep it from coupling into the selected pixel (design notes).
+- The frame bench carries no mismatch, so the comparator's random offset (about 1.6 mV sigma in the code path with the sample-and-hold) reaches real codes but not the function rows.
 
 ## Run time
 
-Each bench run is one ngspice thread, so its elapsed time is its CPU time. The table gives the runs of the sign-off run of commit 48fe1b9 on 8 cores, taken from the times of each run's files in `build/signoff/fractia/spec`, because `report.json` gives only the whole check's time (3,304 s for spec, 11 s for faults). That CI run took 55 minutes, past the 30-minute aim. It is set by the frame bench (about 30 minutes a corner) and by the wake bench, whose slow corner did not finish in its 40 minutes there. The wake bench has since been shortened from 2 us to 1.6 us after PD falls, and its limit raised to 60 minutes. Its slow corner then took 33.4 minutes in a `signoff sim` run, so the next CI run should take about 35 to 40 minutes.
+Each bench run is one ngspice thread, so its elapsed time is its CPU time, except the power bench, which runs its two decks side by side. The table gives the runs of the sign-off run of commit e4bd192 in a clean clone on 8 cores, taken from the times of each run's files in `build/signoff/fractia/spec`, because `report.json` gives only the whole check's time. `.ci/run` took 1,641 s (27 minutes) and 173 CPU-minutes in all (user time of the whole run, builds and pytest included). The run of commit 7863152 before it, with the same benches but for the model bench's fix, took 1,516 s and 157 CPU-minutes. Every bench's `minutes` is at least twice its longest run here.
 
 | Bench | Runs | CPU minutes in all | Longest run, minutes |
 |---|---|---|---|
-| frame | 3 | 82.9 | 29.6 |
-| wake | 3 | 48.2 for tt and fast, and slow stopped at its 40-minute limit | 24.1 (tt and fast) |
-| level_up | 12 | 36.9 | 4.6 |
-| power | 1 | 26.3 | 26.3 |
-| powerdown | 1 | 8.7 | 8.7 |
-| flow | 1 | 6.1 (two cores) | 6.1 |
-| offset | 30 | 4.8 | 0.2 |
-| model | 3 | 2.1 | 0.7 |
-| power_switch, sh_loop, gain | 3 each | 1.9, 1.8, 1.6 | 0.7 |
-| comparator, noise, ctia_loop, bias_wake, linearity, logic benches | 1 to 3 each | under 0.5 each | |
+| frame | 3 | 62.0 | 24.4 (fast) |
+| wake | 3 | 44.7 | 15.1 |
+| power | 1 | 15.1 elapsed, about 22 of CPU in two decks | 15.1 |
+| flow | 1 | 12.3 (two cores) | 12.3 |
+| offset | 30 | 9.4 | 0.4 |
+| powerdown | 1 | 7.1 | 7.1 |
+| level_up | 12 | 5.8 | 0.6 |
+| power_switch, sh_loop, model, gain | 3 each | 4.1, 3.9, 3.8, 3.0 | 1.7 |
+| comparator, noise, ctia_loop, bias_wake, linearity, logic benches | 1 to 3 each | under 0.6 each | |
+| column (`signoff/column.toml`: DRC, LVS, extraction, column_gain and its fault) | | under 1 | |
+| whole run | | 173 | |
 
 ## Running it
 
