@@ -59,9 +59,9 @@ XPlat2 nb na vdda vdda sg13_hv_pmos w=0.5u l=1u         $ narrow and long so the
 
 * Output inverter
 * One inverter from na gives the same polarity as nb. Its loads are a select
-* line or the samp gate, 30 to 50 fF. The reset line keeps the two-output
+* line or the samp gate, 40 to 60 fF. The reset line keeps the two-output
 * shifter, because its slower edge here raised the held level by 13 mV.
-XNo out na vssa vssa sg13_hv_nmos w=1u l=0.45u          $ under 1 ns into 50 fF
+XNo out na vssa vssa sg13_hv_nmos w=1u l=0.45u          $ about 1 ns into 60 fF
 XPo out na vdda vdda sg13_hv_pmos w=2u l=0.45u          $ twice the nMOS for equal edges
 
 .ends level_up_single
