@@ -24,8 +24,8 @@ vlevel_vddd level_vddd 0 {vddd}
 * Clock and power-down from 50 ohm with 1 ns edges
 vclk clk_source 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
 rclk clk_source CLK 50
-* PD falls at 0.3 us, because the operating point already holds the
-* power-down state and a longer lead-in only cost run time.
+* PD falls at 0.3 us. The operating point already holds the power-down
+* state, so a longer lead-in adds nothing.
 vpd pd_source 0 pwl(0 {vddd} 0.3u {vddd} 0.301u 0)
 rpd pd_source PD 50
 

@@ -242,11 +242,11 @@ The table lists every figure with the bench that made it. The figures come from 
    * - Model DNL, INL at tt
      -
      - 0.005 LSB, 0.18 LSB
-     - model record, ``make records``, schematic column of commit 48fe1b9
+     - model record, ``make records``, schematic column of commit 20ee906
    * - Model SNR at full well (184,500 electrons)
      -
      - 51.0 dB
-     - model record, ``make records``, schematic column of commit 48fe1b9
+     - model record, ``make records``, schematic column of commit 20ee906
 
 .. image:: column_layout.png
 

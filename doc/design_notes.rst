@@ -36,6 +36,9 @@ End pixels with a different feedback capacitance
 Crosstalk between neighbouring pixels
    On the extracted column the frame bench's first_row figure was 3.09 mV at tt and 4.49 mV at slow, against 0.27 mV on the schematic. A lit pixel that is not selected drives its pix node below VSSA, so its feedback select and reset leak and its floating x node drifts. The top plates of neighbouring feedback capacitors faced each other with 0.216 fF between them, and the drift reached the selected pixel's integrating node through that coupling. Two runs of the gain deck at tt showed it: with both pixels lit throughout, the rows held 3.0 mV apart, and with each pixel lit only in its own row, 0.2 mV apart. Every top plate now lies between two TopMetal1 strips on col, and x is taken down at the right edge of its plate instead of through a tab below it. The strips and the 1.64 um TopMetal1 space on both sides of them set the pixel pitch at 8.8 um instead of 8 um, and the column is 29.7 x 166.3 um (4940 um2). Each x now couples 6 aF to each neighbouring x. The strips add about 0.8 fF from x to col, which the extracted Cfb includes. With both pixels lit throughout, rows 0 and 1 now hold within 0.17 mV of each other and of the case where each pixel is lit only in its own row, at tt and slow, and the frame bench gives first_row of 0.32 mV at tt and 0.23 mV at slow. The Metal5 under each strip belongs to its own pixel and stops 0.98 um short of the next bottom plate, so the Metal2 col track stays the only link between pixels and LVS still finds a cut in it.
 
+Load not common-centroid
+   The plan draws the column's pMOS source and cascode common-centroid with dummies. Each is a single device whose partner is the bias unit in another block, so there is nothing in the column to interleave it with, and they are drawn as one source and one cascode in a shared n-well. Their match to the bias units is left to the bias block's layout, which is not drawn.
+
 Reset kick on vcn
    The full-height rst and vcn tracks were adjacent, with 32 fF between them, so every rst edge would kick the cascode gates of all 16 pixels. The vssa track now runs between them, which leaves 6.1 fF.
 
