@@ -6,7 +6,7 @@ CELLS    = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL      = rtl/fractia_ctrl.sv rtl/fractia_cosim.v
 export TMPDIR ?= /tmp
 
-.PHONY: all deps cosim ctrl layout power-record records test check logic-bench logic-gates logic-reset flow frame signoff clean
+.PHONY: all deps cosim ctrl layout power-record records crossings test check logic-bench logic-gates logic-reset flow frame signoff clean
 
 OUT ?= build/logic
 
@@ -19,7 +19,7 @@ ctrl: build/ctrl/fractia_ctrl.spice
 # Draw the column from the kit's PCells, then its picture for the documents
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/column.py
-	$(KLAYOUT_PYTHON) layout/plot_column.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py column 360 1600
 
 # Compile the control for ngspice d_cosim
 build/cosim/fractia_cosim.so: $(RTL)
@@ -78,17 +78,27 @@ flow:
 	done
 	$(PYTHON) -m fractia.flow_report $(FLOW_LOGS)
 
-# Record the controller cells' power over 64 conversion cycles (about an hour)
+# Compare the controller's power estimate with its kit cells in ngspice, outside CI
+# The routed design joins the record once make flow has run with the same OUT
 power-record: ctrl
-	mkdir -p build/power_record
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/power_record/
-	cd build/power_record && PDK=ihp-sg13g2 ngspice -b ../../benches/ctrl_power.sp > ctrl_power.log 2>&1
-	grep -E '^ctrl_uw' build/power_record/ctrl_power.log
+	rm -rf build/power_record
+	$(PYTHON) -m fractia.power --record build/power_record \
+	    $(if $(wildcard $(OUT)/orfs/results/ihp-sg13g2/fractia_ctrl/base/6_final.spef),--routed $(OUT)/orfs/results/ihp-sg13g2/fractia_ctrl/base)
+	cp build/power_record/controller_power.rst doc/records/controller_power.rst
 
 # Record the model's DNL, INL and photon transfer at typical, outside CI
 records:
 	signoff sim signoff/fractia.toml model noise --corner tt --at temp=27 --out build/records
 	$(PYTHON) -m fractia.records build/records
+
+# Run each block's shortest benches at the crossings of the ranges, outside CI
+# A missed row is recorded too, so signoff's exit status does not stop the record.
+CROSSING_BENCHES = ctia_loop linearity gain sh_loop comparator bias_wake level_up power_switch
+CROSSING_CORNERS = ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs
+crossings: all
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(or $(CORES),4) \
+	    --out build/crossings > build/crossings.log 2>&1
+	$(PYTHON) -m fractia.crossings build/crossings.log doc/records/crossings.md
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt

@@ -119,7 +119,7 @@ set num_threads=1
 * the time points and 15 times the rejected steps.
 set xtrtol=7
 
-save level_vdd level_vddd level_light level_integrate level_carea VOUT RAMP RAMP_GO VALID PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 xdut.track_hv
+save level_vdd level_vddd level_light level_integrate level_carea VOUT RAMP RAMP_GO VALID PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 xdut.track_hv xdut.rst_hv xdut.col xdut.vbn xdut.vcn xdut.vbp xdut.vcp
 * End once row 1's code has settled. A 50 ns maximum step saved 7% but
 * stopped with a timestep too small at the ramp generator's reset switch.
 tran 5n 103.5u 0 10n
@@ -129,17 +129,46 @@ let i_light = v(level_light)[0]
 let integration_s = v(level_integrate)[0]
 let cap_carea = v(level_carea)[0]
 
-* Wake-up: last departure of VOUT from 2 mV of its level at row 0's track
-* The level is read 10 ns before the track switch moves, so its kick is not counted.
+* Wake-up references
+* VOUT's level is read 10 ns before row 0's track switch moves, so its kick
+* is not counted. The column and the bias lines are read 10 ns before row 0's
+* reset is released, because row 0 is held in reset through the wait and
+* the column integrates after the release.
 meas tran t_pd_fall when v(PD)=$&vddd_half fall=1
 meas tran t_track when v(xdut.track_hv)=$&vdd_half rise=1
-let t_settled = t_track - 10n
-meas tran v_settled find v(VOUT) at=$&t_settled
-* Take the last time step outside the band and add the 10 ns maximum step,
-* so that the figure is never earlier than the true return into the band.
-let outside = time * (abs(v(VOUT) - v_settled) gt 2m) * (time lt t_settled)
-let t_leave = vecmax(outside) + 10n
-let wake_us = (t_leave - t_pd_fall) * 1e6
+meas tran t_release when v(xdut.rst_hv)=$&vdd_half fall=1
+let t_vout_settled = t_track - 10n
+let t_col_settled = t_release - 10n
+meas tran vout_settled find v(VOUT) at=$&t_vout_settled
+meas tran col_settled find v(xdut.col) at=$&t_col_settled
+meas tran vbn_settled find v(xdut.vbn) at=$&t_col_settled
+meas tran vcn_settled find v(xdut.vcn) at=$&t_col_settled
+meas tran vbp_settled find v(xdut.vbp) at=$&t_col_settled
+meas tran vcp_settled find v(xdut.vcp) at=$&t_col_settled
+
+* Find the last time step outside each band
+* VOUT and the column have 2 mV bands and every bias line 1 mV. The 10 ns
+* maximum step is added, so that a time is never earlier than the true
+* return into the band. A node that never left its band is taken as
+* settled at PD's fall.
+let vout_outside = time * (abs(v(VOUT) - vout_settled) gt 2m) * (time lt t_vout_settled)
+let col_outside = time * (abs(v(xdut.col) - col_settled) gt 2m) * (time lt t_col_settled)
+let bias_away = (abs(v(xdut.vbn) - vbn_settled) gt 1m) + (abs(v(xdut.vcn) - vcn_settled) gt 1m)
+let bias_away = bias_away + (abs(v(xdut.vbp) - vbp_settled) gt 1m) + (abs(v(xdut.vcp) - vcp_settled) gt 1m)
+let bias_outside = time * (bias_away gt 0) * (time lt t_col_settled)
+let pd_fall_s = t_pd_fall
+let vout_leave_s = vecmax(vout_outside) + 10n
+let col_leave_s = vecmax(col_outside) + 10n
+let bias_leave_s = vecmax(bias_outside) + 10n
+if vout_leave_s lt t_pd_fall
+  let vout_leave_s = t_pd_fall
+end
+if col_leave_s lt t_pd_fall
+  let col_leave_s = t_pd_fall
+end
+if bias_leave_s lt t_pd_fall
+  let bias_leave_s = t_pd_fall
+end
 
 * Held levels at RAMP_GO, codes at VALID
 * Vector names must differ from node names, or a let overwrites the node's waveform.
@@ -175,7 +204,8 @@ if error1_lsb gt error0_lsb
 end
 let first_row_mv = abs(held0 - held1) * 1e3
 print held0 held1 row0_code row1_code i_light integration_s cap_carea
-print wake_us code_error_lsb first_row_mv
+print pd_fall_s vout_leave_s col_leave_s bias_leave_s
+print code_error_lsb first_row_mv
 .endc
 
 .end

@@ -1,4 +1,4 @@
-* Conversion gain at 20% and 70% of full scale
+* Conversion gain at 20% and 70% of full scale, and the dark level
 
 .include design/bias.spice
 .include design/column.spice
@@ -20,12 +20,21 @@ Iref 0 ibias 1u
 Rref ibias 0 10meg
 Xbias ibias pd pdb vbn vcn vbp vcp vdda 0 bias
 
+* phase times within a row
+* These are the cycles of the controller's phase table at 100 ns. A row is
+* 484 cycles, and every edge below falls on the cycle that the controller
+* registers.
+.param row=48.4u reset_end=0.6u track_start=20u sample_end=21u hold_start=21.1u
+.param reset2_start=21.2u reset2_end=21.8u track_end=22.4u select_end=22.5u convert=22.6u
+.param edge=1n
+
 * light the photodiodes
 * Row 0 takes 20% and row 1 70% of the 1.2 V full scale, sized for a 25 fF
-* Cfb (0.3 nA and 1.05 nA over 20 us). Each is lit only during its own row
-* so that a deselected pix node never runs below VSSA.
-Iph0 pix0 0 pwl(0 0.3n 48.4u 0.3n 48.401u 0)
-Iph1 pix1 0 pwl(0 0 48.4u 0 48.401u 1.05n)
+* Cfb (0.3 nA and 1.05 nA over 20 us), and row 2 stays dark. Each is lit
+* only during its own row so that a deselected pix node never runs below
+* VSSA.
+Iph0 pix0 0 pwl(0 0.3n {row} 0.3n {row+edge} 0)
+Iph1 pix1 0 pwl(0 0 {row} 0 {row+edge} 1.05n {2*row} 1.05n {2*row+edge} 0)
 Cpd0 pix0 0 30f
 Cpd1 pix1 0 30f
 Cpd2 pix2 0 30f
@@ -44,16 +53,29 @@ Cpd14 pix14 0 30f
 Cpd15 pix15 0 30f
 
 * drive the controls from the logic rail
-* Rows 0 and 1 run through the whole phase table, 48.4 us each, from 50 ohm
-* sources with 1 ns edges into the level shifters.
-Vsel0 sel0l 0 pwl(0 {vddd} 22.5u {vddd} 22.501u 0)
-Vsel1 sel1l 0 pwl(0 0 48.4u 0 48.401u {vddd} 70.9u {vddd} 70.901u 0)
-Vrst rstl 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 21.2u 0 21.201u {vddd} 22.2u {vddd} 22.201u 0 48.4u 0 48.401u {vddd} 49.4u {vddd} 49.401u 0 69.6u 0 69.601u {vddd} 70.6u {vddd} 70.601u 0)
-Vsamp sampl 0 pwl(0 {vddd} 21u {vddd} 21.001u 0 48.4u 0 48.401u {vddd} 69.4u {vddd} 69.401u 0)
-Vtrack trackl 0 pwl(0 0 20u 0 20.001u {vddd} 22.4u {vddd} 22.401u 0 68.4u 0 68.401u {vddd} 70.8u {vddd} 70.801u 0)
-Vhold holdl 0 pwl(0 0 21.1u 0 21.101u {vddd} 48.4u {vddd} 48.401u 0 69.5u 0 69.501u {vddd})
+* Rows 0, 1 and 2 run through the phase table from 50 ohm sources with 1 ns
+* edges into the level shifters. Row 2 ends at its conversion.
+Vsel0 sel0l 0 pwl(0 {vddd} {select_end} {vddd} {select_end+edge} 0)
+Vsel1 sel1l 0 pwl(0 0 {row} 0 {row+edge} {vddd} {row+select_end} {vddd} {row+select_end+edge} 0)
+Vsel2 sel2l 0 pwl(0 0 {2*row} 0 {2*row+edge} {vddd} {2*row+select_end} {vddd} {2*row+select_end+edge} 0)
+Vrst rstl 0 pwl(0 {vddd} {reset_end} {vddd} {reset_end+edge} 0
++ {reset2_start} 0 {reset2_start+edge} {vddd} {reset2_end} {vddd} {reset2_end+edge} 0
++ {row} 0 {row+edge} {vddd} {row+reset_end} {vddd} {row+reset_end+edge} 0
++ {row+reset2_start} 0 {row+reset2_start+edge} {vddd} {row+reset2_end} {vddd} {row+reset2_end+edge} 0
++ {2*row} 0 {2*row+edge} {vddd} {2*row+reset_end} {vddd} {2*row+reset_end+edge} 0
++ {2*row+reset2_start} 0 {2*row+reset2_start+edge} {vddd} {2*row+reset2_end} {vddd} {2*row+reset2_end+edge} 0)
+Vsamp sampl 0 pwl(0 {vddd} {sample_end} {vddd} {sample_end+edge} 0
++ {row} 0 {row+edge} {vddd} {row+sample_end} {vddd} {row+sample_end+edge} 0
++ {2*row} 0 {2*row+edge} {vddd} {2*row+sample_end} {vddd} {2*row+sample_end+edge} 0)
+Vtrack trackl 0 pwl(0 0 {track_start} 0 {track_start+edge} {vddd} {track_end} {vddd} {track_end+edge} 0
++ {row+track_start} 0 {row+track_start+edge} {vddd} {row+track_end} {vddd} {row+track_end+edge} 0
++ {2*row+track_start} 0 {2*row+track_start+edge} {vddd} {2*row+track_end} {vddd} {2*row+track_end+edge} 0)
+Vhold holdl 0 pwl(0 0 {hold_start} 0 {hold_start+edge} {vddd}
++ {row} {vddd} {row+edge} 0 {row+hold_start} 0 {row+hold_start+edge} {vddd}
++ {2*row} {vddd} {2*row+edge} 0 {2*row+hold_start} 0 {2*row+hold_start+edge} {vddd})
 Rsel0 sel0l sel0s 50
 Rsel1 sel1l sel1s 50
+Rsel2 sel2l sel2s 50
 Rrst rstl rsts 50
 Rsamp sampl samps 50
 Rtrack trackl tracks 50
@@ -61,18 +83,20 @@ Rhold holdl holds 50
 * The select and samp shifters have one output, as in the macro.
 Xls0 sel0s sel0 pd pdb vddl 0 vdda 0 level_up_single
 Xls1 sel1s sel1 pd pdb vddl 0 vdda 0 level_up_single
+Xls2 sel2s sel2 pd pdb vddl 0 vdda 0 level_up_single
 Xlsr rsts rst rstb pd vddl 0 vdda 0 level_up
 Xlss samps samp pd pdb vddl 0 vdda 0 level_up_single
 Xlst tracks track trackb pd vddl 0 vdda 0 level_up
 Xlsh holds hold holdb pd vddl 0 vdda 0 level_up
 
-* ramp from V0 by 5 mV per 100 ns in each conversion
-Vramp rampsrc 0 pwl(0 0.5 22.6u 0.5 48.2u 1.78 48.3u 0.5 71u 0.5 96.6u 1.78)
+* ramp from V0 by 5 mV per 100 ns in the conversions of rows 0 and 1
+Vramp rampsrc 0 pwl(0 0.5 {convert} 0.5 {row-0.2u} 1.78 {row-0.1u} 0.5
++ {row+convert} 0.5 {2*row-0.2u} 1.78 {2*row-0.1u} 0.5)
 Rramp rampsrc ramp 1k
 
 * connect the column and the sample-and-hold
 Xcol pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 col
-+ sel0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ sel0 sel1 sel2 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rst vcn vbp vcp vdda 0 column
 Xsh col ramp vout samp track trackb hold holdb pd vbn vcn vbp vcp vdda 0 sample_hold
 
@@ -91,8 +115,8 @@ Vcarea carea 0 {cap_carea}
 
 .control
 set num_threads=1
-save vout carea
-tran 5n 96.8u 0 20n
+save vout ramp carea
+tran 5n 119.4u 0 20n
 
 * take the held levels just before each conversion
 meas tran held_20_v find v(vout) at=22.55u
@@ -109,5 +133,11 @@ let droop_20 = (held_20_end_v - held_20_v) * 1000
 let droop_70 = (held_70_end_v - held_70_v) * 1000
 echo "droop_20_mv = $&droop_20"
 echo "droop_70_mv = $&droop_70"
+
+* take the dark level against the ramp's rest level at the pin
+meas tran held_dark_v find v(vout) at=119.35u
+meas tran rest_v find v(ramp) at=119.35u
+let dark = (held_dark_v - rest_v) * 1000
+echo "dark_mv = $&dark"
 .endc
 .end

@@ -24,8 +24,9 @@ VRST rstsrc vssa PWL(0 0 0.1u 0 0.101u {vdd} 1.1u {vdd} 1.101u 0)
 RRST rstsrc rst 2k
 
 * photodiodes
-* Drive row 0 with 3.5 nA, which would carry a linear column about 2.8 V past its reset level in 20 us.
-IPH0 pix0 vssa 3.5n
+* Drive row 0 with 4.5 nA, which would carry a linear column 3.1 V past its reset level in 20 us on the
+* largest Cfb (fast transistors at 3.6 V with the passives at wcs swing 2.7 V, past the 2.4 V of a 3.5 nA drive).
+IPH0 pix0 vssa 4.5n
 CPD0 pix0 vssa 30f
 CPD1 pix1 vssa 30f
 CPD2 pix2 vssa 30f

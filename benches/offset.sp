@@ -42,7 +42,7 @@ Cpd15 pix15 0 30f
 * Row 0 runs through the phase table up to its conversion, from 50 ohm
 * sources with 1 ns edges into the level shifters.
 Vsel0 sel0l 0 pwl(0 {vddd} 22.5u {vddd} 22.501u 0)
-Vrst rstl 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 21.2u 0 21.201u {vddd} 22.2u {vddd} 22.201u 0)
+Vrst rstl 0 pwl(0 {vddd} 0.6u {vddd} 0.601u 0 21.2u 0 21.201u {vddd} 21.8u {vddd} 21.801u 0)
 Vsamp sampl 0 pwl(0 {vddd} 21u {vddd} 21.001u 0)
 Vtrack trackl 0 pwl(0 0 20u 0 20.001u {vddd} 22.4u {vddd} 22.401u 0)
 Vhold holdl 0 pwl(0 0 21.1u 0 21.101u {vddd})
@@ -58,11 +58,14 @@ Xlss samps samp pd pdb vddl 0 vdda 0 level_up_single
 Xlst tracks track trackb pd vddl 0 vdda 0 level_up
 Xlsh holds hold holdb pd vddl 0 vdda 0 level_up
 
-* ramp from V0 once the row is released
-* The ramp rests at V0 through the phases and then rises 5 mV per 100 ns
-* cycle from 22.6 us, where the controller raises RAMP_GO. 2.5 us reaches
-* 125 mV, well past the dark level and the comparator's offset.
-Vramp rampsrc 0 pwl(0 0.5 22.6u 0.5 25.1u 0.625)
+* ramp from below V0 once the dark level is read
+* The ramp rests at V0 through the phases, as C2's reference until hold.
+* Once the dark level is read it steps 25 mV below V0, so that a code
+* offset below V0 is measured too, and rises 5 mV per 100 ns cycle from
+* 22.6 us, where the controller raises RAMP_GO. It passes V0 at 23.1 us
+* and reaches V0 + 125 mV at 25.6 us, well past the dark level and the
+* comparator's offset. In the macro a level below V0 gives code 0.
+Vramp rampsrc 0 pwl(0 0.5 22.55u 0.5 22.56u 0.475 22.6u 0.475 25.6u 0.625)
 Rramp rampsrc ramp 1k
 
 * connect the column and the sample-and-hold
@@ -84,19 +87,20 @@ Xld comp compl vddl 0 level_down
 .control
 set num_threads=1
 save vout ramp compl vddl
-tran 5n 25.1u 0 20n
+tran 5n 25.6u 0 20n
 
 * take the held level before the conversion
 meas tran dark_v find v(vout) at=22.55u
 let dark = (dark_v - 0.5) * 1000
 echo "dark_mv = $&dark"
 
-* take the ramp level at the comparator's edge
+* take the ramp level at the comparator's first rising edge after it has
+* settled low on the step below V0
 * The edge is read at the logic side of level_down, where the controller
 * samples it. The code's offset is that level less V0, so it holds the dark
 * level, the comparator's offset and its delay at 5 mV per cycle.
 let logic_half = v(vddl)[0] / 2
-meas tran t_edge when v(compl)=$&logic_half rise=1 from=22.6u
+meas tran t_edge when v(compl)=$&logic_half rise=1 from=22.7u
 meas tran ramp_edge find v(ramp) at=t_edge
 let offset = (ramp_edge - 0.5) * 1000
 echo "offset_mv = $&offset"

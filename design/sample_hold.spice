@@ -37,10 +37,12 @@ Xsamp g samp vout vssa sg13_hv_nmos w=1u l=0.45u     $ about 5 kohm, pole on g n
 * samp injection dummy
 * A dummy on g, shorted and driven from the complement of samp, takes back
 * the channel charge that Xsamp leaves on g. Without it the dark level sat
-* 25 mV above V0.
+* 25 mV above V0. It is sized to take back about 2 mV on g more than that
+* charge, which cancels the Miller charge of Xin as the output falls from
+* its trip point to V0 in hold.
 Xsinvn sampb samp vssa vssa sg13_hv_nmos w=0.5u l=0.45u $ local inverter, one small gate load
 Xsinvp sampb samp vdda vdda sg13_hv_pmos w=1u l=0.45u   $ local inverter
-Xdummy g sampb g vssa sg13_hv_nmos w=0.8u l=0.45u      $ 0.8 of Xsamp, because most of its charge lands on the larger g side
+Xdummy g sampb g vssa sg13_hv_nmos w=0.7u l=0.45u      $ 0.5 would leave g where samp opened, 0.7 centres the dark level over the corners
 
 * C2 to V0 or the output
 Xramp b holdb ramp vssa sg13_hv_nmos w=1u l=0.45u    $ passes only 0.5 V

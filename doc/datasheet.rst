@@ -92,7 +92,7 @@ Pins
 Operation
 ---------
 
-A row takes 484 cycles of the controller's clock, which is CLK inverted by the clock gate. The controller selects the row and resets its pixel for 10 cycles, lets it integrate for 200 cycles, and the sample-and-hold tracks the column during the last 10. It then samples, resets the pixel again for 10 cycles, releases the reset two cycles before the sample-and-hold releases C1, and deselects the row. VOUT then holds ``V0 + (C1/C2)(vsig - vrst)`` for the 256 conversion cycles, while RAMP_GO is high and your ramp rises from V0 by 5 mV a cycle. The code is the count at which the ramp passed VOUT, after the controller has subtracted the two cycles of its comparator synchroniser. A level that the ramp never reaches gives 255, and one that is already below the ramp at RAMP_GO gives 0. CODE and ROW change, and VALID is high for one cycle, at the end of the row.
+A row takes 484 cycles of the controller's clock, which is CLK inverted by the clock gate. The controller selects the row and resets its pixel for 6 cycles, lets it integrate for 204 cycles, and the sample-and-hold tracks the column during the last 10. It then samples, resets the pixel again for 6 cycles, releases the reset six cycles before the sample-and-hold releases C1, so that the column has settled when the track switch opens, and deselects the row. The light integrated in those six cycles is subtracted by the reference sample, so the net integration is 198 cycles. VOUT then holds ``V0 + (C1/C2)(vsig - vrst)`` for the 256 conversion cycles, while RAMP_GO is high and your ramp rises from V0 by 5 mV a cycle. The code is the count at which the ramp passed VOUT, after the controller has subtracted the two cycles of its comparator synchroniser. A level that the ramp never reaches gives 255, and one that is already below the ramp at RAMP_GO gives 0. CODE and ROW change, and VALID is high for one cycle, at the end of the row.
 
 .. list-table::
    :header-rows: 1
@@ -105,14 +105,14 @@ A row takes 484 cycles of the controller's clock, which is CLK inverted by the c
      - samp
      - hold
    * - reset
-     - 10
+     - 6
      - 1
      - 1
      - 0
      - 1
      - 0
    * - integrate
-     - 200
+     - 204
      - 1
      - 0
      - last 10
@@ -128,7 +128,7 @@ A row takes 484 cycles of the controller's clock, which is CLK inverted by the c
    * - reference
      - 12
      - 1
-     - 1 for 10, then 0
+     - 1 for 6, then 0
      - 1
      - 0
      - 1

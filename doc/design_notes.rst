@@ -51,6 +51,9 @@ Feedback capacitor read from a pixel subcircuit
 Feedback coupling that Cfb leaves out
    On the schematic the column step of column_gain reads 1.002 of 1/Cfb at tt. On the extracted column the effective feedback capacitance is 25.77 fF, against 24.64 fF of MIM and 0.876 fF of wiring from x to col. The rest is about the size of the top plates' coupling to their neighbours (0.43 fF) and of pix to col (0.09 fF), so column_gain read 0.988 to 0.992 on the first layout. With the col strips between the plates the coupling to the neighbouring plates is counted in Cfb, and column_gain reads 0.997 to 0.999 at the three corners. On the first layout the gain bench's held step was 4.6% smaller than on the schematic and Cfb 3.6% larger, so conversion_gain fell from 0.974 to 0.962 at tt.
 
+Linearity drive short at a crossing
+   The first crossing run (``make crossings``) could not measure the linear swing with fast transistors at 3.6 V and the passives at wcs, because the column stayed within 1% of its straight fit through the whole 3.5 nA drive. There the reset level is 0.585 V, Cfb is 28.7 fF and the column can swing 2.8 V, where 3.5 nA over 20 us carries it only 2.4 V. The bench now drives 4.5 nA (3.1 V on that Cfb). The linear swing at slow reads 2.102 V instead of 2.10 V (``signoff sim signoff/fractia.toml linearity --corner slow``, extracted column).
+
 Sample-and-hold and comparator
 ------------------------------
 
@@ -83,6 +86,12 @@ Kickback through the bias lines
 
 Lag in the code at 60% of full scale
    The function row's 1.24 LSB at tt in the first sign-off run is made up as follows. The frame run put held level 1 at 144.263 LSB above V0 with code 145. The controller gives floor(x + L) for a lag L in LSB, so the error is 0.5 LSB of mid-code reference plus 0.737 LSB to the next code edge, which L had passed. Of L, 0.347 LSB is the comparator bench's delay (34.7 ns, with its systematic offset) and 0.022 LSB the RAMP_GO delay. At least 0.37 LSB (about 1.8 mV) is not explained by any bench. VOUT moving after RAMP_GO, where the held level is read, and the comparator's kick onto VOUT are the likely causes. The row allows L up to 1.5 LSB for every level. The frame bench carries no mismatch, so the comparator's random offset of about 2 mV sigma (0.4 LSB) is in real codes but not in that row.
+
+Dark level above V0
+   The held dark level sat 8 to 16 mV above V0, because both resets lasted 10 cycles and the second ended two cycles before the track switch opened, while the column was still settling from the reset's release. Both resets now last 6 cycles, so the column settles for 6 cycles (0.6 us) before the track switch opens. The first release comes 4 cycles earlier, so the net integration stays at 198 cycles, and the light of the last 6 cycles is subtracted by the reference sample as before. The samp switch's dummy is 0.7 um wide instead of 0.8 um, which centres the level over the corners. The gain bench converts a dark row after two lit rows, and its held level less the ramp's rest level reads 0.96, 3.09 and -0.72 mV at tt, slow and fast (``signoff sim signoff/fractia.toml gain --corner tt,slow,fast``, extracted column), held within 5 mV by the row dark_level. With the 6-cycle resets and the 0.8 um dummy it read -1.25, 1.62 and -6.77 mV in the same bench, so the timing removed the settling error and the dummy moves the fast corner back inside the band.
+
+Code offset below V0
+   With the dark level near V0, 7 of the offset bench's 30 samples at tt gave no figure, because the comparator's edge came before the ramp left V0: their code offset was below V0, where the macro gives code 0. The bench's ramp now steps 25 mV below V0 once the dark level is read and rises from there, so the figure is measured on both sides of V0. Over the 30 samples at tt the code offset reads 2.03 mV sigma, from -1.71 to 5.51 mV with a mean of 2.24 mV, and the dark level 1.10 mV mean and 0.40 mV sigma (``signoff sim signoff/fractia.toml offset --corner tt``). The last sign-off run had 1.64 mV sigma with the ramp starting at V0 and the dark level 5.5 mV above it, where the comparator started 6 mV from its trip point instead of 20 to 30 mV. Which of the changes raised the sigma is not isolated.
 
 Bias, level shifters and power switch
 -------------------------------------
@@ -117,6 +126,12 @@ Wake-up reference taken on the track edge
 Wake-up missed by 44 ns
    The first complete frame run at tt gave a wake-up of 5.044 us against 5 us, with every code and level within its row. VOUT had settled 2.1 us after PD fell, but row 0's start moved it by more than 2 mV for about 40 ns. With no row selected during the wait, the column sits at VDDA, and its 2.5 V step to the reset level reaches VOUT through the open track switch's overlap capacitance. The controller now selects row 0 with its reset closed for the whole wait, so the column has settled at its reset level before row 0 starts. Later rows still see the step at their start, outside the wake-up window. The step itself is not removed, so this treats only its effect on row 0. Every row's deselect at cycle 225 also moves the column by about 2.5 V while VOUT holds, and what that step does to the held level has not been measured. A clamp that keeps the unselected column near its reset level would treat it at its cause.
 
+Wake-up on the chain
+   The wake-up figure watched VOUT alone, which during the wait is the sample-and-hold's amplifier in unity feedback and blind to the bias lines and the column. The frame bench now also reads the column, held at row 0's reset level through the wait, within 2 mV of its level 10 ns before row 0's reset is released, and the four bias lines within 1 mV of theirs. wake_us is the later of VOUT's and the column's last departure from their bands, and the bias lines' time is printed beside it. At tt VOUT settled 0.363 us after PD fell, the bias lines 0.511 us and the column 0.615 us, so wake_us is 0.615 us instead of 0.36 us (``signoff sim signoff/fractia.toml frame --corner tt``, extracted column).
+
+Clock-pin energy counted twice
+   The first estimate of the controller's power from the kit's Liberty file read 45.7 uW over the wake-up wait, where the transient of its kit cells gave 20.8 uW. In the kit's flip-flop the clock pin has internal-power groups with when conditions and one without, which Liberty reads as the default for the states that the others leave out, but OpenSTA's report added it beside them. The power bench now gives each such default group the condition that no other group of its pin holds, in a copy of the Liberty file, and the estimate reads 22.1 uW over the wait and 25.5 uW over 20 cycles of the conversion, against 20.8 and 22.6 uW from the transients (controller power record, ``make power-record``).
+
 Bench loads on the macro's supply
    The power-down bench's load cells took their leakage from VDDD, so the 35.1 nA of the first sign-off run includes them. The load cells of the whole-macro benches now have a supply of their own.
 
@@ -130,10 +145,19 @@ Operating point of the unpowered controller
    With the controller as kit cells and its rail off, the operating point of the wake bench failed through gmin and source stepping. A 1 Tohm shunt on every node lets it converge. The power-down bench does not use the shunt, because it would add current to the figure it measures.
 
 Power record stopped on the clock input
-   ``make power-record`` runs the controller's kit cells alone for 35 us to reach the conversion phase. With KLU it ran through but selected row 0 eleven cycles early, where the gate-level logic bench in Icarus and the d_cosim runs agree on the expected cycle, so the KLU result was discarded. With the default solver, gear integration, a 1 Tohm shunt and 10 aF on every node it stopped with "timestep too small" on the clock input at 9.9 us. The record has no figure yet.
+   ``make power-record`` runs the controller's kit cells alone for 35 us to reach the conversion phase. With KLU it ran through but selected row 0 eleven cycles early, where the gate-level logic bench in Icarus and the d_cosim runs agree on the expected cycle, so the KLU result was discarded. With the default solver, gear integration, a 1 Tohm shunt and 10 aF on every node it stopped with "timestep too small" on the clock input at 9.9 us. The record now starts its conversion transient 2.5 cycles before its window, with every flip-flop preset to its state in the gate-level run, KLU and 10 aF on every node, and checks every flip-flop's state at the window's end against that run. Both of its transients ran through with no flip-flop in the wrong state, in 13 and 14 CPU-minutes.
 
 Wake bench stopped on the CLK node
    After the wait state changed, the wake bench stopped with "timestep too small" on CLK at the moment the reset was released, with gear or trapezoidal integration. 10 aF from every node to ground (ngspice's cshunt) lets it run through, with the same result as 100 aF and a lower gmin.
+
+Power-down levels read through the shunt
+   The wake bench gives every node 1 Tohm to ground, so an output left floating in power-down would read 0 V, and the power-down bench's vout_mv and outputs_high gated nothing. The wake bench now pulls VOUT and the comparator output toward VDDA and every logic output toward VDDD through 10 Mohm, from sources of their own, and reports the highest level of each group before the first wake (0.1 to 0.29 us, from the operating point) and 100 to 150 ns after PD rises again. Driven levels read 0.28 to 0.58 mV at the three corners. With CODE5's pull-down removed in a copy of a run, pd_logic_max_mv read 527 mV at tt and 177 mV at fast. With the VOUT and comparator clamps removed, pd_vout_mv and pd_comparator_mv read 3.30 V at tt and 3.60 V at fast.
+
+Pulls that moved the wake check
+   With the pulls on for the whole run, the glitch on VALID during the rail's ramp rose from 0.15 V to 0.53 V at tt, near the 0.6 V threshold of controller_wake. While the rail is low the controller's output drivers are weak, and the output pull-downs have already let go. The pulls now follow PD, and the glitch reads 0.16 V.
+
+Rail at power-down entry
+   With the d_cosim controller, the switched rail had risen 78 mV above VDDD when PD rose mid-row. The wake bench now raises PD again at 1.9 us, at the end of the wake-up window, and runs to 2.05 us. With the controller as kit cells, the rail peaks 16 to 20 mV above VDDD, 13 to 41 ns after PD rises (1.220, 1.099 and 1.336 V at tt, slow and fast). The limit is the 1.5 V maximum drain-source voltage of the kit's low-voltage MOS models, so the header's turn-off is unchanged. The cause of the smaller rise is not isolated, and the kit-cell controller's far larger rail capacitance is the likely reason.
 
 Run time
 --------
@@ -164,6 +188,18 @@ Whole run over its budget
 
 Run time still over its aim
    The clean-clone sign-off runs of commits 7863152 and e4bd192 took 157 and 173 CPU-minutes, against an aim of 160, in 25 and 27 minutes on 8 cores. The frame bench's fast corner took 22.4 and 24.4 minutes, and each wake run 12.6 to 15.1. The frame bench spends about 36 time points a clock cycle at the clock source's breakpoints, each evaluating some 600 PSP devices, and none of the trials above removed more than a few percent of that without stopping the run. The wake bench's time goes into the 3,854 devices of the kit-cell controller once its rail is up. Both stay listed in ``signoff/pending``.
+
+Wake bench tolerance
+   The wake bench at tt took 12.9 minutes with 2,732 accepted and 987 rejected time points. At a relative tolerance of 3e-4 it took 8.7 minutes with 1,954 and 593, and its figures did not move (reset release 0.0857 us after PD falls, rail at release 1.0 of VDDD, the select 1 peak 0.33 V). Trapezoidal integration took 9.3 minutes, and with both changes the run stopped with "timestep too small" on the clock at 0.36 us. The bench keeps 3e-4 with gear integration.
+
+Power-down bench tolerance tried
+   At a relative tolerance of 3e-4 the power-down bench saved 1.6 minutes, but its VDDD current read 5.30 nA against 4.38 nA, so it keeps 1e-4.
+
+Sine clock through kit inverters tried
+   In a 12 us slice of the frame bench at tt, the pulse clock took 4,303 accepted and 79 rejected time points and 14,157 iterations in 118 s. A sine source squared by two kit inverters before CLK, which has no breakpoints, took 2,698 accepted but 1,376 rejected points and 28,081 iterations in 215 s, and was not kept. About 36 time points a clock cycle fall at the pulse source's four breakpoints, where ngspice restarts with a tenth of the step.
+
+Controller power from switching activity
+   The power bench ran the controller's kit cells in ngspice over 20 cycles of the wake-up wait beside the macro deck, 15.1 minutes elapsed and about 22 CPU-minutes. It now simulates the gate-level netlist in Icarus over two rows and has OpenSTA take the kit's typical Liberty power under the switching activity of row 0, conversion included. The run at tt took 8.1 minutes, most of it in the macro deck, and gave 24.3 uW for the controller over the row against 20.8 uW over the wait from the cells. ``make power-record`` compares the estimate with transients of the kit cells over the wait and over 20 cycles of the conversion, started with every flip-flop preset from the gate-level run, and keeps the comparison in the controller power record in doc/records.
 
 Conversion control
 ------------------

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who read only the specification and the plan. Each finding below is a failing case that they worked through by hand. The plan was changed as the table says, and no limit was eased. A second reading of the plan later found one more case (number 10), which is folded into the power switch.
 
-The first circuit was then read as a design review reads it, with its benches, run times and pending list. Findings 11, 12 and 16 of that reading are in the table below with the rows that now cover them. Findings 13 to 15 and 17 to 19 are not acted on yet and stand in ``signoff/pending``.
+The first circuit was then read as a design review reads it, with its benches, run times and pending list. Findings 11 to 19 of that reading are in the table below with the rows that now cover them.
 
 The last column names the bench, row or logic-bench case that covers each finding. Where that part is not built yet, the row stands in ``signoff/pending`` and the column says so.
 
@@ -76,8 +76,38 @@ The last column names the bench, row or logic-bench case that covers each findin
      - major
      - The offset bench converts the dark row and prints the ramp level at the comparator's edge less V0. The comparator was resized for offset within its 50 ns delay (design notes, section Sample-and-hold and comparator).
      - offset bench, 30 fixed-seed samples (row offset); comparator bench (row comparator_delay)
+   * - 13
+     - The power-down bench printed VOUT's level and a count of logic outputs above 0.1 V, but no row held them and VOUT's clamp was judged nowhere, so an output left floating in power-down would have passed.
+     - major
+     - The wake bench pulls VOUT and the comparator output toward VDDA, and every logic output toward VDDD, through 10 Mohm while PD is high, and reads them before the first wake and after PD rises again. A floating output reads hundreds of millivolts there.
+     - wake bench at every corner (rows powerdown_vout, powerdown_comparator, powerdown_logic)
+   * - 14
+     - The CTIA loop bench tested two integrating states with a feedback factor near 0.4. With reset closed the factor is near 1 and the crossover near 18 MHz, where the margin is 85.7 degrees, about 10 degrees under the printed figure.
+     - minor
+     - The loop bench adds the reset-closed state with the track switch closed and open, and the row takes the worst of the four states.
+     - ctia_loop bench (row ctia_stability), 85.5 to 85.9 degrees at the three corners
+   * - 15
+     - wake_us watched VOUT, which during the wait is the sample-and-hold's amplifier in unity feedback and blind to the bias lines and the column. It read 0.39 us while the bias lines need about 0.7 us, and a bias line taking 4.5 us would not have moved it.
+     - minor
+     - The frame bench takes the later of VOUT's and the column's last departure from their 2 mV bands, the column being held at row 0's reset level through the wait, and prints the bias lines' settling within 1 mV beside it. At tt VOUT settles in 0.36 us, the bias lines in 0.51 us and the column in 0.61 us.
+     - frame bench at every corner (rows wake_up and first_row)
    * - 16
      - Once the column is extracted, the wiring between x and the column adds to the real feedback capacitance, and 1 fF of it is 4% of gain that a row dividing by the drawn MIM alone would not see.
      - major
      - Cfb is taken from the extracted netlist as pixel 0's MIM, by the kit's area and perimeter equation at the corner, plus every extracted capacitor between x and the column.
      - gain bench on the extracted column (row conversion_gain); column_gain bench of the drawn column (row column_gain of ``signoff/column.toml``)
+   * - 17
+     - The controller's switched rail rose 78 mV above VDDD within 30 ns of PD rising and then floated (tt, with the d_cosim controller as its only load). At fast with VDDD at 1.32 V the real controller might take it past the thin-oxide rating.
+     - minor
+     - The wake bench raises PD again after the wake-up window, with the controller as kit cells, and prints the rail's peak. It rises 16 to 20 mV above VDDD, to 1.336 V at fast, under the 1.5 V rating, so the header is unchanged.
+     - wake bench at every corner (row rail_at_pd_entry)
+   * - 18
+     - The power row's controller share was taken over 20 cycles of the wake-up wait, where the count, latch and row sequencing never toggle.
+     - minor
+     - The power bench takes the controller's share over the whole of row 0, conversion included, from the kit's Liberty power under the switching activity of the gate-level netlist. A record outside CI compares it with transients of the kit cells over the wait and over 20 cycles of the conversion: the estimate is 6% and 13% above them.
+     - power bench at tt (row active_power); controller power record (``make power-record``)
+   * - 19
+     - The held dark level sat 8 to 16 mV above V0, because the column still settled after the second reset when the track switch opened, and it cost every code 2 to 3 LSB of range.
+     - minor
+     - Both resets last 6 cycles instead of 10, so the column settles for 6 cycles before the track switch opens, with the net integration unchanged, and the samp switch's dummy is 0.7 um instead of 0.8 um. The gain bench reads the held level of a dark row less V0.
+     - gain bench at every corner (row dark_level, within 5 mV)

@@ -14,7 +14,8 @@ RAMP_STEP_V = 5e-3
 CODES = 256
 FULL_SWING_V = 1.2
 INTEGRATE_S = 200 * CLOCK_S
-REFERENCE_S = 2 * CLOCK_S
+SIGNAL_S = 204 * CLOCK_S
+REFERENCE_S = 6 * CLOCK_S
 PEDESTAL_SWING_V = 0.1
 COMPARATOR_LOW_V = 0.55
 COMPARATOR_HIGH_V = 1.75
@@ -43,6 +44,7 @@ class Parameters:
     amplifier_noise_v: float = 0.0
     hold_noise_v: float = 0.0
     integrate_s: float = INTEGRATE_S
+    signal_s: float = SIGNAL_S
     reference_s: float = REFERENCE_S
     ctia_swing_v: list = dataclasses.field(default_factory=list)
     ctia_gain_curve: list = dataclasses.field(default_factory=list)
@@ -62,8 +64,10 @@ class Parameters:
         for name in ("ctia_gain", "sh_gain"):
             if not getattr(self, name) > 1:
                 raise ModelError(f"{name} must exceed 1, found {getattr(self, name)}")
-        if not 0 <= self.reference_s < self.integrate_s:
-            raise ModelError("the reference window must be shorter than the integration")
+        if not 0 <= self.reference_s < self.signal_s:
+            raise ModelError("the reference window must be shorter than the signal's")
+        if not self.integrate_s > 0:
+            raise ModelError("the integration time must be positive")
         if len(self.ctia_swing_v) != len(self.ctia_gain_curve):
             raise ModelError("the CTIA swing and gain curves differ in length")
         if len(self.sh_output_v) != len(self.sh_input_v):
@@ -152,17 +156,17 @@ def held_level(difference, p):
 
 
 def held_output(photocurrent, p):
-    # Subtract the reference sample as well, because light keeps integrating for the 0.2 us between
-    # the second reset and track opening.
+    # Subtract the reference sample as well, because light keeps integrating for the 0.6 us between
+    # the second reset and track opening. The signal sample integrates from the first reset's release.
     photocurrent = np.asarray(photocurrent, dtype=float)
-    signal = column_swing(photocurrent * p.integrate_s, p)
+    signal = column_swing(photocurrent * p.signal_s, p)
     reference = column_swing(photocurrent * p.reference_s, p)
     return held_level(signal - reference, p)
 
 
 def conversion_gain(p):
-    # refer the small-signal gain to the photocurrent times the whole integration time
-    window = 1.0 - p.reference_s / p.integrate_s
+    # refer the small-signal gain to the photocurrent times the nominal integration time
+    window = (p.signal_s - p.reference_s) / p.integrate_s
     hold = dds_gain(p.c1, p.c2, p.sh_node_cap, p.sh_gain, p.sh_feedback_cap)
     return ctia_gain(p.cfb, p.cin, p.ctia_gain) * hold * window
 

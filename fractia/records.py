@@ -5,6 +5,7 @@ import dataclasses
 import glob
 import json
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -50,9 +51,18 @@ def from_run(folder):
     noise = read_noise_figures(noise_path)
     parameters.amplifier_noise_v = noise["amplifier_mv"] * 1e-3
     parameters.hold_noise_v = noise["hold_mv"] * 1e-3
-    parameters.source = (f"{parameters.source}, run {os.path.relpath(parameters_path)}, "
-                         f".noise terms from {os.path.relpath(noise_path)}")
+    parameters.source = (f"{parameters.source}, make records at {revision()} with the column extracted, "
+                         f"run {os.path.relpath(parameters_path)}, .noise terms from {os.path.relpath(noise_path)}")
     return parameters, noise["output_mv"] * 1e-3
+
+
+def revision():
+    # name the commit of the run, marked dirty where the tree held changes
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RecordError(f"git describe failed: {error}") from None
+    return result.stdout.strip()
 
 
 def worst(values):

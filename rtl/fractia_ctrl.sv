@@ -18,12 +18,16 @@ module fractia_ctrl #(
 );
 
     // Row phases, in cycles from the start of a row
+    // Both resets last 6 cycles, so the column settles for 6 cycles after
+    // the second one before track opens. The light integrated in that time
+    // is subtracted by the reference sample, and the earlier first release
+    // keeps the net integration at 198 cycles.
     localparam int ROW_CYCLES      = 484;
-    localparam int INTEGRATE_START = 10;
+    localparam int INTEGRATE_START = 6;
     localparam int TRACK_START     = 200;
     localparam int SAMPLE_START    = 210;
     localparam int REFERENCE_START = 212;
-    localparam int RESET2_END      = 222;
+    localparam int RESET2_END      = 218;
     localparam int RELEASE_START   = 224;
     localparam int CONVERT_START   = 226;
     localparam int CONVERT_END     = 482;

@@ -29,12 +29,13 @@ IDEAL_ROW0 = 18e-15 / 25.5164e-15 / 5e-3
 IDEAL_ROW1 = 18e-15 / 25.32241e-15 / 5e-3
 
 
-def run_log(row0, row1, light="9.000000e-10"):
+def run_log(row0, row1, light="9.000000e-10", vout_leave="1.360000e-06", col_leave="1.810000e-06"):
     # the deck prints each scalar as name = value
     return ("held0 = 1.205e+00\nheld1 = 1.211e+00\n"
             f"row0_code = {row0:.6e}\nrow1_code = {row1:.6e}\n"
             f"i_light = {light}\nintegration_s = 2.000000e-05\ncap_carea = 1.500000e-15\n"
-            "wake_us = 3.9e-01\n")
+            f"pd_fall_s = 1.000500e-06\nvout_leave_s = {vout_leave}\ncol_leave_s = {col_leave}\n"
+            "bias_leave_s = 1.740500e-06\n")
 
 
 def write_case(tmp_path, log, netlist=NETLIST):
@@ -132,3 +133,49 @@ def test_no_folder_fails(monkeypatch):
     print("frame: neither SIGNOFF_DIR nor files")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert frame.main([]) == 2
+
+
+def test_wake_is_the_later_of_vout_and_column(tmp_path, capsys):
+    print("frame: VOUT settles 0.3595 us and the column 0.8095 us after PD falls")
+    assert frame.main(write_case(tmp_path, run_log(141, 142))) == 0
+    figures = figures_of(capsys)
+    assert figures["vout_wake_us"] == pytest.approx(0.3595, rel=1e-6)
+    assert figures["col_wake_us"] == pytest.approx(0.8095, rel=1e-6)
+    assert figures["bias_settle_us"] == pytest.approx(0.74, rel=1e-6)
+    assert figures["wake_us"] == pytest.approx(0.8095, rel=1e-6)
+
+
+def test_wake_takes_vout_when_it_is_later(tmp_path, capsys):
+    print("frame: VOUT settles 2.5 us and the column 0.8095 us after PD falls")
+    log = run_log(141, 142, vout_leave="3.500500e-06")
+    assert frame.main(write_case(tmp_path, log)) == 0
+    assert figures_of(capsys)["wake_us"] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_wake_of_a_column_that_never_left_its_band(tmp_path, capsys):
+    print("frame: column settled at PD's fall, VOUT 0.3595 us later")
+    log = run_log(141, 142, col_leave="1.000500e-06")
+    assert frame.main(write_case(tmp_path, log)) == 0
+    figures = figures_of(capsys)
+    assert figures["col_wake_us"] == 0.0
+    assert figures["wake_us"] == pytest.approx(0.3595, rel=1e-6)
+
+
+def test_missing_column_departure_fails(tmp_path, capsys):
+    print("frame: run.log without col_leave_s")
+    log = run_log(141, 142).replace("col_leave_s", "col_leave")
+    assert frame.main(write_case(tmp_path, log)) == 1
+    assert "lacks col_leave_s" in capsys.readouterr().err
+
+
+def test_departure_before_pd_falls_fails(tmp_path, capsys):
+    print("frame: VOUT's departure placed before PD falls, as with swapped edges")
+    log = run_log(141, 142, vout_leave="5.000000e-07")
+    assert frame.main(write_case(tmp_path, log)) == 1
+    assert "not after PD falls" in capsys.readouterr().err
+
+
+def test_garbled_departure_fails(tmp_path, capsys):
+    print("frame: col_leave_s is not a number")
+    assert frame.main(write_case(tmp_path, run_log(141, 142, col_leave="nan"))) == 1
+    assert "not after PD falls" in capsys.readouterr().err

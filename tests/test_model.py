@@ -45,7 +45,7 @@ def test_dds_gain_with_finite_amplifier_gain():
 def test_held_output_rises_from_v0_with_light():
     print("model: held level for 1 nA with ideal amplifiers")
     p = ideal()
-    expected = model.RAMP_REST_V + 1e-9 * (20e-6 - 0.2e-6) / CFB
+    expected = model.RAMP_REST_V + 1e-9 * (20.4e-6 - 0.6e-6) / CFB
     assert float(model.held_output(1e-9, p)) == pytest.approx(expected, rel=1e-9)
     assert float(model.held_output(0.0, p)) == pytest.approx(model.RAMP_REST_V, abs=1e-12)
 
@@ -60,7 +60,7 @@ def test_trip_point_offset_with_finite_gain():
 
 
 def test_two_point_ratio_counts_the_reference_window():
-    print("model: ideal chain reads 0.99 of 1/Cfb, because the reference sample integrates 0.2 us")
+    print("model: ideal chain reads 0.99 of 1/Cfb, because the reference sample integrates 0.6 us of 20.4 us")
     assert model.two_point_ratio(ideal(), 0.3e-9, 1.05e-9) == pytest.approx(0.99, rel=1e-9)
     assert model.conversion_gain(ideal()) * CFB == pytest.approx(0.99, rel=1e-9)
 

@@ -40,7 +40,7 @@ module fractia_ctrl_tb;
     function automatic phase_t reference_phase(int cycle);
         phase_t p;
         p.selected = cycle <= 224;
-        p.rst      = (cycle < 10) || (cycle >= 212 && cycle < 222);
+        p.rst      = (cycle < 6) || (cycle >= 212 && cycle < 218);
         p.samp     = cycle < 210;
         p.hold     = cycle >= 211;
         p.track    = cycle >= 200 && cycle < 224;

@@ -10,7 +10,7 @@ The delta-difference sample-and-hold balances the charge on the amplifier input 
 
 C2 (VOUT - V0) + Cgd (VOUT - Vtrip) - (C1 + C2 + Cgd + Cg) (g - Vtrip) = C1 (vsig - vrst)
 
-Here Vtrip is the unity-feedback level, Cgd the input device's gate-drain capacitance and Cg the rest of the capacitance on g. The model solves this on the amplifier's own DC transfer, so the gain of 200 at a 0.5 V output and of 530 at 1.8 V (typical) both count. Light keeps integrating for the 0.2 us between the second reset and the opening of the track switch, so the reference sample carries 1 % of the signal and the held step is 0.99 of the 20 us charge.
+Here Vtrip is the unity-feedback level, Cgd the input device's gate-drain capacitance and Cg the rest of the capacitance on g. The model solves this on the amplifier's own DC transfer, so the gain of 200 at a 0.5 V output and of 530 at 1.8 V (typical) both count. The signal sample integrates for 20.4 us from the first reset's release. Light keeps integrating for the 0.6 us between the second reset and the opening of the track switch, so the reference sample carries 3 % of the signal and the held step is 0.99 of the 20 us charge.
 
 The comparator's delay and offset act together as a lag behind the ramp. The lag is measured at 0.55 V and 1.75 V and taken as linear in between. A code is the count at which the ramp, rising 5 mV a clock from V0 = 0.5 V, passes the held level plus that lag. It is 0 below the ramp's start and 255 when the ramp never passes.
 
