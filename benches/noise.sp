@@ -142,8 +142,11 @@ echo "temperature_c $&temperature_c" > noise_caps.txt
 ac lin 1 10k 10k
 let cfb_effective = 1/(2*pi*10e3*abs(v(col_int)))
 let c_island = 1/(2*pi*10e3*abs(v(pix_probe)))
-let c1 = @c.xshint.xnet.xc1.c1[capacitance]
-let c2 = @c.xshint.xnet.xc2.c1[capacitance]
+* Read C1 and C2 from the held copy's units, because an extracted sample-and-hold renumbers its devices.
+let c1 = @c.xshnetheld.xc1a.c1[capacitance] + @c.xshnetheld.xc1b.c1[capacitance]
+let c1 = c1 + @c.xshnetheld.xc1c.c1[capacitance] + @c.xshnetheld.xc1d.c1[capacitance]
+let c2 = @c.xshnetheld.xc2a.c1[capacitance] + @c.xshnetheld.xc2b.c1[capacitance]
+let c2 = c2 + @c.xshnetheld.xc2c.c1[capacitance] + @c.xshnetheld.xc2d.c1[capacitance]
 let spectrum_gain = c1/c2
 echo "cfb_effective $&cfb_effective" >> noise_caps.txt
 echo "c_island $&c_island" >> noise_caps.txt

@@ -8,8 +8,15 @@
 Xtail tail vbp vdda vdda sg13_hv_pmos w=4u l=1u      $ about 9 uA, no cascode for headroom at 1.75 V
 
 * input pair, n-well on the common source
-Xinv d1 vin tail tail sg13_hv_pmos w=30u l=2u        $ 60 um2, 0.8 mV of pair offset, weak inversion for gm per uA
-Xinr d2 ramp tail tail sg13_hv_pmos w=30u l=2u       $ same as Xinv
+* Each side is four units of 7.5/2 um, interleaved ABBAABBA in the layout.
+Xinv1 d1 vin tail tail sg13_hv_pmos w=7.5u l=2u      $ 60 um2 a side, 0.8 mV of pair offset, weak inversion for gm per uA
+Xinv2 d1 vin tail tail sg13_hv_pmos w=7.5u l=2u      $ unit of Xinv
+Xinv3 d1 vin tail tail sg13_hv_pmos w=7.5u l=2u      $ unit of Xinv
+Xinv4 d1 vin tail tail sg13_hv_pmos w=7.5u l=2u      $ unit of Xinv
+Xinr1 d2 ramp tail tail sg13_hv_pmos w=7.5u l=2u     $ same as Xinv
+Xinr2 d2 ramp tail tail sg13_hv_pmos w=7.5u l=2u     $ unit of Xinr
+Xinr3 d2 ramp tail tail sg13_hv_pmos w=7.5u l=2u     $ unit of Xinr
+Xinr4 d2 ramp tail tail sg13_hv_pmos w=7.5u l=2u     $ unit of Xinr
 
 * first-stage load
 * Diode loads with a smaller cross-coupled pair give a gain of a few on
@@ -17,16 +24,23 @@ Xinr d2 ramp tail tail sg13_hv_pmos w=30u l=2u       $ same as Xinv
 * crossing and took 190 ns to come back at 5 mV per 100 ns.
 * The loads are long, so that their gm per uA is a fraction of the pair's
 * and their Vth mismatch reaches the input divided down.
-Xd1 d1 d1 vssa vssa sg13_hv_nmos w=2u l=6u           $ diode, 12 um2, low gm per uA
-Xd2 d2 d2 vssa vssa sg13_hv_nmos w=2u l=6u           $ same as Xd1
-Xx1 d1 d2 vssa vssa sg13_hv_nmos w=1.4u l=6u         $ 0.7 of the diode, to stay clear of latching under Vth mismatch
-Xx2 d2 d1 vssa vssa sg13_hv_nmos w=1.4u l=6u         $ same as Xx1
+* Each load is two units, drawn as two rows in common centroid.
+Xd1a d1 d1 vssa vssa sg13_hv_nmos w=1u l=6u          $ diode, 12 um2 in two units, low gm per uA
+Xd1b d1 d1 vssa vssa sg13_hv_nmos w=1u l=6u          $ unit of Xd1
+Xd2a d2 d2 vssa vssa sg13_hv_nmos w=1u l=6u          $ same as Xd1
+Xd2b d2 d2 vssa vssa sg13_hv_nmos w=1u l=6u          $ unit of Xd2
+Xx1a d1 d2 vssa vssa sg13_hv_nmos w=0.7u l=6u        $ 0.7 of the diode, to stay clear of latching under Vth mismatch
+Xx1b d1 d2 vssa vssa sg13_hv_nmos w=0.7u l=6u        $ unit of Xx1
+Xx2a d2 d1 vssa vssa sg13_hv_nmos w=0.7u l=6u        $ same as Xx1
+Xx2b d2 d1 vssa vssa sg13_hv_nmos w=0.7u l=6u        $ unit of Xx2
 
 * second stage, both sides mirrored
 * Both sides are taken so that o2 balances at zero input at every corner.
 * One side against a bias unit left the trip point 2 to 4 mV off.
-Xma ca d1 vssa vssa sg13_hv_nmos w=2u l=4u           $ 8 um2 against Vth mismatch, about 3 uA at balance
-Xmb cb d2 vssa vssa sg13_hv_nmos w=2u l=4u           $ same as Xma
+Xma1 ca d1 vssa vssa sg13_hv_nmos w=1u l=4u          $ 8 um2 in two units against Vth mismatch, about 3 uA at balance
+Xma2 ca d1 vssa vssa sg13_hv_nmos w=1u l=4u          $ unit of Xma, ABBA with Xmb in the layout
+Xmb1 cb d2 vssa vssa sg13_hv_nmos w=1u l=4u          $ same as Xma
+Xmb2 cb d2 vssa vssa sg13_hv_nmos w=1u l=4u          $ unit of Xmb
 * The cascodes' overlap couples the o2 swing into vbn, and through the bias
 * into vbp and the sample-and-hold's load. At 1 um they limited the 3 uA
 * and the trip came 1 mV early, so they are 4 um and no wider.

@@ -28,8 +28,19 @@ Xpdg g pd vssa vssa sg13_hv_nmos w=1u l=0.45u        $ holds the input at VSSA w
 
 * capacitors
 * g is on the top plate (PLUS), which has the smaller parasitic.
-XC1 g a cap_cmim w=11.5u l=11.5u                     $ 200 fF, kT/C near 0.2 mV and 8x Cfb against coupling
-XC2 g b cap_cmim w=11.5u l=11.5u                     $ equal to C1 for a gain of 1
+* C1 and C2 are 200 fF each (kT/C near 0.2 mV, 8x Cfb against coupling) and
+* equal for a gain of 1. Each is four 5.72 um units, drawn common-centroid
+* so that the held gain rests on the units' match. The four give 199.97 fF,
+* 0.1% under one 11.5 um square. The layout's ring of 16 dummy units has
+* both plates on vssa, and LVS drops shorted devices, so they are not here.
+XC1a g a cap_cmim w=5.72u l=5.72u
+XC1b g a cap_cmim w=5.72u l=5.72u
+XC1c g a cap_cmim w=5.72u l=5.72u
+XC1d g a cap_cmim w=5.72u l=5.72u
+XC2a g b cap_cmim w=5.72u l=5.72u
+XC2b g b cap_cmim w=5.72u l=5.72u
+XC2c g b cap_cmim w=5.72u l=5.72u
+XC2d g b cap_cmim w=5.72u l=5.72u
 
 * unity feedback
 Xsamp g samp vout vssa sg13_hv_nmos w=1u l=0.45u     $ about 5 kohm, pole on g near 80 MHz, above the 5 MHz crossover
@@ -42,7 +53,7 @@ Xsamp g samp vout vssa sg13_hv_nmos w=1u l=0.45u     $ about 5 kohm, pole on g n
 * its trip point to V0 in hold.
 Xsinvn sampb samp vssa vssa sg13_hv_nmos w=0.5u l=0.45u $ local inverter, one small gate load
 Xsinvp sampb samp vdda vdda sg13_hv_pmos w=1u l=0.45u   $ local inverter
-Xdummy g sampb g vssa sg13_hv_nmos w=0.7u l=0.45u      $ 0.5 would leave g where samp opened, 0.7 centres the dark level over the corners
+Xdummy g sampb g vssa sg13_hv_nmos w=0.85u l=0.45u     $ 0.5 would leave g where samp opened, 0.85 centres the drawn block's dark level over the corners
 
 * C2 to V0 or the output
 Xramp b holdb ramp vssa sg13_hv_nmos w=1u l=0.45u    $ passes only 0.5 V

@@ -1,7 +1,7 @@
 Fractia datasheet
 =================
 
-Fractia reads out one column of 16 CTIA pixels on IHP SG13G2 and converts each row's held level to an 8-bit code with a single-slope converter. You supply the clock, the ramp, a 1 uA reference and PD, and you read the held analog level on VOUT and the code on CODE. The column is drawn, and its figures come from its extracted netlist. The other blocks are schematics. Each figure names the bench that made it.
+Fractia reads out one column of 16 CTIA pixels on IHP SG13G2 and converts each row's held level to an 8-bit code with a single-slope converter. You supply the clock, the ramp, a 1 uA reference and PD, and you read the held analog level on VOUT and the code on CODE. The column, the sample-and-hold and the comparator are drawn, and their figures come from their extracted netlists. The other blocks are schematics. Each figure names the bench that made it.
 
 Operating conditions
 --------------------
@@ -154,10 +154,31 @@ A row takes 484 cycles of the controller's clock, which is CLK inverted by the c
      - 0
      - 1
 
-Power-down and wake-up
-----------------------
+Power modes and wake-up
+-----------------------
 
 While PD is high, a thick-oxide header switches off the controller's rail, the bias pulls every gate line to its off rail, the level shifters are held in their off state, and thick-oxide pull-downs hold every logic output at 0. Only the PD input stage, the clock gate and the reset hold stay on VDDD. When PD falls, the rail comes up within about 0.2 us, and the reset hold releases the controller only once the rail is above 70 to 85% of VDDD. The controller then waits 48 cycles in the sample-and-hold's unity-feedback state with row 0 selected and its reset closed, so the column has settled at its reset level before row 0 starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Condition
+     - VDDA current
+     - VDDD current
+     - Source
+   * - Active, converting a row
+     - tt, 3.3 V, 1.2 V, 27 C
+     - 18.7 uA (61.7 uW)
+     - 20.3 uA (24.4 uW, of which the controller 24.3 uW)
+     - power bench, macro deck with the logic in d_cosim over row 0, and the controller's Liberty power under its gate-level switching activity over the same row
+   * - Power-down
+     - fast, 3.6 V, 1.32 V, 85 C
+     - 5.1 nA
+     - 4.4 nA
+     - powerdown bench, controller as kit cells, bench reference excluded
+
+After PD falls, VOUT and the column are within 2 mV of their settled levels after WAKE_FIGURES at tt, slow and fast (frame bench), against 5 us. In power-down every output sits at a defined level. VOUT and the comparator output are held at VSSA, and every logic output at VSSD, within 0.6 mV against a 10 Mohm pull to the opposite rail at every corner (wake bench). When PD rises, the controller's switched rail peaks 16 to 20 mV above VDDD, at most 1.34 V at fast, under the 1.5 V rating of the thin-oxide devices.
 
 Figures
 -------
@@ -239,18 +260,71 @@ The table lists every figure with the bench that made it. The figures come from 
      -
      - 29.7 x 166.3 um, 4940 um2
      - ``signoff/column.toml``, drawn column
+   * - Sample-and-hold area
+     -
+     - 65.7 x 56.8 um, 3730 um2
+     - ``signoff/sample_hold.toml``, drawn sample-and-hold
+   * - Comparator area
+     -
+     - 51.8 x 45.8 um, 2373 um2
+     - ``signoff/comparator.toml``, drawn comparator
    * - Model DNL, INL at tt
      -
      - 0.005 LSB, 0.18 LSB
-     - model record, ``make records``, schematic column of commit 20ee906
-   * - Model SNR at full well (184,500 electrons)
+     - model record, ``make records`` at commit 761fa0a, extracted column
+   * - Model SNR at full well (196,900 electrons)
      -
-     - 51.0 dB
-     - model record, ``make records``, schematic column of commit 20ee906
+     - 51.3 dB
+     - model record, ``make records`` at commit 761fa0a, extracted column
+
+Crossings
+---------
+
+Each block's shortest benches were also run once at the crossings of the operating ranges, outside CI (``make crossings``): ss at -40 C with VDDA 3.6 V and VDDD 1.08 V, ff at 85 C with VDDA 3.0 V and VDDD 1.08 V, and each process corner with the resistors, capacitors and HBTs at the opposite end. Every row held there. The crossings record in doc/records lists every figure with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst at a crossing
+   * - conversion_gain
+     - 0.9 to 1.1
+     - 0.968 (ff, 85 C, 3.0 V)
+   * - linear_swing
+     - at least 1.0 V
+     - 2.09 V (ss, -40 C, 3.0 V, passives bcs)
+   * - ctia_stability
+     - at least 60 deg
+     - 85.6 deg (ss, -40 C, 3.0 V, passives bcs)
+   * - sh_stability
+     - at least 60 deg
+     - 87.8 deg (ff, 85 C, 3.0 V)
+   * - comparator_delay
+     - at most 50 ns
+     - 36.1 ns (ss, -40 C, 3.0 V, passives bcs)
+   * - level_up_delay
+     - at most 10 ns
+     - 2.69 ns (ss, -40 C, 3.0 V and 1.08 V)
+   * - bias_wake
+     - at most 1.0 us
+     - 0.77 us (ff, 85 C, 3.6 V, passives wcs)
+   * - rail_wake, reset_hold
+     - at most 1.0 us
+     - 0.16 us, 0.18 us (ss, -40 C, 3.6 V)
+   * - dark_level
+     - within 5 mV of V0
+     - 3.60 mV (ss, -40 C, 3.6 V)
+
+The three drawn blocks are shown below: the column, the sample-and-hold with C1 and C2 as eight unit capacitors in a common-centroid array inside a ring of dummies, and the comparator with its input pair and loads in common-centroid rows with dummies at both ends.
 
 .. image:: column_layout.png
 
-The model's records are plotted below. Both plots come from the model at typical, with parameters from the model bench at tt.
+.. image:: sample_hold_layout.png
+
+.. image:: comparator_layout.png
+
+The model's records are plotted below. Both plots come from the model at typical, with parameters from the model bench at tt on the extracted column (``make records`` at commit 761fa0a).
 
 .. image:: records/dnl_inl.png
 

@@ -87,11 +87,32 @@ Kickback through the bias lines
 Lag in the code at 60% of full scale
    The function row's 1.24 LSB at tt in the first sign-off run is made up as follows. The frame run put held level 1 at 144.263 LSB above V0 with code 145. The controller gives floor(x + L) for a lag L in LSB, so the error is 0.5 LSB of mid-code reference plus 0.737 LSB to the next code edge, which L had passed. Of L, 0.347 LSB is the comparator bench's delay (34.7 ns, with its systematic offset) and 0.022 LSB the RAMP_GO delay. At least 0.37 LSB (about 1.8 mV) is not explained by any bench. VOUT moving after RAMP_GO, where the held level is read, and the comparator's kick onto VOUT are the likely causes. The row allows L up to 1.5 LSB for every level. The frame bench carries no mismatch, so the comparator's random offset of about 2 mV sigma (0.4 LSB) is in real codes but not in that row.
 
+Column coupled to the floating C1 plate
+   On the first layout the track switches took col and a up side by side on Metal2 to Metal3 tracks two rows apart, and ``signoff extract signoff/sample_hold.toml sample_hold`` gave 2.01 fF from col to a. Once the track switch opens, a floats, so every later column step reaches the held level through that capacitance and C1. Scaled from the layout below, the 2.5 V step of a row's deselect would have moved the held level by about 19 mV; the first layout itself was not simulated. col now leaves both track switches downward to a track below the row, the pMOS track switch has its gate contact beside the device so that the col stub clears it, and the nMOS track switch sits next to the substrate tie instead of the a-side dummy. The coupling is 0.086 fF, and the sample_hold_gain bench's deselect step (0.8 V to VDDA in 100 ns, 0.3 us after the track switch opens) moves the held level by -0.82, -0.66 and -1.03 mV at tt, slow and fast on the extracted block (``signoff run signoff/sample_hold.toml -j 2``), against 0.03, 0.04 and -0.02 mV on the schematic (``signoff sim signoff/sample_hold.toml sample_hold_gain --corner tt,slow,fast --schematic -j 2``). The rest is the coupling between the two strips of each track switch.
+
+g coupled to the output beside C2
+   On the first layout the g track ran between the vout and vssa tracks, with 2.57 fF from g to vout. In hold that capacitance sits in parallel with C2, so by the ratio of the capacitances it would have lowered the held gain by about 1.3%. g now has the track nearest the devices, with vssa on the next one, and only one vout stub crosses it. The extraction gives 0.78 fF from g to vout, 2.929 fF from g to a and 2.822 fF from g to b, and the held gain reads 0.9851, 0.9858 and 0.9841 at tt, slow and fast on the extracted block against 0.9845, 0.9853 and 0.9835 on the schematic (same commands).
+
+Metal4 islands under the C2 vias
+   The first DRC of the sample-and-hold found four Metal4 islands of 0.058 um2 under the Via3 to C2's bottom plates (M4.d, ``signoff run signoff/sample_hold.toml --only drc,lvs -j 2``). Each now has a 0.4 um square pad.
+
+Extracted comparator slowed by its wiring
+   On the first layout the comparator_trip bench read 4.88 and 4.95 mV at tt, 5.08 and 5.15 mV at slow and 4.42 and 4.64 mV at fast on the extracted comparator, against 1.33 and 1.40, 1.80 and 1.86, 0.66 and 0.88 mV on the schematic (``signoff sim signoff/comparator.toml comparator_trip --corner tt,slow,fast``, with and without ``--schematic``). At this ramp every 1 mV is 20 ns. The pMOS row sat at the top of the cell and the cascodes at the bottom, so o2 and o3 ran side by side on Metal3 for about 40 um. The 5.4 fF between them acts as Miller capacitance around the threshold stage, because o3 falls by the full supply while o2 rises. The d1 and d2 tracks were also neighbours in every channel, with 27.7 fF between them. Removing the o2 and o3 capacitors from the extracted netlist brought tt to 2.09 mV, and removing those of d1 and d2 brought it to 3.79 mV. The pMOS row now lies under the output stage, with Xpo under Xcb, so o2 is one short track between the two drains. Xdt takes its gate contact between its own strips on the track side, and the o3, out and pm tracks are shared by the two rows. The d1 and d2 tracks are separated by vssa or tail everywhere, and the two load rows share their gate tracks, with their gate contacts offset along the 6 um gates so that the stubs of the two rows never meet. Wiring on o2 is now 2.1 fF, on d1 34.2 fF and on d2 34.0 fF, with 1.8 fF between d1 and d2. The row reads 1.82 and 1.90 mV at tt, 2.27 and 2.33 mV at slow and 1.17 and 1.41 mV at fast (``signoff run signoff/comparator.toml -j 2``, extracted).
+
+Delay of the extracted comparator
+   The wiring still adds about 10 ns at every corner. With the delay measurement of benches/comparator.sp applied to the decks of the sign-off run above, the extracted comparator gives 36.3 and 37.9 ns at tt, 45.3 and 46.6 ns at slow and 23.4 and 28.3 ns at fast for the crossings at 0.55 and 1.75 V, against 26.6 and 27.9, 36.0 and 37.2, 13.6 and 17.8 ns on the schematic. The slow corner keeps 3.4 ns of margin to the specification's 50 ns. Most of the remaining load is the d1 and d2 tracks, which span the common-centroid rows. On an intermediate layout, halving their capacitance in the extracted netlist moved the slow trip by 0.22 mV (4.4 ns).
+
+First DRC of the comparator
+   The first sign-off DRC found three faults (``signoff run signoff/comparator.toml --only drc,lvs``). A stub from Xdt's gate contact to the o2 track was 0.2 um wide between a 0.26 um contact pad and a 0.29 um via pad 0.165 um apart, which left two Metal1 notches (M1.b). Two stubs that met one track 0.28 um apart gave overlapping Via1 cuts (V1.a). The tail track in the lowest channel ended at its only via, 0.08 um2 of Metal2 (M2.d). Stubs shorter than 0.6 um now take the via pad's width, a stub within 0.5 um of a via on the same track joins it on Metal1 instead of placing a second cut, and every track is at least 0.8 um long.
+
 Dark level above V0
-   The held dark level sat 8 to 16 mV above V0, because both resets lasted 10 cycles and the second ended two cycles before the track switch opened, while the column was still settling from the reset's release. Both resets now last 6 cycles, so the column settles for 6 cycles (0.6 us) before the track switch opens. The first release comes 4 cycles earlier, so the net integration stays at 198 cycles, and the light of the last 6 cycles is subtracted by the reference sample as before. The samp switch's dummy is 0.7 um wide instead of 0.8 um, which centres the level over the corners. The gain bench converts a dark row after two lit rows, and its held level less the ramp's rest level reads 0.96, 3.09 and -0.72 mV at tt, slow and fast (``signoff sim signoff/fractia.toml gain --corner tt,slow,fast``, extracted column), held within 5 mV by the row dark_level. With the 6-cycle resets and the 0.8 um dummy it read -1.25, 1.62 and -6.77 mV in the same bench, so the timing removed the settling error and the dummy moves the fast corner back inside the band.
+   The held dark level sat 8 to 16 mV above V0, because both resets lasted 10 cycles and the second ended two cycles before the track switch opened, while the column was still settling from the reset's release. Both resets now last 6 cycles, so the column settles for 6 cycles (0.6 us) before the track switch opens. The first release comes 4 cycles earlier, so the net integration stays at 198 cycles, and the light of the last 6 cycles is subtracted by the reference sample as before. The gain bench converts a dark row after two lit rows and prints its held level less the ramp's rest level. With the schematic sample-and-hold and the samp dummy at 0.8 um it read -1.25, 1.62 and -6.77 mV at tt, slow and fast, and with the dummy at 0.7 um 0.96, 3.09 and -0.72 mV. So the timing removed the settling error, and the dummy centres what is left.
+
+Dark level of the drawn sample-and-hold
+   The extracted sample-and-hold moved the dark level up by 1.8 to 3.2 mV (3.74, 5.89 and 2.48 mV at tt, slow and fast with the 0.7 um dummy), past the 5 mV of the row dark_level at slow. Each 0.1 um of dummy width moves it by -1.8, -1.5 and -2.5 mV at the three corners (1.91, 4.39 and -0.01 mV at 0.8 um). At 0.85 um, in the schematic and the layout alike, it reads 0.85, 3.64 and -2.56 mV (``signoff sim signoff/fractia.toml gain --corner tt,slow,fast``, extracted column, sample-and-hold and comparator).
 
 Code offset below V0
-   With the dark level near V0, 7 of the offset bench's 30 samples at tt gave no figure, because the comparator's edge came before the ramp left V0: their code offset was below V0, where the macro gives code 0. The bench's ramp now steps 25 mV below V0 once the dark level is read and rises from there, so the figure is measured on both sides of V0. Over the 30 samples at tt the code offset reads 2.03 mV sigma, from -1.71 to 5.51 mV with a mean of 2.24 mV, and the dark level 1.10 mV mean and 0.40 mV sigma (``signoff sim signoff/fractia.toml offset --corner tt``). The last sign-off run had 1.64 mV sigma with the ramp starting at V0 and the dark level 5.5 mV above it, where the comparator started 6 mV from its trip point instead of 20 to 30 mV. Which of the changes raised the sigma is not isolated.
+   With the dark level near V0, 7 of the offset bench's 30 samples at tt gave no figure, because the comparator's edge came before the ramp left V0: their code offset was below V0, where the macro gives code 0. The bench's ramp now steps 25 mV below V0 once the dark level is read and rises from there, so the figure is measured on both sides of V0. Over the 30 samples at tt the code offset reads 2.03 mV sigma, from -1.71 to 5.51 mV with a mean of 2.24 mV, and the dark level 1.10 mV mean and 0.40 mV sigma (``signoff sim signoff/fractia.toml offset --corner tt``). The last sign-off run had 1.64 mV sigma with the ramp starting at V0 and the dark level 5.5 mV above it, where the comparator started 6 mV from its trip point instead of 20 to 30 mV. Which of the changes raised the sigma is not isolated. With the drawn sample-and-hold and comparator, whose matched devices are now units of their own and draw their mismatch unit by unit, the same bench reads 1.41 mV sigma, from -1.46 to 5.22 mV (``signoff sim signoff/fractia.toml offset --corner tt``).
 
 Bias, level shifters and power switch
 -------------------------------------

@@ -109,5 +109,5 @@ The last column names the bench, row or logic-bench case that covers each findin
    * - 19
      - The held dark level sat 8 to 16 mV above V0, because the column still settled after the second reset when the track switch opened, and it cost every code 2 to 3 LSB of range.
      - minor
-     - Both resets last 6 cycles instead of 10, so the column settles for 6 cycles before the track switch opens, with the net integration unchanged, and the samp switch's dummy is 0.7 um instead of 0.8 um. The gain bench reads the held level of a dark row less V0.
+     - Both resets last 6 cycles instead of 10, so the column settles for 6 cycles before the track switch opens, with the net integration unchanged, and the samp switch's dummy is 0.85 um wide, which centres the drawn sample-and-hold's dark level over the corners. The gain bench reads the held level of a dark row less V0.
      - gain bench at every corner (row dark_level, within 5 mV)

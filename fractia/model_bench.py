@@ -13,6 +13,7 @@ from fractia import gain, model
 GAIN_DECK = "benches/gain.sp"
 COMPARATOR_DECK = "benches/comparator.sp"
 PIXEL_SCHEMATIC = "design/pixel.spice"
+SAMPLE_HOLD_SCHEMATIC = "design/sample_hold.spice"
 PARAMETERS_NAME = "model_parameters.json"
 LOW_PHOTO_A = 0.3e-9
 HIGH_PHOTO_A = 1.05e-9
@@ -78,6 +79,7 @@ echo "cap_carea = $&carea_value"
 SH_DECK = """* Sample-and-hold amplifier gain and input node
 .include "{header}"
 .include "{netlist}"
+{halves}
 .options rshunt=1e12
 {supply}
 Vhi hi 0 {{vdd}}
@@ -216,12 +218,12 @@ def input_replica(text):
 
 
 def hold_capacitors(text):
-    # find C1 (g to the track side) and C2 (g to the hold side) by their neighbours
+    # find the units of C1 (g to the track side) and C2 (g to the hold side) by their neighbours
     ports, devices = subcircuit(text, "sh_network")
     if len(ports) < 4:
         raise BenchError("sh_network has too few ports")
     column, output, node = ports[0], ports[2], ports[3]
-    sizes = {}
+    sizes = {"c1": [], "c2": []}
     for device in devices:
         if "cap_cmim" not in device or node not in device[1:3]:
             continue
@@ -230,12 +232,31 @@ def hold_capacitors(text):
         size = (gain.spice_number(params["w"]), gain.spice_number(params["l"]))
         neighbours = [d for d in devices if d is not device and other in d[1:5]]
         if any(column in d[1:5] for d in neighbours):
-            sizes["c1"] = size
+            sizes["c1"].append(size)
         elif any(output in d[1:5] for d in neighbours):
-            sizes["c2"] = size
-    if set(sizes) != {"c1", "c2"}:
+            sizes["c2"].append(size)
+        else:
+            raise BenchError(f"cap_cmim {device[0]} on g is on neither the track nor the hold side")
+    if not sizes["c1"] or not sizes["c2"]:
         raise BenchError("could not tell C1 and C2 apart in sh_network")
     return sizes["c1"], sizes["c2"]
+
+
+def sample_hold_halves(netlist):
+    # take sh_network and sh_amp from the netlist, else from the schematic beside an extracted sample-and-hold
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"netlist: {error}") from None
+    if "sh_network" in listed_cells(netlist):
+        return text, ""
+    path = Path(SAMPLE_HOLD_SCHEMATIC).resolve()
+    halves = unlisted_subcircuits(path, listed_cells(netlist))
+    names = {re.match(r"\.subckt\s+(\S+)", block, re.IGNORECASE).group(1).lower() for block in halves}
+    if not {"sh_network", "sh_amp"} <= names:
+        raise BenchError(f"{path} holds no sh_network and sh_amp")
+    return path.read_text(), "\n".join(halves)
 
 
 def photodiodes():
@@ -362,8 +383,8 @@ def ctia_loop(figures, data, pixel_cfb):
     }
 
 
-def sh_parameters(folder, header, netlist, c1, c2):
-    deck = SH_DECK.format(header=header, netlist=netlist, supply=SUPPLY_AND_BIAS)
+def sh_parameters(folder, header, netlist, halves, c1, c2):
+    deck = SH_DECK.format(header=header, netlist=netlist, halves=halves, supply=SUPPLY_AND_BIAS)
     log = run_deck(folder, "sh", deck, ("sh_dc.txt",))
     figures = read_figures(log, ("trip_v", "gate_real", "gate_imag", "out_real", "out_imag", "feedback_cap"))
     return hold_amplifier(figures, read_table(os.path.join(folder, "sh_dc.txt"), 2), c1, c2)
@@ -451,11 +472,13 @@ def run():
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("\n".join(spiceinit_lines(env["PDK_ROOT"])) + "\n")
 
-    # read the drawn capacitor sizes from the netlist
-    with open(netlist) as handle:
-        text = handle.read()
+    # read the drawn capacitor units from the netlist, or from the schematic of an extracted block
+    text, halves = sample_hold_halves(netlist)
+    if halves:
+        print(f"model: the sample-and-hold decks take sh_network and sh_amp from {SAMPLE_HOLD_SCHEMATIC}, "
+              "because the extracted sample-and-hold is flat", file=sys.stderr)
     try:
-        c1_size, c2_size = hold_capacitors(text)
+        c1_units, c2_units = hold_capacitors(text)
     except (gain.MeasurementError, KeyError) as error:
         raise BenchError(f"netlist: {error}") from None
     pixel_path, pixel_include = pixel_source(netlist)
@@ -466,9 +489,9 @@ def run():
     # take the model's parameters from block runs
     ctia = ctia_parameters(folder, header, netlist, pixel_path, pixel_include)
     cfb, wiring = feedback(netlist, ctia["cap_carea"])
-    c1 = gain.mim_capacitance(*c1_size, ctia["cap_carea"])
-    c2 = gain.mim_capacitance(*c2_size, ctia["cap_carea"])
-    sh = sh_parameters(folder, header, netlist, c1, c2)
+    c1 = sum(gain.mim_capacitance(*size, ctia["cap_carea"]) for size in c1_units)
+    c2 = sum(gain.mim_capacitance(*size, ctia["cap_carea"]) for size in c2_units)
+    sh = sh_parameters(folder, header, netlist, halves, c1, c2)
     lag_low, lag_high = comparator_lags(folder, header, netlist)
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     parameters = model.Parameters(

@@ -75,9 +75,44 @@ def test_missing_subcircuit_fails():
 
 def test_hold_capacitors_in_both_orders():
     print("model bench: C1 larger than C2, then C2 larger than C1")
-    assert model_bench.hold_capacitors(NETLIST) == ((11.5e-6, 11.5e-6), (8e-6, 8e-6))
+    assert model_bench.hold_capacitors(NETLIST) == ([(11.5e-6, 11.5e-6)], [(8e-6, 8e-6)])
     swapped = NETLIST.replace("XC1 g a", "XC1 g b").replace("XC2 g b", "XC2 g a")
-    assert model_bench.hold_capacitors(swapped) == ((8e-6, 8e-6), (11.5e-6, 11.5e-6))
+    assert model_bench.hold_capacitors(swapped) == ([(8e-6, 8e-6)], [(11.5e-6, 11.5e-6)])
+
+
+def test_hold_capacitors_collect_every_unit():
+    print("model bench: C1 as three units and C2 as two, each unit on its own line")
+    units = NETLIST.replace("XC1 g a cap_cmim w=11.5u l=11.5u",
+                            "XC1a g a cap_cmim w=5u l=5u\nXC1b g a cap_cmim w=5u l=5u\nXC1c g a cap_cmim w=5u l=5u")
+    units = units.replace("XC2 g b cap_cmim w=8u l=8u", "XC2a g b cap_cmim w=4u l=4u\nXC2b g b cap_cmim w=4u l=4u")
+    c1, c2 = model_bench.hold_capacitors(units)
+    assert c1 == [pytest.approx((5e-6, 5e-6))] * 3
+    assert c2 == [pytest.approx((4e-6, 4e-6))] * 2
+
+
+def test_hold_capacitor_on_neither_side_fails():
+    print("model bench: a MIM from g to a node with no switch on it")
+    stray = NETLIST.replace("XC2 g b cap_cmim w=8u l=8u", "XC2 g b cap_cmim w=8u l=8u\nXC9 g z cap_cmim w=1u l=1u")
+    with pytest.raises(model_bench.BenchError, match="neither the track nor the hold side"):
+        model_bench.hold_capacitors(stray)
+
+
+def test_sample_hold_halves_from_the_schematic(tmp_path, monkeypatch):
+    print("model bench: an extracted sample_hold takes its halves from the schematic")
+    schematic = tmp_path / "sample_hold.spice"
+    schematic.write_text(".subckt sample_hold col\nX1 col a b\n.ends sample_hold\n"
+                         ".subckt sh_network col\nR1 col 0 1\n.ends sh_network\n"
+                         ".subckt sh_amp g\nR1 g 0 1\n.ends sh_amp\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sample_hold col\nR1 col 0 1\n.ends\n")
+    monkeypatch.setattr(model_bench, "SAMPLE_HOLD_SCHEMATIC", str(schematic))
+    text, halves = model_bench.sample_hold_halves(str(netlist))
+    assert text == schematic.read_text()
+    assert ".subckt sh_network" in halves and ".subckt sh_amp" in halves
+    assert ".subckt sample_hold" not in halves
+    schematic.write_text(".subckt sample_hold col\nX1 col a b\n.ends sample_hold\n")
+    with pytest.raises(model_bench.BenchError, match="no sh_network and sh_amp"):
+        model_bench.sample_hold_halves(str(netlist))
 
 
 def test_hold_amplifier_recovers_the_node_capacitance():

@@ -67,12 +67,11 @@ Parts that are not built yet, and review findings not acted on yet, are listed w
 
 Note these limits of the current design:
 
-- The whole sign-off run is over its budget of 160 CPU-minutes in some runs (next section), and the frame bench's fast corner runs past 20 minutes on a busy 8-core machine.
-- The power bench takes the controller's share from its kit cells alone over 20 cycles of the wake-up wait, when the count, latch and row sequencing never toggle, and not over the conversion phase. `make power-record` is meant to run the cells over 64 conversion cycles (about an hour of CPU time, outside CI). Its one run so far stopped with "timestep too small" on the clock input at 9.9 us, so there is no conversion-phase figure yet.
-- The dark level sits about 5.5 mV (one code) above V0 (offset bench, mean of 30 samples at tt), partly because the column still settles after the second reset when the track switch opens. No row holds it yet.
+- The power bench takes the controller's share from the kit's typical Liberty figures under the gate-level switching activity of row 0, not from a transient of its cells. The controller power record in `doc/records/` (`make power-record`, outside CI) compares the estimate with transients of the kit cells over the wake-up wait and 20 cycles of the conversion, where it reads 6% and 13% high.
+- A dark row holds within a few millivolts of V0, on either side of it (row dark_level), and a level below the ramp's start gives code 0. The code offset of the offset bench's 30 samples at tt lies between -1.5 and 5.2 mV, so a dark pixel reads code 0 or 1.
 - The bench's 10 Mohm beside IBIAS takes about 90 nA at the pin's 0.9 V, so every bias unit runs at 0.88 to 0.95 uA instead of 1 uA (bias_wake bench, unit_n_ua and unit_p_ua at tt, slow and fast).
 - In the frame bench every pixel's photodiode is lit throughout, as in a sensor, so a deselected lit pixel's pix node runs below VSSA, clamped by the junctions, until its row's reset. The col strips of the drawn column keep it from coupling into the selected pixel (design notes).
-- The frame bench carries no mismatch, so the comparator's random offset (about 1.6 mV sigma in the code path with the sample-and-hold) reaches real codes but not the function rows.
+- The frame bench carries no mismatch, so the comparator's random offset (about 2 mV sigma in the code path with the sample-and-hold) reaches real codes but not the function rows.
 
 ## Run time
 
@@ -108,18 +107,18 @@ Run the tests (Python packages, unit tests, then every sign-off check):
 make check
 ```
 
-`make check` installs the packages in `requirements.txt`, builds the control for d_cosim and as kit cells, draws the column into `build/column.gds`, runs pytest, and then runs `signoff run` on each configuration in `signoff/`: `signoff/column.toml` (the drawn column, kind analog, with DRC, LVS, extraction and its own row) and `signoff/fractia.toml` (every row of the specification, with the column simulated as extracted). CI runs the same command through `.ci/run`, which needs PDK_ROOT set and prints `signoff/pending` and each configuration's verdict.
+`make check` installs the packages in `requirements.txt`, builds the control for d_cosim and as kit cells, draws the column, the sample-and-hold and the comparator into `build/`, runs pytest, and then runs `signoff run` on each configuration in `signoff/`: `signoff/column.toml`, `signoff/sample_hold.toml` and `signoff/comparator.toml` (the drawn blocks, kind analog, each with DRC, LVS, extraction and a row of its own) and `signoff/fractia.toml` (every row of the specification, with the three drawn blocks simulated as extracted). CI runs the same command through `.ci/run`, which needs PDK_ROOT set and prints `signoff/pending` and each configuration's verdict.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit a block, and the top level `fractia.spice` |
-| layout/ | the KLayout script that draws the column from the kit's PCells, and its picture |
+| layout/ | the KLayout scripts that draw the column, the sample-and-hold and the comparator from the kit's PCells, and the script that pictures them |
 | rtl/ | the conversion control, its d_cosim wrapper and its synthesis script |
 | benches/ | plain ngspice testbenches, one a figure group |
 | fractia/ | measurement scripts and the model, in Python |
 | flow/ | the OpenROAD flow configuration and timing script of the control |
 | tests/ | pytest tests, logic benches, test cases and planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, design notes and the datasheet |
