@@ -60,45 +60,67 @@ set num_threads=1
 save gi1 gn1 vout1 gi2 gn2 vout2 gi3 gn3 vout3 gi4 gn4 vout4 gi5 gn5 vout5
 
 * find the gate level of unity feedback
-dc Vg1 0.3 1.6 2m
+* Search in three passes (10 mV, 0.2 mV, then 10 uV), because every point solves all five copies.
+dc Vg1 0.3 1.6 10m
 let diff1 = v(vout1) - v(gi1)
 meas dc gate_coarse_1 when diff1=0
-let low_1 = gate_coarse_1 - 4m
-let high_1 = gate_coarse_1 + 4m
+let low_1 = gate_coarse_1 - 20m
+let high_1 = gate_coarse_1 + 20m
+dc Vg1 $&low_1 $&high_1 200u
+let diff1 = v(vout1) - v(gi1)
+meas dc gate_medium_1 when diff1=0
+let low_1 = gate_medium_1 - 400u
+let high_1 = gate_medium_1 + 400u
 dc Vg1 $&low_1 $&high_1 10u
 let diff1 = v(vout1) - v(gi1)
 meas dc gate_1 when diff1=0
 alter Vg1 dc = $&gate_1
 
 * find the gate levels of the hold states
-dc Vg2 0.3 1.6 2m
+dc Vg2 0.3 1.6 10m
 meas dc gate_coarse_2 when vout2=0.5 fall=1
-let low_2 = gate_coarse_2 - 4m
-let high_2 = gate_coarse_2 + 4m
+let low_2 = gate_coarse_2 - 20m
+let high_2 = gate_coarse_2 + 20m
+dc Vg2 $&low_2 $&high_2 200u
+meas dc gate_medium_2 when vout2=0.5 fall=1
+let low_2 = gate_medium_2 - 400u
+let high_2 = gate_medium_2 + 400u
 dc Vg2 $&low_2 $&high_2 10u
 meas dc gate_2 when vout2=0.5 fall=1
 alter Vg2 dc = $&gate_2
 
-dc Vg3 0.3 1.6 2m
+dc Vg3 0.3 1.6 10m
 meas dc gate_coarse_3 when vout3=1.8 fall=1
-let low_3 = gate_coarse_3 - 4m
-let high_3 = gate_coarse_3 + 4m
+let low_3 = gate_coarse_3 - 20m
+let high_3 = gate_coarse_3 + 20m
+dc Vg3 $&low_3 $&high_3 200u
+meas dc gate_medium_3 when vout3=1.8 fall=1
+let low_3 = gate_medium_3 - 400u
+let high_3 = gate_medium_3 + 400u
 dc Vg3 $&low_3 $&high_3 10u
 meas dc gate_3 when vout3=1.8 fall=1
 alter Vg3 dc = $&gate_3
 
-dc Vg4 0.3 1.6 2m
+dc Vg4 0.3 1.6 10m
 meas dc gate_coarse_4 when vout4=0.5 fall=1
-let low_4 = gate_coarse_4 - 4m
-let high_4 = gate_coarse_4 + 4m
+let low_4 = gate_coarse_4 - 20m
+let high_4 = gate_coarse_4 + 20m
+dc Vg4 $&low_4 $&high_4 200u
+meas dc gate_medium_4 when vout4=0.5 fall=1
+let low_4 = gate_medium_4 - 400u
+let high_4 = gate_medium_4 + 400u
 dc Vg4 $&low_4 $&high_4 10u
 meas dc gate_4 when vout4=0.5 fall=1
 alter Vg4 dc = $&gate_4
 
-dc Vg5 0.3 1.6 2m
+dc Vg5 0.3 1.6 10m
 meas dc gate_coarse_5 when vout5=1.8 fall=1
-let low_5 = gate_coarse_5 - 4m
-let high_5 = gate_coarse_5 + 4m
+let low_5 = gate_coarse_5 - 20m
+let high_5 = gate_coarse_5 + 20m
+dc Vg5 $&low_5 $&high_5 200u
+meas dc gate_medium_5 when vout5=1.8 fall=1
+let low_5 = gate_medium_5 - 400u
+let high_5 = gate_medium_5 + 400u
 dc Vg5 $&low_5 $&high_5 10u
 meas dc gate_5 when vout5=1.8 fall=1
 alter Vg5 dc = $&gate_5

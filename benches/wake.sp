@@ -13,12 +13,6 @@
 * took over a quarter of the run with the default one.
 .options klu
 
-* Relax the relative tolerance from 1e-4 to 3e-4, which took a third off the
-* run at tt with the same release time, rail level and glitch peaks. At 1e-3,
-* and with trapezoidal integration as well, the run stopped with a timestep
-* too small on CLK.
-.options reltol=3e-4
-
 * Supplies, with copies of their values for the measurements
 vvdda VDDA 0 {vdd}
 vvddd VDDD 0 {vddd}

@@ -211,7 +211,10 @@ Run time still over its aim
    The clean-clone sign-off runs of commits 7863152 and e4bd192 took 157 and 173 CPU-minutes, against an aim of 160, in 25 and 27 minutes on 8 cores. The frame bench's fast corner took 22.4 and 24.4 minutes, and each wake run 12.6 to 15.1. The frame bench spends about 36 time points a clock cycle at the clock source's breakpoints, each evaluating some 600 PSP devices, and none of the trials above removed more than a few percent of that without stopping the run. The wake bench's time goes into the 3,854 devices of the kit-cell controller once its rail is up. Both stay listed in ``signoff/pending``.
 
 Wake bench tolerance
-   The wake bench at tt took 12.9 minutes with 2,732 accepted and 987 rejected time points. At a relative tolerance of 3e-4 it took 8.7 minutes with 1,954 and 593, and its figures did not move (reset release 0.0857 us after PD falls, rail at release 1.0 of VDDD, the select 1 peak 0.33 V). Trapezoidal integration took 9.3 minutes, and with both changes the run stopped with "timestep too small" on the clock at 0.36 us. The bench keeps 3e-4 with gear integration.
+   The wake bench at tt took 12.9 minutes with 2,732 accepted and 987 rejected time points. At a relative tolerance of 3e-4 it took 8.7 minutes with 1,954 and 593, and its figures did not move (reset release 0.0857 us after PD falls, rail at release 1.0 of VDDD, the select 1 peak 0.33 V). Trapezoidal integration took 9.3 minutes, and with both changes the run stopped with "timestep too small" on the clock at 0.36 us. In the clean-clone sign-off run of commit 01e8362, 3e-4 stopped with "timestep too small" on CLK at slow (0.411 us) and fast (0.331 us), just after the reset's release, so no figure of the wake bench was measured there. At slow and fast, 2e-4 stopped at the same times, as did 3e-4 with 100 aF on every node or with 100 fF on CLK. The bench is back at 1e-4, which runs through at every corner.
+
+Sample-and-hold loop bench on the drawn block
+   With the extracted sample-and-hold the sh_loop bench took 8.4 CPU-minutes over its three corners instead of 3.9, because each of its 7,260 DC points solves all five copies of the block. It now finds each gate level in three passes (10 mV, 0.2 mV, then 10 uV) instead of two (2 mV, then 10 uV), with 2,065 points, and every gate level and margin reads the same to the printed digit (5.3 CPU-minutes, ``signoff sim signoff/fractia.toml sh_loop --corner tt,slow,fast``).
 
 Power-down bench tolerance tried
    At a relative tolerance of 3e-4 the power-down bench saved 1.6 minutes, but its VDDD current read 5.30 nA against 4.38 nA, so it keeps 1e-4.
