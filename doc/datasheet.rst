@@ -174,16 +174,16 @@ While PD is high, a thick-oxide header switches off the controller's rail, the b
      - power bench, macro deck with the logic in d_cosim over row 0, and the controller's Liberty power under its gate-level switching activity over the same row
    * - Power-down
      - fast, 3.6 V, 1.32 V, 85 C
-     - 5.1 nA
+     - 5.0 nA
      - 4.4 nA
      - powerdown bench, controller as kit cells, bench reference excluded
 
-After PD falls, VOUT and the column are within 2 mV of their settled levels after WAKE_FIGURES at tt, slow and fast (frame bench), against 5 us. In power-down every output sits at a defined level. VOUT and the comparator output are held at VSSA, and every logic output at VSSD, within 0.6 mV against a 10 Mohm pull to the opposite rail at every corner (wake bench). When PD rises, the controller's switched rail peaks 16 to 20 mV above VDDD, at most 1.34 V at fast, under the 1.5 V rating of the thin-oxide devices.
+After PD falls, VOUT and the column are within 2 mV of their settled levels after 0.63, 0.48 and 0.62 us at tt, slow and fast (frame bench), against 5 us. In power-down every output sits at a defined level. VOUT and the comparator output are held at VSSA, and every logic output at VSSD, within 0.6 mV against a 10 Mohm pull to the opposite rail at every corner (wake bench). When PD rises, the controller's switched rail peaks 16 to 20 mV above VDDD, at most 1.34 V at fast, under the 1.5 V rating of the thin-oxide devices.
 
 Figures
 -------
 
-The table lists every figure with the bench that made it. The figures come from the sign-off run of commit e4bd192 in a clean clone, with the column extracted and the other blocks as schematics. The specification's limits are in the second column.
+The table lists every figure with the bench that made it. The figures come from the sign-off run of commit 3d2cdf0 in a clean clone, with the column, the sample-and-hold and the comparator extracted and the other blocks as schematics. The specification's limits are in the second column.
 
 .. list-table::
    :header-rows: 1
@@ -194,68 +194,88 @@ The table lists every figure with the bench that made it. The figures come from 
      - Source
    * - Conversion gain, x 1/Cfb, Cfb being the MIM and its extracted wiring (26.29 fF at tt)
      - 0.9 to 1.1
-     - 0.970 / 0.971 / 0.969
-     - gain bench, extracted column
+     - 0.971 / 0.972 / 0.970
+     - gain bench, extracted blocks
    * - Linear swing at slow
      - at least 1.0 V
      - 2.10 V at slow
-     - linearity bench, extracted column
+     - linearity bench, extracted blocks
    * - Offset of the code, referred to VOUT, sigma of 30 samples at tt
      - at most 3 mV
-     - 1.64 mV (mean 6.1 mV above V0, dark level 5.5 mV)
-     - offset bench, extracted column, schematic sample-and-hold and comparator
+     - 1.41 mV (mean 1.9 mV above V0, dark level 0.8 mV)
+     - offset bench, extracted blocks
    * - Output noise at 85 C
      - at most 2.5 mV, stretch 1.5 mV
-     - 1.17 / 1.11 / 1.24 mV
-     - noise bench, .noise estimate with kT/C terms, extracted column
-   * - CTIA phase margin
+     - 1.16 / 1.10 / 1.23 mV
+     - noise bench, .noise estimate with kT/C terms, extracted blocks, with the schematic halves of the sample-and-hold for the held level's terms
+   * - CTIA phase margin, worst of the two integrating states and reset closed with track open and closed
      - at least 60 deg
-     - 96.2 / 97.0 / 95.4 deg
+     - 85.7 / 85.6 / 86.0 deg
      - ctia_loop bench, extracted column with a schematic selected pixel
    * - Sample-and-hold phase margin
      - at least 60 deg
-     - 88.8 / 89.4 / 87.8 deg
-     - sh_loop bench, schematic
+     - 88.7 / 89.4 / 87.6 deg
+     - sh_loop bench, extracted sample-and-hold
    * - Comparator delay
      - at most 50 ns
-     - 26.8 / 36.1 / 16.6 ns
-     - comparator bench, schematic
+     - 37.9 / 46.6 / 28.3 ns
+     - comparator bench, extracted comparator
    * - Level shifter delay, worst supply pair
      - at most 10 ns
      - 2.20 / 2.69 / 1.95 ns
      - level_up bench, schematic
-   * - Wake-up, PD falling to VOUT within 2 mV
+   * - Wake-up, PD falling to VOUT and the column within 2 mV
      - at most 5 us
-     - 0.36 / 0.38 / 0.34 us
-     - frame bench, logic in d_cosim, extracted column
+     - 0.63 / 0.48 / 0.62 us (bias lines within 1 mV after 0.49 / 0.60 / 0.47 us)
+     - frame bench, logic in d_cosim, extracted blocks
    * - Codes against the injected charge, 60% of full scale
      - at most 5% at tt
-     - 2.16% at tt (code 134 against 136.9)
-     - frame bench, extracted column
+     - 2.89% at tt (code 133 against 136.9)
+     - frame bench, extracted blocks
    * - Codes against their held levels
      - at most 2 LSB
-     - 0.66 / 0.69 / 0.33 LSB
-     - frame bench, extracted column
+     - 0.43 / 0.88 / 0.06 LSB
+     - frame bench, extracted blocks
    * - First row against the second
      - at most 2 mV
-     - 0.32 / 0.23 / 0.37 mV
-     - frame bench, extracted column
+     - 0.31 / 0.22 / 0.39 mV
+     - frame bench, extracted blocks
    * - Active power at tt
      - at most 330 uW
-     - 82.5 uW (macro 61.6 uW, controller cells 20.8 uW)
-     - power bench, controller cells over 20 cycles of the wake-up wait
+     - 86.0 uW (macro 61.7 uW, controller 24.3 uW)
+     - power bench, macro over row 0 with the logic in d_cosim, and the controller's Liberty power under its gate-level activity over row 0
    * - Power-down current at fast, both supplies
      - at most 500 nA
-     - 9.5 nA (VDDA 5.1 nA, VDDD 4.4 nA)
+     - 9.4 nA (VDDA 5.0 nA, VDDD 4.4 nA)
      - powerdown bench, controller as kit cells
    * - Model against transistors, conversion gain
      - at most 5%
-     - 0.44 / 0.43 / 0.42%
-     - model bench, extracted column
+     - 0.36 / 0.34 / 0.37%
+     - model bench, extracted blocks, with the schematic halves of the sample-and-hold for the model's own decks
    * - Column conversion gain, x 1/Cfb
      - 0.97 to 1.01
      - 0.998 / 0.999 / 0.997
      - column_gain bench of ``signoff/column.toml``, extracted column
+   * - Held gain of the sample-and-hold alone
+     - 0.97 to 1.01
+     - 0.985 / 0.986 / 0.984
+     - sample_hold_gain bench of ``signoff/sample_hold.toml``, extracted sample-and-hold
+   * - Comparator trip behind a 5 mV per 100 ns ramp, worst of 0.55 V and 1.75 V
+     - 0 to 2.5 mV
+     - 1.90 / 2.33 / 1.41 mV
+     - comparator_trip bench of ``signoff/comparator.toml``, extracted comparator
+   * - Dark level, held dark row less V0
+     - within 5 mV
+     - 0.85 / 3.64 / -2.56 mV
+     - gain bench, extracted blocks
+   * - Power-down levels of VOUT, the comparator and the logic outputs against 10 Mohm pulls
+     - at most 10 mV
+     - 0.58 mV at worst (fast)
+     - wake bench, controller as kit cells
+   * - Controller rail at power-down entry
+     - at most 1.5 V
+     - 1.220 / 1.099 / 1.336 V
+     - wake bench, controller as kit cells
    * - Column area
      -
      - 29.7 x 166.3 um, 4940 um2
@@ -280,7 +300,7 @@ The table lists every figure with the bench that made it. The figures come from 
 Crossings
 ---------
 
-Each block's shortest benches were also run once at the crossings of the operating ranges, outside CI (``make crossings``): ss at -40 C with VDDA 3.6 V and VDDD 1.08 V, ff at 85 C with VDDA 3.0 V and VDDD 1.08 V, and each process corner with the resistors, capacitors and HBTs at the opposite end. Every row held there. The crossings record in doc/records lists every figure with the run that made it.
+Each block's shortest benches were also run once at the crossings of the operating ranges, outside CI (``make crossings``): ss at -40 C with VDDA 3.6 V and VDDD 1.08 V, ff at 85 C with VDDA 3.0 V and VDDD 1.08 V, and each process corner with the resistors, capacitors and HBTs at the opposite end. Every row held there, with the three drawn blocks extracted (``make crossings`` at commit 3d2cdf0). The crossings record in doc/records lists every figure with the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -290,19 +310,19 @@ Each block's shortest benches were also run once at the crossings of the operati
      - Worst at a crossing
    * - conversion_gain
      - 0.9 to 1.1
-     - 0.968 (ff, 85 C, 3.0 V)
+     - 0.969 (ss, -40 C, 3.0 V, passives bcs)
    * - linear_swing
      - at least 1.0 V
-     - 2.09 V (ss, -40 C, 3.0 V, passives bcs)
+     - 2.10 V (ss, -40 C, 3.0 V, passives bcs)
    * - ctia_stability
      - at least 60 deg
      - 85.6 deg (ss, -40 C, 3.0 V, passives bcs)
    * - sh_stability
      - at least 60 deg
-     - 87.8 deg (ff, 85 C, 3.0 V)
+     - 87.7 deg (ff, 85 C, 3.0 V)
    * - comparator_delay
      - at most 50 ns
-     - 36.1 ns (ss, -40 C, 3.0 V, passives bcs)
+     - 46.6 ns (ss, -40 C, 3.0 V, passives bcs)
    * - level_up_delay
      - at most 10 ns
      - 2.69 ns (ss, -40 C, 3.0 V and 1.08 V)
@@ -314,7 +334,7 @@ Each block's shortest benches were also run once at the crossings of the operati
      - 0.16 us, 0.18 us (ss, -40 C, 3.6 V)
    * - dark_level
      - within 5 mV of V0
-     - 3.60 mV (ss, -40 C, 3.6 V)
+     - 4.01 mV (ss, -40 C, 3.6 V)
 
 The three drawn blocks are shown below: the column, the sample-and-hold with C1 and C2 as eight unit capacitors in a common-centroid array inside a ring of dummies, and the comparator with its input pair and loads in common-centroid rows with dummies at both ends.
 

@@ -51,7 +51,7 @@ def from_run(folder):
     noise = read_noise_figures(noise_path)
     parameters.amplifier_noise_v = noise["amplifier_mv"] * 1e-3
     parameters.hold_noise_v = noise["hold_mv"] * 1e-3
-    parameters.source = (f"{parameters.source}, make records at {revision()} with the column extracted, "
+    parameters.source = (f"{parameters.source}, make records at {revision()} with the drawn blocks extracted, "
                          f"run {os.path.relpath(parameters_path)}, .noise terms from {os.path.relpath(noise_path)}")
     return parameters, noise["output_mv"] * 1e-3
 

@@ -70,3 +70,25 @@ def test_record_names_the_corners(tmp_path):
     assert "| ss_cold_high | ss | -40 C | 3.6 V | 1.08 V | wcs, wcs, wcs |" in text
     assert "| ff_hot_low | ff | 85 C | 3.0 V | 1.08 V | bcs, bcs, bcs |" in text
     assert "| linear_swing | not measured |" in text
+
+
+def test_drawn_cells_follow_the_includes(tmp_path):
+    print("crossings: drawn cells from a configuration and the file it includes")
+    (tmp_path / "base.limits.toml").write_text('[[cell]]\nname = "locked"\nlayout = "x.gds"\n')
+    (tmp_path / "top.toml").write_text(f'include = "{tmp_path / "base.limits.toml"}"\n'
+                                       '[[cell]]\nname = "column"\nlayout = "a.gds"\n'
+                                       '[[cell]]\nname = "bias"\nschematic = "b.spice"\n'
+                                       '[[cell]]\nname = "sample_hold"\nlayout = "c.gds"\n')
+    (tmp_path / "crossings.toml").write_text(f'include = "{tmp_path / "top.toml"}"\n')
+    cells = crossings.drawn_cells(tmp_path / "crossings.toml")
+    assert cells == ["column", "sample_hold"]
+    assert crossings.drawn_sentence(cells) == ("The column and sample-and-hold are extracted layouts, "
+                                               "and every other block is a schematic.")
+    assert crossings.drawn_sentence(["column"]) == "The column is an extracted layout, and every other block is a schematic."
+
+
+def test_drawn_cells_of_a_garbled_configuration_fail(tmp_path):
+    print("crossings: a configuration that is not TOML")
+    (tmp_path / "bad.toml").write_text("include = [\n")
+    with pytest.raises(crossings.RecordError):
+        crossings.drawn_cells(tmp_path / "bad.toml")

@@ -22,48 +22,56 @@ The pixel whose row is selected integrates its photocurrent on its own 25 fF fee
 
 ## Results
 
-The figures below come from the sign-off run of commit e4bd192 in a clean clone (`.ci/run`, which ran `signoff run` on `signoff/column.toml` and `signoff/fractia.toml`, both ending in SIGNOFF PASS). The column is drawn, and every bench that holds the column simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted column (the gain bench reads 1.652 fF of extracted wiring from x to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and `signoff/column.toml`.
+The figures below come from the sign-off run of commit 3d2cdf0 in a clean clone (`.ci/run`, which ran `signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/fractia.toml` and `signoff/sample_hold.toml`, all four ending in SIGNOFF PASS). The column, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.652 fF of extracted wiring from x to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| conversion_gain (Cfb = MIM plus extracted wiring, 26.29 fF at tt) | 0.9 to 1.1 of 1/Cfb | 0.970 | 0.971 | 0.969 | gain |
+| conversion_gain (Cfb = MIM plus extracted wiring, 26.29 fF at tt) | 0.9 to 1.1 of 1/Cfb | 0.971 | 0.972 | 0.970 | gain |
 | linear_swing | at least 1.0 V at slow | | 2.10 V | | linearity |
-| offset, code path referred to VOUT | at most 3 mV sigma | 1.64 mV (30 samples, mean 6.1 mV) | | | offset |
-| noise at 85 C | at most 2.5 mV | 1.17 mV | 1.11 mV | 1.24 mV | noise (.noise estimate with kT/C terms) |
-| noise_stretch at 85 C | at most 1.5 mV | 1.17 mV | 1.11 mV | 1.24 mV | noise |
-| wake_up | at most 5 us | 0.36 us | 0.38 us | 0.34 us | frame (logic in d_cosim) |
-| active_power | at most 330 uW at tt | 82.5 uW | | | power (command) |
-| powerdown_current | at most 500 nA at fast | | | 9.5 nA (5.1 nA VDDA, 4.4 nA VDDD) | powerdown (controller as kit cells) |
-| function_typical | at most 5% at tt | 2.16% | | | frame |
-| function | at most 2 LSB | 0.66 LSB | 0.69 LSB | 0.33 LSB | frame |
-| first_row | at most 2 mV | 0.32 mV | 0.23 mV | 0.37 mV | frame |
-| ctia_stability | at least 60 deg | 96.2 | 97.0 | 95.4 | ctia_loop (extracted column, schematic selected pixel) |
-| sh_stability | at least 60 deg | 88.8 | 89.4 | 87.8 | sh_loop |
-| model_gain | at most 5% | 0.44% | 0.43% | 0.42% | model (command) |
+| offset, code path referred to VOUT | at most 3 mV sigma | 1.41 mV (30 samples, mean 1.9 mV) | | | offset |
+| noise at 85 C | at most 2.5 mV | 1.16 mV | 1.10 mV | 1.23 mV | noise (.noise estimate with kT/C terms) |
+| noise_stretch at 85 C | at most 1.5 mV | 1.16 mV | 1.10 mV | 1.23 mV | noise |
+| wake_up, PD falling to VOUT and the column within 2 mV | at most 5 us | 0.63 us | 0.48 us | 0.62 us | frame (logic in d_cosim) |
+| active_power | at most 330 uW at tt | 86.0 uW | | | power (command) |
+| powerdown_current | at most 500 nA at fast | | | 9.4 nA (5.0 nA VDDA, 4.4 nA VDDD) | powerdown (controller as kit cells) |
+| function_typical | at most 5% at tt | 2.89% | | | frame |
+| function | at most 2 LSB | 0.43 LSB | 0.88 LSB | 0.06 LSB | frame |
+| first_row | at most 2 mV | 0.31 mV | 0.22 mV | 0.39 mV | frame |
+| ctia_stability, worst of four states | at least 60 deg | 85.7 | 85.6 | 86.0 | ctia_loop (extracted column, schematic selected pixel) |
+| sh_stability | at least 60 deg | 88.7 | 89.4 | 87.6 | sh_loop |
+| model_gain | at most 5% | 0.36% | 0.34% | 0.37% | model (command) |
 | logic_bench, logic_gates, logic_reset | 0 | 0, 0, 0 | | | Verilator bench, the same bench on the kit-cell netlist in Icarus, Icarus reset test |
-| flow_violations, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, 78.2 ns, 0.14 ns | | | kit's OpenROAD flow, timed at slow and fast with a 5% derate |
-| comparator_delay | at most 50 ns | 26.8 ns | 36.1 ns | 16.6 ns | comparator |
+| flow_violations, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, 78.3 ns, 0.14 ns | | | kit's OpenROAD flow, timed at slow and fast with a 5% derate |
+| comparator_delay | at most 50 ns | 37.9 ns | 46.6 ns | 28.3 ns | comparator |
 | level_up_delay (worst of four supply pairs) | at most 10 ns | 2.20 ns | 2.69 ns | 1.95 ns | level_up |
 | level_up_function, level_up_hold | 0 | 0 | 0 | 0 | level_up |
 | bias_wake | at most 1.0 us | 0.73 us | 0.74 us | 0.72 us | bias_wake |
 | rail_wake, reset_hold | at most 1.0 us | 0.10, 0.11 us | 0.16, 0.18 us | 0.07, 0.08 us | power_switch |
 | controller_wake | 0 errors | 0 | 0 | 0 | wake (controller as kit cells) |
+| powerdown_vout, powerdown_comparator, powerdown_logic | at most 10 mV | 0.49, 0.49, 0.36 mV | 0.39, 0.39, 0.29 mV | 0.58, 0.58, 0.43 mV | wake, against 10 Mohm pulls to the opposite rail |
+| rail_at_pd_entry | at most 1.5 V | 1.220 V | 1.099 V | 1.336 V | wake |
+| dark_level | within 5 mV of V0 | 0.85 mV | 3.64 mV | -2.56 mV | gain |
 | column_gain (`signoff/column.toml`) | 0.97 to 1.01 of 1/Cfb | 0.998 | 0.999 | 0.997 | column_gain |
+| held_gain (`signoff/sample_hold.toml`) | 0.97 to 1.01 | 0.985 | 0.986 | 0.984 | sample_hold_gain |
+| comparator_trip, worst of 0.55 V and 1.75 V (`signoff/comparator.toml`) | 0 to 2.5 mV | 1.90 mV | 2.33 mV | 1.41 mV | comparator_trip |
 
-The drawn column passes the kit's DRC with no error and matches its schematic in LVS. It measures 29.7 x 166.3 um (column.area_um2 = 4940 um2, 662 fF of extracted wiring), and `doc/column_layout.png` shows it. The planted layout fault (the column line cut between pixels 7 and 8) is caught by LVS, and the two circuit and logic faults by ctia_stability and logic_bench.
+The drawn blocks pass the kit's DRC with no error and match their schematics in LVS. The column measures 29.7 x 166.3 um (4940 um2, 662 fF of extracted wiring), the sample-and-hold 65.7 x 56.8 um (3730 um2, 113 fF) and the comparator 51.8 x 45.8 um (2373 um2, 125 fF), and `doc/` holds a picture of each. The planted layout fault (the column line cut between pixels 7 and 8) is caught by LVS, the two circuit faults by ctia_stability and model_gain, and the logic fault by logic_bench.
 
-The rows that the specification takes on the extracted column, beside the same benches on the schematic column:
+The rows that the specification takes on extracted blocks, beside the same benches on the schematics:
 
-| Row | Schematic column | Extracted column |
+| Row | Schematics | Extracted blocks |
 |---|---|---|
-| conversion_gain, tt / slow / fast | 0.974 / 0.973 / 0.974 | 0.970 / 0.971 / 0.969 |
-| linear_swing at slow | 2.13 V | 2.10 V |
-| noise at 85 C, tt / slow / fast | 1.35 / 1.29 / 1.42 mV | 1.17 / 1.11 / 1.24 mV |
-| column_gain at tt | 1.002 | 0.998 |
+| conversion_gain, tt / slow / fast | 0.974 / 0.973 / 0.973 | 0.971 / 0.972 / 0.970 |
+| offset at tt, sigma of 30 samples (mean) | 1.35 mV (5.3 mV) | 1.41 mV (1.9 mV) |
+| dark_level, tt / slow / fast | 2.70 / 5.37 / 4.09 mV | 0.85 / 3.64 / -2.56 mV |
+| comparator_delay, tt / slow / fast | 28.0 / 37.2 / 17.9 ns | 37.9 / 46.6 / 28.3 ns |
+| column_gain, tt / slow / fast | 1.002 / 1.003 / 1.001 | 0.998 / 0.999 / 0.997 |
+| held_gain, tt / slow / fast | 0.985 / 0.985 / 0.983 | 0.985 / 0.986 / 0.984 |
+| comparator_trip, worst, tt / slow / fast | 1.40 / 1.86 / 0.88 mV | 1.90 / 2.33 / 1.41 mV |
 
-The schematic figures come from a `signoff sim signoff/fractia.toml gain linearity noise --schematic` run of commit db7d737 (the schematic column without wire loads), and the schematic column_gain from a `signoff sim signoff/column.toml column_gain --corner tt --schematic` run, where Cfb is the MIM alone. The extracted column's larger Cfb (1.65 fF of wiring) lowers the held step and the reset noise term, and its 66 fF on the column line narrows the amplifier's noise bandwidth. The power figure is the macro over row 0 with the logic in d_cosim (61.6 uW from VDDA) plus the controller's kit cells alone over 20 cycles of the wake-up wait (20.8 uW). The model's records (DNL, INL and photon transfer at typical) are in `doc/records/` and were not made again on the extracted column.
+The schematic figures come from `signoff sim` runs with `--schematic` on the tree of commit 3d2cdf0 (`signoff/fractia.toml` gain and comparator at the three corners and offset at tt, and each drawn block's own bench in its configuration), where Cfb and the gain's reference are the MIM alone. The extracted figures are those of the sign-off run above. The drawn sample-and-hold moves the dark level up by 1.8 to 3.2 mV, so its samp dummy is sized for the drawn block (0.85 um), and with that size the schematic reads 5.37 mV at slow, outside the row's 5 mV. The layout's wiring on the comparator's internal nodes adds about 10 ns to its delay at every corner (design notes). The power figure is the macro over row 0 with the logic in d_cosim (61.7 uW from VDDA) plus the controller's Liberty power under the gate-level switching activity of row 0 (24.3 uW), which the controller power record in `doc/records/` compares with transients of its kit cells. The model's records (DNL, INL and photon transfer at typical) are in `doc/records/` and were made again on the drawn blocks.
 
-Parts that are not built yet, and review findings not acted on yet, are listed with their reasons in `signoff/pending`, which CI prints.
+The run-time aim that is still missed is listed with its reason in `signoff/pending`, which CI prints.
 
 Note these limits of the current design:
 
@@ -75,21 +83,19 @@ Note these limits of the current design:
 
 ## Run time
 
-Each bench run is one ngspice thread, so its elapsed time is its CPU time, except the power bench, which runs its two decks side by side. The table gives the runs of the sign-off run of commit e4bd192 in a clean clone on 8 cores, taken from the times of each run's files in `build/signoff/fractia/spec`, because `report.json` gives only the whole check's time. `.ci/run` took 1,641 s (27 minutes) and 173 CPU-minutes in all (user time of the whole run, builds and pytest included). The run of commit 7863152 before it, with the same benches but for the model bench's fix, took 1,516 s and 157 CPU-minutes. Every bench's `minutes` is at least twice its longest run here.
+Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the sign-off run of commit 3d2cdf0 in a clean clone on 8 cores, taken from the times of each run's files in `build/signoff/fractia/spec`, because `report.json` gives only the whole check's time. On 8 cores with the flow's 2 threads beside 8 ngspice runs the cores are oversubscribed for part of the run, so these elapsed times are somewhat above CPU time. `.ci/run` took 1,880 s (31.3 minutes) and 165.6 CPU-minutes in all (user time of the whole run, builds and pytest included), against an aim of 160 CPU-minutes, 30 minutes and 20 minutes for any one run. `signoff/pending` lists the miss, and the design notes (section Run time) the attempts. Every bench's `minutes` is at least twice its longest run here.
 
-| Bench | Runs | CPU minutes in all | Longest run, minutes |
+| Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
-| frame | 3 | 62.0 | 24.4 (fast) |
-| wake | 3 | 44.7 | 15.1 |
-| power | 1 | 15.1 elapsed, about 22 of CPU in two decks | 15.1 |
-| flow | 1 | 12.3 (two cores) | 12.3 |
-| offset | 30 | 9.4 | 0.4 |
-| powerdown | 1 | 7.1 | 7.1 |
-| level_up | 12 | 5.8 | 0.6 |
-| power_switch, sh_loop, model, gain | 3 each | 4.1, 3.9, 3.8, 3.0 | 1.7 |
-| comparator, noise, ctia_loop, bias_wake, linearity, logic benches | 1 to 3 each | under 0.6 each | |
-| column (`signoff/column.toml`: DRC, LVS, extraction, column_gain and its fault) | | under 1 | |
-| whole run | | 173 | |
+| frame | 3 | 56.9 | 22.5 (fast) |
+| wake | 3 | 41.6 | 14.1 (slow) |
+| offset | 30 | 15.5 | 0.6 |
+| power | 1 | 9.2 | 9.2 |
+| flow | 1 | 6.9 (two threads) | 6.9 |
+| gain, model, sh_loop, powerdown, level_up | 3, 3, 3, 1, 12 | 6.6, 6.3, 5.9, 5.7, 5.3 | 2.2, 2.2, 2.9, 5.7, 0.6 |
+| power_switch, ctia_loop, comparator, noise, linearity, bias_wake, logic benches | 1 to 3 each | under 3 each | |
+| column, sample_hold, comparator (DRC, LVS, extraction, each block's own row) | | under 0.5 each | |
+| whole `.ci/run` (CPU) | | 165.6 | |
 
 ## Running it
 
