@@ -291,11 +291,11 @@ The table lists every figure with the bench that made it. The figures come from 
    * - Model DNL, INL at tt
      -
      - 0.005 LSB, 0.18 LSB
-     - model record, ``make records`` at commit 761fa0a, extracted column
+     - model record, ``make records`` at commit 5fe6d40, extracted blocks
    * - Model SNR at full well (196,900 electrons)
      -
      - 51.3 dB
-     - model record, ``make records`` at commit 761fa0a, extracted column
+     - model record, ``make records`` at commit 5fe6d40, extracted blocks
 
 Crossings
 ---------
@@ -344,7 +344,7 @@ The three drawn blocks are shown below: the column, the sample-and-hold with C1 
 
 .. image:: comparator_layout.png
 
-The model's records are plotted below. Both plots come from the model at typical, with parameters from the model bench at tt on the extracted column (``make records`` at commit 761fa0a).
+The model's records are plotted below. Both plots come from the model at typical, with parameters from the model bench at tt on the extracted blocks (``make records`` at commit 5fe6d40).
 
 .. image:: records/dnl_inl.png
 

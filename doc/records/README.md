@@ -18,23 +18,23 @@ Noise at the held output adds the two frozen resets (kT on Cin + Cfb, carried on
 
 ## Parameters
 
-The model bench (`python3 -m fractia.model_bench`, bench `model`) takes every parameter from the corner's header and netlist. The typical figures below come from `make records` at commit 761fa0a, with the column extracted and the other blocks as schematics:
+The model bench (`python3 -m fractia.model_bench`, bench `model`) takes every parameter from the corner's header and netlist. The typical figures below come from `make records` at commit 5fe6d40, with the column, the sample-and-hold and the comparator extracted. The sample-and-hold's decks of the model bench take its two halves, sh_network and sh_amp, from the schematic, because the extracted block is flat:
 
 | Parameter | Source | Typical |
 |---|---|---|
-| Cfb, C1, C2 | cap_cmim sizes in the netlist, with the corner's cap_carea, and for Cfb the extracted wiring from x to the column | 26.29 fF (24.64 fF of MIM), 200.2 fF, 200.2 fF |
+| Cfb, C1, C2 | cap_cmim sizes in the netlist, with the corner's cap_carea, and for Cfb the extracted wiring from x to the column | 26.29 fF (24.64 fF of MIM), 200.0 fF, 200.0 fF (four units each) |
 | A | DC sweep of the pixel with the loop broken at its gate and 16 deselected pixels on the column | 8691 at 0.7 V above the gate level |
 | Cin | divider of Cfb against pix at 100 kHz, same circuit | 38.9 fF |
 | Amplifier transfer, Vtrip | DC sweep of sh_amp, and its unity-feedback level | 0.751 V |
-| Cg, Cgd | charge balance on g at 1 kHz in hold, and g against the output with both held | 53.9 fF, 1.92 fF |
-| Comparator lag | benches/comparator.sp as it stands | 25.6 ns at 0.55 V, 26.8 ns at 1.75 V |
-| Pedestal | dark level of the transistor gain run less the model's own | -5.2 mV |
+| Cg, Cgd | charge balance on g at 1 kHz in hold, and g against the output with both held | 54.5 fF, 1.92 fF |
+| Comparator lag | benches/comparator.sp as it stands | 36.4 ns at 0.55 V, 37.9 ns at 1.75 V (extracted comparator) |
+| Pedestal | dark level of the transistor gain run less the model's own | -5.1 mV |
 
 The pedestal is the one fitted figure. It holds the switch injection that the model does not compute, and it does not enter the gain.
 
 ## Agreement with the transistors
 
-The bench runs benches/gain.sp again at the corner (rows at 20 % and 70 % of full scale), reads the same figures as fractia/gain.py, and compares the model's conversion gain at the same two photocurrents. The specification's limit is 5 %. At typical, in the `make records` run of commit 761fa0a with the column extracted, the model gives 0.97420 of 1/Cfb and the transistors 0.96978, an error of 0.46 %. The sign-off run's model_gain row holds the slow and fast corners (README, Results).
+The bench runs benches/gain.sp again at the corner (rows at 20 % and 70 % of full scale), reads the same figures as fractia/gain.py, and compares the model's conversion gain at the same two photocurrents. The specification's limit is 5 %. At typical, in the `make records` run of commit 5fe6d40 with the drawn blocks extracted, the model gives 0.97418 of 1/Cfb and the transistors 0.97067, an error of 0.36 %. The sign-off run's model_gain row holds the slow and fast corners (README, Results).
 
 One corner takes about 35 s of CPU, 27 s of which is the transistor gain run.
 
@@ -48,14 +48,14 @@ Run `make records` to simulate the model and noise benches at typical (27 C) int
 | dnl_inl.csv, dnl_inl.png | photocurrent at each code edge, DNL and INL (end-point line) |
 | photon_transfer.csv, photon_transfer.png | signal, shot, read and quantization noise and SNR from 1 electron to full well |
 
-At typical the model gives (`make records` at commit 761fa0a, column extracted):
+At typical the model gives (`make records` at commit 5fe6d40, drawn blocks extracted):
 
 | Figure | Value |
 |---|---|
-| First code that light reaches | 1 (dark level 0.6 mV below V0) |
+| First code that light reaches | 1 (dark level 0.5 mV below V0) |
 | Worst DNL | 0.005 LSB |
 | Worst INL | 0.18 LSB |
-| Read noise | 1.076 mV |
+| Read noise | 1.068 mV |
 | Full well (1.2 V over Cfb) | 196,900 electrons |
 | SNR at full well | 51.3 dB |
 
