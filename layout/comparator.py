@@ -1,15 +1,10 @@
 #!/usr/bin/env python3
 # Fractia comparator layout
 
-import os
-import sys
+import pya
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-sys.path.insert(0, os.path.join(KIT, "python"))
-sys.path.insert(0, os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+import kit
+from kit import label, place, rectangle, write
 
 OUTPUT = "build/comparator.gds"
 
@@ -50,18 +45,6 @@ MIRROR = ("nmosHV", "1u", "4u")
 RISER_SPREAD = 1.5
 
 
-def rectangle(cell, layer, left, bottom, right, top):
-    cell.shapes(cell.layout().layer(*layer)).insert(pya.DBox(left, bottom, right, top))
-
-
-def label(cell, layer, text, x, y):
-    cell.shapes(cell.layout().layer(*layer)).insert(pya.DText(text, x, y))
-
-
-def place(parent, child, x, y):
-    parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(pya.DVector(x, y))))
-
-
 def layer_box(cell, layer):
     box = pya.DBox()
     for shape in cell.shapes(cell.layout().layer(*layer)).each():
@@ -69,25 +52,7 @@ def layer_box(cell, layer):
     return box
 
 
-class Kit:
-    def __init__(self, layout):
-        self.layout = layout
-        self.cells = {}
-
-    def pcell(self, name, **params):
-        # Create each PCell once, one at a time, and reuse it.
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            values = {k: v if isinstance(v, int) else str(v) for k, v in params.items()}
-            cell = self.layout.create_cell(name, "SG13_dev", values)
-            # KLayout goes on after a PCell fails, so stop on an empty cell.
-            if cell is None or cell.dbbox().empty():
-                raise RuntimeError(f"SG13_dev drew nothing for {name} {params}")
-            self.cells[key] = cell
-        return self.cells[key]
-
-    def via(self, bottom, top):
-        return self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1)
+class Kit(kit.Kit):
 
     def device(self, item):
         if item[0] == "ntap1":
@@ -437,10 +402,7 @@ def draw_comparator():
 def main():
     print("comparator: drawing the pair, the loads and the output stage")
     layout = draw_comparator()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-    box = layout.top_cell().dbbox()
-    print(f"comparator: wrote {OUTPUT}, {box.width():.2f} x {box.height():.2f} um")
+    write(layout, OUTPUT, "comparator")
 
 
 if __name__ == "__main__":

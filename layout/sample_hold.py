@@ -1,15 +1,9 @@
 #!/usr/bin/env python3
 # Fractia sample-and-hold layout
 
-import os
-import sys
+import pya
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-sys.path.insert(0, os.path.join(KIT, "python"))
-sys.path.insert(0, os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+from kit import Kit, label, place, rectangle, write
 
 OUTPUT = "build/sample_hold.gds"
 
@@ -88,39 +82,6 @@ RIGHT_GROUP = [
     ("Xpdg", "nmosHV", "1u", "0.45u", "g", "pd", "vssa"),
     ("Xin", "nmosHV", "5u", "4u", "vssa", "g", "vout"),
 ]
-
-
-def rectangle(cell, layer, left, bottom, right, top):
-    cell.shapes(cell.layout().layer(*layer)).insert(pya.DBox(left, bottom, right, top))
-
-
-def label(cell, layer, text, x, y):
-    cell.shapes(cell.layout().layer(*layer)).insert(pya.DText(text, x, y))
-
-
-def place(parent, child, x, y):
-    parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(pya.DVector(x, y))))
-
-
-class Kit:
-    def __init__(self, layout):
-        self.layout = layout
-        self.cells = {}
-
-    def pcell(self, name, **params):
-        # Create each PCell once, one at a time, and reuse it.
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            values = {k: v if isinstance(v, int) else str(v) for k, v in params.items()}
-            cell = self.layout.create_cell(name, "SG13_dev", values)
-            # KLayout goes on after a PCell fails, so stop on an empty cell.
-            if cell is None or cell.dbbox().empty():
-                raise RuntimeError(f"SG13_dev drew nothing for {name} {params}")
-            self.cells[key] = cell
-        return self.cells[key]
-
-    def via(self, bottom, top):
-        return self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1)
 
 
 def pad(cell, layer, x, y, half=0.2):
@@ -391,10 +352,7 @@ def draw_sample_hold():
 def main():
     print("sample_hold: drawing the devices, the capacitor array and its dummies")
     layout = draw_sample_hold()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-    box = layout.top_cell().dbbox()
-    print(f"sample_hold: wrote {OUTPUT}, {box.width():.2f} x {box.height():.2f} um")
+    write(layout, OUTPUT, "sample_hold")
 
 
 if __name__ == "__main__":

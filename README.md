@@ -120,7 +120,7 @@ make check
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit a block, and the top level `fractia.spice` |
-| layout/ | the KLayout scripts that draw the column, the sample-and-hold and the comparator from the kit's PCells, and the script that pictures them |
+| layout/ | the KLayout scripts that draw the column, the sample-and-hold and the comparator from the kit's PCells, their shared kit access, and the script that pictures them |
 | rtl/ | the conversion control, its d_cosim wrapper and its synthesis script |
 | benches/ | plain ngspice testbenches, one a figure group |
 | fractia/ | measurement scripts and the model, in Python |
