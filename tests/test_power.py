@@ -93,6 +93,52 @@ def test_failed_deck_fails(tmp_path, monkeypatch):
 # Controller power from switching activity
 
 CASES = Path(__file__).resolve().parent / "cases" / "power"
+
+# Five cycles of a 100-tick clock with a 3-bit count and a strobe, written for these tests
+WINDOW_VCD = """$timescale 1ps $end
+$scope module bench $end
+$scope module dut $end
+$var wire 1 ! clk $end
+$var wire 1 " valid $end
+$var wire 3 # count [2:0] $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+#0
+$dumpvars
+0!
+0"
+b000 #
+$end
+#50
+1!
+b001 #
+#100
+0!
+#150
+1!
+b010 #
+#200
+0!
+#250
+1!
+1"
+b011 #
+#300
+0!
+0"
+#350
+1!
+b100 #
+#400
+0!
+#450
+1!
+1"
+#500
+0!
+"""
 SCOPE = "bench/dut"
 
 
@@ -172,8 +218,14 @@ def test_clock_activity():
         power.parse_clock_activity("Group Internal\n")
 
 
-def test_vcd_is_read():
-    waveform = power.read_vcd(CASES / "window.vcd")
+def window_file(folder):
+    path = folder / "window.vcd"
+    path.write_text(WINDOW_VCD)
+    return path
+
+
+def test_vcd_is_read(tmp_path):
+    waveform = power.read_vcd(window_file(tmp_path))
     assert waveform.tick_s == pytest.approx(1e-12)
     assert waveform.rising(SCOPE, "clk") == [50, 150, 250, 350, 450]
     assert waveform.rising(SCOPE, "valid") == [250, 450]
@@ -183,8 +235,8 @@ def test_vcd_is_read():
 
 def test_window_counts_its_first_edge_and_not_its_last(tmp_path):
     print("power: window [100, 300) of a 100-tick clock")
-    waveform = power.read_vcd(CASES / "window.vcd")
-    path = tmp_path / "window.vcd"
+    waveform = power.read_vcd(window_file(tmp_path))
+    path = tmp_path / "cut_window.vcd"
     path.write_text(power.window_vcd(waveform, 100, 300))
     window = power.read_vcd(path)
     clk, valid, count = (window.code(SCOPE, name) for name in ("clk", "valid", "count"))
@@ -196,16 +248,16 @@ def test_window_counts_its_first_edge_and_not_its_last(tmp_path):
     assert window.end == 300
 
 
-def test_window_outside_the_run_fails():
-    waveform = power.read_vcd(CASES / "window.vcd")
+def test_window_outside_the_run_fails(tmp_path):
+    waveform = power.read_vcd(window_file(tmp_path))
     with pytest.raises(power.SimulationError, match="not inside the run"):
         power.window_vcd(waveform, 300, 600)
     with pytest.raises(power.SimulationError, match="not inside the run"):
         power.window_vcd(waveform, 300, 100)
 
 
-def test_row_and_clock_from_the_waveform():
-    waveform = power.read_vcd(CASES / "window.vcd")
+def test_row_and_clock_from_the_waveform(tmp_path):
+    waveform = power.read_vcd(window_file(tmp_path))
     assert power.clock_period(waveform, SCOPE) == 100
     assert power.row_window(waveform, SCOPE) == (50, 250)
 
@@ -213,7 +265,7 @@ def test_row_and_clock_from_the_waveform():
 def test_missing_or_garbled_vcd_fails(tmp_path):
     with pytest.raises(power.SimulationError, match="cannot read"):
         power.read_vcd(tmp_path / "absent.vcd")
-    text = (CASES / "window.vcd").read_text()
+    text = WINDOW_VCD
     cut = tmp_path / "cut.vcd"
     cut.write_text(text.split("$enddefinitions")[0])
     with pytest.raises(power.SimulationError, match="no \\$enddefinitions"):
