@@ -22,7 +22,7 @@ The pixel whose row is selected integrates its photocurrent on its own 25 fF fee
 
 ## Results
 
-The figures below come from the sign-off run of commit 3d2cdf0 in a clean clone (`.ci/run`, which ran `signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/fractia.toml` and `signoff/sample_hold.toml`, all four ending in SIGNOFF PASS). The column, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.652 fF of extracted wiring from x to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
+The figures below come from the sign-off run of commit 3d2cdf0 in a clean clone (`.ci/run`, which ran `signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/fractia.toml` and `signoff/sample_hold.toml`, all four ending in SIGNOFF PASS). The run of commit 4b0001c gave the same figures. The column, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.652 fF of extracted wiring from x to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -83,19 +83,19 @@ Note these limits of the current design:
 
 ## Run time
 
-Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the sign-off run of commit 3d2cdf0 in a clean clone on 8 cores, taken from the times of each run's files in `build/signoff/fractia/spec`, because `report.json` gives only the whole check's time. On 8 cores with the flow's 2 threads beside 8 ngspice runs the cores are oversubscribed for part of the run, so these elapsed times are somewhat above CPU time. `.ci/run` took 1,880 s (31.3 minutes) and 165.6 CPU-minutes in all (user time of the whole run, builds and pytest included), against an aim of 160 CPU-minutes, 30 minutes and 20 minutes for any one run. `signoff/pending` lists the miss, and the design notes (section Run time) the attempts. Every bench's `minutes` is at least twice its longest run here.
+Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the sign-off run of commit 4b0001c in a clean clone on 8 cores, taken from the times of each run's files in `build/signoff/fractia/spec`, because `report.json` gives only the whole check's time. With the flow's 2 threads beside 8 ngspice runs the cores are oversubscribed for part of the run, so these elapsed times are somewhat above CPU time. `.ci/run` took 2,013 s (33.5 minutes) and 178.3 CPU-minutes in all (user time of the whole run, builds and pytest included). The run of commit 3d2cdf0 before it, with the same benches, took 1,880 s and 165.6 CPU-minutes, with the frame bench's fast corner at 22.5 minutes. Both are over the aims of 160 CPU-minutes, 30 minutes and 20 minutes for any one run. `signoff/pending` lists the miss, and the design notes (section Run time) the attempts. Every bench's `minutes` is at least twice its longest run here.
 
 | Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
-| frame | 3 | 56.9 | 22.5 (fast) |
-| wake | 3 | 41.6 | 14.1 (slow) |
-| offset | 30 | 15.5 | 0.6 |
-| power | 1 | 9.2 | 9.2 |
-| flow | 1 | 6.9 (two threads) | 6.9 |
-| gain, model, sh_loop, powerdown, level_up | 3, 3, 3, 1, 12 | 6.6, 6.3, 5.9, 5.7, 5.3 | 2.2, 2.2, 2.9, 5.7, 0.6 |
+| frame | 3 | 60.3 | 24.4 (fast) |
+| wake | 3 | 48.3 | 16.3 (slow) |
+| offset | 30 | 14.3 | 0.5 |
+| power | 1 | 9.3 | 9.3 |
+| flow | 1 | 7.3 (two threads) | 7.3 |
+| model, gain, powerdown, sh_loop, level_up | 3, 3, 1, 3, 12 | 5.9, 5.6, 5.5, 5.4, 4.8 | 2.0, 1.9, 5.5, 2.5, 0.5 |
 | power_switch, ctia_loop, comparator, noise, linearity, bias_wake, logic benches | 1 to 3 each | under 3 each | |
 | column, sample_hold, comparator (DRC, LVS, extraction, each block's own row) | | under 0.5 each | |
-| whole `.ci/run` (CPU) | | 165.6 | |
+| whole `.ci/run` (CPU) | | 178.3 | |
 
 ## Running it
 
