@@ -33,14 +33,14 @@ Xpdg g pd vssa vssa sg13_hv_nmos w=1u l=0.45u        $ holds the input at VSSA w
 * so that the held gain rests on the units' match. The four give 199.97 fF,
 * 0.1% under one 11.5 um square. The layout's ring of 16 dummy units has
 * both plates on vssa, and LVS drops shorted devices, so they are not here.
-XC1a g a cap_cmim w=5.72u l=5.72u
-XC1b g a cap_cmim w=5.72u l=5.72u
-XC1c g a cap_cmim w=5.72u l=5.72u
-XC1d g a cap_cmim w=5.72u l=5.72u
-XC2a g b cap_cmim w=5.72u l=5.72u
-XC2b g b cap_cmim w=5.72u l=5.72u
-XC2c g b cap_cmim w=5.72u l=5.72u
-XC2d g b cap_cmim w=5.72u l=5.72u
+XC1a g a cap_cmim w=5.72u l=5.72u           $ unit of C1, g to the track side
+XC1b g a cap_cmim w=5.72u l=5.72u           $ unit of C1, g to the track side
+XC1c g a cap_cmim w=5.72u l=5.72u           $ unit of C1, g to the track side
+XC1d g a cap_cmim w=5.72u l=5.72u           $ unit of C1, g to the track side
+XC2a g b cap_cmim w=5.72u l=5.72u           $ unit of C2, g to the hold side
+XC2b g b cap_cmim w=5.72u l=5.72u           $ unit of C2, g to the hold side
+XC2c g b cap_cmim w=5.72u l=5.72u           $ unit of C2, g to the hold side
+XC2d g b cap_cmim w=5.72u l=5.72u           $ unit of C2, g to the hold side
 
 * unity feedback
 Xsamp g samp vout vssa sg13_hv_nmos w=1u l=0.45u     $ about 5 kohm, pole on g near 80 MHz, above the 5 MHz crossover

@@ -162,7 +162,7 @@ While PD is high, a thick-oxide header switches off the controller's rail, the b
 .. list-table::
    :header-rows: 1
 
-   * - Mode
+   * - Mode (sign-off run of commit 3d2cdf0)
      - Condition
      - VDDA current
      - VDDD current
@@ -178,7 +178,7 @@ While PD is high, a thick-oxide header switches off the controller's rail, the b
      - 4.4 nA
      - powerdown bench, controller as kit cells, bench reference excluded
 
-After PD falls, VOUT and the column are within 2 mV of their settled levels after 0.63, 0.48 and 0.62 us at tt, slow and fast (frame bench), against 5 us. In power-down every output sits at a defined level. VOUT and the comparator output are held at VSSA, and every logic output at VSSD, within 0.6 mV against a 10 Mohm pull to the opposite rail at every corner (wake bench). When PD rises, the controller's switched rail peaks 16 to 20 mV above VDDD, at most 1.34 V at fast, under the 1.5 V rating of the thin-oxide devices.
+After PD falls, VOUT and the column are within 2 mV of their settled levels after 0.63, 0.48 and 0.62 us at tt, slow and fast (frame bench), against 5 us. In power-down every output sits at a defined level. VOUT and the comparator output are held at VSSA, and every logic output at VSSD, within 0.6 mV against a 10 Mohm pull to the opposite rail at every corner (wake bench). When PD rises, the controller's switched rail peaks 16 to 20 mV above VDDD, at most 1.34 V at fast, under the 1.5 V rating of the thin-oxide devices. These levels come from the sign-off run of commit 3d2cdf0.
 
 Figures
 -------

@@ -106,7 +106,7 @@ First DRC of the comparator
    The first sign-off DRC found three faults (``signoff run signoff/comparator.toml --only drc,lvs``). A stub from Xdt's gate contact to the o2 track was 0.2 um wide between a 0.26 um contact pad and a 0.29 um via pad 0.165 um apart, which left two Metal1 notches (M1.b). Two stubs that met one track 0.28 um apart gave overlapping Via1 cuts (V1.a). The tail track in the lowest channel ended at its only via, 0.08 um2 of Metal2 (M2.d). Stubs shorter than 0.6 um now take the via pad's width, a stub within 0.5 um of a via on the same track joins it on Metal1 instead of placing a second cut, and every track is at least 0.8 um long.
 
 Dark level above V0
-   The held dark level sat 8 to 16 mV above V0, because both resets lasted 10 cycles and the second ended two cycles before the track switch opened, while the column was still settling from the reset's release. Both resets now last 6 cycles, so the column settles for 6 cycles (0.6 us) before the track switch opens. The first release comes 4 cycles earlier, so the net integration stays at 198 cycles, and the light of the last 6 cycles is subtracted by the reference sample as before. The gain bench converts a dark row after two lit rows and prints its held level less the ramp's rest level. With the schematic sample-and-hold and the samp dummy at 0.8 um it read -1.25, 1.62 and -6.77 mV at tt, slow and fast, and with the dummy at 0.7 um 0.96, 3.09 and -0.72 mV. So the timing removed the settling error, and the dummy centres what is left.
+   The held dark level sat 8 to 16 mV above V0, because both resets lasted 10 cycles and the second ended two cycles before the track switch opened, while the column was still settling from the reset's release. Both resets now last 6 cycles, so the column settles for 6 cycles (0.6 us) before the track switch opens. The first release comes 4 cycles earlier, so the net integration stays at 198 cycles, and the light of the last 6 cycles is subtracted by the reference sample as before. The gain bench converts a dark row after two lit rows and prints its held level less the ramp's rest level. With the schematic sample-and-hold and the samp dummy at 0.8 um the gain bench (``signoff sim signoff/fractia.toml gain --corner tt,slow,fast``) read -1.25, 1.62 and -6.77 mV at tt, slow and fast, and with the dummy at 0.7 um 0.96, 3.09 and -0.72 mV. So the timing removed the settling error, and the dummy centres what is left.
 
 Dark level of the drawn sample-and-hold
    The extracted sample-and-hold moved the dark level up by 1.8 to 3.2 mV (3.74, 5.89 and 2.48 mV at tt, slow and fast with the 0.7 um dummy), past the 5 mV of the row dark_level at slow. Each 0.1 um of dummy width moves it by -1.8, -1.5 and -2.5 mV at the three corners (1.91, 4.39 and -0.01 mV at 0.8 um). At 0.85 um, in the schematic and the layout alike, it reads 0.85, 3.64 and -2.56 mV (``signoff sim signoff/fractia.toml gain --corner tt,slow,fast``, extracted column, sample-and-hold and comparator).
@@ -172,13 +172,13 @@ Wake bench stopped on the CLK node
    After the wait state changed, the wake bench stopped with "timestep too small" on CLK at the moment the reset was released, with gear or trapezoidal integration. 10 aF from every node to ground (ngspice's cshunt) lets it run through, with the same result as 100 aF and a lower gmin.
 
 Power-down levels read through the shunt
-   The wake bench gives every node 1 Tohm to ground, so an output left floating in power-down would read 0 V, and the power-down bench's vout_mv and outputs_high gated nothing. The wake bench now pulls VOUT and the comparator output toward VDDA and every logic output toward VDDD through 10 Mohm, from sources of their own, and reports the highest level of each group before the first wake (0.1 to 0.29 us, from the operating point) and 100 to 150 ns after PD rises again. Driven levels read 0.28 to 0.58 mV at the three corners. With CODE5's pull-down removed in a copy of a run, pd_logic_max_mv read 527 mV at tt and 177 mV at fast. With the VOUT and comparator clamps removed, pd_vout_mv and pd_comparator_mv read 3.30 V at tt and 3.60 V at fast.
+   The wake bench gives every node 1 Tohm to ground, so an output left floating in power-down would read 0 V, and the power-down bench's vout_mv and outputs_high gated nothing. The wake bench now pulls VOUT and the comparator output toward VDDA and every logic output toward VDDD through 10 Mohm, from sources of their own, and reports the highest level of each group before the first wake (0.1 to 0.29 us, from the operating point) and 100 to 150 ns after PD rises again. Driven levels read 0.28 to 0.58 mV at the three corners (``signoff sim signoff/fractia.toml wake --corner tt,slow,fast``). With CODE5's pull-down removed in a copy of a run, pd_logic_max_mv read 527 mV at tt and 177 mV at fast. With the VOUT and comparator clamps removed, pd_vout_mv and pd_comparator_mv read 3.30 V at tt and 3.60 V at fast.
 
 Pulls that moved the wake check
-   With the pulls on for the whole run, the glitch on VALID during the rail's ramp rose from 0.15 V to 0.53 V at tt, near the 0.6 V threshold of controller_wake. While the rail is low the controller's output drivers are weak, and the output pull-downs have already let go. The pulls now follow PD, and the glitch reads 0.16 V.
+   With the pulls on for the whole run, the glitch on VALID during the rail's ramp rose from 0.15 V to 0.53 V at tt, near the 0.6 V threshold of controller_wake. While the rail is low the controller's output drivers are weak, and the output pull-downs have already let go. The pulls now follow PD, and the glitch reads 0.16 V (``signoff sim signoff/fractia.toml wake --corner tt``).
 
 Rail at power-down entry
-   With the d_cosim controller, the switched rail had risen 78 mV above VDDD when PD rose mid-row. The wake bench now raises PD again at 1.9 us, at the end of the wake-up window, and runs to 2.05 us. With the controller as kit cells, the rail peaks 16 to 20 mV above VDDD, 13 to 41 ns after PD rises (1.220, 1.099 and 1.336 V at tt, slow and fast). The limit is the 1.5 V maximum drain-source voltage of the kit's low-voltage MOS models, so the header's turn-off is unchanged. The cause of the smaller rise is not isolated, and the kit-cell controller's far larger rail capacitance is the likely reason.
+   With the d_cosim controller, the switched rail had risen 78 mV above VDDD when PD rose mid-row. The wake bench now raises PD again at 1.9 us, at the end of the wake-up window, and runs to 2.05 us. With the controller as kit cells, the rail peaks 16 to 20 mV above VDDD, 13 to 41 ns after PD rises (1.220, 1.099 and 1.336 V at tt, slow and fast, ``signoff sim signoff/fractia.toml wake``). The limit is the 1.5 V maximum drain-source voltage of the kit's low-voltage MOS models, so the header's turn-off is unchanged. The cause of the smaller rise is not isolated, and the kit-cell controller's far larger rail capacitance is the likely reason.
 
 Run time
 --------

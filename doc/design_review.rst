@@ -85,11 +85,11 @@ The last column names the bench, row or logic-bench case that covers each findin
      - The CTIA loop bench tested two integrating states with a feedback factor near 0.4. With reset closed the factor is near 1 and the crossover near 18 MHz, where the margin is 85.7 degrees, about 10 degrees under the printed figure.
      - minor
      - The loop bench adds the reset-closed state with the track switch closed and open, and the row takes the worst of the four states.
-     - ctia_loop bench (row ctia_stability), 85.5 to 85.9 degrees at the three corners
+     - ctia_loop bench (row ctia_stability), 85.6 to 86.0 degrees at the three corners in the sign-off run of commit 3d2cdf0
    * - 15
      - wake_us watched VOUT, which during the wait is the sample-and-hold's amplifier in unity feedback and blind to the bias lines and the column. It read 0.39 us while the bias lines need about 0.7 us, and a bias line taking 4.5 us would not have moved it.
      - minor
-     - The frame bench takes the later of VOUT's and the column's last departure from their 2 mV bands, the column being held at row 0's reset level through the wait, and prints the bias lines' settling within 1 mV beside it. At tt VOUT settles in 0.36 us, the bias lines in 0.51 us and the column in 0.61 us.
+     - The frame bench takes the later of VOUT's and the column's last departure from their 2 mV bands, the column being held at row 0's reset level through the wait, and prints the bias lines' settling within 1 mV beside it. At tt VOUT settles in 0.40 us, the bias lines in 0.49 us and the column in 0.63 us (sign-off run of commit 3d2cdf0).
      - frame bench at every corner (rows wake_up and first_row)
    * - 16
      - Once the column is extracted, the wiring between x and the column adds to the real feedback capacitance, and 1 fF of it is 4% of gain that a row dividing by the drawn MIM alone would not see.
@@ -99,12 +99,12 @@ The last column names the bench, row or logic-bench case that covers each findin
    * - 17
      - The controller's switched rail rose 78 mV above VDDD within 30 ns of PD rising and then floated (tt, with the d_cosim controller as its only load). At fast with VDDD at 1.32 V the real controller might take it past the thin-oxide rating.
      - minor
-     - The wake bench raises PD again after the wake-up window, with the controller as kit cells, and prints the rail's peak. It rises 16 to 20 mV above VDDD, to 1.336 V at fast, under the 1.5 V rating, so the header is unchanged.
+     - The wake bench raises PD again after the wake-up window, with the controller as kit cells, and prints the rail's peak. It rises 16 to 20 mV above VDDD, to 1.336 V at fast (sign-off run of commit 3d2cdf0), under the 1.5 V rating, so the header is unchanged.
      - wake bench at every corner (row rail_at_pd_entry)
    * - 18
      - The power row's controller share was taken over 20 cycles of the wake-up wait, where the count, latch and row sequencing never toggle.
      - minor
-     - The power bench takes the controller's share over the whole of row 0, conversion included, from the kit's Liberty power under the switching activity of the gate-level netlist. A record outside CI compares it with transients of the kit cells over the wait and over 20 cycles of the conversion: the estimate is 6% and 13% above them.
+     - The power bench takes the controller's share over the whole of row 0, conversion included, from the kit's Liberty power under the switching activity of the gate-level netlist. A record outside CI (``make power-record``) compares it with transients of the kit cells over the wait and over 20 cycles of the conversion, where the estimate is 6% and 13% above them.
      - power bench at tt (row active_power); controller power record (``make power-record``)
    * - 19
      - The held dark level sat 8 to 16 mV above V0, because the column still settled after the second reset when the track switch opened, and it cost every code 2 to 3 LSB of range.

@@ -76,7 +76,7 @@ The run-time aim that is still missed is listed with its reason in `signoff/pend
 Note these limits of the current design:
 
 - The power bench takes the controller's share from the kit's typical Liberty figures under the gate-level switching activity of row 0, not from a transient of its cells. The controller power record in `doc/records/` (`make power-record`, outside CI) compares the estimate with transients of the kit cells over the wake-up wait and 20 cycles of the conversion, where it reads 6% and 13% high.
-- A dark row holds within a few millivolts of V0, on either side of it (row dark_level), and a level below the ramp's start gives code 0. The code offset of the offset bench's 30 samples at tt lies between -1.5 and 5.2 mV, so a dark pixel reads code 0 or 1.
+- A dark row holds within a few millivolts of V0, on either side of it (row dark_level), and a level below the ramp's start gives code 0. The code offset of the offset bench's 30 samples at tt lies between -1.5 and 5.2 mV (sign-off run of commit 3d2cdf0), so a dark pixel reads code 0 or 1.
 - The bench's 10 Mohm beside IBIAS takes about 90 nA at the pin's 0.9 V, so every bias unit runs at 0.88 to 0.95 uA instead of 1 uA (bias_wake bench, unit_n_ua and unit_p_ua at tt, slow and fast).
 - In the frame bench every pixel's photodiode is lit throughout, as in a sensor, so a deselected lit pixel's pix node runs below VSSA, clamped by the junctions, until its row's reset. The col strips of the drawn column keep it from coupling into the selected pixel (design notes).
 - The frame bench carries no mismatch, so the comparator's random offset (about 2 mV sigma in the code path with the sample-and-hold) reaches real codes but not the function rows.
