@@ -36,8 +36,10 @@ vlevel_light level_light 0 {i_light}
 vlevel_integrate level_integrate 0 {t_integrate}
 vlevel_carea level_carea 0 {cap_carea}
 
-* Clock and power-down from 50 ohm with 1 ns edges
-vclk clk_source 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+* Clock from 50 ohm with 0.5 ns edges, PD with 1 ns
+* With 1 ns clock edges the fast corner took half as long again, in steps
+* rejected as the clock gate switched inside the edge.
+vclk clk_source 0 pulse(0 {vddd} 50n 0.5n 0.5n 49n 100n)
 rclk clk_source CLK 50
 vpd pd_source 0 pwl(0 {vddd} {t_pd} {vddd} {t_pd+1n} 0)
 rpd pd_source PD 50
@@ -120,9 +122,10 @@ set num_threads=1
 set xtrtol=7
 
 save level_vdd level_vddd level_light level_integrate level_carea VOUT RAMP RAMP_GO VALID PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 xdut.track_hv xdut.rst_hv xdut.col xdut.vbn xdut.vcn xdut.vbp xdut.vcp
-* End once row 1's code has settled. A 50 ns maximum step saved 7% but
-* stopped with a timestep too small at the ramp generator's reset switch.
-tran 5n 103.5u 0 10n
+* End once row 1's code has settled. Limit the step to 20 ns, which moved
+* no held level by more than 0.12 mV. A 50 ns limit stopped the run with a
+* timestep too small at the ramp generator's reset switch.
+tran 5n 103.5u 0 20n
 let vdd_half = v(level_vdd)[0] / 2
 let vddd_half = v(level_vddd)[0] / 2
 let i_light = v(level_light)[0]
@@ -147,7 +150,7 @@ meas tran vbp_settled find v(xdut.vbp) at=$&t_col_settled
 meas tran vcp_settled find v(xdut.vcp) at=$&t_col_settled
 
 * Find the last time step outside each band
-* VOUT and the column have 2 mV bands and every bias line 1 mV. The 10 ns
+* VOUT and the column have 2 mV bands and every bias line 1 mV. The 20 ns
 * maximum step is added, so that a time is never earlier than the true
 * return into the band. A node that never left its band is taken as
 * settled at PD's fall.
@@ -157,9 +160,9 @@ let bias_away = (abs(v(xdut.vbn) - vbn_settled) gt 1m) + (abs(v(xdut.vcn) - vcn_
 let bias_away = bias_away + (abs(v(xdut.vbp) - vbp_settled) gt 1m) + (abs(v(xdut.vcp) - vcp_settled) gt 1m)
 let bias_outside = time * (bias_away gt 0) * (time lt t_col_settled)
 let pd_fall_s = t_pd_fall
-let vout_leave_s = vecmax(vout_outside) + 10n
-let col_leave_s = vecmax(col_outside) + 10n
-let bias_leave_s = vecmax(bias_outside) + 10n
+let vout_leave_s = vecmax(vout_outside) + 20n
+let col_leave_s = vecmax(col_outside) + 20n
+let bias_leave_s = vecmax(bias_outside) + 20n
 if vout_leave_s lt t_pd_fall
   let vout_leave_s = t_pd_fall
 end

@@ -225,6 +225,24 @@ Sine clock through kit inverters tried
 Controller power from switching activity
    The power bench ran the controller's kit cells in ngspice over 20 cycles of the wake-up wait beside the macro deck, 15.1 minutes elapsed and about 22 CPU-minutes. It now simulates the gate-level netlist in Icarus over two rows and has OpenSTA take the kit's typical Liberty power under the switching activity of row 0, conversion included. The run at tt took 8.1 minutes, most of it in the macro deck, and gave 24.3 uW for the controller over the row against 20.8 uW over the wait from the cells. ``make power-record`` compares the estimate with transients of the kit cells over the wait and over 20 cycles of the conversion, started with every flip-flop preset from the gate-level run, and keeps the comparison in the controller power record in doc/records.
 
+Frame bench step limit of 20 ns
+   With a 20 ns maximum step instead of 10 ns the whole frame bench ran through at every corner, without the stop at the ramp generator's reset switch that a 50 ns limit met. Run beside the 10 ns bench on the same loaded machine, its tt, slow and fast runs took 840, 970 and 1,269 s against 937, 1,052 and 1,301 s (6% less in all, ``signoff sim signoff/fractia.toml frame --corner tt,slow,fast``). No held level moved by more than 0.12 mV and no code changed. The wake-up time reads 10 ns later, because the margin added to the last time step outside each band is now the 20 ns step. The power bench's macro deck took 467 s instead of 505 s with the same limit, and the row's power read 86.02 uW against 86.019 uW. Both keep 20 ns.
+
+Frame bench clock edge of 0.5 ns
+   At fast the frame bench rejected about five steps a clock cycle, at tt under one, because at fast the clock gate switches inside the 1 ns edge, where the step has grown from a tenth of the edge again. Over an 8 us slice with the 20 ns limit, 0.5 ns edges took 10,057, 10,332 and 9,481 Newton iterations at tt, slow and fast against 9,131, 10,183 and 12,962 with 1 ns edges, 0.7 ns edges 9,481, 10,566 and 9,887, and 0.2 ns edges cost more at both tt and fast. Run side by side on the same loaded machine, the whole bench with 0.5 ns edges took 982, 1,034 and 896 s against 890, 1,027 and 1,326 s (10% less in all, and the longest run 22% shorter). The codes did not change, the held levels moved by at most 0.4 mV (at slow, 0.4 mV nearer the 1.11222 V that a relative tolerance of 1e-4 gives for row 0), and the wake-up time by at most 7 ns. The power bench's row power read 86.023 uW. The clock is still a real edge from 50 ohm. The other benches keep 1 ns edges, because their runs are short.
+
+Integration method checked against a tighter reference
+   With trapezoidal integration the whole frame bench took 956, 1,017 and 1,019 s at tt, slow and fast, and in an 8 us slice at fast the rejected steps fell from 404 to 40. The codes did not change, but row 0's held level moved by -0.4, +2.3 and +0.4 mV. Runs to 29 us at slow with a relative tolerance of 1e-4 gave that level as 1.11222 V with Gear and with trapezoidal integration alike (8 uV apart), so at 1e-3 Gear reads 1.1 mV high and trapezoidal integration 3.4 mV (0.7 LSB). At 5e-4, trapezoidal integration took 99 s at tt and 96 s at fast over the 8 us slice, against 85 s and 116 s for Gear at 1e-3, which saves nothing. The frame bench keeps Gear at 1e-3.
+
+Newton and breakpoint options tried
+   A node tolerance of 10 uV or a current tolerance of 10 pA left the 8 us slice's 9,771 Newton iterations almost unchanged (9,807 and 9,776), so the 3.3 iterations a time point are not set by those tolerances. A minimum breakpoint spacing of 1.5 ns, meant to merge the two ends of each 1 ns clock edge, left every time point where it was, in the slice and in a three-element deck alike. Loading the matrix took 102 s of a 12 us slice's 122 s, and in a profile of a 3 us slice the PSP model's code and the maths library under it took about two thirds of the time, so the lever is fewer device evaluations.
+
+Clock gate load in the frame bench
+   In the frame bench the clock gate drives only d_cosim's input bridge. With the controller's sg13g2_buf_8 clock buffer behind it and 213 fF for the 77 clock pins (the Liberty pin capacitance), the 8 us slice took 146 s at tt and 162 s at fast instead of 85 s and 116 s. With the buffer's 8.6 fF input alone it took 98 s and 105 s. The bench keeps the bridge alone, and the wake bench, which has the kit-cell controller, simulates the clock gate with its real load.
+
+Wake bench steps
+   At tt the wake bench takes about 148 time points a clock cycle, some 60 of them in the 1.5 ns after each clock edge while the flip-flops and the counter logic switch, at steps of 10 to 30 ps. A 10 ns maximum step instead of 5 ns gave 2,851 accepted points instead of 2,989 and took no less time. With a truncation tolerance of 20 instead of 7, the run stopped with a timestep too small at every corner between PD's fall and the reset's release (0.386 us at tt, 0.411 us at slow, 0.332 us at fast), as did 50 at slow. At tt it stopped as rst_n rose through mid-rail with CLK high, while the internal latch of the first reset synchroniser flip-flop flipped. Trapezoidal integration stopped at 0.411 us at slow and 0.332 us at fast. ngspice named CLK as the node in trouble each time. The bench keeps Gear at 1e-4 and a truncation tolerance of 7.
+
 Conversion control
 ------------------
 

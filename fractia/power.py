@@ -131,7 +131,9 @@ def macro_deck(header, netlist, listed, root):
 
     Row 0 is the 484 cycles before VALID, and its reset ends 6 cycles in.
     The truncation tolerance stays at ngspice's 7, as in the frame bench,
-    because d_cosim would lower it to 1 for the whole circuit.
+    because d_cosim would lower it to 1 for the whole circuit. The step
+    limit is the frame bench's 20 ns, which left the row's power unchanged
+    to 0.001 uW against 10 ns.
     """
     bench = circuit_text(root / "benches/frame.sp", listed)
     bench = bench.split(".control")[0]
@@ -148,7 +150,7 @@ def macro_deck(header, netlist, listed, root):
         ".control",
         "set xtrtol=7",
         "save vvdda#branch vvddd#branch VALID level_vddd xdut.rst_hv level_vdd",
-        "tran 5n 57u 0 10n",
+        "tran 5n 57u 0 20n",
         "let vdd_half = v(level_vdd)[0] / 2",
         "let vddd_half = v(level_vddd)[0] / 2",
         "meas tran t_end when v(VALID)=$&vddd_half rise=1",
