@@ -178,12 +178,12 @@ While PD is high, a thick-oxide header switches off the controller's rail, the b
      - 4.4 nA
      - powerdown bench, controller as kit cells, bench reference excluded
 
-After PD falls, VOUT and the column are within 2 mV of their settled levels after 0.63, 0.48 and 0.62 us at tt, slow and fast (frame bench), against 5 us. In power-down every output sits at a defined level. VOUT and the comparator output are held at VSSA, and every logic output at VSSD, within 0.6 mV against a 10 Mohm pull to the opposite rail at every corner (wake bench). When PD rises, the controller's switched rail peaks 16 to 20 mV above VDDD, at most 1.34 V at fast, under the 1.5 V rating of the thin-oxide devices. These levels come from the sign-off run of commit 3d2cdf0.
+After PD falls, VOUT and the column are within 2 mV of their settled levels after 0.63, 0.48 and 0.63 us at tt, slow and fast (frame bench, sign-off run of commit ec5223c), against 5 us. In power-down every output sits at a defined level. VOUT and the comparator output are held at VSSA, and every logic output at VSSD, within 0.6 mV against a 10 Mohm pull to the opposite rail at every corner (wake bench). When PD rises, the controller's switched rail peaks 16 to 20 mV above VDDD, at most 1.34 V at fast, under the 1.5 V rating of the thin-oxide devices. These levels come from the sign-off run of commit 3d2cdf0.
 
 Figures
 -------
 
-The table lists every figure with the bench that made it. The figures come from the sign-off run of commit 3d2cdf0 in a clean clone, with the column, the sample-and-hold and the comparator extracted and the other blocks as schematics. The specification's limits are in the second column.
+The table lists every figure with the bench that made it. The figures come from the sign-off run of commit 3d2cdf0 in a clean clone, with the column, the sample-and-hold and the comparator extracted and the other blocks as schematics. The frame bench's figures come from the run of commit ec5223c, once that bench had a clock with 0.5 ns edges and a 20 ns step limit. The specification's limits are in the second column.
 
 .. list-table::
    :header-rows: 1
@@ -226,20 +226,20 @@ The table lists every figure with the bench that made it. The figures come from 
      - level_up bench, schematic
    * - Wake-up, PD falling to VOUT and the column within 2 mV
      - at most 5 us
-     - 0.63 / 0.48 / 0.62 us (bias lines within 1 mV after 0.49 / 0.60 / 0.47 us)
-     - frame bench, logic in d_cosim, extracted blocks
+     - 0.63 / 0.48 / 0.63 us (bias lines within 1 mV after 0.49 / 0.60 / 0.48 us)
+     - frame bench, logic in d_cosim, extracted blocks, run of commit ec5223c
    * - Codes against the injected charge, 60% of full scale
      - at most 5% at tt
      - 2.89% at tt (code 133 against 136.9)
-     - frame bench, extracted blocks
+     - frame bench, extracted blocks, run of commit ec5223c
    * - Codes against their held levels
      - at most 2 LSB
-     - 0.43 / 0.88 / 0.06 LSB
-     - frame bench, extracted blocks
+     - 0.41 / 0.96 / 0.06 LSB
+     - frame bench, extracted blocks, run of commit ec5223c
    * - First row against the second
      - at most 2 mV
-     - 0.31 / 0.22 / 0.39 mV
-     - frame bench, extracted blocks
+     - 0.32 / 0.23 / 0.38 mV
+     - frame bench, extracted blocks, run of commit ec5223c
    * - Active power at tt
      - at most 330 uW
      - 86.0 uW (macro 61.7 uW, controller 24.3 uW)

@@ -208,7 +208,7 @@ Whole run over its budget
    A sign-off run with the changes above, on 7 cores beside another designer's runs, cost 198 CPU-minutes in 34 minutes (frame 17.2, 19.9 and 22.9 minutes at tt, slow and fast, wake about 12.5 a corner, level_up 17.7 over its 12 runs, offset 12.2). The power-down bench did not finish within its 30-minute limit there. Each bench was then cut where its time went, at one corner each. The wake bench lets PD fall at 0.3 us instead of 1 us, because its operating point already holds the power-down state, and it still checks the 1.6 us after PD falls. That saved almost nothing (12.2 minutes at tt against 12.3), because the time goes into the controller's cells once its rail is up. The power-down bench uses KLU (6.4 minutes instead of 16.6, 9.49 nA against 9.19 nA before). The level_up bench keeps two of the 16 identical select shifters, one on each clock phase, with the gates of the other 14 as capacitors on pd_hv and pdb_hv, and loads each select line with 60 fF, the extracted line's 37 to 59 fF plus its gates (a run takes 0.4 minutes instead of 1.5, and the worst delay at tt, 3.0 V and 1.08 V moved from 2.29 to 2.20 ns). The frame bench ends at 103.5 us, once row 1's code has settled. A 50 ns maximum step saved 7% of a 10 us slice, but the whole run at tt stopped at 42 us with a timestep too small at the ramp generator's reset switch, so the step stays at 10 ns. A 2 ns clock edge cost 17% more, and trapezoidal integration saved 5% and was not kept. The power bench runs its macro and controller decks side by side, so that the bench takes 14 minutes instead of 21, with the same CPU time. The offset bench's maximum step is 20 ns, as before the code's offset was added to it (10.3 CPU-minutes for 30 samples instead of 16, and 2.24 mV sigma against 2.27 mV). The offset and gain benches then drove their select and samp switches through full two-output shifters, where the macro has one-output shifters. With the macro's shifters the offset row reads 1.64 mV sigma over the same 30 samples instead of 2.24 mV (sign-off run of commit e4bd192), because the single inverter's slower samp edge injects less charge, and conversion_gain at tt is unchanged at 0.970.
 
 Run time still over its aim
-   The clean-clone sign-off runs of commits 7863152 and e4bd192 took 157 and 173 CPU-minutes, against an aim of 160, in 25 and 27 minutes on 8 cores. With the power bench's controller taken from its switching activity, the run of commit 3d2cdf0, which also simulates the drawn sample-and-hold and comparator as extracted, took 165.6 CPU-minutes in 31.3 minutes, and the same benches at commit 4b0001c 178.3 CPU-minutes in 33.5 minutes. The frame bench's fast corner took 22.4, 24.4, 22.5 and 24.4 minutes in those runs, and each wake run 12.6 to 16.3. The frame bench's limit is now 60 minutes and the wake bench's 40, twice their longest runs with some room. The frame bench spends about 36 time points a clock cycle at the clock source's breakpoints, each evaluating some 600 PSP devices. Of the trials against it, a 50 ns maximum step stopped the run, a 2 ns clock edge cost 17% more, a tanh clock and a sine clock squared by kit inverters cost more in rejected steps, and trapezoidal integration saved 5%, far from the 10% or more that the fast corner needs. The wake bench's time goes into the 3,854 devices of the kit-cell controller once its rail is up, and its relative tolerance cannot be relaxed at slow and fast. Both stay listed in ``signoff/pending``.
+   The clean-clone sign-off runs of commits 7863152 and e4bd192 took 157 and 173 CPU-minutes, against an aim of 160, in 25 and 27 minutes on 8 cores. With the power bench's controller taken from its switching activity, the run of commit 3d2cdf0, which also simulates the drawn sample-and-hold and comparator as extracted, took 165.6 CPU-minutes in 31.3 minutes, and the same benches at commit 4b0001c 178.3 CPU-minutes in 33.5 minutes. The frame bench's fast corner took 22.4, 24.4, 22.5 and 24.4 minutes in those runs, and each wake run 12.6 to 16.3. The frame bench's limit is now 60 minutes and the wake bench's 40, twice their longest runs with some room. The frame bench spends about 36 time points a clock cycle at the clock source's breakpoints, each evaluating some 600 PSP devices. Of the trials against it, a 50 ns maximum step stopped the run, a 2 ns clock edge cost 17% more, a tanh clock and a sine clock squared by kit inverters cost more in rejected steps, and trapezoidal integration saved 5%, far from the 10% or more that the fast corner needs. The wake bench's time goes into the 3,854 devices of the kit-cell controller once its rail is up, and its relative tolerance cannot be relaxed at slow and fast. With the frame bench's 20 ns step limit and 0.5 ns clock edges (below), the clean-clone run of commit ec5223c took 160.1 CPU-minutes of user time in 28.0 minutes, and its longest run, the frame bench at slow, 17.8 minutes. The CPU aim stays listed in ``signoff/pending``, because that run is at it rather than inside it, and CI runs on this machine have spread by about 10%.
 
 Wake bench tolerance
    The wake bench at tt took 12.9 minutes with 2,732 accepted and 987 rejected time points. At a relative tolerance of 3e-4 it took 8.7 minutes with 1,954 and 593, and its figures did not move (reset release 0.0857 us after PD falls, rail at release 1.0 of VDDD, the select 1 peak 0.33 V). Trapezoidal integration took 9.3 minutes, and with both changes the run stopped with "timestep too small" on the clock at 0.36 us. In the clean-clone sign-off run of commit 01e8362, 3e-4 stopped with "timestep too small" on CLK at slow (0.411 us) and fast (0.331 us), just after the reset's release, so no figure of the wake bench was measured there. At slow and fast, 2e-4 stopped at the same times, as did 3e-4 with 100 aF on every node or with 100 fF on CLK. The bench is back at 1e-4, which runs through at every corner.
@@ -229,7 +229,7 @@ Frame bench step limit of 20 ns
    With a 20 ns maximum step instead of 10 ns the whole frame bench ran through at every corner, without the stop at the ramp generator's reset switch that a 50 ns limit met. Run beside the 10 ns bench on the same loaded machine, its tt, slow and fast runs took 840, 970 and 1,269 s against 937, 1,052 and 1,301 s (6% less in all, ``signoff sim signoff/fractia.toml frame --corner tt,slow,fast``). No held level moved by more than 0.12 mV and no code changed. The wake-up time reads 10 ns later, because the margin added to the last time step outside each band is now the 20 ns step. The power bench's macro deck took 467 s instead of 505 s with the same limit, and the row's power read 86.02 uW against 86.019 uW. Both keep 20 ns.
 
 Frame bench clock edge of 0.5 ns
-   At fast the frame bench rejected about five steps a clock cycle, at tt under one, because at fast the clock gate switches inside the 1 ns edge, where the step has grown from a tenth of the edge again. Over an 8 us slice with the 20 ns limit, 0.5 ns edges took 10,057, 10,332 and 9,481 Newton iterations at tt, slow and fast against 9,131, 10,183 and 12,962 with 1 ns edges, 0.7 ns edges 9,481, 10,566 and 9,887, and 0.2 ns edges cost more at both tt and fast. Run side by side on the same loaded machine, the whole bench with 0.5 ns edges took 982, 1,034 and 896 s against 890, 1,027 and 1,326 s (10% less in all, and the longest run 22% shorter). The codes did not change, the held levels moved by at most 0.4 mV (at slow, 0.4 mV nearer the 1.11222 V that a relative tolerance of 1e-4 gives for row 0), and the wake-up time by at most 7 ns. The power bench's row power read 86.023 uW. The clock is still a real edge from 50 ohm. The other benches keep 1 ns edges, because their runs are short.
+   At fast the frame bench rejected about five steps a clock cycle, at tt under one. The rejections fall inside the rising 1 ns edge, where at fast the clock gate switches while the step grows again from a tenth of the edge. Over an 8 us slice with the 20 ns limit, 0.5 ns edges took 10,057, 10,332 and 9,481 Newton iterations at tt, slow and fast against 9,131, 10,183 and 12,962 with 1 ns edges, 0.7 ns edges 9,481, 10,566 and 9,887, and 0.2 ns edges cost more than 0.5 ns at both tt and fast. Run side by side on the same loaded machine, the whole bench with 0.5 ns edges took 982, 1,034 and 896 s against 890, 1,027 and 1,326 s (10% less in all, and the longest run 22% shorter). The codes did not change, the held levels moved by at most 0.4 mV (at slow, 0.4 mV nearer the 1.11222 V that a relative tolerance of 1e-4 gives for row 0), and the wake-up time by at most 7 ns. The clock is still a real edge from 50 ohm. The power bench's macro deck, which takes the frame bench's circuit, has the same clock, and its row power read 86.023 uW. The other benches keep 1 ns edges. In the wake bench, 0.5 ns edges changed the Newton iterations by +3%, 0% and -6% at tt, slow and fast, so it keeps 1 ns.
 
 Integration method checked against a tighter reference
    With trapezoidal integration the whole frame bench took 956, 1,017 and 1,019 s at tt, slow and fast, and in an 8 us slice at fast the rejected steps fell from 404 to 40. The codes did not change, but row 0's held level moved by -0.4, +2.3 and +0.4 mV. Runs to 29 us at slow with a relative tolerance of 1e-4 gave that level as 1.11222 V with Gear and with trapezoidal integration alike (8 uV apart), so at 1e-3 Gear reads 1.1 mV high and trapezoidal integration 3.4 mV (0.7 LSB). At 5e-4, trapezoidal integration took 99 s at tt and 96 s at fast over the 8 us slice, against 85 s and 116 s for Gear at 1e-3, which saves nothing. The frame bench keeps Gear at 1e-3.
@@ -241,7 +241,7 @@ Clock gate load in the frame bench
    In the frame bench the clock gate drives only d_cosim's input bridge. With the controller's sg13g2_buf_8 clock buffer behind it and 213 fF for the 77 clock pins (the Liberty pin capacitance), the 8 us slice took 146 s at tt and 162 s at fast instead of 85 s and 116 s. With the buffer's 8.6 fF input alone it took 98 s and 105 s. The bench keeps the bridge alone, and the wake bench, which has the kit-cell controller, simulates the clock gate with its real load.
 
 Wake bench steps
-   At tt the wake bench takes about 148 time points a clock cycle, some 60 of them in the 1.5 ns after each clock edge while the flip-flops and the counter logic switch, at steps of 10 to 30 ps. A 10 ns maximum step instead of 5 ns gave 2,851 accepted points instead of 2,989 and took no less time. With a truncation tolerance of 20 instead of 7, the run stopped with a timestep too small at every corner between PD's fall and the reset's release (0.386 us at tt, 0.411 us at slow, 0.332 us at fast), as did 50 at slow. At tt it stopped as rst_n rose through mid-rail with CLK high, while the internal latch of the first reset synchroniser flip-flop flipped. Trapezoidal integration stopped at 0.411 us at slow and 0.332 us at fast. ngspice named CLK as the node in trouble each time. The bench keeps Gear at 1e-4 and a truncation tolerance of 7.
+   At tt the wake bench takes about 148 time points a clock cycle, some 60 of them in the 1.5 ns after each clock edge while the flip-flops and the counter logic switch, at steps of 10 to 30 ps. A 10 ns maximum step instead of 5 ns gave 2,851 accepted points instead of 2,989 and took no less time. With a truncation tolerance of 20 instead of 7, the run stopped with a timestep too small at every corner, between PD's fall and just after the reset's release (0.386 us at tt, 0.411 us at slow, 0.332 us at fast), as did 50 at slow. At tt it stopped as rst_n rose through mid-rail with CLK high, while the internal latch of the first reset synchroniser flip-flop flipped. Trapezoidal integration stopped at 0.411 us at slow and 0.332 us at fast. ngspice named CLK as the node in trouble each time. The bench keeps Gear at 1e-4 and a truncation tolerance of 7.
 
 Conversion control
 ------------------

@@ -22,7 +22,7 @@ The pixel whose row is selected integrates its photocurrent on its own 25 fF fee
 
 ## Results
 
-The figures below come from the sign-off run of commit 3d2cdf0 in a clean clone (`.ci/run`, which ran `signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/fractia.toml` and `signoff/sample_hold.toml`, all four ending in SIGNOFF PASS). The run of commit 4b0001c gave the same figures. The column, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.652 fF of extracted wiring from x to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
+The figures below come from the sign-off run of commit 3d2cdf0 in a clean clone (`.ci/run`, which ran `signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/fractia.toml` and `signoff/sample_hold.toml`, all four ending in SIGNOFF PASS). The run of commit 4b0001c gave the same figures. The frame bench's rows (wake_up, function_typical, function and first_row) come from the run of commit ec5223c, once that bench had a clock with 0.5 ns edges and a 20 ns step limit, and the worst value of every other row read the same there. The column, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.652 fF of extracted wiring from x to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -31,12 +31,12 @@ The figures below come from the sign-off run of commit 3d2cdf0 in a clean clone 
 | offset, code path referred to VOUT | at most 3 mV sigma | 1.41 mV (30 samples, mean 1.9 mV) | | | offset |
 | noise at 85 C | at most 2.5 mV | 1.16 mV | 1.10 mV | 1.23 mV | noise (.noise estimate with kT/C terms) |
 | noise_stretch at 85 C | at most 1.5 mV | 1.16 mV | 1.10 mV | 1.23 mV | noise |
-| wake_up, PD falling to VOUT and the column within 2 mV | at most 5 us | 0.63 us | 0.48 us | 0.62 us | frame (logic in d_cosim) |
+| wake_up, PD falling to VOUT and the column within 2 mV | at most 5 us | 0.63 us | 0.48 us | 0.63 us | frame (logic in d_cosim) |
 | active_power | at most 330 uW at tt | 86.0 uW | | | power (command) |
 | powerdown_current | at most 500 nA at fast | | | 9.4 nA (5.0 nA VDDA, 4.4 nA VDDD) | powerdown (controller as kit cells) |
 | function_typical | at most 5% at tt | 2.89% | | | frame |
-| function | at most 2 LSB | 0.43 LSB | 0.88 LSB | 0.06 LSB | frame |
-| first_row | at most 2 mV | 0.31 mV | 0.22 mV | 0.39 mV | frame |
+| function | at most 2 LSB | 0.41 LSB | 0.96 LSB | 0.06 LSB | frame |
+| first_row | at most 2 mV | 0.32 mV | 0.23 mV | 0.38 mV | frame |
 | ctia_stability, worst of four states | at least 60 deg | 85.7 | 85.6 | 86.0 | ctia_loop (extracted column, schematic selected pixel) |
 | sh_stability | at least 60 deg | 88.7 | 89.4 | 87.6 | sh_loop |
 | model_gain | at most 5% | 0.36% | 0.34% | 0.37% | model (command) |
@@ -83,19 +83,21 @@ Note these limits of the current design:
 
 ## Run time
 
-Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the sign-off run of commit 4b0001c in a clean clone on 8 cores, taken from the times of each run's files in `build/signoff/fractia/spec`, because `report.json` gives only the whole check's time. With the flow's 2 threads beside 8 ngspice runs the cores are oversubscribed for part of the run, so these elapsed times are somewhat above CPU time. `.ci/run` took 2,013 s (33.5 minutes) and 178.3 CPU-minutes in all (user time of the whole run, builds and pytest included). The run of commit 3d2cdf0 before it, with the same benches, took 1,880 s and 165.6 CPU-minutes, with the frame bench's fast corner at 22.5 minutes. Both are over the aims of 160 CPU-minutes, 30 minutes and 20 minutes for any one run. `signoff/pending` lists the miss, and the design notes (section Run time) the attempts. Every bench's `minutes` is at least twice its longest run here.
+Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the sign-off run of commit ec5223c in a clean clone on 8 cores, taken from the times of each run's files in `build/signoff/fractia/spec` and `build/signoff/fractia/faults`, because `report.json` gives only the whole check's time. With the flow's 2 threads beside 8 ngspice runs the cores are oversubscribed for part of the run, so these elapsed times are somewhat above CPU time. `.ci/run` took 1,678 s (28.0 minutes) and 160.1 CPU-minutes of user time (161.4 with system time), builds and pytest included. The longest run took 17.8 minutes. The run is inside the aims of 30 minutes and of 20 minutes for any one run, but its CPU time is at the aim of 160 minutes rather than inside it. The run of commit cacbf36, with 1 ns clock edges and a 10 ns step limit in the frame bench, took 158.4 CPU-minutes in 28.8 minutes with the frame bench's fast corner at 21.2 minutes, and earlier runs took 165.6 to 178.4 CPU-minutes. `signoff/pending` lists the miss, and the design notes (section Run time) the attempts. Every bench's `minutes` is at least twice its longest run here.
 
 | Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
-| frame | 3 | 60.3 | 24.4 (fast) |
-| wake | 3 | 48.3 | 16.3 (slow) |
-| offset | 30 | 14.3 | 0.5 |
-| power | 1 | 9.3 | 9.3 |
-| flow | 1 | 7.3 (two threads) | 7.3 |
-| model, gain, powerdown, sh_loop, level_up | 3, 3, 1, 3, 12 | 5.9, 5.6, 5.5, 5.4, 4.8 | 2.0, 1.9, 5.5, 2.5, 0.5 |
-| power_switch, ctia_loop, comparator, noise, linearity, bias_wake, logic benches | 1 to 3 each | under 3 each | |
+| frame | 3 | 51.2 | 17.8 (slow) |
+| wake | 3 | 36.5 | 12.3 (slow) |
+| offset | 30 | 12.4 | 0.5 |
+| power | 1 | 11.0 | 11.0 |
+| flow | 1 | 8.7 (two threads) | 8.7 |
+| model, level_up, powerdown, sh_loop, gain | 3, 12, 1, 3, 3 | 6.6, 6.4, 5.9, 5.5, 4.9 | 2.3, 0.7, 5.9, 2.7, 1.8 |
+| power_switch | 3 | 4.4 | 1.5 |
+| ctia_loop, comparator, noise, linearity, bias_wake, logic benches | 1 to 3 each | 1.0 or less each | |
+| fault runs (model, ctia_loop and logic with a patch applied) | 7 | 4.4 | 1.2 |
 | column, sample_hold, comparator (DRC, LVS, extraction, each block's own row) | | under 0.5 each | |
-| whole `.ci/run` (CPU) | | 178.3 | |
+| whole `.ci/run` (CPU, user time) | | 160.1 | |
 
 ## Running it
 
