@@ -208,7 +208,7 @@ Whole run over its budget
    A sign-off run with the changes above, on 7 cores beside another designer's runs, cost 198 CPU-minutes in 34 minutes (frame 17.2, 19.9 and 22.9 minutes at tt, slow and fast, wake about 12.5 a corner, level_up 17.7 over its 12 runs, offset 12.2). The power-down bench did not finish within its 30-minute limit there. Each bench was then cut where its time went, at one corner each. The wake bench lets PD fall at 0.3 us instead of 1 us, because its operating point already holds the power-down state, and it still checks the 1.6 us after PD falls. That saved almost nothing (12.2 minutes at tt against 12.3), because the time goes into the controller's cells once its rail is up. The power-down bench uses KLU (6.4 minutes instead of 16.6, 9.49 nA against 9.19 nA before). The level_up bench keeps two of the 16 identical select shifters, one on each clock phase, with the gates of the other 14 as capacitors on pd_hv and pdb_hv, and loads each select line with 60 fF, the extracted line's 37 to 59 fF plus its gates (a run takes 0.4 minutes instead of 1.5, and the worst delay at tt, 3.0 V and 1.08 V moved from 2.29 to 2.20 ns). The frame bench ends at 103.5 us, once row 1's code has settled. A 50 ns maximum step saved 7% of a 10 us slice, but the whole run at tt stopped at 42 us with a timestep too small at the ramp generator's reset switch, so the step stays at 10 ns. A 2 ns clock edge cost 17% more, and trapezoidal integration saved 5% and was not kept. The power bench runs its macro and controller decks side by side, so that the bench takes 14 minutes instead of 21, with the same CPU time. The offset bench's maximum step is 20 ns, as before the code's offset was added to it (10.3 CPU-minutes for 30 samples instead of 16, and 2.24 mV sigma against 2.27 mV). The offset and gain benches then drove their select and samp switches through full two-output shifters, where the macro has one-output shifters. With the macro's shifters the offset row reads 1.64 mV sigma over the same 30 samples instead of 2.24 mV (sign-off run of commit e4bd192), because the single inverter's slower samp edge injects less charge, and conversion_gain at tt is unchanged at 0.970.
 
 Run time still over its aim
-   The clean-clone sign-off runs of commits 7863152 and e4bd192 took 157 and 173 CPU-minutes, against an aim of 160, in 25 and 27 minutes on 8 cores. With the power bench's controller taken from its switching activity, the run of commit 3d2cdf0, which also simulates the drawn sample-and-hold and comparator as extracted, took 165.6 CPU-minutes in 31.3 minutes, and the same benches at commit 4b0001c 178.3 CPU-minutes in 33.5 minutes. The frame bench's fast corner took 22.4, 24.4, 22.5 and 24.4 minutes in those runs, and each wake run 12.6 to 16.3. The frame bench's limit is now 60 minutes and the wake bench's 40, twice their longest runs with some room. The frame bench spends about 36 time points a clock cycle at the clock source's breakpoints, each evaluating some 600 PSP devices. Of the trials against it, a 50 ns maximum step stopped the run, a 2 ns clock edge cost 17% more, a tanh clock and a sine clock squared by kit inverters cost more in rejected steps, and trapezoidal integration saved 5%, far from the 10% or more that the fast corner needs. The wake bench's time goes into the 3,854 devices of the kit-cell controller once its rail is up, and its relative tolerance cannot be relaxed at slow and fast. With the frame bench's 20 ns step limit and 0.5 ns clock edges (below), the clean-clone run of commit ec5223c took 160.1 CPU-minutes of user time in 28.0 minutes, and its longest run, the frame bench at slow, 17.8 minutes. The run of commit 1e0b3db, with the same benches, took 171.9 CPU-minutes in 31.9 minutes, with 18.3 minutes for its longest run, because the same wake decks took 45.7 minutes in all instead of 36.5. The CPU aim stays listed in ``signoff/pending``, because that run is at it rather than inside it, and CI runs on this machine have spread by about 10%.
+   The clean-clone sign-off runs of commits 7863152 and e4bd192 took 157 and 173 CPU-minutes, against an aim of 160, in 25 and 27 minutes on 8 cores. With the power bench's controller taken from its switching activity, the run of commit 3d2cdf0, which also simulates the drawn sample-and-hold and comparator as extracted, took 165.6 CPU-minutes in 31.3 minutes, and the same benches at commit 4b0001c 178.3 CPU-minutes in 33.5 minutes. The frame bench's fast corner took 22.4, 24.4, 22.5 and 24.4 minutes in those runs, and each wake run 12.6 to 16.3. The frame bench's limit is now 60 minutes and the wake bench's 40, twice their longest runs with some room. The frame bench spends about 36 time points a clock cycle at the clock source's breakpoints, each evaluating some 600 PSP devices. Of the trials against it, a 50 ns maximum step stopped the run, a 2 ns clock edge cost 17% more, a tanh clock and a sine clock squared by kit inverters cost more in rejected steps, and trapezoidal integration saved 5% in a slice at tt (a whole run, below, was faster at fast but less accurate). The wake bench's time goes into the 3,854 devices of the kit-cell controller once its rail is up, and its relative tolerance cannot be relaxed at slow and fast. With the frame bench's 20 ns step limit and 0.5 ns clock edges (below), the clean-clone run of commit ec5223c took 160.1 CPU-minutes of user time in 28.0 minutes, and its longest run, the frame bench at slow, 17.8 minutes. The run of commit 1e0b3db, with the same benches, took 171.9 CPU-minutes in 31.9 minutes, with 18.3 minutes for its longest run, because the same wake decks took 45.7 minutes in all instead of 36.5, and the run of commit 82b8a25 165.3 CPU-minutes in 30.3 minutes, with 17.5 minutes for its longest run. Builds and pytest take about 0.5 of those CPU-minutes. The CPU and 30-minute aims stay listed in ``signoff/pending``, because only the first of those three runs met them, and CI runs on this machine have spread by about 10%.
 
 Wake bench tolerance
    The wake bench at tt took 12.9 minutes with 2,732 accepted and 987 rejected time points. At a relative tolerance of 3e-4 it took 8.7 minutes with 1,954 and 593, and its figures did not move (reset release 0.0857 us after PD falls, rail at release 1.0 of VDDD, the select 1 peak 0.33 V). Trapezoidal integration took 9.3 minutes, and with both changes the run stopped with "timestep too small" on the clock at 0.36 us. In the clean-clone sign-off run of commit 01e8362, 3e-4 stopped with "timestep too small" on CLK at slow (0.411 us) and fast (0.331 us), just after the reset's release, so no figure of the wake bench was measured there. At slow and fast, 2e-4 stopped at the same times, as did 3e-4 with 100 aF on every node or with 100 fF on CLK. The bench is back at 1e-4, which runs through at every corner.

@@ -83,7 +83,7 @@ Note these limits of the current design:
 
 ## Run time
 
-Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the sign-off run of commit ec5223c in a clean clone on 8 cores, taken from the times of each run's files in `build/signoff/fractia/spec` and `build/signoff/fractia/faults`, because `report.json` gives only the whole check's time. With the flow's 2 threads beside 8 ngspice runs the cores are oversubscribed for part of the run, so these elapsed times are somewhat above CPU time. `.ci/run` took 1,678 s (28.0 minutes) and 160.1 CPU-minutes of user time (161.4 with system time), builds and pytest included. The longest run took 17.8 minutes. The run is inside the aims of 30 minutes and of 20 minutes for any one run, but its CPU time is at the aim of 160 minutes rather than inside it. The next run, of commit 1e0b3db with the same benches, took 1,916 s (31.9 minutes) and 171.9 CPU-minutes, because the same wake decks took 45.7 minutes in all instead of 36.5. Its longest run took 18.3 minutes. The run of commit cacbf36, with 1 ns clock edges and a 10 ns step limit in the frame bench, took 158.4 CPU-minutes in 28.8 minutes with the frame bench's fast corner at 21.2 minutes, and earlier runs took 165.6 to 178.4 CPU-minutes. `signoff/pending` lists the miss, and the design notes (section Run time) the attempts. Every bench's `minutes` is at least twice its longest run here.
+Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the sign-off run of commit ec5223c in a clean clone on 8 cores, taken from the times of each run's files in `build/signoff/fractia/spec` and `build/signoff/fractia/faults`, because `report.json` gives only the whole check's time. With the flow's 2 threads beside 8 ngspice runs the cores are oversubscribed for part of the run, so these elapsed times are somewhat above CPU time. `.ci/run` took 1,678 s (28.0 minutes) and 160.1 CPU-minutes of user time (161.4 with system time), builds and pytest included. The longest run took 17.8 minutes. The run is inside the aims of 30 minutes and of 20 minutes for any one run, but its CPU time is at the aim of 160 minutes rather than inside it. The next run, of commit 1e0b3db with the same benches, took 1,916 s (31.9 minutes) and 171.9 CPU-minutes, because the same wake decks took 45.7 minutes in all instead of 36.5. Its longest run took 18.3 minutes. The run of commit 82b8a25 took 1,817 s (30.3 minutes) and 165.3 CPU-minutes, with 17.5 minutes for its longest run. Builds and pytest take about 0.5 of those CPU-minutes. The run of commit cacbf36, with 1 ns clock edges and a 10 ns step limit in the frame bench, took 158.4 CPU-minutes in 28.8 minutes with the frame bench's fast corner at 21.2 minutes, and earlier runs took 165.6 to 178.4 CPU-minutes. `signoff/pending` lists the miss, and the design notes (section Run time) the attempts. Every bench's `minutes` is at least twice its longest run here.
 
 | Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
