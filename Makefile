@@ -6,7 +6,7 @@ CELLS    = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL      = rtl/fractia_ctrl.sv rtl/fractia_cosim.v
 export TMPDIR ?= /tmp
 
-.PHONY: all deps cosim ctrl layout power-record records crossings test check logic-bench logic-gates logic-reset flow frame signoff clean
+.PHONY: all deps cosim ctrl layout power-record records crossings stress test check logic-bench logic-gates logic-reset flow frame signoff clean
 
 OUT ?= build/logic
 
@@ -103,6 +103,27 @@ crossings: all
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(or $(CORES),4) \
 	    --out build/crossings > build/crossings.log 2>&1
 	$(PYTHON) -m fractia.crossings build/crossings.log doc/records/crossings.md
+
+# Tabulate every device's largest voltages at fast, in power-down, at wake-up and in operation, outside CI
+# The frame bench covers wake-up and two rows with the logic in d_cosim, and the powerdown bench
+# the controller as kit cells with PD high.
+STRESS = build/stress
+stress: all
+	rm -rf $(STRESS)
+	signoff sim signoff/fractia.toml frame --corner fast --out $(STRESS)/frame
+	signoff sim signoff/fractia.toml powerdown --corner fast --out $(STRESS)/powerdown
+	$(PYTHON) -m fractia.stress deck $(STRESS)/frame/spec/frame/fast/run.sp $(STRESS)/frame/spec/frame/fast/stress.sp \
+	    --window pd:0:1u --window wake:1u:6u --window run:6u:103.5u
+	$(PYTHON) -m fractia.stress deck $(STRESS)/powerdown/spec/powerdown/fast/run.sp \
+	    $(STRESS)/powerdown/spec/powerdown/fast/stress.sp --window pd:0:1
+	for bench in frame powerdown; do \
+	    (cd $(STRESS)/$$bench/spec/$$bench/fast && SPICE_USERINIT_DIR=$(abspath $(STRESS))/$$bench/spice \
+	        ngspice -b stress.sp > stress.log 2>&1) & \
+	done; wait
+	$(PYTHON) -m fractia.stress report $(STRESS)/frame/spec/frame/fast/stress.log \
+	    --window pd --window wake --window run > $(STRESS)/frame.md
+	$(PYTHON) -m fractia.stress report $(STRESS)/powerdown/spec/powerdown/fast/stress.log \
+	    --window pd > $(STRESS)/powerdown.md
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt

@@ -105,6 +105,9 @@ Delay of the extracted comparator
 First DRC of the comparator
    The first sign-off DRC found three faults (``signoff run signoff/comparator.toml --only drc,lvs``). A stub from Xdt's gate contact to the o2 track was 0.2 um wide between a 0.26 um contact pad and a 0.29 um via pad 0.165 um apart, which left two Metal1 notches (M1.b). Two stubs that met one track 0.28 um apart gave overlapping Via1 cuts (V1.a). The tail track in the lowest channel ended at its only via, 0.08 um2 of Metal2 (M2.d). Stubs shorter than 0.6 um now take the via pad's width, a stub within 0.5 um of a via on the same track joins it on Metal1 instead of placing a second cut, and every track is at least 0.8 um long.
 
+Comparator crossing near V0
+   The comparator rows crossed at 0.55 V and 1.75 V, while every dark code crosses near V0, where the ramp starts at 0.5 V (0.475 V in the offset bench) and the input pair has its least drain-source margin. Both comparator benches now cross at 0.505 V as well, with the ramp starting 50 mV below. On the extracted comparator the trip reads 1.79, 2.27 and 0.75 mV at tt, slow and fast at 0.505 V, against 1.83, 2.28 and 1.17 mV at 0.55 V, and the delay 35.8, 45.3 and 15.2 ns against 36.6, 45.5 and 23.6 ns (``signoff sim signoff/comparator.toml comparator_trip --corner tt,slow,fast -j 2`` and ``signoff sim signoff/fractia.toml comparator --corner tt,slow,fast -j 2``). Only the fast corner moves, by 0.42 mV (0.08 LSB) toward an earlier trip, where the pair's drains sit at the diode loads' Vgs and the pair leaves saturation at the lowest ramp. The input stage is not changed for it. Both rows hold with margin at 0.505 V, and a lower diode Vgs would need wider loads in the drawn common-centroid rows, which would move the offset and the slow delay that the other rows hold.
+
 Dark level above V0
    The held dark level sat 8 to 16 mV above V0, because both resets lasted 10 cycles and the second ended two cycles before the track switch opened, while the column was still settling from the reset's release. Both resets now last 6 cycles, so the column settles for 6 cycles (0.6 us) before the track switch opens. The first release comes 4 cycles earlier, so the net integration stays at 198 cycles, and the light of the last 6 cycles is subtracted by the reference sample as before. The gain bench converts a dark row after two lit rows and prints its held level less the ramp's rest level. With the schematic sample-and-hold and the samp dummy at 0.8 um the gain bench (``signoff sim signoff/fractia.toml gain --corner tt,slow,fast``) read -1.25, 1.62 and -6.77 mV at tt, slow and fast, and with the dummy at 0.7 um 0.96, 3.09 and -0.72 mV. So the timing removed the settling error, and the dummy centres what is left.
 
@@ -131,6 +134,9 @@ Always-on leakage
 
 Netlist measures in the level shifter bench
    Netlist .meas results are not available as vectors once tran runs inside .control, so every figure failed. The measures moved into the control section.
+
+Missing reference read as a dark image
+   With IBIAS open every code read 0, as a black image does, VOUT floated (it crept by 235 mV in a conversion) and the column sat up to 0.63 V below VSSA. A reference check (``design/bias_check.spice``) now compares two unit sinks on vbn with a pull-up of eight series 0.3/10 um pMOS that needs no bias (0.36 to 0.41 uA over the corners). With the reference present the flag sits at 17 to 30 mV. Without it the flag rises to VDDA, a NOR with PD holds the sample-and-hold and the comparator in their power-down state, and a small nMOS clamps the column to VSSA. VOUT then sits at VSSA and the comparator never turns, so every row reads 255, where a dark row reads 0 or 1. The no_reference bench runs one row of the chain with the pin open and holds VOUT and the column within 5 and 8 uV of VSSA and the comparator's logic output at 6 uV or less at every corner (``signoff sim signoff/fractia.toml no_reference --corner tt,slow,fast``, extracted column, sample-and-hold and comparator). The check costs about 1.3 uW at tt and nothing in power-down, where its pull-up is off and its flag is held low. The powerdown bench reads 9.64 nA at fast (5.26 nA from VDDA) against 9.4 nA before it, and the frame bench at tt gives wake_up 0.43 us, function_typical 2.89%, function 0.42 LSB and first_row 0.28 mV (``signoff sim signoff/fractia.toml frame --corner tt``). A first cut used one 0.3/200 um pMOS, beyond the model's 10 um channel-length range, and was replaced by the series stack.
 
 Whole macro
 -----------

@@ -1,0 +1,38 @@
+* Reference check
+
+.subckt bias_check vbn pd col pd_chain vdda vssa
+
+* missing-reference detector
+* Two unit sinks on vbn against a pull-up that needs no bias. With the
+* reference present the sinks are about five times stronger, so missing sits
+* near VSSA. With IBIAS open vbn falls to VSSA and missing rises to VDDA. The
+* pull-up is eight series pMOS at the model's longest channel, which give
+* 0.36 to 0.41 uA over the corners and trip the flag below about 0.2 uA of
+* reference.
+XNdet1 missing vbn vssa vssa sg13_hv_nmos w=1u l=4u         $ bias unit sink
+XNdet2 missing vbn vssa vssa sg13_hv_nmos w=1u l=4u         $ bias unit sink, 1.8 uA in all at the weakest reference
+XPpull1 pull1 pd vdda vdda sg13_hv_pmos w=0.3u l=10u        $ narrowest, longest valid device, off in power-down
+XPpull2 pull2 pd pull1 vdda sg13_hv_pmos w=0.3u l=10u       $ series unit
+XPpull3 pull3 pd pull2 vdda sg13_hv_pmos w=0.3u l=10u       $ series unit
+XPpull4 pull4 pd pull3 vdda sg13_hv_pmos w=0.3u l=10u       $ series unit
+XPpull5 pull5 pd pull4 vdda sg13_hv_pmos w=0.3u l=10u       $ series unit
+XPpull6 pull6 pd pull5 vdda sg13_hv_pmos w=0.3u l=10u       $ series unit
+XPpull7 pull7 pd pull6 vdda sg13_hv_pmos w=0.3u l=10u       $ series unit
+XPpull8 missing pd pull7 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit
+XNpdm missing pd vssa vssa sg13_hv_nmos w=0.3u l=0.45u      $ holds the flag low in power-down, where vbn is clamped too
+
+* chain power-down, pd or missing
+XPn1 nm pd vdda vdda sg13_hv_pmos w=1u l=0.45u              $ NOR, light load on pd
+XPn2 pd_chainb missing nm vdda sg13_hv_pmos w=1u l=0.45u    $ NOR, on the weak flag
+XNn1 pd_chainb pd vssa vssa sg13_hv_nmos w=0.5u l=0.45u     $ NOR
+XNn2 pd_chainb missing vssa vssa sg13_hv_nmos w=0.5u l=0.45u $ NOR
+XPinv pd_chain pd_chainb vdda vdda sg13_hv_pmos w=2u l=0.45u  $ drives the clamps of the sample-and-hold and comparator
+XNinv pd_chain pd_chainb vssa vssa sg13_hv_nmos w=1u l=0.45u  $ half the pMOS
+
+* column clamp
+* Without the reference no load holds the column, and the row controls'
+* steps pushed it up to 0.63 V below VSSA. A long device keeps its leakage
+* off the column in normal operation.
+XNcol col missing vssa vssa sg13_hv_nmos w=0.5u l=1u        $ small junction on col
+
+.ends bias_check
