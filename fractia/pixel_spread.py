@@ -1,0 +1,106 @@
+# Conversion gain spread over the column's pixels
+
+import statistics
+import sys
+
+from fractia import gain
+from fractia.gain import MeasurementError, capacitors, run_paths, subcircuits
+
+ROWS = 16
+STEP_FIGURES = tuple(f"col_{end}_{row}" for row in range(ROWS) for end in ("start", "end"))
+FIGURES = STEP_FIGURES + ("photo_a", "window_s", "cap_carea")
+FEEDBACK_NET = "xpix{row}_xcore_x"
+INPUT_NET = "pix{row}"
+COLUMN_NET = "col"
+
+
+def read_figures(path):
+    return gain.read_figures(path, FIGURES)
+
+
+def has_mim(lines):
+    return any("cap_cmim" in line.split() for line in lines)
+
+
+def pixel_feedback(path, area_f_per_um2, rows=ROWS):
+    # Cfb of each row: every MIM and wiring capacitor from its x or pix to col
+    bodies = subcircuits(path)
+    if "column" not in bodies:
+        raise MeasurementError(f"{path} holds no column subcircuit")
+    column = bodies["column"]
+
+    # A schematic keeps Cfb inside pixel_core, the same for every row, and has no wiring.
+    if not has_mim(column) and "pixel_core" in bodies:
+        mim, wiring = capacitors(bodies["pixel_core"], "x", COLUMN_NET, area_f_per_um2)
+        if len(mim) != 1:
+            raise MeasurementError(f"found {len(mim)} cap_cmim from x to col in pixel_core, expected one")
+        return [mim[0] + wiring] * rows
+
+    feedback = []
+    for row in range(rows):
+        mim, wiring = capacitors(column, FEEDBACK_NET.format(row=row), COLUMN_NET, area_f_per_um2)
+        input_mim, input_wiring = capacitors(column, INPUT_NET.format(row=row), COLUMN_NET, area_f_per_um2)
+        if len(mim) != 1 or input_mim:
+            raise MeasurementError(f"found {len(mim) + len(input_mim)} cap_cmim from x or pix of row {row} to col, "
+                                   "expected one from x")
+        if wiring < 0 or input_wiring < 0:
+            raise MeasurementError(f"the wiring capacitance from row {row} to col is negative")
+        feedback.append(mim[0] + wiring + input_wiring)
+    return feedback
+
+
+def gain_ratios(figures, feedback):
+    # dV(col)/dQ of each row against its own 1/Cfb
+    charge = figures["photo_a"] * figures["window_s"]
+    if charge <= 0:
+        raise MeasurementError("the integrated charge is not positive")
+    ratios = []
+    for row, cfb in enumerate(feedback):
+        step = figures[f"col_end_{row}"] - figures[f"col_start_{row}"]
+        ratios.append(step / charge * cfb)
+    return ratios
+
+
+def spread(ratios):
+    # largest less smallest over the mean, with the rows that set it
+    mean = statistics.fmean(ratios)
+    if mean <= 0:
+        raise MeasurementError("the mean gain ratio is not positive")
+    highest = max(range(len(ratios)), key=lambda row: ratios[row])
+    lowest = min(range(len(ratios)), key=lambda row: ratios[row])
+    return (ratios[highest] - ratios[lowest]) / mean, highest, lowest
+
+
+def sigma(ratios):
+    return statistics.stdev(ratios) / statistics.fmean(ratios)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    paths = run_paths(argv, "pixel_spread")
+    if paths is None:
+        return 2
+    log_path, netlist_path = paths
+
+    print(f"pixel_spread: reading {log_path} and {netlist_path}", file=sys.stderr)
+    try:
+        figures = read_figures(log_path)
+        feedback = pixel_feedback(netlist_path, figures["cap_carea"])
+        ratios = gain_ratios(figures, feedback)
+        width, highest, lowest = spread(ratios)
+    except MeasurementError as error:
+        print(f"pixel_spread: {error}", file=sys.stderr)
+        return 1
+
+    for row, (cfb, ratio) in enumerate(zip(feedback, ratios)):
+        print(f"cfb_ff_{row} = {cfb * 1e15:.6g}")
+        print(f"cg_ratio_{row} = {ratio:.7g}")
+    print(f"highest_row = {highest}")
+    print(f"lowest_row = {lowest}")
+    print(f"spread_pct = {width * 100:.4g}")
+    print(f"sigma_pct = {sigma(ratios) * 100:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
