@@ -3,7 +3,7 @@
 
 import pya
 
-from kit import Kit, label, place, rectangle, write
+from kit import Kit, block_fill, label, place, rectangle, write
 
 OUTPUT = "build/column.gds"
 ROWS = 16
@@ -174,11 +174,11 @@ def draw_pixel(kit):
     place(pixel, kit.via("Metal1", "Metal2"), x_join, JOIN_Y)
     rectangle(pixel, METAL2, x_join - 0.145, JOIN_Y - 0.1, TOP_STACK_X + 0.145, JOIN_Y + 0.1)
     rectangle(pixel, METAL2, TOP_STACK_X - 0.145, JOIN_Y - 0.1, TOP_STACK_X + 0.145, TOP_STACK_Y)
-    draw_plates(kit, pixel, True)
+    draw_plates(kit, pixel)
     return pixel, pix
 
 
-def draw_plates(kit, cell, device):
+def draw_plates(kit, cell):
     # Take the top plate down at its right edge, level with the plate. A tab below the plate would reach past the
     # shield toward the next pixel's plate.
     stack(kit, cell, "Metal2", "TopMetal1", TOP_STACK_X, TOP_STACK_Y)
@@ -197,22 +197,21 @@ def draw_plates(kit, cell, device):
     for x in (MIM_X + 0.5, MIM_X + MIM_SIZE / 2, MIM_X + MIM_SIZE - 0.5):
         rectangle(cell, TOP_VIA1, x - 0.21, SHIELD_Y - 0.21, x + 0.21, SHIELD_Y + 0.21)
 
-    if device:
-        place(cell, kit.pcell("cmim", w=f"{MIM_SIZE}u", l=f"{MIM_SIZE}u"), MIM_X, MIM_Y)
-    else:
-        # Draw the dummy as bare plates with no MIM layer, so that it is no device.
-        rectangle(cell, METAL5, MIM_X - 0.6, MIM_Y - 0.6, MIM_X + MIM_SIZE + 0.6, MIM_Y + MIM_SIZE + 0.6)
-        rectangle(cell, TOP_METAL1, MIM_X + 0.11, MIM_Y + 0.11, MIM_X + MIM_SIZE - 0.11, MIM_Y + MIM_SIZE - 0.11)
+    place(cell, kit.pcell("cmim", w=f"{MIM_SIZE}u", l=f"{MIM_SIZE}u"), MIM_X, MIM_Y)
+
+    # Block the kit's fill over one pitch around the plate. The blocks of neighbouring rows abut, so no fill tile
+    # lands over or under any Cfb, and every Cfb sees the same metal.
+    centre_y = MIM_Y + MIM_SIZE / 2
+    block_fill(cell, MIM_X - 1.0, centre_y - PITCH / 2, SHIELD_RIGHT, centre_y + PITCH / 2)
 
 
 def draw_dummy(kit):
-    # Put both dummy plates on col with one TopVia1. The dummies give the end pixels the same neighbouring bottom
-    # plates and col shields as the inner pixels, so that every Cfb carries the same wiring.
+    # Tie both plates of the dummy MIM to col, through the top plate's stack and a Metal5 bridge to the bottom plate.
+    # The dummies give the end pixels the same neighbouring plates and col shields as the inner pixels, so that
+    # every Cfb carries the same wiring.
     dummy = kit.layout.create_cell("dummy")
-    draw_plates(kit, dummy, False)
-    centre_x = MIM_X + MIM_SIZE / 2
-    centre_y = MIM_Y + MIM_SIZE / 2
-    rectangle(dummy, TOP_VIA1, centre_x - 0.21, centre_y - 0.21, centre_x + 0.21, centre_y + 0.21)
+    draw_plates(kit, dummy)
+    rectangle(dummy, METAL5, MIM_X + MIM_SIZE, TOP_STACK_Y - 0.2, TOP_STACK_X + 0.2, TOP_STACK_Y + 0.2)
     return dummy
 
 

@@ -10,6 +10,11 @@ sys.path.insert(0, os.path.join(KIT, "python", "pycell4klayout-api", "source", "
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
+# Block fill with Activ.nofill, GatPoly.nofill and NoMetFiller, which the kit's metal and TopMetal fill scripts both
+# honour. Magic reads each metal's own nofill datatype as an obstruction on that metal's plane, and the extraction
+# then loses the sidewall and fringe capacitance beside it.
+NO_FILL = [(1, 23), (5, 23), (160, 0)]
+
 
 def rectangle(cell, layer, left, bottom, right, top):
     cell.shapes(cell.layout().layer(*layer)).insert(pya.DBox(left, bottom, right, top))
@@ -17,6 +22,11 @@ def rectangle(cell, layer, left, bottom, right, top):
 
 def label(cell, layer, text, x, y):
     cell.shapes(cell.layout().layer(*layer)).insert(pya.DText(text, x, y))
+
+
+def block_fill(cell, left, bottom, right, top):
+    for layer in NO_FILL:
+        rectangle(cell, layer, left, bottom, right, top)
 
 
 def place(parent, child, x, y):

@@ -3,7 +3,7 @@
 
 import pya
 
-from kit import Kit, label, place, rectangle, write
+from kit import Kit, block_fill, label, place, rectangle, write
 
 OUTPUT = "build/sample_hold.gds"
 
@@ -261,6 +261,9 @@ def draw_array(kit, top, tracks, left, bottom):
     rectangle(top, METAL5, outer_left, outer_top - width, outer_right, outer_top)
     rectangle(top, METAL5, outer_left, outer_bottom, outer_left + width, outer_top)
     rectangle(top, METAL5, outer_right - width, outer_bottom, outer_right, outer_top)
+
+    # block the kit's fill over the whole array and its ring
+    block_fill(top, outer_left, outer_bottom, outer_right, outer_top)
 
     # g: TopMetal1 bridges between the top plates, along each row and across the two rows
     centres = {key: unit_origin(*key, left, bottom) for key in PATTERN}
