@@ -49,30 +49,26 @@ def pixel_feedback(path, area_f_per_um2, rows=ROWS):
     return feedback
 
 
-def gain_ratios(figures, feedback):
-    # dV(col)/dQ of each row against its own 1/Cfb
+def conversion_gains(figures):
+    # column step per charge of each row, in V/C
     charge = figures["photo_a"] * figures["window_s"]
     if charge <= 0:
         raise MeasurementError("the integrated charge is not positive")
-    ratios = []
-    for row, cfb in enumerate(feedback):
-        step = figures[f"col_end_{row}"] - figures[f"col_start_{row}"]
-        ratios.append(step / charge * cfb)
-    return ratios
+    return [(figures[f"col_end_{row}"] - figures[f"col_start_{row}"]) / charge for row in range(ROWS)]
 
 
-def spread(ratios):
+def spread(gains):
     # largest less smallest over the mean, with the rows that set it
-    mean = statistics.fmean(ratios)
+    mean = statistics.fmean(gains)
     if mean <= 0:
-        raise MeasurementError("the mean gain ratio is not positive")
-    highest = max(range(len(ratios)), key=lambda row: ratios[row])
-    lowest = min(range(len(ratios)), key=lambda row: ratios[row])
-    return (ratios[highest] - ratios[lowest]) / mean, highest, lowest
+        raise MeasurementError("the mean conversion gain is not positive")
+    highest = max(range(len(gains)), key=lambda row: gains[row])
+    lowest = min(range(len(gains)), key=lambda row: gains[row])
+    return (gains[highest] - gains[lowest]) / mean, highest, lowest
 
 
-def sigma(ratios):
-    return statistics.stdev(ratios) / statistics.fmean(ratios)
+def sigma(gains):
+    return statistics.stdev(gains) / statistics.fmean(gains)
 
 
 def main(argv=None):
@@ -86,19 +82,21 @@ def main(argv=None):
     try:
         figures = read_figures(log_path)
         feedback = pixel_feedback(netlist_path, figures["cap_carea"])
-        ratios = gain_ratios(figures, feedback)
-        width, highest, lowest = spread(ratios)
+        gains = conversion_gains(figures)
+        width, highest, lowest = spread(gains)
     except MeasurementError as error:
         print(f"pixel_spread: {error}", file=sys.stderr)
         return 1
 
-    for row, (cfb, ratio) in enumerate(zip(feedback, ratios)):
+    # Print each row's gain against its own 1/Cfb, and judge the spread of the gains themselves, because a
+    # capacitor that Cfb counts still changes that pixel's gain.
+    for row, (cfb, gain_v_per_c) in enumerate(zip(feedback, gains)):
         print(f"cfb_ff_{row} = {cfb * 1e15:.6g}")
-        print(f"cg_ratio_{row} = {ratio:.7g}")
+        print(f"cg_ratio_{row} = {gain_v_per_c * cfb:.7g}")
     print(f"highest_row = {highest}")
     print(f"lowest_row = {lowest}")
     print(f"spread_pct = {width * 100:.4g}")
-    print(f"sigma_pct = {sigma(ratios) * 100:.4g}")
+    print(f"sigma_pct = {sigma(gains) * 100:.4g}")
     return 0
 
 

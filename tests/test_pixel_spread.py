@@ -107,11 +107,24 @@ def test_half_step_reads_half_and_a_wide_spread(tmp_path):
     gains = [1.0] * 16
     gains[2] = 0.5
     figures = pixel_spread.read_figures(write_case(tmp_path, run_log(gains))[0])
-    ratios = pixel_spread.gain_ratios(figures, [CFB] * 16)
-    assert ratios[2] == pytest.approx(0.5, rel=1e-6)
-    width, highest, lowest = pixel_spread.spread(ratios)
+    conversion = pixel_spread.conversion_gains(figures)
+    assert conversion[2] * CFB == pytest.approx(0.5, rel=1e-6)
+    assert conversion[3] * CFB == pytest.approx(1.0, rel=1e-6)
+    width, highest, lowest = pixel_spread.spread(conversion)
     assert width == pytest.approx(0.5 / (15.5 / 16), rel=1e-6)
     assert lowest == 2
+
+
+def test_counted_strap_still_spreads(tmp_path, capsys):
+    print("pixel_spread: 0.3 fF more on row 6, counted in its Cfb and lowering its step")
+    gains = [1.0] * 16
+    gains[6] = CFB / (CFB + 0.3e-15)
+    netlist = extracted_netlist({6: 0.3e-15})
+    assert pixel_spread.main(write_case(tmp_path, run_log(gains), netlist)) == 0
+    figures = figures_of(capsys)
+    assert float(figures["cg_ratio_6"]) == pytest.approx(1.0, rel=1e-6)
+    assert float(figures["spread_pct"]) == pytest.approx(100 * (1 - gains[6]) / (1 - (1 - gains[6]) / 16), rel=1e-3)
+    assert figures["lowest_row"] == "6"
 
 
 @pytest.mark.parametrize("high, low", [(3, 12), (12, 3)])
