@@ -54,6 +54,48 @@ Feedback coupling that Cfb leaves out
 Linearity drive short at a crossing
    The first crossing run (``make crossings``) could not measure the linear swing with fast transistors at 3.6 V and the passives at wcs, because the column stayed within 1% of its straight fit through the whole 3.5 nA drive. There the reset level is 0.585 V, Cfb is 28.7 fF and the column can swing 2.8 V, where 3.5 nA over 20 us carries it only 2.4 V. The bench now drives 4.5 nA (3.1 V on that Cfb). The linear swing at slow reads 2.102 V instead of 2.10 V (``signoff sim signoff/fractia.toml linearity --corner slow``, extracted column).
 
+Pixel matching and fill
+-----------------------
+
+The pixel_spread bench lights each of the 16 pixels of the extracted column in turn, for one 6 us slot each, and reads the column step over a 3 us window of 4 nA. The row pixel_spread holds the spread of those steps (largest less smallest, over their mean) to 0.1%. The bench also prints each pixel's step against its own 1/Cfb, where Cfb is every extracted capacitor from its x or pix to col. The row pixel_sigma holds the sigma of the 16 steps over their mean in each of three fixed-seed mismatch samples to 1.8%. You can run it with ``signoff sim signoff/fractia.toml pixel_spread --corner tt,slow,fast -j 2``. Each run takes about 13 s.
+
+The figures below come from that command on commit 90e3180 (extracted column, schematic bias). The fault figures come from the same command on a copy of that commit with ``tests/faults/col_strap_over_feedback.patch`` applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - pixel_spread, nominal
+     - 0.019%
+     - 0.017%
+     - 0.020%
+   * - pixel_sigma, seeds 1 to 3
+     - 0.19, 0.29, 0.23%
+     - 0.19, 0.29, 0.23%
+     - 0.19, 0.29, 0.23%
+   * - pixel_spread with the col strap over pixel 6
+     - 1.58%
+     - 1.45%
+     - 1.74%
+
+Mismatch of the feedback capacitors
+   signoff's mismatch samples do apply mismatch to cap_cmim. A row with ``samples`` runs each sample with the kit's ``cap_typ_mismatch`` library, whose cap_cmim scales its capacitance by ``1 + (agauss(1, 0.01, 1) - 1) / sqrt(W L)`` with W and L in um, drawn for each instance. The extracted column's MIMs are instances of the kit's cap_cmim, so the sampled steps differ from pixel to pixel. The model gives a sigma of 1% / sqrt(16) = 0.25% for the 4 x 4 um MIM (this is a calculation from the model). The SG13G2 Process Specification (section 2.12, MIM Capacitor) lists the matching coefficient KCMIM with no value, so the model is the only source. The samples above read 0.19 to 0.29% and include the transistors' mismatch as well. The photo-response non-uniformity measured on the CTIA sensor of High-Performance CMOS Image Sensor and System for Imaging Tissue Hemodynamics (section 4.2, Characterization) is 1.8%, taken over the whole array and including its photodiodes, so Cfb mismatch leaves most of that figure to the photodiode. The random spread of 0.72 to 0.94% across the 16 pixels is well above the 0.1% of pixel_spread, which therefore holds only the layout's systematic part and runs without mismatch.
+
+End pixels read 0.02% high against Cfb
+   Rows 0 and 15 read 0.9993 of 1/Cfb at tt against 0.9991 for the inner rows, while their steps agree within 0.02%. Each x couples 6 aF to each neighbouring x, and a deselected neighbour's x follows col through its own MIM, so that coupling acts as feedback that Cfb leaves out. The end pixels have the dummy on col as one neighbour instead, and that 6 aF is counted in their Cfb. This is left as it is, because it is a counting difference and the steps themselves set the row.
+
+Spread of the ratios hid a strap
+   The first pixel_spread figure was the spread of each pixel's step against its own 1/Cfb. A col strap over one Cfb adds extracted capacitance from x to col, which that pixel's Cfb then counts, so its ratio stays at 0.9991 while its gain falls 1.6%. The row now takes the spread of the steps themselves, and the ratios are printed for reference.
+
+Fill blocking lost the extraction of the plates
+   The kit's TopMetal fill keeps no distance from MIM, so the column now blocks fill over one pitch around every Cfb and its dummies, and the sample-and-hold over its whole C1/C2 array and ring. The first layout drew each metal's own nofill datatype (Metal1.nofill to TopMetal2.nofill). Magic reads those as obstructions on the metal planes, and the extracted wiring from x to col of pixel 0 fell from 1.652 to 0.077 fF, x to vssa from 1.294 to 0.205 fF, and the column's extracted wiring from 662 to 608 fF, although no metal had moved. The metals are now blocked with NoMetFiller, which both of the kit's metal fill scripts honour and Magic keeps on a plane of its own, and Activ and GatPoly with their nofill datatypes. The extraction then gives 1.652 fF from x to col again and 661.7 fF in all (``signoff run signoff/column.toml``).
+
+Real dummies beside the end pixels
+   The dummies beyond rows 0 and 15 are now kit MIMs with both plates on col. The top plate reaches col through its own stack and a Metal5 bridge to the bottom plate. Magic extracts them as cap_cmim from col to col, and LVS drops them as shorted devices, as it does the sample-and-hold's dummies on vssa. The column stays 29.70 x 166.32 um (4940 um2) and the sample-and-hold 65.72 x 56.75 um (3730 um2, 113 fF of extracted wiring). Both end in SIGNOFF PASS (``signoff run signoff/column.toml`` and ``signoff run signoff/sample_hold.toml`` on the tree of commit a16a647), with column_gain at 0.998, 0.999 and 0.997 and held_gain at 0.985, 0.986 and 0.984 at tt, slow and fast.
+
 Sample-and-hold and comparator
 ------------------------------
 
