@@ -12,13 +12,13 @@
 XNdet1 missing vbn vssa vssa sg13_hv_nmos w=1u l=4u         $ bias unit sink
 XNdet2 missing vbn vssa vssa sg13_hv_nmos w=1u l=4u         $ bias unit sink, 1.8 uA in all at the weakest reference
 XPpull1 pull1 pd vdda vdda sg13_hv_pmos w=0.3u l=10u        $ narrowest, longest valid device, off in power-down
-XPpull2 pull2 pd pull1 vdda sg13_hv_pmos w=0.3u l=10u       $ series unit
-XPpull3 pull3 pd pull2 vdda sg13_hv_pmos w=0.3u l=10u       $ series unit
-XPpull4 pull4 pd pull3 vdda sg13_hv_pmos w=0.3u l=10u       $ series unit
-XPpull5 pull5 pd pull4 vdda sg13_hv_pmos w=0.3u l=10u       $ series unit
-XPpull6 pull6 pd pull5 vdda sg13_hv_pmos w=0.3u l=10u       $ series unit
-XPpull7 pull7 pd pull6 vdda sg13_hv_pmos w=0.3u l=10u       $ series unit
-XPpull8 missing pd pull7 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit
+XPpull2 pull2 vssa pull1 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit, always on so that no node of the stack floats
+XPpull3 pull3 vssa pull2 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit
+XPpull4 pull4 vssa pull3 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit
+XPpull5 pull5 vssa pull4 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit
+XPpull6 pull6 vssa pull5 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit
+XPpull7 pull7 vssa pull6 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit
+XPpull8 missing vssa pull7 vdda sg13_hv_pmos w=0.3u l=10u   $ series unit
 XNpdm missing pd vssa vssa sg13_hv_nmos w=0.3u l=0.45u      $ holds the flag low in power-down, where vbn is clamped too
 
 * chain power-down, pd or missing
