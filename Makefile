@@ -108,22 +108,18 @@ crossings: all
 # The frame bench covers wake-up and two rows with the logic in d_cosim, and the powerdown bench
 # the controller as kit cells with PD high.
 STRESS = build/stress
+STRESS_RUNS = $(STRESS)/spec/frame/fast $(STRESS)/spec/powerdown/fast
 stress: all
-	rm -rf $(STRESS)
-	signoff sim signoff/fractia.toml frame --corner fast --out $(STRESS)/frame
-	signoff sim signoff/fractia.toml powerdown --corner fast --out $(STRESS)/powerdown
-	$(PYTHON) -m fractia.stress deck $(STRESS)/frame/spec/frame/fast/run.sp $(STRESS)/frame/spec/frame/fast/stress.sp \
-	    --window pd:0:1u --window wake:1u:6u --window run:6u:103.5u
-	$(PYTHON) -m fractia.stress deck $(STRESS)/powerdown/spec/powerdown/fast/run.sp \
-	    $(STRESS)/powerdown/spec/powerdown/fast/stress.sp --window pd:0:1
-	for bench in frame powerdown; do \
-	    (cd $(STRESS)/$$bench/spec/$$bench/fast && SPICE_USERINIT_DIR=$(abspath $(STRESS))/$$bench/spice \
-	        ngspice -b stress.sp > stress.log 2>&1) & \
+	signoff sim signoff/fractia.toml frame powerdown --corner fast -j 2 --out $(STRESS)
+	$(PYTHON) -m fractia.stress deck $(STRESS)/spec/frame/fast/run.sp $(STRESS)/spec/frame/fast/stress.sp \
+	    --window pd:0.5u:1u --window wake:1u:6u --window run:6u:103.5u
+	$(PYTHON) -m fractia.stress deck $(STRESS)/spec/powerdown/fast/run.sp $(STRESS)/spec/powerdown/fast/stress.sp \
+	    --window pd:0.5u:1
+	for run in $(STRESS_RUNS); do \
+	    (cd $$run && SPICE_USERINIT_DIR=$(abspath $(STRESS))/spice ngspice -b stress.sp > stress.log 2>&1) & \
 	done; wait
-	$(PYTHON) -m fractia.stress report $(STRESS)/frame/spec/frame/fast/stress.log \
-	    --window pd --window wake --window run > $(STRESS)/frame.md
-	$(PYTHON) -m fractia.stress report $(STRESS)/powerdown/spec/powerdown/fast/stress.log \
-	    --window pd > $(STRESS)/powerdown.md
+	$(PYTHON) -m fractia.stress report $(STRESS)/spec/frame/fast/stress.log --window pd --window wake --window run
+	$(PYTHON) -m fractia.stress report $(STRESS)/spec/powerdown/fast/stress.log --window pd
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt

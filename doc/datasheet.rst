@@ -180,6 +180,11 @@ While PD is high, a thick-oxide header switches off the controller's rail, the b
 
 After PD falls, VOUT and the column are within 2 mV of their settled levels after 0.63, 0.48 and 0.63 us at tt, slow and fast (frame bench, sign-off run of commit ec5223c), against 5 us. In power-down every output sits at a defined level. VOUT and the comparator output are held at VSSA, and every logic output at VSSD, within 0.6 mV against a 10 Mohm pull to the opposite rail at every corner (wake bench). When PD rises, the controller's switched rail peaks 16 to 20 mV above VDDD, at most 1.34 V at fast, under the 1.5 V rating of the thin-oxide devices. These levels come from the sign-off run of commit 3d2cdf0.
 
+Missing reference
+-----------------
+
+If IBIAS is left open, a reference check holds the sample-and-hold and the comparator in their power-down state and clamps the column to VSSA. VOUT then sits at VSSA and the comparator never turns, so every row reads 255, where a dark row reads 0 or 1 and VOUT sits within a few mV of V0. The check compares two bias unit sinks on vbn with a pull-up of about 0.4 uA that needs no bias, so it trips below about 0.2 uA of reference. It draws that 0.4 uA from VDDA while the macro is active and nothing in power-down. The no_reference bench holds VOUT and the column within 10 mV of VSSA and the comparator's logic output low through a whole row at every corner, and the flag below 100 mV with the reference present.
+
 Figures
 -------
 

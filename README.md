@@ -12,13 +12,13 @@ Fractia is a column read-out macro for a head-mounted brain-imaging sensor on IH
             +------------^-------------+   RAMP ----+---------(---------+           | controller on its own |
                          |                                    +--> VOUT pin         | switched rail: rows,  |
  IBIAS -> bias (cascode mirrors, PD gated) -> every bias line                       | wake-up wait, count,  |
-                                                                                    | latch                 |
+        -> bias_check: without IBIAS the chain is held as in PD, col at VSSA        | latch                 |
    sel[15:0], rst, samp, hold, track <---- level_up x 20 <--------------------------+-----------+-----------+
    pd_hv <-------------------------------- level_up <-- power_switch <-- PD, CLK     CODE[7:0], ROW[3:0],
                                                                                      VALID, RAMP_GO
 ```
 
-The pixel whose row is selected integrates its photocurrent on its own 25 fF feedback capacitor, so the conversion gain is 1/Cfb (6.5 uV per electron). The feedback select sits on the photodiode side of Cfb, so it carries only photocurrent and never limits the column's swing. The sample-and-hold takes the difference between the end of integration and the level just after a second reset, and holds `VOUT = V0 + (C1/C2)(vsig - vrst)`, where V0 = 0.5 V is the ramp's rest level. The ramp's rest level is also the sample-and-hold reference, so the code's zero follows the ramp and the macro needs no internal voltage reference. The controller counts clock cycles from RAMP_GO until the comparator turns, through a two-flop synchroniser whose latency it subtracts.
+The pixel whose row is selected integrates its photocurrent on its own 25 fF feedback capacitor, so the conversion gain is 1/Cfb (6.5 uV per electron). The feedback select sits on the photodiode side of Cfb, so it carries only photocurrent and never limits the column's swing. The sample-and-hold takes the difference between the end of integration and the level just after a second reset, and holds `VOUT = V0 + (C1/C2)(vsig - vrst)`, where V0 = 0.5 V is the ramp's rest level. The ramp's rest level is also the sample-and-hold reference, so the code's zero follows the ramp and the macro needs no internal voltage reference. The controller counts clock cycles from RAMP_GO until the comparator turns, through a two-flop synchroniser whose latency it subtracts. If IBIAS is left open, a reference check holds the sample-and-hold and the comparator in their power-down state and clamps the column to VSSA, so VOUT sits at VSSA and every row reads 255, where a dark row reads 0 or 1.
 
 ## Results
 
