@@ -12,6 +12,8 @@ from fractia import gain, model
 
 GAIN_DECK = "benches/gain.sp"
 COMPARATOR_DECK = "benches/comparator.sp"
+CTIA_DECK = "benches/model_ctia.sp"
+SH_DECK = "benches/model_sh.sp"
 PIXEL_SCHEMATIC = "design/pixel.spice"
 SAMPLE_HOLD_SCHEMATIC = "design/sample_hold.spice"
 PARAMETERS_NAME = "model_parameters.json"
@@ -19,113 +21,6 @@ LOW_PHOTO_A = 0.3e-9
 HIGH_PHOTO_A = 1.05e-9
 MID_SWING_V = model.PEDESTAL_SWING_V + model.FULL_SWING_V / 2
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-SUPPLY_AND_BIAS = """
-Vdda vdda 0 {vdd}
-Iref 0 ibias 1u
-Rref ibias 0 10meg
-Vpd pd 0 0
-Vpdb pdb 0 {vdd}
-Xbias ibias pd pdb vbn vcn vbp vcp vdda 0 bias
-Vcarea carea 0 {cap_carea}
-"""
-
-# The loop is broken at the input gate as in the CTIA stability bench. The
-# 1 GH paths set the integrating level (col = gate + lift) at DC and are open
-# at AC, where pix sees the capacitive divider of Cfb against Cin. Keep the
-# header's tolerances, because reltol 1e-5 or tighter lost the fast corner's
-# operating point and left steps of the sweep unconverged.
-CTIA_DECK = """* CTIA open-loop gain and input capacitance
-.include "{header}"
-.include "{netlist}"
-{pixel}
-.options rshunt=1e12
-{supply}
-Xcol p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 col
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 vcn vbp vcp vdda 0 column
-{photodiodes}
-Xamp gate pix col vdda 0 vcn 0 pixel_core
-Cpd pix 0 30f
-{replica}
-Vlift col cls 0.1
-Ldc cls gdc 1g
-Vinj gate gdc dc 0 ac 1
-Lbreak gate pix 1g
-.nodeset v(gate)=0.6 v(pix)=0.6 v(col)=0.7
-.control
-set num_threads=1
-save gate col pix carea
-op
-dc Vlift 0.05 1.5 0.01
-wrdata ctia_dc.txt v(col) v(gate)
-alter Vlift dc = {mid}
-ac lin 1 100k 100k
-let divider = real(v(pix) / v(col))
-let divider_phase = imag(v(pix) / v(col))
-echo "divider = $&divider"
-echo "divider_phase = $&divider_phase"
-op
-let carea_value = v(carea)
-echo "cap_carea = $&carea_value"
-.endc
-.end
-"""
-
-# The amplifier alone gives its DC transfer. A second copy in hold, with a
-# 1 GH path from vout to g for its unity-feedback level, gives the charge
-# balance on g at 1 kHz. A third copy with both nodes held at the trip level
-# gives the gate-drain capacitance, which acts in parallel with C2.
-SH_DECK = """* Sample-and-hold amplifier gain and input node
-.include "{header}"
-.include "{netlist}"
-{halves}
-.options rshunt=1e12
-{supply}
-Vhi hi 0 {{vdd}}
-Vg g1 0 0.8
-Xamp1 g1 out1 pd vbp vcp vdda 0 sh_amp
-Vcol col 0 dc 0.7 ac 1
-Vramp rampsrc 0 0.5
-Rramp rampsrc ramp 1k
-Xnet col ramp vout g 0 hi 0 hi 0 vdda 0 sh_network
-Xamp g vout pd vbp vcp vdda 0 sh_amp
-Cpin vout 0 100f
-Lfb vout g 1g
-Vg3 g3 0 0.75
-Vo3 out3 0 dc 0.75 ac 0
-Xamp3 g3 out3 pd vbp vcp vdda 0 sh_amp
-.control
-set num_threads=1
-save g1 out1 g vout i(Vg3)
-op
-let trip = v(g)
-echo "trip_v = $&trip"
-alter Vg3 dc = $&trip
-alter Vo3 dc = $&trip
-alter @Vo3[acmag] = 1
-ac lin 1 1k 1k
-let feedback = imag(i(Vg3)) / (2 * pi * 1k)
-echo "feedback_cap = $&feedback"
-let gate_real = real(v(g))
-let gate_imag = imag(v(g))
-let out_real = real(v(vout))
-let out_imag = imag(v(vout))
-echo "gate_real = $&gate_real"
-echo "gate_imag = $&gate_imag"
-echo "out_real = $&out_real"
-echo "out_imag = $&out_imag"
-dc Vg 0.3 1.6 2m
-meas dc input_top when v(out1)=2.2
-meas dc input_bottom when v(out1)=0.2
-let low = input_top - 2m
-let high = input_bottom + 2m
-dc Vg $&low $&high 20u
-wrdata sh_dc.txt v(out1)
-.endc
-.end
-"""
-
 
 class BenchError(Exception):
     pass
@@ -178,13 +73,13 @@ def pixel_source(netlist):
     # take pixel_core from the netlist, else from the schematic beside an extracted column
     try:
         if "pixel_core" in gain.subcircuits(netlist):
-            return netlist, ""
+            return netlist
         path = os.path.abspath(PIXEL_SCHEMATIC)
         if "pixel_core" not in gain.subcircuits(path):
             raise BenchError(f"{path} holds no pixel_core")
     except gain.MeasurementError as error:
         raise BenchError(str(error)) from None
-    return path, f'.include "{path}"'
+    return path
 
 
 def pixel_feedback(path, area_f_per_um2):
@@ -259,8 +154,12 @@ def sample_hold_halves(netlist):
     return path.read_text(), "\n".join(halves)
 
 
-def photodiodes():
-    return "\n".join(f"Cp{index} p{index} 0 30f" for index in range(16))
+def check_replica(deck, pixel_text):
+    # the deck's copy of the input device and cascode must match the pixel it measures
+    expected = [line.split() for line in input_replica(pixel_text).splitlines()]
+    found = [line.split("$")[0].split() for line in deck.splitlines() if line.split()[:1] in (["Xrin"], ["Xrcas"])]
+    if found != expected:
+        raise BenchError(f"{CTIA_DECK} has a replica of {found}, where pixel_core gives {expected}")
 
 
 def read_figures(path, names):
@@ -347,11 +246,10 @@ def block_deck(path, header, netlist):
     return "\n".join([kept[0], f'.include "{header}"', f'.include "{netlist}"'] + extra + kept[1:]) + "\n"
 
 
-def ctia_parameters(folder, header, netlist, pixel_path, pixel_include):
+def ctia_parameters(folder, header, netlist, pixel_path):
+    deck = block_deck(CTIA_DECK, header, netlist)
     with open(pixel_path) as handle:
-        replica = input_replica(handle.read())
-    deck = CTIA_DECK.format(header=header, netlist=netlist, pixel=pixel_include, supply=SUPPLY_AND_BIAS,
-                            photodiodes=photodiodes(), replica=replica, mid=MID_SWING_V)
+        check_replica(deck, handle.read())
     log = run_deck(folder, "ctia", deck, ("ctia_dc.txt",))
     figures = read_figures(log, ("divider", "divider_phase", "cap_carea"))
     pixel_cfb = pixel_feedback(pixel_path, figures["cap_carea"])
@@ -383,9 +281,8 @@ def ctia_loop(figures, data, pixel_cfb):
     }
 
 
-def sh_parameters(folder, header, netlist, halves, c1, c2):
-    deck = SH_DECK.format(header=header, netlist=netlist, halves=halves, supply=SUPPLY_AND_BIAS)
-    log = run_deck(folder, "sh", deck, ("sh_dc.txt",))
+def sh_parameters(folder, header, netlist, c1, c2):
+    log = run_deck(folder, "sh", block_deck(SH_DECK, header, netlist), ("sh_dc.txt",))
     figures = read_figures(log, ("trip_v", "gate_real", "gate_imag", "out_real", "out_imag", "feedback_cap"))
     return hold_amplifier(figures, read_table(os.path.join(folder, "sh_dc.txt"), 2), c1, c2)
 
@@ -481,17 +378,17 @@ def run():
         c1_units, c2_units = hold_capacitors(text)
     except (gain.MeasurementError, KeyError) as error:
         raise BenchError(f"netlist: {error}") from None
-    pixel_path, pixel_include = pixel_source(netlist)
-    if pixel_include:
+    pixel_path = pixel_source(netlist)
+    if pixel_path != netlist:
         print(f"model: the CTIA deck takes pixel_core from {PIXEL_SCHEMATIC}, because the extracted column is flat",
               file=sys.stderr)
 
     # take the model's parameters from block runs
-    ctia = ctia_parameters(folder, header, netlist, pixel_path, pixel_include)
+    ctia = ctia_parameters(folder, header, netlist, pixel_path)
     cfb, wiring = feedback(netlist, ctia["cap_carea"])
     c1 = sum(gain.mim_capacitance(*size, ctia["cap_carea"]) for size in c1_units)
     c2 = sum(gain.mim_capacitance(*size, ctia["cap_carea"]) for size in c2_units)
-    sh = sh_parameters(folder, header, netlist, halves, c1, c2)
+    sh = sh_parameters(folder, header, netlist, c1, c2)
     lag_low, lag_high = comparator_lags(folder, header, netlist)
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     parameters = model.Parameters(

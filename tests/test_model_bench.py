@@ -285,7 +285,7 @@ def test_schematic_cfb_is_the_gain_bench_reading(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(".subckt column pix0 col\nXPIX0 pix0 col pixel\n.ends column\n" + NETLIST)
     assert model_bench.feedback(str(path), 1.5e-15) == (pytest.approx(24.64e-15, rel=1e-9), 0.0)
-    assert model_bench.pixel_source(str(path)) == (str(path), "")
+    assert model_bench.pixel_source(str(path)) == str(path)
     assert model_bench.pixel_feedback(str(path), 1.5e-15) == pytest.approx(24.64e-15, rel=1e-9)
 
 
@@ -303,9 +303,8 @@ def test_extracted_column_takes_the_schematic_pixel(tmp_path, monkeypatch):
     path = tmp_path / "cells.spice"
     path.write_text(EXTRACTED)
     monkeypatch.chdir(ROOT)
-    pixel_path, include = model_bench.pixel_source(str(path))
+    pixel_path = model_bench.pixel_source(str(path))
     assert pixel_path == str(ROOT / model_bench.PIXEL_SCHEMATIC)
-    assert include == f'.include "{pixel_path}"'
     assert model_bench.pixel_feedback(pixel_path, 1.5e-15) == pytest.approx(24.64e-15, rel=1e-9)
 
 
@@ -333,3 +332,32 @@ def test_missing_pixel_schematic_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(model_bench.BenchError, match="no netlist"):
         model_bench.pixel_source(str(path))
+
+
+def test_block_decks_take_the_pixel_from_the_schematic_beside_an_extracted_column(tmp_path, monkeypatch):
+    print("model bench: CTIA and sample-and-hold decks against an extracted column and sample-and-hold")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED + ".subckt sample_hold col\n.ends sample_hold\n.subckt bias ibias\n.ends bias\n")
+    monkeypatch.chdir(ROOT)
+    ctia = model_bench.block_deck(model_bench.CTIA_DECK, "/run/header.spice", str(netlist))
+    assert sum(line.lower().startswith(".subckt pixel_core ") for line in ctia.splitlines()) == 1
+    assert not any(line.lower().startswith(".subckt column ") for line in ctia.splitlines())
+    sh = model_bench.block_deck(model_bench.SH_DECK, "/run/header.spice", str(netlist))
+    names = [line.split()[1].lower() for line in sh.splitlines() if line.lower().startswith(".subckt ")]
+    assert sorted(names) == ["sh_amp", "sh_network"]
+
+
+def test_ctia_deck_replica_follows_the_pixel():
+    print("model bench: the CTIA deck's replica against pixel_core, then against a wider input device")
+    deck = (ROOT / model_bench.CTIA_DECK).read_text()
+    pixel = (ROOT / model_bench.PIXEL_SCHEMATIC).read_text()
+    model_bench.check_replica(deck, pixel)
+    with pytest.raises(model_bench.BenchError, match="replica"):
+        model_bench.check_replica(deck, pixel.replace("XMIN n1 gate vssa vssa sg13_hv_nmos w=2u", "XMIN n1 gate vssa vssa sg13_hv_nmos w=4u"))
+
+
+def test_ctia_deck_takes_the_divider_at_mid_swing():
+    print("model bench: the CTIA deck's AC point is the model's mid-swing lift")
+    deck = (ROOT / model_bench.CTIA_DECK).read_text()
+    lifts = [float(line.split("=")[1]) for line in deck.splitlines() if line.startswith("alter Vlift dc")]
+    assert lifts == [pytest.approx(model_bench.MID_SWING_V)]
