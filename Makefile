@@ -82,7 +82,7 @@ flow:
 	done
 	$(PYTHON) -m fractia.flow_report $(FLOW_LOGS)
 
-# Compare the controller's power estimate with its kit cells in ngspice, outside CI
+# Compare the controller's power estimate with its kit cells in ngspice over the wake-up wait, outside CI
 # The routed design joins the record once make flow has run with the same OUT
 power-record: ctrl
 	rm -rf build/power_record
