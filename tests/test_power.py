@@ -184,3 +184,10 @@ def test_row_window_spans_row_0(tmp_path):
     times = [int(line[1:]) for line in vcd.read_text().splitlines() if line.startswith("#")]
     assert times[0] == 5_149_999 and times[-1] == 53_549_999
     assert "power_tb: row 0 code 128" in (tmp_path / "row_activity.log").read_text()
+
+
+def test_unknown_window_fails(tmp_path):
+    print("power: a window that the testbench does not know")
+    with pytest.raises(power.SimulationError, match="vvp failed"):
+        power.activity(tmp_path, ROOT, power.pdk_root(), "conversion")
+    assert "FAIL unknown window conversion" in (tmp_path / "conversion_activity.log").read_text()
