@@ -3,9 +3,9 @@
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../../build/ctrl/fractia_ctrl.spice
-* KLU once moved a long run's row timing, so the record checks every flip-flop's
-* state at the window's end against the gate-level run. Without the 10 aF on
-* every node, a run from preset flip-flops stopped on the clock input.
+* KLU and the 10 aF on every node come from the earlier runs that started from
+* preset flip-flops, which stopped on the clock input without the 10 aF. KLU once
+* moved a long run's row timing, so compare any change of solver with the default.
 .options method=gear reltol=1e-4 klu cshunt=1e-17
 .temp 27
 

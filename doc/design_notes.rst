@@ -263,3 +263,15 @@ Hold repair stopped the flow
 
 Liberty cells without directions
    Yosys's check reported every flop output as undriven, because the mapped cells were unknown modules. The synthesis script now reads the Liberty file as a cell library first.
+
+Power and model benches
+-----------------------
+
+Power bench as a plain deck
+   The macro part of the power bench is the plain deck ``benches/power_macro.sp``, a copy of the frame bench's circuit that stops at row 0's VALID, and ``fractia.power`` runs after it as its post script. A change to the frame bench's stimulus does not reach the power deck, so you must copy it there by hand. The gate-level testbench dumps only the window that it measures, from 1 ps before row 0's first clock edge to 1 ps before VALID, so that OpenSTA counts the first edge and not the closing one, and OpenSTA reads that VCD itself. At tt the bench gave 86.023 uW (61.665 uW from VDDA, 0.057 uW from VDDD and 24.302 uW for the controller) at commit 6bdeb4a, the same as the command bench at commit 7d99929 (``signoff sim signoff/fractia.toml power --corner tt``, extracted column, sample-and-hold and comparator, the other blocks as schematics). ``make power-record`` now compares the estimate with the kit cells over the wake-up wait only. Its conversion window is no longer run, because that transient had to start from every flip-flop preset to its state in the gate-level run.
+
+Wire-load names read as numbers
+   The copy of the kit's Liberty file with conditioned clock-pin groups is now written with liberty-parser. Its writer turns the model names of the area-based wire-load selection into numbers (``0_1k`` becomes ``1.0k``), and OpenSTA then warns that the models are not found. The copy leaves that group out, because the bench names its wire-load model itself. The estimate over row 0 read 24.3020 uW against 24.3016 uW with the earlier copy and the earlier VCD.
+
+Model bench decks
+   The model bench's CTIA and sample-and-hold decks are ``benches/model_ctia.sp`` and ``benches/model_sh.sp``, run like the gain and comparator decks. The CTIA deck carries its own copy of the pixel's input device and cascode, so the bench fails when that copy differs from pixel_core. At tt every model parameter was the same as in the run at commit 7d99929, and model_gain read 0.362% (``signoff sim signoff/fractia.toml model --corner tt``, commit 7bc750e, extracted column, sample-and-hold and comparator).

@@ -2,58 +2,43 @@ Controller power
 ================
 
 The power bench takes the controller's share of active power from the kit's Liberty figures
-(sg13g2_stdcell, typical, 1.2 V, 25 C) under the switching activity of the synthesised netlist.
-Icarus runs the netlist with the kit's cell models from reset release through rows 0 and 1, with the
-comparator turning at code 128. OpenSTA then reads the netlist, the Liberty file and the VCD
-of one window and reports the power. Each output carries the input of one sg13g2_inv_1, the clock
-and the inputs have 0.6 ns edges (20 to 80 %), and wires are left out, as in the transient below.
-Each input pin's internal power group without a condition is limited to the states that the pin's
-conditional groups leave out (Design notes, Whole macro).
+(sg13g2_stdcell, typical, 1.2 V, 25 C). Icarus runs the synthesised netlist with the kit's cell models,
+the comparator turning at code 128, and dumps one window, and OpenSTA reports the power under that
+VCD. Each output carries one sg13g2_inv_1 input, the clock and the inputs have 0.6 ns edges, and wires
+are left out. Each input pin's internal power group without a condition is limited, in a copy of the
+Liberty file written with liberty-parser, to the states that the pin's conditional groups leave out,
+because OpenSTA adds it beside them (Design notes, Whole macro).
 
-Over row 0 (5.15 to 53.55 us, the 484 cycles before the first VALID) the estimate is
-24.30 uW, which is the power bench's ctrl_row_uw. The Liberty's default wire-load
-model (1k) raises it to 27.39 uW.
+Over row 0 (the 484 cycles before the first VALID) the estimate is 24.30 uW, which is
+the power bench's ctrl_row_uw. The Liberty's 1k wire-load model raises it to
+27.39 uW.
 
 Comparison with the kit cells
 -----------------------------
 
-The table compares the estimate with a transient of the controller's kit cells in ngspice (tt, 1.2
-V, 27 C, a 10 MHz clock with 1 ns edges through 50 ohm) over the same windows of the same stimulus.
-The supply current of the controller alone is averaged, because the load inverters have a supply of
-their own. The wait window starts two cycles after the reset synchroniser lets go. The conversion
-window holds the comparator's turn 8 cycles in, and its transient starts
-2.5 cycles earlier with every flip-flop preset to its state in the activity run. Each
-transient prints the flip-flops' outputs 10 ns before its window ends, and these are compared with
-the activity run.
+A transient of the controller's kit cells in ngspice (benches/ctrl_power.sp, tt, 1.2 V, 27 C, a 10 MHz
+clock with 1 ns edges through 50 ohm) runs over the wake-up wait, from 0.45 to 2.45 us, and the
+supply current of the controller alone is averaged.
 
 .. list-table::
    :header-rows: 1
 
-   * - Window (activity run time)
+   * - Window
      - Cycles
      - Estimate, uW
      - Estimate, Liberty as supplied, uW
      - Transient, uW
      - Estimate / transient
-     - Transient CPU, minutes
-   * - Wake-up wait, 0.45 to 2.45 us
+   * - Wake-up wait
      - 20
      - 22.14
      - 45.73
      - 20.82
      - 1.063
-     - 13.0
-   * - Conversion, 39.75 to 41.75 us
-     - 20
-     - 25.52
-     - 49.14
-     - 22.59
-     - 1.130
-     - 14.1
 
-In the wait transient every one of the 76 flip-flops ended in its state of the activity run. In the conversion transient every one of the 76 flip-flops ended in its state of the activity run.
+Over row 0 the kit's Liberty as supplied gives 47.91 uW. The record no longer compares a
+window of the conversion with a transient, because that transient had to start from every flip-flop
+preset to its state in the gate-level run.
 
-You make this record with ``make power-record``, which runs ``python3 -m fractia.power --record
-build/power_record`` and copies this text here. The estimate takes about a second, and the two
-transients run side by side. The routed design joins the record when ``make flow`` has been run with
-the same OUT.
+These figures come from ``make power-record`` at commit 7bc750e, which runs ``python3 -m fractia.power
+--record build/power_record`` and copies this text here.

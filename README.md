@@ -32,7 +32,7 @@ The figures below come from the sign-off run of commit 3d2cdf0 in a clean clone 
 | noise at 85 C | at most 2.5 mV | 1.16 mV | 1.10 mV | 1.23 mV | noise (.noise estimate with kT/C terms) |
 | noise_stretch at 85 C | at most 1.5 mV | 1.16 mV | 1.10 mV | 1.23 mV | noise |
 | wake_up, PD falling to VOUT and the column within 2 mV | at most 5 us | 0.63 us | 0.48 us | 0.63 us | frame (logic in d_cosim) |
-| active_power | at most 330 uW at tt | 86.0 uW | | | power (command) |
+| active_power | at most 330 uW at tt | 86.0 uW | | | power (macro deck, controller from its Liberty figures) |
 | powerdown_current | at most 500 nA at fast | | | 9.4 nA (5.0 nA VDDA, 4.4 nA VDDD) | powerdown (controller as kit cells) |
 | function_typical | at most 5% at tt | 2.89% | | | frame |
 | function | at most 2 LSB | 0.41 LSB | 0.96 LSB | 0.06 LSB | frame |
@@ -75,7 +75,7 @@ The run-time aim that is still missed is listed with its reason in `signoff/pend
 
 Note these limits of the current design:
 
-- The power bench takes the controller's share from the kit's typical Liberty figures under the gate-level switching activity of row 0, not from a transient of its cells. The controller power record in `doc/records/` (`make power-record`, outside CI) compares the estimate with transients of the kit cells over the wake-up wait and 20 cycles of the conversion, where it reads 6% and 13% high.
+- The power bench takes the controller's share from the kit's typical Liberty figures under the gate-level switching activity of row 0, not from a transient of its cells. The controller power record in `doc/records/` (`make power-record`, outside CI) compares the estimate with a transient of the kit cells over the wake-up wait, where it reads 6% high.
 - A dark row holds within a few millivolts of V0, on either side of it (row dark_level), and a level below the ramp's start gives code 0. The code offset of the offset bench's 30 samples at tt lies between -1.5 and 5.2 mV (sign-off run of commit 3d2cdf0), so a dark pixel reads code 0 or 1.
 - The bench's 10 Mohm beside IBIAS takes about 90 nA at the pin's 0.9 V, so every bias unit runs at 0.88 to 0.95 uA instead of 1 uA (bias_wake bench, unit_n_ua and unit_p_ua at tt, slow and fast).
 - In the frame bench every pixel's photodiode is lit throughout, as in a sensor, so a deselected lit pixel's pix node runs below VSSA, clamped by the junctions, until its row's reset. The col strips of the drawn column keep it from coupling into the selected pixel (design notes).
