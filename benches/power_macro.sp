@@ -107,6 +107,7 @@ xload_row2 load_row2 ROW2 VLOAD VSSD sg13g2_inv_1
 xload_row3 load_row3 ROW3 VLOAD VSSD sg13g2_inv_1
 xload_valid load_valid VALID VLOAD VSSD sg13g2_inv_1
 xload_ramp_go load_ramp_go RAMP_GO VLOAD VSSD sg13g2_inv_1
+
 .control
 set num_threads=1
 
