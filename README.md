@@ -12,7 +12,7 @@ Fractia is a column read-out macro for a head-mounted brain-imaging sensor on IH
             +------------^-------------+   RAMP ----+---------(---------+           | controller on its own |
                          |                                    +--> VOUT pin         | switched rail: rows,  |
  IBIAS -> bias (cascode mirrors, PD gated) -> every bias line                       | wake-up wait, count,  |
-        -> bias_check: without IBIAS the chain is held as in PD, col at VSSA        | latch                 |
+        -> bias_check: without IBIAS the chain is held as in PD; col at VSSA in both | latch                 |
    sel[15:0], rst, samp, hold, track <---- level_up x 20 <--------------------------+-----------+-----------+
    pd_hv <-------------------------------- level_up <-- power_switch <-- PD, CLK     CODE[7:0], ROW[3:0],
                                                                                      VALID, RAMP_GO
