@@ -17,10 +17,11 @@
 .options rshunt=1e12 cshunt=1e-17
 
 * Light and timing
-* Full swing is 1.2 V at the held output, so 60% of it over 20 us on the
-* nominal 25 fF feedback capacitor is 0.9 nA.
-.param cfb_nominal=25f fraction=0.6 t_integrate=20u
-.param i_light={fraction*1.2*cfb_nominal/t_integrate}
+* The light is 0.9 nA, 60% of the 1.2 V full scale on the nominal 25 fF
+* feedback capacitor over 20 us. The post script takes the ideal codes over
+* the controller's net integration of 198 cycles.
+.param cfb_nominal=25f fraction=0.6 t_sizing=20u
+.param i_light={fraction*1.2*cfb_nominal/t_sizing}
 .param t_pd=1u
 
 * Supplies
@@ -33,7 +34,6 @@ vvssd VSSD 0 0
 vlevel_vdd level_vdd 0 {vdd}
 vlevel_vddd level_vddd 0 {vddd}
 vlevel_light level_light 0 {i_light}
-vlevel_integrate level_integrate 0 {t_integrate}
 vlevel_carea level_carea 0 {cap_carea}
 
 * Clock from 50 ohm with 0.5 ns edges, PD with 1 ns
@@ -121,7 +121,7 @@ set num_threads=1
 * the time points and 15 times the rejected steps.
 set xtrtol=7
 
-save level_vdd level_vddd level_light level_integrate level_carea VOUT RAMP RAMP_GO VALID PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 xdut.track_hv xdut.rst_hv xdut.col xdut.vbn xdut.vcn xdut.vbp xdut.vcp
+save level_vdd level_vddd level_light level_carea VOUT RAMP RAMP_GO VALID PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 xdut.track_hv xdut.rst_hv xdut.col xdut.vbn xdut.vcn xdut.vbp xdut.vcp
 * End once row 1's code has settled. Limit the step to 20 ns, which moved
 * no held level by more than 0.12 mV. A 50 ns limit stopped the run with a
 * timestep too small at the ramp generator's reset switch.
@@ -129,7 +129,6 @@ tran 5n 103.5u 0 20n
 let vdd_half = v(level_vdd)[0] / 2
 let vddd_half = v(level_vddd)[0] / 2
 let i_light = v(level_light)[0]
-let integration_s = v(level_integrate)[0]
 let cap_carea = v(level_carea)[0]
 
 * Wake-up references
@@ -206,7 +205,7 @@ if error1_lsb gt error0_lsb
   let code_error_lsb = error1_lsb
 end
 let first_row_mv = abs(held0 - held1) * 1e3
-print held0 held1 row0_code row1_code i_light integration_s cap_carea
+print held0 held1 row0_code row1_code i_light cap_carea
 print pd_fall_s vout_leave_s col_leave_s bias_leave_s
 print code_error_lsb first_row_mv
 .endc

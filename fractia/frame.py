@@ -3,10 +3,10 @@
 import math
 import sys
 
-from fractia import gain
+from fractia import gain, phases
 from fractia.gain import MeasurementError, feedback_capacitance, run_paths
 
-FIGURES = ("row0_code", "row1_code", "i_light", "integration_s", "cap_carea",
+FIGURES = ("row0_code", "row1_code", "i_light", "cap_carea",
            "pd_fall_s", "vout_leave_s", "col_leave_s", "bias_leave_s")
 WAKE_NODES = ("vout", "col", "bias")
 RAMP_STEP_V = 5e-3
@@ -14,7 +14,7 @@ RAMP_STEP_V = 5e-3
 
 def read_figures(path):
     figures = gain.read_figures(path, FIGURES)
-    for name in ("i_light", "integration_s", "cap_carea"):
+    for name in ("i_light", "cap_carea"):
         if not figures[name] > 0:
             raise MeasurementError(f"{name} in {path} is {figures[name]}, not positive")
     return figures
@@ -60,7 +60,7 @@ def main(argv=None):
         rows = []
         for row in (0, 1):
             mim, wiring = feedback_capacitance(netlist_path, figures["cap_carea"], pixel=row)
-            ideal = ideal_code(figures["i_light"], figures["integration_s"], mim + wiring)
+            ideal = ideal_code(figures["i_light"], phases.net_integration_s(), mim + wiring)
             rows.append((mim, wiring, ideal, code_error_pct(figures[f"row{row}_code"], ideal)))
     except MeasurementError as error:
         print(f"frame: {error}", file=sys.stderr)

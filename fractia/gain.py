@@ -4,11 +4,14 @@ import os
 import re
 import sys
 
+from fractia import phases
+
 LOG_NAME = "run.log"
 NETLIST_NAME = "cells.spice"
-FIGURES = ("held_20_v", "held_70_v", "photo_20_a", "photo_70_a", "integration_s", "cap_carea")
+FIGURES = ("held_20_v", "held_70_v", "photo_20_a", "photo_70_a", "cap_carea")
 PERIMETER_F_PER_UM = 40e-18
 FEEDBACK_NET = "xpix{pixel}_xcore_x"
+INPUT_NET = "pix{pixel}"
 COLUMN_NET = "col"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -105,20 +108,27 @@ def capacitors(lines, top, bottom, area_f_per_um2):
 
 
 def feedback_capacitance(path, area_f_per_um2, pixel=0):
-    # take the pixel's MIM plus every wiring capacitor from its x to col
+    # take the pixel's MIM plus every wiring capacitor from its x or pix to col
     bodies = subcircuits(path)
     if "column" not in bodies:
         raise MeasurementError(f"{path} holds no column subcircuit")
-    mim, wiring = capacitors(bodies["column"], FEEDBACK_NET.format(pixel=pixel), COLUMN_NET, area_f_per_um2)
+    lines, feedback, virtual_ground = bodies["column"], FEEDBACK_NET.format(pixel=pixel), INPUT_NET.format(pixel=pixel)
+    mim, wiring = capacitors(lines, feedback, COLUMN_NET, area_f_per_um2)
 
     # A schematic keeps Cfb inside the pixel and has no wiring.
     if not mim and "pixel_core" in bodies:
-        mim, wiring = capacitors(bodies["pixel_core"], "x", COLUMN_NET, area_f_per_um2)
+        lines, feedback, virtual_ground = bodies["pixel_core"], "x", "pix"
+        mim, wiring = capacitors(lines, feedback, COLUMN_NET, area_f_per_um2)
     if len(mim) != 1:
         raise MeasurementError(f"found {len(mim)} cap_cmim from x of pixel {pixel} to col, expected one")
-    if wiring < 0:
-        raise MeasurementError("the wiring capacitance from x to col is negative")
-    return mim[0], wiring
+
+    # Wiring from pix to col is in the feedback path too, because pix is the virtual ground.
+    stray, input_wiring = capacitors(lines, virtual_ground, COLUMN_NET, area_f_per_um2)
+    if stray:
+        raise MeasurementError(f"found a cap_cmim from pix of pixel {pixel} to col")
+    if wiring < 0 or input_wiring < 0:
+        raise MeasurementError("the wiring capacitance from x or pix to col is negative")
+    return mim[0], wiring + input_wiring
 
 
 def mim_capacitance(width, length, area_f_per_um2):
@@ -129,7 +139,8 @@ def mim_capacitance(width, length, area_f_per_um2):
 
 
 def conversion_gain(figures, cfb):
-    charge_step = (figures["photo_70_a"] - figures["photo_20_a"]) * figures["integration_s"]
+    # The charge is taken over the controller's net integration, not the deck's own times.
+    charge_step = (figures["photo_70_a"] - figures["photo_20_a"]) * phases.net_integration_s()
     if charge_step <= 0:
         raise MeasurementError("the 70% photocurrent is not above the 20% one")
     ideal_step = charge_step / cfb

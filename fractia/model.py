@@ -6,16 +6,18 @@ import math
 
 import numpy as np
 
+from fractia import phases
+
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
-CLOCK_S = 100e-9
+CLOCK_S = phases.CLOCK_S
 RAMP_REST_V = 0.5
 RAMP_STEP_V = 5e-3
 CODES = 256
 FULL_SWING_V = 1.2
-INTEGRATE_S = 200 * CLOCK_S
-SIGNAL_S = 204 * CLOCK_S
-REFERENCE_S = 6 * CLOCK_S
+INTEGRATE_S = phases.net_integration_s()
+SIGNAL_S = phases.signal_cycles() * CLOCK_S
+REFERENCE_S = phases.reference_cycles() * CLOCK_S
 PEDESTAL_SWING_V = 0.1
 COMPARATOR_LOW_V = 0.55
 COMPARATOR_HIGH_V = 1.75

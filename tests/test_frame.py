@@ -10,6 +10,8 @@ X6 xpix1_xcore_x col cap_cmim l=4u w=4u
 X13 xpix0_xcore_x col cap_cmim l=4u w=4u
 X77 pix0 sel0 xpix0_xcore_x vssa sg13_hv_nmos w=0.5u l=0.5u
 Cw41 col xpix0_xcore_x 8.764e-16
+Cw1 pix0 col 8.557e-17
+Cw3 pix0 vssa 2.1e-16
 Cw62 col xpix1_xcore_x
 + 6.8241e-16
 Cw530 vssa xpix0_xcore_x 9.0295e-16
@@ -24,16 +26,16 @@ XCFB x col cap_cmim w=4u l=4u
 .ends pixel_core
 """
 
-# 0.9 nA over 20 us is 18 fC: 141.086 steps of 5 mV on 25.5164 fF, 142.167 on 25.3224 fF, 146.104 on 24.64 fF
-IDEAL_ROW0 = 18e-15 / 25.5164e-15 / 5e-3
-IDEAL_ROW1 = 18e-15 / 25.32241e-15 / 5e-3
+# 0.9 nA over 19.8 us is 17.82 fC: 139.208 steps of 5 mV on 25.60197 fF, 140.745 on 25.32241 fF, 144.643 on 24.64 fF
+IDEAL_ROW0 = 17.82e-15 / 25.60197e-15 / 5e-3
+IDEAL_ROW1 = 17.82e-15 / 25.32241e-15 / 5e-3
 
 
 def run_log(row0, row1, light="9.000000e-10", vout_leave="1.360000e-06", col_leave="1.810000e-06"):
     # the deck prints each scalar as name = value
     return ("held0 = 1.205e+00\nheld1 = 1.211e+00\n"
             f"row0_code = {row0:.6e}\nrow1_code = {row1:.6e}\n"
-            f"i_light = {light}\nintegration_s = 2.000000e-05\ncap_carea = 1.500000e-15\n"
+            f"i_light = {light}\ncap_carea = 1.500000e-15\n"
             f"pd_fall_s = 1.000500e-06\nvout_leave_s = {vout_leave}\ncol_leave_s = {col_leave}\n"
             "bias_leave_s = 1.740500e-06\n")
 
@@ -52,14 +54,14 @@ def figures_of(capsys):
 
 
 def test_ideal_codes_use_each_row_own_extracted_cfb(tmp_path, capsys):
-    print("frame: exact codes on pixels 0 and 1 with their own wiring")
+    print("frame: exact codes on pixels 0 and 1 with their own wiring from x and pix")
     assert frame.main(write_case(tmp_path, run_log(IDEAL_ROW0, IDEAL_ROW1))) == 0
     figures = figures_of(capsys)
-    assert figures["ideal_code"] == pytest.approx(141.086, rel=1e-5)
-    assert figures["ideal_row1_code"] == pytest.approx(142.167, rel=1e-5)
-    assert figures["cfb_ff"] == pytest.approx(25.5164, rel=1e-5)
+    assert figures["ideal_code"] == pytest.approx(139.208, rel=1e-5)
+    assert figures["ideal_row1_code"] == pytest.approx(140.745, rel=1e-5)
+    assert figures["cfb_ff"] == pytest.approx(25.60197, rel=1e-5)
     assert figures["cfb_mim_ff"] == pytest.approx(24.64, rel=1e-5)
-    assert figures["cfb_wiring_ff"] == pytest.approx(0.8764, rel=1e-5)
+    assert figures["cfb_wiring_ff"] == pytest.approx(0.96197, rel=1e-5)
     assert figures["cfb_row1_ff"] == pytest.approx(25.32241, rel=1e-5)
     assert figures["code_error_pct"] < 1e-3
 
@@ -79,12 +81,18 @@ def test_doubled_codes_read_100_pct(tmp_path, capsys):
 
 
 def test_schematic_cfb_is_the_mim_alone(tmp_path, capsys):
-    print("frame: schematic pixel, 146.104 steps on 24.64 fF")
-    assert frame.main(write_case(tmp_path, run_log(146.104, 146.104), SCHEMATIC)) == 0
+    print("frame: schematic pixel, 144.643 steps on 24.64 fF")
+    assert frame.main(write_case(tmp_path, run_log(144.643, 144.643), SCHEMATIC)) == 0
     figures = figures_of(capsys)
     assert figures["cfb_ff"] == pytest.approx(24.64, rel=1e-5)
     assert figures["cfb_wiring_ff"] == 0.0
     assert figures["code_error_pct"] < 1e-3
+
+
+def test_codes_of_a_20_us_integration_read_1_pct_high(tmp_path, capsys):
+    print("frame: codes of 0.9 nA over 20 us against the 198-cycle integration")
+    assert frame.main(write_case(tmp_path, run_log(IDEAL_ROW0 * 200 / 198, IDEAL_ROW1 * 200 / 198))) == 0
+    assert figures_of(capsys)["code_error_pct"] == pytest.approx(100 * 2 / 198, rel=1e-4)
 
 
 def test_missing_log_fails(tmp_path, capsys):

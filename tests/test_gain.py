@@ -6,7 +6,8 @@ from fractia import gain
 
 CFB = 1.5e-15 * 16 + 40e-18 * 16
 MIM = CFB
-WIRING = 0.8764e-15 + 0.1e-15
+WIRING = 0.8764e-15 + 0.1e-15 + 0.08557e-15
+INTEGRATION_S = 19.8e-6
 EXTRACTED = """* column, extracted
 .subckt column pix0 pix1 col sel0 sel1 rst vcn vbp vcp vdda vssa
 X6 xpix1_xcore_x col cap_cmim l=4u w=4u
@@ -16,6 +17,9 @@ X77 pix0 sel0 xpix0_xcore_x vssa sg13_hv_nmos w=0.5u l=0.5u
 Cw41 col xpix0_xcore_x 8.764e-16
 Cw42 xpix0_xcore_x col 1e-16
 Cw43 col xpix1_xcore_x 9.1e-16
+Cw1 col pix0 8.557e-17
+Cw2 pix1 col 7.9e-17
+Cw3 pix0 vssa 2.1e-16
 Cw530 vssa xpix0_xcore_x 9.0295e-16
 .ends column
 """
@@ -37,7 +41,7 @@ def run_log(held_20, held_70, photo_20=0.3e-9, photo_70=1.05e-9, extra=""):
     return (f"held_20_v           =  {held_20:.9e}\n"
             f"held_70_v           =  {held_70:.9e}\n"
             "cap_carea           =  1.500000e-15\n"
-            f"photo_20_a = {photo_20}\nphoto_70_a = {photo_70}\nintegration_s = 20e-6\n" + extra)
+            f"photo_20_a = {photo_20}\nphoto_70_a = {photo_70}\n" + extra)
 
 
 def write_case(tmp_path, log, netlist=NETLIST):
@@ -48,8 +52,8 @@ def write_case(tmp_path, log, netlist=NETLIST):
     return str(log_path), str(netlist_path)
 
 
-def held(fraction_gain, photo):
-    return 0.5 + fraction_gain * photo * 20e-6 / CFB
+def held(fraction_gain, photo, integration_s=INTEGRATION_S):
+    return 0.5 + fraction_gain * photo * integration_s / CFB
 
 
 def test_mim_capacitance_matches_the_kit_equation():
@@ -65,6 +69,13 @@ def test_exact_gain_reads_one(tmp_path, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(lines["cg_ratio"]) == pytest.approx(1.0, rel=1e-5)
     assert float(lines["cfb_ff"]) == pytest.approx(24.64, rel=1e-5)
+
+
+def test_levels_of_a_20_us_integration_read_1_pct_high(tmp_path):
+    print("gain: held levels of a 20 us integration against the 198-cycle one")
+    log = run_log(held(1.0, 0.3e-9, 20e-6), held(1.0, 1.05e-9, 20e-6))
+    figures = gain.read_figures(write_case(tmp_path, log)[0])
+    assert gain.conversion_gain(figures, CFB) == pytest.approx(200 / 198, rel=1e-6)
 
 
 def test_half_gain_reads_half(tmp_path):
@@ -111,14 +122,31 @@ def test_garbled_figure_fails(tmp_path, capsys):
 def test_extracted_gain_divides_by_mim_and_wiring(tmp_path, capsys):
     print("gain: extracted column, held levels exactly 1/(MIM + wiring) apart")
     cfb = MIM + WIRING
-    low = 0.5 + 0.3e-9 * 20e-6 / cfb
-    high = 0.5 + 1.05e-9 * 20e-6 / cfb
+    low = 0.5 + 0.3e-9 * INTEGRATION_S / cfb
+    high = 0.5 + 1.05e-9 * INTEGRATION_S / cfb
     assert gain.main(list(write_case(tmp_path, run_log(low, high), EXTRACTED))) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(lines["cg_ratio"]) == pytest.approx(1.0, rel=1e-5)
-    assert float(lines["cfb_ff"]) == pytest.approx(25.6164, rel=1e-5)
+    assert float(lines["cfb_ff"]) == pytest.approx(25.70197, rel=1e-5)
     assert float(lines["cfb_mim_ff"]) == pytest.approx(24.64, rel=1e-5)
-    assert float(lines["cfb_wiring_ff"]) == pytest.approx(0.9764, rel=1e-5)
+    assert float(lines["cfb_wiring_ff"]) == pytest.approx(1.06197, rel=1e-5)
+
+
+def test_schematic_counts_pix_to_col(tmp_path, capsys):
+    print("gain: schematic pixel with 0.1 fF from pix to col beside its MIM")
+    netlist = NETLIST.replace("XCFB x col cap_cmim w=4u l=4u\n", "XCFB x col cap_cmim w=4u l=4u\nCPC col pix 1e-16\n")
+    log = run_log(held(1.0, 0.3e-9), held(1.0, 1.05e-9))
+    assert gain.main(list(write_case(tmp_path, log, netlist))) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["cfb_ff"]) == pytest.approx(24.74, rel=1e-5)
+    assert float(lines["cg_ratio"]) == pytest.approx(24.74 / 24.64, rel=1e-5)
+
+
+def test_mim_from_pix_to_col_fails(tmp_path, capsys):
+    print("gain: extracted column with a cap_cmim on pix0")
+    netlist = EXTRACTED.replace("Cw1 col pix0 8.557e-17", "X99 pix0 col cap_cmim l=4u w=4u")
+    assert gain.main(list(write_case(tmp_path, run_log(0.7, 1.3), netlist))) == 1
+    assert "from pix of pixel 0" in capsys.readouterr().err
 
 
 def test_extracted_gain_against_the_mim_alone_reads_high(tmp_path, capsys):

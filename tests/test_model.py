@@ -59,10 +59,19 @@ def test_trip_point_offset_with_finite_gain():
     assert float(model.held_output(0.0, p)) > model.RAMP_REST_V
 
 
+def test_integration_follows_the_phase_table():
+    print("model: signal window 20.4 us, reference window 0.6 us, net 19.8 us")
+    assert model.SIGNAL_S == pytest.approx(20.4e-6, rel=1e-12)
+    assert model.REFERENCE_S == pytest.approx(0.6e-6, rel=1e-12)
+    assert model.INTEGRATE_S == pytest.approx(19.8e-6, rel=1e-12)
+
+
 def test_two_point_ratio_counts_the_reference_window():
-    print("model: ideal chain reads 0.99 of 1/Cfb, because the reference sample integrates 0.6 us of 20.4 us")
-    assert model.two_point_ratio(ideal(), 0.3e-9, 1.05e-9) == pytest.approx(0.99, rel=1e-9)
-    assert model.conversion_gain(ideal()) * CFB == pytest.approx(0.99, rel=1e-9)
+    print("model: ideal chain reads 1/Cfb over the net 19.8 us, the reference sample's 0.6 us taken off 20.4 us")
+    assert model.two_point_ratio(ideal(), 0.3e-9, 1.05e-9) == pytest.approx(1.0, rel=1e-9)
+    assert model.conversion_gain(ideal()) * CFB == pytest.approx(1.0, rel=1e-9)
+    longer = dataclasses.replace(ideal(), integrate_s=20e-6)
+    assert model.two_point_ratio(longer, 0.3e-9, 1.05e-9) == pytest.approx(0.99, rel=1e-9)
 
 
 def test_two_point_ratio_rejects_swapped_currents():
@@ -173,7 +182,7 @@ def test_noise_grows_with_temperature():
 def test_photon_transfer_without_read_noise_is_shot_limited():
     print("model: 1e5 electrons, quantization only beside the shot noise")
     result = model.photon_transfer(ideal(), [1e5], read_noise_v=0.0)
-    per_electron = model.ELECTRON * 0.99 / CFB
+    per_electron = model.ELECTRON / CFB
     shot = math.sqrt(1e5) * per_electron
     expected = 1e5 * per_electron / math.hypot(shot, model.RAMP_STEP_V / math.sqrt(12))
     assert result["snr_db"][0] == pytest.approx(20 * math.log10(expected), rel=1e-9)

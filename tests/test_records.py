@@ -109,7 +109,7 @@ def test_photon_transfer_at_full_well(tmp_path):
     assert records.main([str(run_folder(tmp_path)), "--out", str(out)]) == 0
     table = np.genfromtxt(out / "photon_transfer.csv", delimiter=",", skip_header=2)
     electrons, signal, shot, read, quantization, total, snr = table[-1]
-    per_electron_mv = model.ELECTRON * 0.99 / 25e-15 * 1e3
+    per_electron_mv = model.ELECTRON / 25e-15 * 1e3
     assert electrons == pytest.approx(1.2 * 25e-15 / model.ELECTRON, rel=1e-5)
     assert shot == pytest.approx(math.sqrt(electrons) * per_electron_mv, rel=1e-5)
     assert quantization == pytest.approx(5 / math.sqrt(12), rel=1e-5)
