@@ -6,7 +6,7 @@ CELLS    = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL      = rtl/fractia_ctrl.sv rtl/fractia_cosim.v
 export TMPDIR ?= /tmp
 
-.PHONY: all deps cosim ctrl layout power-record records crossings test check logic-bench logic-gates logic-reset flow frame signoff clean
+.PHONY: all deps cosim ctrl layout power-record records crossings test check logic-bench logic-gates logic-reset flow frame offset-full-length signoff clean
 
 OUT ?= build/logic
 
@@ -121,6 +121,10 @@ check: deps test
 # Run the whole-macro frame bench at typical
 frame: all
 	signoff sim signoff/fractia.toml frame --corner tt
+
+# Run the offset bench with the phase table's full integration, outside CI, to compare its sigma with the short one
+offset-full-length: all
+	signoff sim signoff/fractia.toml offset --corner tt -j 2 --at track_start=20e-6 --out build/offset_full_length
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -27,10 +27,11 @@ Xbias ibias pd pdb vbn vcn vbp vcp vdda 0 bias
 .param row=48.4u reset_end=0.6u track_start=20u sample_end=21u hold_start=21.1u
 .param reset2_start=21.2u reset2_end=21.8u track_end=22.4u select_end=22.5u convert=22.6u
 .param edge=1n
+.csparam row={row} convert={convert}
 
 * light the photodiodes
-* Row 0 takes 20% and row 1 70% of the 1.2 V full scale, sized for a 25 fF
-* Cfb (0.3 nA and 1.05 nA over 20 us), and row 2 stays dark. Each is lit
+* Row 0 takes about 20% and row 1 about 70% of the 1.2 V full scale on a
+* 25 fF Cfb (0.3 nA and 1.05 nA), and row 2 stays dark. Each is lit
 * only during its own row so that a deselected pix node never runs below
 * VSSA.
 Iph0 pix0 0 pwl(0 0.3n {row} 0.3n {row+edge} 0)
@@ -106,9 +107,11 @@ Xcmp ramp vout comp pd vbn vbp vdda 0 comparator
 Xld comp compl vddl 0 level_down
 
 * let deselected pixels float at DC
-* Every node gets 1 Tohm to ground, because deselected pixels leave pix and
-* x floating and the operating point fails without it.
-.options rshunt=1e12
+* Every node gets 100 Tohm to ground, because deselected pixels leave pix
+* and x floating and the operating point fails without it. At 1 Tohm the
+* shunt drained the floating g in hold, which raised the held level by
+* about 0.9 mV over a conversion, and it raised the dark level by about 2 mV.
+.options rshunt=1e14
 
 * expose the corner's MIM area capacitance
 Vcarea carea 0 {cap_carea}
@@ -124,15 +127,26 @@ meas tran held_70_v find v(vout) at=70.95u
 meas tran cap_carea find v(carea) at=1u
 echo "photo_20_a = 0.3e-9"
 echo "photo_70_a = 1.05e-9"
-echo "integration_s = 20e-6"
 
 * check that both rows hold through their conversions
-meas tran held_20_end_v find v(vout) at=48.1u
-meas tran held_70_end_v find v(vout) at=96.5u
-let droop_20 = (held_20_end_v - held_20_v) * 1000
-let droop_70 = (held_70_end_v - held_70_v) * 1000
+* The change runs from RAMP_GO to the last conversion cycle, and the worse
+* of the two rows is kept with its sign.
+let last = convert + 255 * 100n
+meas tran go_20_v find v(vout) at=$&convert
+meas tran end_20_v find v(vout) at=$&last
+let go_70 = row + convert
+let last_70 = row + last
+meas tran go_70_v find v(vout) at=$&go_70
+meas tran end_70_v find v(vout) at=$&last_70
+let droop_20 = (end_20_v - go_20_v) * 1000
+let droop_70 = (end_70_v - go_70_v) * 1000
+let droop = droop_20
+if abs(droop_70) gt abs(droop_20)
+  let droop = droop_70
+end
 echo "droop_20_mv = $&droop_20"
 echo "droop_70_mv = $&droop_70"
+echo "droop_mv = $&droop"
 
 * take the dark level against the ramp's rest level at the pin
 meas tran held_dark_v find v(vout) at=119.35u

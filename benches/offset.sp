@@ -38,14 +38,28 @@ Cpd13 pix13 0 30f
 Cpd14 pix14 0 30f
 Cpd15 pix15 0 30f
 
+* phase times within the row
+* A dark row needs only a short integration for its offset, because the
+* delta-difference sample subtracts two samples of the same dark pixel. The
+* track switch closes 1.4 us after the first reset's release instead of
+* 19.4 us, and every later edge keeps its cycle of the controller's phase
+* table at 100 ns. Setting track_start=20e-6 restores the full integration
+* (make offset-full-length).
+.param reset_end=0.6u track_start=2u
+.param sample_end={track_start+1u} hold_start={track_start+1.1u} reset2_start={track_start+1.2u}
+.param reset2_end={track_start+1.8u} track_end={track_start+2.4u} select_end={track_start+2.5u}
+.param convert={track_start+2.6u} edge=1n
+.csparam convert={convert}
+
 * drive the controls from the logic rail
 * Row 0 runs through the phase table up to its conversion, from 50 ohm
 * sources with 1 ns edges into the level shifters.
-Vsel0 sel0l 0 pwl(0 {vddd} 22.5u {vddd} 22.501u 0)
-Vrst rstl 0 pwl(0 {vddd} 0.6u {vddd} 0.601u 0 21.2u 0 21.201u {vddd} 21.8u {vddd} 21.801u 0)
-Vsamp sampl 0 pwl(0 {vddd} 21u {vddd} 21.001u 0)
-Vtrack trackl 0 pwl(0 0 20u 0 20.001u {vddd} 22.4u {vddd} 22.401u 0)
-Vhold holdl 0 pwl(0 0 21.1u 0 21.101u {vddd})
+Vsel0 sel0l 0 pwl(0 {vddd} {select_end} {vddd} {select_end+edge} 0)
+Vrst rstl 0 pwl(0 {vddd} {reset_end} {vddd} {reset_end+edge} 0
++ {reset2_start} 0 {reset2_start+edge} {vddd} {reset2_end} {vddd} {reset2_end+edge} 0)
+Vsamp sampl 0 pwl(0 {vddd} {sample_end} {vddd} {sample_end+edge} 0)
+Vtrack trackl 0 pwl(0 0 {track_start} 0 {track_start+edge} {vddd} {track_end} {vddd} {track_end+edge} 0)
+Vhold holdl 0 pwl(0 0 {hold_start} 0 {hold_start+edge} {vddd})
 Rsel0 sel0l sel0s 50
 Rrst rstl rsts 50
 Rsamp sampl samps 50
@@ -62,10 +76,11 @@ Xlsh holds hold holdb pd vddl 0 vdda 0 level_up
 * The ramp rests at V0 through the phases, as C2's reference until hold.
 * Once the dark level is read it steps 25 mV below V0, so that a code
 * offset below V0 is measured too, and rises 5 mV per 100 ns cycle from
-* 22.6 us, where the controller raises RAMP_GO. It passes V0 at 23.1 us
-* and reaches V0 + 125 mV at 25.6 us, well past the dark level and the
-* comparator's offset. In the macro a level below V0 gives code 0.
-Vramp rampsrc 0 pwl(0 0.5 22.55u 0.5 22.56u 0.475 22.6u 0.475 25.6u 0.625)
+* the cycle where the controller raises RAMP_GO. It passes V0 after 0.5 us
+* and the run ends 2 us into the ramp at V0 + 75 mV, well past the dark
+* level and the comparator's offset. In the macro a level below V0 gives
+* code 0.
+Vramp rampsrc 0 pwl(0 0.5 {convert-50n} 0.5 {convert-40n} 0.475 {convert} 0.475 {convert+3u} 0.625)
 Rramp rampsrc ramp 1k
 
 * connect the column and the sample-and-hold
@@ -80,17 +95,21 @@ Xcmp ramp vout comp pd vbn vbp vdda 0 comparator
 Xld comp compl vddl 0 level_down
 
 * let deselected pixels float at DC
-* Every node gets 1 Tohm to ground, because deselected pixels leave pix and
-* x floating and the operating point fails without it.
-.options rshunt=1e12
+* Every node gets 100 Tohm to ground, because deselected pixels leave pix
+* and x floating and the operating point fails without it. At 1 Tohm the
+* shunt drained the floating g in hold, which raised the held level by
+* about 0.9 mV over a conversion, and it raised the dark level by about 2 mV.
+.options rshunt=1e14
 
 .control
 set num_threads=1
 save vout ramp compl vddl
-tran 5n 25.6u 0 20n
+let stop = convert + 2u
+tran 5n $&stop 0 100n
 
 * take the held level before the conversion
-meas tran dark_v find v(vout) at=22.55u
+let t_held = convert - 50n
+meas tran dark_v find v(vout) at=$&t_held
 let dark = (dark_v - 0.5) * 1000
 echo "dark_mv = $&dark"
 
@@ -100,7 +119,8 @@ echo "dark_mv = $&dark"
 * samples it. The code's offset is that level less V0, so it holds the dark
 * level, the comparator's offset and its delay at 5 mV per cycle.
 let logic_half = v(vddl)[0] / 2
-meas tran t_edge when v(compl)=$&logic_half rise=1 from=22.7u
+let t_settled = convert + 100n
+meas tran t_edge when v(compl)=$&logic_half rise=1 from=$&t_settled
 meas tran ramp_edge find v(ramp) at=t_edge
 let offset = (ramp_edge - 0.5) * 1000
 echo "offset_mv = $&offset"

@@ -53,7 +53,7 @@ Xsamp g samp vout vssa sg13_hv_nmos w=1u l=0.45u     $ about 5 kohm, pole on g n
 * its trip point to V0 in hold.
 Xsinvn sampb samp vssa vssa sg13_hv_nmos w=0.5u l=0.45u $ local inverter, one small gate load
 Xsinvp sampb samp vdda vdda sg13_hv_pmos w=1u l=0.45u   $ local inverter
-Xdummy g sampb g vssa sg13_hv_nmos w=0.85u l=0.45u     $ 0.5 would leave g where samp opened, 0.85 centres the drawn block's dark level over the corners
+Xdummy g sampb g vssa sg13_hv_nmos w=0.75u l=0.45u     $ 0.5 would leave g where samp opened, 0.75 centres the drawn block's dark level over the corners
 
 * C2 to V0 or the output
 Xramp b holdb ramp vssa sg13_hv_nmos w=1u l=0.45u    $ passes only 0.5 V
@@ -62,7 +62,7 @@ Xhldp b holdb vout vdda sg13_hv_pmos w=2u l=0.45u    $ up to 1.8 V
 
 * column to C1
 Xtrkn a track col vssa sg13_hv_nmos w=1u l=1u        $ low end, 1 um puts the dark level 1.5 to 3 mV nearer V0 than 0.45 um
-Xtrkp a trackb col vdda sg13_hv_pmos w=1u l=0.45u    $ up to 2.5 V, narrow for little well leakage onto a at 85 C
+Xtrkp a trackb col vdda sg13_hv_pmos w=1u l=1u       $ up to 2.5 V, narrow for little well leakage onto a, 1 um long against leakage from the deselected column at VDDA
 
 * track injection dummy
 * Track opens with a at the reset level, where Xtrkp is nearly off, so the

@@ -57,14 +57,15 @@ LOWER_ROWS = ["g", "pd", "samp", "sampb", "trackb", "track", "holdb", "hold", "v
 PORTS = ["col", "ramp", "vout", "samp", "track", "trackb", "hold", "holdb", "pd", "vbp", "vcp", "vdda", "vssa"]
 
 # devices left to right: name, model, w, l, left strip, gate, right strip, and the strip taken down, if any
+# Xramp stands at the far end from the a devices, because ramp couples onto the floating a during the conversion.
 LEFT_GROUP = [
-    ("Xtrkn", "nmosHV", "1u", "1u", "col", "track", "a", "left"),
-    ("Xtdn", "nmosHV", "0.5u", "1u", "a", "trackb", "a"),
     ("Xramp", "nmosHV", "1u", "0.45u", "ramp", "holdb", "b"),
     ("Xhldn", "nmosHV", "1u", "0.45u", "b", "hold", "vout"),
+    ("Xtrkn", "nmosHV", "1u", "1u", "col", "track", "a", "left"),
+    ("Xtdn", "nmosHV", "0.5u", "1u", "a", "trackb", "a"),
 ]
 WELL_GROUP = [
-    ("Xtrkp", "pmosHV", "1u", "0.45u", "a", "trackb", "col", "right"),
+    ("Xtrkp", "pmosHV", "1u", "1u", "a", "trackb", "col", "right"),
     ("Xhldp", "pmosHV", "2u", "0.45u", "b", "holdb", "vout"),
     ("Xsinvp", "pmosHV", "1u", "0.45u", "vdda", "samp", "sampb"),
     ("ntap", None, None, None, "vdda", None, None),
@@ -78,7 +79,7 @@ RIGHT_GROUP = [
     ("Xsinvn", "nmosHV", "0.5u", "0.45u", "sampb", "samp", "vssa"),
     ("Xpdo", "nmosHV", "1u", "0.45u", "vout", "pd", "vssa"),
     ("Xsamp", "nmosHV", "1u", "0.45u", "vout", "samp", "g"),
-    ("Xdummy", "nmosHV", "0.85u", "0.45u", "g", "sampb", "g"),
+    ("Xdummy", "nmosHV", "0.75u", "0.45u", "g", "sampb", "g"),
     ("Xpdg", "nmosHV", "1u", "0.45u", "g", "pd", "vssa"),
     ("Xin", "nmosHV", "5u", "4u", "vssa", "g", "vout"),
 ]
