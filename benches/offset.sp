@@ -101,6 +101,10 @@ Xld comp compl vddl 0 level_down
 * about 0.9 mV over a conversion, and it raised the dark level by about 2 mV.
 .options rshunt=1e14
 
+* Use the KLU solver. With the default one the factoring took half of a run
+* at the slow corner, and KLU gave the same offset to 0.1 uV there.
+.options klu
+
 .control
 set num_threads=1
 save vout ramp compl vddl

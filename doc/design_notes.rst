@@ -70,7 +70,18 @@ Dark offset of 42 mV
    Charge injection from the samp switch added 25 mV and the nMOS track switch 17 mV. A local inverter drives a dummy of 0.8 times the width on g from the complement of samp, and a half-width nMOS dummy on a is driven from trackb. A pMOS dummy on a as well over-compensated by 5 mV and was removed.
 
 Droop at fast and 85 C
-   Well leakage of the 2 um pMOS track switch charged node a during the 25.6 us conversion, a droop of 3 mV. The switch is now 1 um wide, and the droop is 1.15 mV.
+   Well leakage of the 2 um pMOS track switch charged node a during the 25.6 us conversion, a droop of 3 mV. The switch was made 1 um wide, which gave 1.15 mV on the schematic. The next entry has the droop of the drawn block.
+
+Droop of the held level
+   On the drawn blocks the held level fell by 1.87, 1.51 and 3.14 mV at tt, slow and fast from RAMP_GO to the last conversion cycle, by the same amount in both lit rows (gain bench, extracted column, sample-and-hold and comparator, commit d0324c0). A copy of the deck with probes showed node a, the floating plate of C1, rising by 5 mV over the conversion at fast, while g, vbp and vcp held within 0.1 mV. Three paths reached a:
+
+   - The ramp's Metal2 stub at Xramp ran beside those of Xtdn, with 0.43 fF from ramp to a, so the ramp's 1.28 V rise lifted a by about 2.4 mV. With that capacitor taken out of the extracted netlist the droop at fast fell to -0.78 mV, and a still rose by 2.3 mV with the pMOS track switch removed.
+   - The deselected column sits at VDDA through the conversion. The pMOS track switch, at the minimum length of 0.45 um, leaked from it into a with no gate drive. A length of 1 um halved that part at fast (-1.60 mV in all).
+   - The column takes until about 0.4 us after RAMP_GO to reach VDDA after the deselect, and its 0.086 fF to a moved the held level by about -0.7 mV at fast in that time.
+
+   Xramp and Xhldn now stand at the far end of the nMOS group from the a devices, which leaves no capacitance from ramp to a in the extraction and 0.060 fF from col to a. The pMOS track switch is 1 um long. The block is 66.3 x 56.8 um, and ``signoff run signoff/sample_hold.toml -j 2`` passes DRC and LVS with held_gain at 0.9851, 0.9858 and 0.9842 and the deselect step at -0.56, -0.45 and -0.66 mV (tt, slow, fast).
+
+   The benches' 1 Tohm node shunt hid part of the droop. It drained g in hold and raised the held level by 0.94 mV over a conversion at tt with the ramp held flat, against 0.005 mV with a 100 Tohm shunt. The gain and offset benches now use 100 Tohm. The row held_droop holds the change within 1 mV at every corner, and it reads -0.46, -0.34 and 0.08 mV at tt, slow and fast (gain bench, extracted blocks, commit 8ccc8a1).
 
 No nMOS cascode in the sample-and-hold amplifier
    A cascode on vcn would hold the input device's drain near 0.5 V and leave no room for a 0.5 V output in the dark. The amplifier is a long nMOS input into a cascoded pMOS load, so the vbn and vcn ports of sample_hold are unused.
@@ -111,8 +122,16 @@ Dark level above V0
 Dark level of the drawn sample-and-hold
    The extracted sample-and-hold moved the dark level up by 1.8 to 3.2 mV (3.74, 5.89 and 2.48 mV at tt, slow and fast with the 0.7 um dummy), past the 5 mV of the row dark_level at slow. Each 0.1 um of dummy width moves it by -1.8, -1.5 and -2.5 mV at the three corners (1.91, 4.39 and -0.01 mV at 0.8 um). At 0.85 um, in the schematic and the layout alike, it reads 0.85, 3.64 and -2.56 mV (``signoff sim signoff/fractia.toml gain --corner tt,slow,fast``, extracted column, sample-and-hold and comparator).
 
+Dark level with the 100 Tohm shunt
+   With the node shunt raised from 1 Tohm to 100 Tohm the dark level fell by about 2 mV and read -1.08, 1.59 and -5.34 mV at tt, slow and fast with the 0.85 um samp dummy, outside the row dark_level at fast. The dummy is now 0.75 um, and the gain bench reads 0.96, 2.92 and -1.07 mV (commit 8ccc8a1, extracted blocks).
+
 Code offset below V0
    With the dark level near V0, 7 of the offset bench's 30 samples at tt gave no figure, because the comparator's edge came before the ramp left V0: their code offset was below V0, where the macro gives code 0. The bench's ramp now steps 25 mV below V0 once the dark level is read and rises from there, so the figure is measured on both sides of V0. Over the 30 samples at tt the code offset reads 2.03 mV sigma, from -1.71 to 5.51 mV with a mean of 2.24 mV, and the dark level 1.10 mV mean and 0.40 mV sigma (``signoff sim signoff/fractia.toml offset --corner tt``). The last sign-off run had 1.64 mV sigma with the ramp starting at V0 and the dark level 5.5 mV above it, where the comparator started 6 mV from its trip point instead of 20 to 30 mV. Which of the changes raised the sigma is not isolated. With the drawn sample-and-hold and comparator, whose matched devices are now units of their own and draw their mismatch unit by unit, the same bench reads 1.41 mV sigma, from -1.46 to 5.22 mV (``signoff sim signoff/fractia.toml offset --corner tt``).
+
+Offset bench at three corners
+   The offset row now runs at tt, slow and fast, and 30 runs of the full row took 12.4 CPU-minutes a corner in the sign-off run of commit ec5223c. A dark row needs only a short integration for its offset, because the delta-difference sample subtracts two samples of the same dark pixel. The bench now closes the track switch 1.4 us after the first reset's release instead of 19.4 us, keeps every later edge on its cycle of the phase table, and ends 2 us into the ramp with a 100 ns step limit. At tt on the tree of commit 8ccc8a1 the short bench gives 1.442 mV sigma and a 2.10 mV mean over 30 samples, and the full-length bench (``make offset-full-length``, which sets track_start=20e-6) gives 1.440 mV and 2.12 mV. With the earlier 1 Tohm shunt the sigmas were 1.372 and 1.407 mV, but the short bench's mean was 1.9 mV lower, because the shunt put a small current onto the dark pixel through the integration.
+
+   The saving is smaller than the integration's share of the run, so the aim of three corners at the cost of one is not met. Timed one at a time on one core (``ngspice -b`` on the first sample's deck with ``rusage all``), the bench of commit 7d99929 took 17.0 s at tt, and the short bench takes 11.9, 10.7 and 6.9 s at tt, slow and fast, or 29.5 s for the three corners. About ten control edges pass through the level shifters in either bench, and each costs about 80 time points at steps near 20 ps while a shifter regenerates. The integration between them costs little. At slow the default solver spent 10.9 s of a 23 s run factoring, so the bench now uses KLU, which gave the same figures to 0.02 mV at tt, slow and fast and 1.444 mV sigma over the 30 samples at tt. A relative tolerance of 1e-3 halved the time of one run but moved its dark level by 1.1 mV, a truncation tolerance of 20 moved it by 0.4 mV, and a 0.1 fF shunt capacitance on every node moved the offset by 0.07 mV, so none of them was kept.
 
 Bias, level shifters and power switch
 -------------------------------------
@@ -134,6 +153,10 @@ Netlist measures in the level shifter bench
 
 Whole macro
 -----------
+
+Charge taken over 20 us
+   The gain and frame post scripts and the model took the injected charge over 20 us, while the controller integrates for 198 cycles net: the signal sample at cycle 210 less the first reset's release at cycle 6, less the 6 cycles from the second reset's release to the track switch opening. So conversion_gain read about 1% low and the ideal code of function_typical was 1% high. The scripts and the model now take the net integration from ``fractia/phases.py``, and a test checks every phase edge of the gain and offset benches against that table. Cfb now also counts the extracted capacitance from pix to col (0.086 fF), because pix is the virtual ground. At commit d0324c0, before the droop repair, the gain bench read 0.9837, 0.9843 and 0.9828 at tt, slow and fast (0.971, 0.972 and 0.970 before) with a Cfb of 24.64 fF plus 1.737 fF of wiring at tt, and the frame bench at tt read function_typical 1.59% (2.89% before), function 0.41 LSB and first_row 0.32 mV (extracted blocks).
+
 
 Relational operators in control scripts
    The first power-down run failed on ``let x = x + (a > b)``, because the control language reads ``>`` as output redirection. The benches use ``gt`` and ``lt``.
