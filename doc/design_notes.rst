@@ -155,8 +155,21 @@ Whole macro
 -----------
 
 Charge taken over 20 us
-   The gain and frame post scripts and the model took the injected charge over 20 us, while the controller integrates for 198 cycles net: the signal sample at cycle 210 less the first reset's release at cycle 6, less the 6 cycles from the second reset's release to the track switch opening. So conversion_gain read about 1% low and the ideal code of function_typical was 1% high. The scripts and the model now take the net integration from ``fractia/phases.py``, and a test checks every phase edge of the gain and offset benches against that table. Cfb now also counts the extracted capacitance from pix to col (0.086 fF), because pix is the virtual ground. At commit d0324c0, before the droop repair, the gain bench read 0.9837, 0.9843 and 0.9828 at tt, slow and fast (0.971, 0.972 and 0.970 before) with a Cfb of 24.64 fF plus 1.737 fF of wiring at tt, and the frame bench at tt read function_typical 1.59% (2.89% before), function 0.41 LSB and first_row 0.32 mV (extracted blocks).
+   The gain and frame post scripts and the model took the injected charge over 20 us, while the controller integrates for 198 cycles net: the signal sample at cycle 210 less the first reset's release at cycle 6, less the 6 cycles from the second reset's release to the track switch opening. So conversion_gain read about 1% low and the ideal code of function_typical was 1% high. The scripts and the model now take the net integration from ``fractia/phases.py``, and a test checks every phase edge of the gain and offset benches against that table. Cfb now also counts the extracted capacitance from pix to col (0.086 fF), because pix is the virtual ground. At commit d0324c0, before the droop repair, the gain bench read 0.9837, 0.9843 and 0.9828 at tt, slow and fast (0.971, 0.972 and 0.970 before) with a Cfb of 24.64 fF plus 1.737 fF of wiring at tt, and the frame bench at tt read function_typical 1.59% (2.89% before), function 0.41 LSB and first_row 0.32 mV (extracted blocks). The model bench, whose model now takes the same times, reads model_gain 0.06% at tt (commit 133fd11).
 
+
+Mismatch margin of the function row
+   The frame bench carries no mismatch, so the comparator's and the sample-and-hold's random offset reaches real codes but not the row function. The margin below adds three sigma of the code offset (the offset bench's sigma over 30 samples, at 5 mV per LSB) to the frame bench's worst code error at the same corner, against the row's 2 LSB. The offset bench is that of commit 133fd11 and the circuit that of commit 8ccc8a1, which 133fd11 leaves unchanged, with the extracted column, sample-and-hold and comparator.
+
+   ======  ================  ============  =================  =========
+   Corner  Frame code error  Offset sigma  Three sigma (LSB)  Sum (LSB)
+   ======  ================  ============  =================  =========
+   tt      0.99 LSB          1.444 mV      0.87               1.86
+   slow    0.67 LSB          1.304 mV      0.78               1.45
+   fast    0.42 LSB          1.705 mV      1.02               1.45
+   ======  ================  ============  =================  =========
+
+   The tt figure rose from 0.41 LSB before the droop repair, because the held level rose by 2.2 mV and put the code one step higher. The offset means are 2.10, 5.34 and -1.98 mV at tt, slow and fast.
 
 Relational operators in control scripts
    The first power-down run failed on ``let x = x + (a > b)``, because the control language reads ``>`` as output redirection. The benches use ``gt`` and ``lt``.
