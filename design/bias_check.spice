@@ -34,8 +34,9 @@ XNinv pd_chain pd_chainb vssa vssa sg13_hv_nmos w=1u l=0.45u  $ half the pMOS
 * Without the reference no load holds the column, and the row controls'
 * steps pushed it up to 0.63 V below VSSA. In power-down the lit pixels'
 * leakage held it 0.23 V below VSSA, 3.83 V under the load cascode's gate.
-* The clamp holds it at VSSA in both cases, and a long device keeps its
-* leakage off the column in normal operation.
-XNcol col pd_chain vssa vssa sg13_hv_nmos w=0.5u l=1u       $ small junction on col, 16 lit pixels' leakage gives well under 1 mV
+* The clamp holds it at VSSA in both cases. It is weak, because a 0.5/1 um
+* clamp let go of the column so sharply as PD fell that the frame bench
+* stopped with a timestep too small at fast.
+XNcol col pd_chain vssa vssa sg13_hv_nmos w=0.3u l=4u       $ small junction on col, 16 lit pixels' leakage gives about 1 mV
 
 .ends bias_check

@@ -197,7 +197,7 @@ Netlist measures in the level shifter bench
    Netlist .meas results are not available as vectors once tran runs inside .control, so every figure failed. The measures moved into the control section.
 
 Missing reference read as a dark image
-   With IBIAS open every code read 0, as a black image does, VOUT floated (it crept by 235 mV in a conversion) and the column sat up to 0.63 V below VSSA. A reference check (``design/bias_check.spice``) now compares two unit sinks on vbn with a pull-up of eight series 0.3/10 um pMOS that needs no bias (0.36 to 0.41 uA over the corners). With the reference present the flag sits at 17 to 30 mV. Without it the flag rises to VDDA, a NOR with PD holds the sample-and-hold and the comparator in their power-down state, and a small nMOS clamps the column to VSSA. VOUT then sits at VSSA and the comparator never turns, so every row reads 255, where a dark row reads 0 or 1. The column clamp also closes in power-down, where the lit pixels' leakage had held the column 0.23 V below VSSA (frame bench at fast), 3.83 V under the gate of the load cascode. With the clamp it sits within 0.1 mV of VSSA and dips 43 mV as PD falls. The no_reference bench runs one row of the chain with the pin open and holds VOUT and the column within 5 and 8 uV of VSSA and the comparator's logic output at 6 uV or less at every corner (``signoff sim signoff/fractia.toml no_reference --corner tt,slow,fast``, extracted column, sample-and-hold and comparator). The check costs about 1.3 uW at tt and nothing in power-down, where its pull-up is off and its flag is held low. The powerdown bench reads 9.64 nA at fast (5.26 nA from VDDA) against 9.4 nA before it, and the frame bench at tt gives wake_up 0.43 us, function_typical 2.89%, function 0.42 LSB and first_row 0.28 mV (``signoff sim signoff/fractia.toml frame --corner tt``). A first cut used one 0.3/200 um pMOS, beyond the model's 10 um channel-length range, and was replaced by the series stack. With every device of the stack gated by PD, and again with only the top one gated, the inner nodes floated in power-down, and the stress run (``make stress``) found 15 V across the top device as PD fell. The model's channel charge, drawn from a floating drain, took that node to -11.6 V. The lowest device is gated now and the others are always on, so in power-down every node of the stack sits at VDDA. A run of the reference check with the bias alone at fast (PD falling at 1 us) keeps the stack's lowest node above 2.1 V and the flag between -0.03 and 2.6 V.
+   With IBIAS open every code read 0, as a black image does, VOUT floated (it crept by 235 mV in a conversion) and the column sat up to 0.63 V below VSSA. A reference check (``design/bias_check.spice``) now compares two unit sinks on vbn with a pull-up of eight series 0.3/10 um pMOS that needs no bias (0.36 to 0.41 uA over the corners). With the reference present the flag sits at 17 to 30 mV. Without it the flag rises to VDDA, a NOR with PD holds the sample-and-hold and the comparator in their power-down state, and a small nMOS clamps the column to VSSA. VOUT then sits at VSSA and the comparator never turns, so every row reads 255, where a dark row reads 0 or 1. The column clamp also closes in power-down, where the lit pixels' leakage had held the column 0.23 V below VSSA (frame bench at fast), 3.83 V under the gate of the load cascode. With a 0.5/1 um clamp it sat within 0.1 mV of VSSA and dipped 43 mV as PD fell, but it let go of the column so sharply at wake-up that the frame bench stopped with a timestep too small 8 ns after PD fell at fast. The clamp is now 0.3/4 um, with which the first 1.6 us of the frame bench run through at tt, slow and fast. The no_reference bench runs one row of the chain with the pin open and holds VOUT and the column within 5 and 8 uV of VSSA and the comparator's logic output at 6 uV or less at every corner (``signoff sim signoff/fractia.toml no_reference --corner tt,slow,fast``, extracted column, sample-and-hold and comparator). The check costs about 1.3 uW at tt and nothing in power-down, where its pull-up is off and its flag is held low. The powerdown bench reads 9.64 nA at fast (5.26 nA from VDDA) against 9.4 nA before it, and the frame bench at tt gives wake_up 0.43 us, function_typical 2.89%, function 0.42 LSB and first_row 0.28 mV (``signoff sim signoff/fractia.toml frame --corner tt``). A first cut used one 0.3/200 um pMOS, beyond the model's 10 um channel-length range, and was replaced by the series stack. With every device of the stack gated by PD, and again with only the top one gated, the inner nodes floated in power-down, and the stress run (``make stress``) found 15 V across the top device as PD fell. The model's channel charge, drawn from a floating drain, took that node to -11.6 V. The lowest device is gated now and the others are always on, so in power-down every node of the stack sits at VDDA. A run of the reference check with the bias alone at fast (PD falling at 1 us) keeps the stack's lowest node above 2.1 V and the flag between -0.03 and 2.6 V.
 
 Whole macro
 -----------
