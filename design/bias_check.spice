@@ -22,6 +22,12 @@ XPpull7 pull7 vssa pull6 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit
 XPpull8 missing pd pull7 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit, off in power-down with the stack above it at VDDA
 XNpdm missing pd vssa vssa sg13_hv_nmos w=0.3u l=0.45u      $ holds the flag low in power-down, where vbn is clamped too
 
+* flag capacitor
+* When PD falls, the stack's charge at VDDA lands on the flag. Without this
+* capacitor it stepped the flag by about 1.5 V within a few ns, and the wake
+* bench stopped with a timestep too small at slow and fast.
+XCflag missing vssa cap_cmim w=4u l=4u                      $ about 25 fF, ten times the stack's inner node
+
 * chain power-down, pd or missing
 XPn1 nm pd vdda vdda sg13_hv_pmos w=1u l=0.45u              $ NOR, light load on pd
 XPn2 pd_chainb missing nm vdda sg13_hv_pmos w=1u l=0.45u    $ NOR, on the weak flag

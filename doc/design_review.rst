@@ -5,6 +5,8 @@ The plan was reviewed before any circuit was designed, by reviewers who read onl
 
 The first circuit was then read as a design review reads it, with its benches, run times and pending list. Findings 11 to 19 of that reading are in the table below with the rows that now cover them.
 
+The macro was read once more with its column, sample-and-hold and comparator drawn and extracted, with the extracted netlists, the layout scripts and their pictures. Findings 20 to 27 of that reading follow.
+
 The last column names the bench, row or logic-bench case that covers each finding. Where that part is not built yet, the row stands in ``signoff/pending`` and the column says so.
 
 .. list-table::
@@ -111,3 +113,43 @@ The last column names the bench, row or logic-bench case that covers each findin
      - minor
      - Both resets last 6 cycles instead of 10, so the column settles for 6 cycles before the track switch opens, with the net integration unchanged, and the samp switch's dummy is 0.85 um wide, which centres the drawn sample-and-hold's dark level over the corners. The gain bench reads the held level of a dark row less V0.
      - gain bench at every corner (row dark_level, within 5 mV)
+   * - 20
+     - The gain, frame and model benches took the injected charge over 20 us, while the phase table integrates for 198 cycles net (the signal sample at cycle 210 less the release at cycle 6, less the 6 cycles from the second reset's release to the track switch opening). conversion_gain read about 1% low and the ideal code of function_typical was 1% high. Cfb also left out the 0.086 fF from pix to the column.
+     - major
+     - The net integration comes from one module that follows the phase table, and a test holds it to the controller's parameters and the gain bench's edges to the table. Cfb counts every extracted capacitor from x or pix to the column (1.737 fF of wiring for pixel 0 instead of 1.652 fF).
+     - gain bench (row conversion_gain), frame bench (row function_typical), model bench (row model_gain); tests of the phase table and of the benches' edges
+   * - 21
+     - The offset row ran its 30 samples at tt only, though the specification states every row at every corner, and the frame's function row carries no mismatch. At slow 0.96 LSB plus three sigma of the 1.41 mV code offset (0.85 LSB) came to 1.81 LSB against 2.
+     - major
+     - The locked offset row runs at tt, slow and fast. The offset bench closes the track switch 1.4 us after the first release instead of 19.4 us, which gives the same sigma at tt within 0.01 mV, and solves with KLU. The design notes give the function row's mismatch margin at each corner. The bench's cost at three corners is still about 1.7 times its old cost at one, so that aim stays in ``signoff/pending`` with its three attempts.
+     - offset bench at every corner (row offset, 30 samples each); design notes, section Sample-and-hold and comparator
+   * - 22
+     - The held level fell 3.3 mV over the conversion at fast (0.66 LSB) and 1.3 mV at slow, also at -40 C, so well leakage was not its only cause. About 0.95 mV came with the deselect and the rest drifted linearly over the ramp. No row held it.
+     - minor
+     - The ramp's Metal2 stub beside the floating C1 plate (0.43 fF from ramp to a) lifted a as the ramp rose. The ramp and hold switches now stand at the far end of the nMOS group, the pMOS track switch is 1 um long against its leakage from the deselected column, and the gain and offset benches use a 100 Tohm node shunt, because 1 Tohm drained g. The samp dummy is 0.75 um, which recentres the dark level.
+     - gain bench at every corner (new row held_droop, within 1 mV)
+   * - 23
+     - The comparator rows crossed at 0.55 V and 1.75 V, but every dark code crosses near V0, where the input pair keeps 41 mV of drain-source margin at fast and leaves saturation at 0.45 V. The trip moved by 0.42 mV between 0.55 V and 0.505 V at fast.
+     - minor
+     - Both comparator benches cross at 0.505 V too, with the ramp from 0.455 V. The trip there reads 1.79, 2.27 and 0.75 mV and the delay 35.8, 45.3 and 15.2 ns at tt, slow and fast on the extracted comparator, inside both rows. The input stage is not changed, because only the fast corner moves, by 0.08 LSB toward an earlier trip, and wider loads in the drawn common-centroid rows would move the offset and the slow delay.
+     - comparator bench (row comparator_delay) and comparator_trip bench of ``signoff/comparator.toml``, each at three crossings
+   * - 24
+     - No check compared pixels, because the gain and column_gain benches read pixel 0 only. A MIM one grid step wider, a TopMetal2 strap on col over one Cfb and a floating fill tile over one Cfb each passed every check. No fill-blocking layer was drawn, although the kit's TopMetal fill keeps no distance from MIM, and the column's end dummies were bare plates.
+     - major
+     - The pixel_spread bench lights all 16 pixels of the extracted column in turn, and its row holds the spread of their column steps to 0.1% at every corner, with a second row on the sigma of the 16 steps in three mismatch samples. NoMetFiller and the nofill layers of Activ and GatPoly block fill over every Cfb and its dummies and over the whole C1/C2 array, and the column's end dummies are kit MIMs with both plates on col. A second layout fault straps col on TopMetal2 over pixel 6's Cfb.
+     - pixel_spread bench (rows pixel_spread and pixel_sigma), and the fault ``col_strap_over_feedback``, which only that row catches (1.45 to 1.74% against 0.1%)
+   * - 25
+     - At fast and 3.6 V every off device across VDDA sees 3.6 V and the deselected selects 3.50 to 3.58 V, while the kit's thick-oxide model header gives 3.3 V as the largest drain-source voltage of its measurement data, and signoff does not check voltages across devices.
+     - minor
+     - ``make stress`` takes every device's largest drain-source and gate-source voltage from the frame and powerdown benches at fast, and the design notes (section Device stress) hold them by class against the rating that the design takes and its source in the kit's documents.
+     - the stress record of the design notes, outside CI
+   * - 26
+     - With IBIAS open every code read 0 as a black image does, VOUT floated (235 mV of creep in a conversion) and the column sat up to 0.63 V below VSSA, so nothing told a missing reference from a dark scene.
+     - minor
+     - A reference check compares two unit sinks on vbn with a pull-up that needs no bias. Without the reference it holds the sample-and-hold and the comparator in their power-down state and clamps the column to VSSA, so VOUT sits at VSSA and every row reads 255.
+     - no_reference bench at every corner (rows no_reference_vout, no_reference_column, no_reference_code and reference_present_flag)
+   * - 27
+     - power.py was 909 lines, with a VCD reader, a VCD window writer, a Liberty rewriter and decks held as Python strings, and model_bench.py held its CTIA and sample-and-hold decks as strings too.
+     - minor
+     - The gate-level testbench dumps only the window that it measures and OpenSTA reads that VCD. The Liberty copy is conditioned with liberty-parser, because OpenSTA adds the kit flip-flops' unconditioned clock-pin power at full weight. The macro run is the plain deck ``benches/power_macro.sp``, and the model bench runs ``benches/model_ctia.sp`` and ``benches/model_sh.sp`` as block decks. power.py is 314 lines, and the power figure reads 86.023 uW at tt before and after.
+     - power bench at tt (row active_power); model bench (row model_gain), with every model parameter unchanged at the three corners
