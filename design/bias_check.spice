@@ -8,24 +8,22 @@
 * near VSSA. With IBIAS open vbn falls to VSSA and missing rises to VDDA. The
 * pull-up is eight series pMOS at the model's longest channel, which give
 * 0.36 to 0.41 uA over the corners and trip the flag below about 0.2 uA of
-* reference. PD opens the lowest one, so that in power-down every node of
-* the stack sits at VDDA and none floats.
+* reference. In power-down vbn is clamped, so the flag stays high at no
+* current, and the chain is released once, when the bias has come up.
 XNdet1 missing vbn vssa vssa sg13_hv_nmos w=1u l=4u         $ bias unit sink
 XNdet2 missing vbn vssa vssa sg13_hv_nmos w=1u l=4u         $ bias unit sink, 1.8 uA in all at the weakest reference
-XPpull1 pull1 vssa vdda vdda sg13_hv_pmos w=0.3u l=10u     $ narrowest, longest valid device, always on
+XPpull1 pull1 vssa vdda vdda sg13_hv_pmos w=0.3u l=10u     $ narrowest, longest valid device
 XPpull2 pull2 vssa pull1 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit
 XPpull3 pull3 vssa pull2 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit
 XPpull4 pull4 vssa pull3 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit
 XPpull5 pull5 vssa pull4 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit
 XPpull6 pull6 vssa pull5 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit
 XPpull7 pull7 vssa pull6 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit
-XPpull8 missing pd pull7 vdda sg13_hv_pmos w=0.3u l=10u     $ series unit, off in power-down with the stack above it at VDDA
-XNpdm missing pd vssa vssa sg13_hv_nmos w=0.3u l=0.45u      $ holds the flag low in power-down, where vbn is clamped too
+XPpull8 missing vssa pull7 vdda sg13_hv_pmos w=0.3u l=10u   $ series unit
 
 * flag capacitor
-* When PD falls, the stack's charge at VDDA lands on the flag. Without this
-* capacitor it stepped the flag by about 1.5 V within a few ns, and the wake
-* bench stopped with a timestep too small at slow and fast.
+* The flag's edges are slowed so that the whole-macro benches keep their
+* time steps as the flag falls at wake-up.
 XCflag missing vssa cap_cmim w=4u l=4u                      $ about 25 fF, ten times the stack's inner node
 
 * chain power-down, pd or missing
