@@ -188,7 +188,7 @@ If IBIAS is left open, a reference check holds the sample-and-hold and the compa
 Figures
 -------
 
-The table lists every figure with the bench that made it. The figures come from the sign-off run of commit 3d2cdf0 in a clean clone, with the column, the sample-and-hold and the comparator extracted and the other blocks as schematics. The frame bench's figures come from the run of commit ec5223c, once that bench had a clock with 0.5 ns edges and a 20 ns step limit. The specification's limits are in the second column.
+The table lists every figure with the bench that made it. The figures come from the sign-off run of commit 0269d86, with the column, the sample-and-hold and the comparator extracted and the other blocks as schematics. In that run the wake bench stopped at slow and fast, and the reference check was changed after it, so the figures of the frame, wake, powerdown and no_reference benches come from ``signoff sim`` on commit 302192f, and active power from the same command on commit 550d231, whose reference check draws the same current. The specification's limits are in the second column.
 
 .. list-table::
    :header-rows: 1
@@ -197,17 +197,17 @@ The table lists every figure with the bench that made it. The figures come from 
      - Limit
      - Measured (tt / slow / fast)
      - Source
-   * - Conversion gain, x 1/Cfb, Cfb being the MIM and its extracted wiring (26.29 fF at tt)
+   * - Conversion gain, x 1/Cfb, Cfb being the MIM and its extracted wiring from x and pix to col
      - 0.9 to 1.1
-     - 0.971 / 0.972 / 0.970
+     - 0.984 / 0.984 / 0.983
      - gain bench, extracted blocks
    * - Linear swing at slow
      - at least 1.0 V
      - 2.10 V at slow
      - linearity bench, extracted blocks
-   * - Offset of the code, referred to VOUT, sigma of 30 samples at tt
+   * - Offset of the code, referred to VOUT, sigma of 30 samples
      - at most 3 mV
-     - 1.41 mV (mean 1.9 mV above V0, dark level 0.8 mV)
+     - 1.28 / 1.20 / 1.47 mV (means 2.7 / 5.9 / -1.4 mV)
      - offset bench, extracted blocks
    * - Output noise at 85 C
      - at most 2.5 mV, stretch 1.5 mV
@@ -221,9 +221,9 @@ The table lists every figure with the bench that made it. The figures come from 
      - at least 60 deg
      - 88.7 / 89.4 / 87.6 deg
      - sh_loop bench, extracted sample-and-hold
-   * - Comparator delay
+   * - Comparator delay, worst of the crossings at 0.505, 0.55 and 1.75 V
      - at most 50 ns
-     - 37.9 / 46.6 / 28.3 ns
+     - 38.2 / 46.8 / 28.5 ns
      - comparator bench, extracted comparator
    * - Level shifter delay, worst supply pair
      - at most 10 ns
@@ -231,48 +231,64 @@ The table lists every figure with the bench that made it. The figures come from 
      - level_up bench, schematic
    * - Wake-up, PD falling to VOUT and the column within 2 mV
      - at most 5 us
-     - 0.63 / 0.48 / 0.63 us (bias lines within 1 mV after 0.49 / 0.60 / 0.48 us)
-     - frame bench, logic in d_cosim, extracted blocks, run of commit ec5223c
+     - 0.43 / 0.47 / 0.42 us
+     - frame bench, logic in d_cosim, extracted blocks
    * - Codes against the injected charge, 60% of full scale
      - at most 5% at tt
-     - 2.89% at tt (code 133 against 136.9)
-     - frame bench, extracted blocks, run of commit ec5223c
+     - 0.85% at tt
+     - frame bench, extracted blocks
    * - Codes against their held levels
      - at most 2 LSB
-     - 0.41 / 0.96 / 0.06 LSB
-     - frame bench, extracted blocks, run of commit ec5223c
+     - 1.00 / 0.67 / 0.43 LSB
+     - frame bench, extracted blocks
    * - First row against the second
      - at most 2 mV
-     - 0.32 / 0.23 / 0.38 mV
-     - frame bench, extracted blocks, run of commit ec5223c
+     - 0.14 / 0.19 / 0.12 mV
+     - frame bench, extracted blocks
    * - Active power at tt
      - at most 330 uW
-     - 86.0 uW (macro 61.7 uW, controller 24.3 uW)
+     - 87.2 uW (macro 62.9 uW, controller 24.3 uW)
      - power bench, macro over row 0 with the logic in d_cosim, and the controller's Liberty power under its gate-level activity over row 0
    * - Power-down current at fast, both supplies
      - at most 500 nA
-     - 9.4 nA (VDDA 5.0 nA, VDDD 4.4 nA)
+     - 9.6 nA (VDDA 5.2 nA, VDDD 4.4 nA)
      - powerdown bench, controller as kit cells
    * - Model against transistors, conversion gain
      - at most 5%
-     - 0.36 / 0.34 / 0.37%
+     - 0.04 / 0.05 / 0.01%
      - model bench, extracted blocks, with the schematic halves of the sample-and-hold for the model's own decks
    * - Column conversion gain, x 1/Cfb
      - 0.97 to 1.01
-     - 0.998 / 0.999 / 0.997
+     - 1.001 / 1.002 / 1.000
      - column_gain bench of ``signoff/column.toml``, extracted column
    * - Held gain of the sample-and-hold alone
      - 0.97 to 1.01
      - 0.985 / 0.986 / 0.984
      - sample_hold_gain bench of ``signoff/sample_hold.toml``, extracted sample-and-hold
-   * - Comparator trip behind a 5 mV per 100 ns ramp, worst of 0.55 V and 1.75 V
+   * - Comparator trip behind a 5 mV per 100 ns ramp, worst of 0.505, 0.55 and 1.75 V
      - 0 to 2.5 mV
-     - 1.90 / 2.33 / 1.41 mV
+     - 1.91 / 2.34 / 1.41 mV
      - comparator_trip bench of ``signoff/comparator.toml``, extracted comparator
    * - Dark level, held dark row less V0
      - within 5 mV
-     - 0.85 / 3.64 / -2.56 mV
+     - 0.98 / 2.91 / -1.08 mV
      - gain bench, extracted blocks
+   * - Held level's change from RAMP_GO to the last conversion cycle
+     - within 1 mV
+     - -0.46 / -0.34 / 0.08 mV
+     - gain bench, extracted blocks
+   * - Spread of the 16 pixels' conversion gain, largest less smallest over the mean
+     - at most 0.1%
+     - 0.019 / 0.017 / 0.020%
+     - pixel_spread bench, extracted column
+   * - Sigma of the 16 pixels' conversion gain over the mean, three mismatch samples at tt
+     - at most 1.8%
+     - 0.19, 0.29, 0.23%
+     - pixel_spread bench, extracted column with the kit's MIM and transistor mismatch
+   * - VOUT and the column with IBIAS open, against VSSA
+     - at most 10 mV
+     - under 0.05 mV at every corner
+     - no_reference bench, extracted blocks
    * - Power-down levels of VOUT, the comparator and the logic outputs against 10 Mohm pulls
      - at most 10 mV
      - 0.58 mV at worst (fast)
@@ -287,7 +303,7 @@ The table lists every figure with the bench that made it. The figures come from 
      - ``signoff/column.toml``, drawn column
    * - Sample-and-hold area
      -
-     - 65.7 x 56.8 um, 3730 um2
+     - 66.3 x 56.7 um, 3761 um2
      - ``signoff/sample_hold.toml``, drawn sample-and-hold
    * - Comparator area
      -
@@ -296,11 +312,11 @@ The table lists every figure with the bench that made it. The figures come from 
    * - Model DNL, INL at tt
      -
      - 0.005 LSB, 0.18 LSB
-     - model record, ``make records`` at commit 5fe6d40, extracted blocks
-   * - Model SNR at full well (196,900 electrons)
+     - model record, ``make records`` at commit 9ca1486, extracted blocks
+   * - Model SNR at full well (197,560 electrons)
      -
      - 51.3 dB
-     - model record, ``make records`` at commit 5fe6d40, extracted blocks
+     - model record, ``make records`` at commit 9ca1486, extracted blocks
 
 Crossings
 ---------
@@ -349,7 +365,7 @@ The three drawn blocks are shown below: the column, the sample-and-hold with C1 
 
 .. image:: comparator_layout.png
 
-The model's records are plotted below. Both plots come from the model at typical, with parameters from the model bench at tt on the extracted blocks (``make records`` at commit 5fe6d40).
+The model's records are plotted below. Both plots come from the model at typical, with parameters from the model bench at tt on the extracted blocks (``make records`` at commit 9ca1486).
 
 .. image:: records/dnl_inl.png
 

@@ -197,7 +197,11 @@ Netlist measures in the level shifter bench
    Netlist .meas results are not available as vectors once tran runs inside .control, so every figure failed. The measures moved into the control section.
 
 Missing reference read as a dark image
-   With IBIAS open every code read 0, as a black image does, VOUT floated (it crept by 235 mV in a conversion) and the column sat up to 0.63 V below VSSA. A reference check (``design/bias_check.spice``) now compares two unit sinks on vbn with a pull-up of eight series 0.3/10 um pMOS that needs no bias (0.36 to 0.41 uA over the corners). With the reference present the flag sits at 17 to 30 mV. Without it the flag rises to VDDA, a NOR with PD holds the sample-and-hold and the comparator in their power-down state, and a small nMOS clamps the column to VSSA. VOUT then sits at VSSA and the comparator never turns, so every row reads 255, where a dark row reads 0 or 1. The column clamp also closes in power-down, where the lit pixels' leakage had held the column 0.23 V below VSSA (frame bench at fast), 3.83 V under the gate of the load cascode. With a 0.5/1 um clamp it sat within 0.1 mV of VSSA and dipped 43 mV as PD fell, but it let go of the column so sharply at wake-up that the frame bench stopped with a timestep too small 8 ns after PD fell at fast. The clamp is now 0.3/4 um, with which the first 1.6 us of the frame bench run through at tt, slow and fast. The no_reference bench runs one row of the chain with the pin open and holds VOUT and the column within 5 and 8 uV of VSSA and the comparator's logic output at 6 uV or less at every corner (``signoff sim signoff/fractia.toml no_reference --corner tt,slow,fast``, extracted column, sample-and-hold and comparator). The check costs about 1.3 uW at tt and nothing in power-down, where its pull-up is off and its flag is held low. The powerdown bench reads 9.64 nA at fast (5.26 nA from VDDA) against 9.4 nA before it, and the frame bench at tt gives wake_up 0.43 us, function_typical 2.89%, function 0.42 LSB and first_row 0.28 mV (``signoff sim signoff/fractia.toml frame --corner tt``). A first cut used one 0.3/200 um pMOS, beyond the model's 10 um channel-length range, and was replaced by the series stack. With every device of the stack gated by PD, and again with only the top one gated, the inner nodes floated in power-down, and the stress run (``make stress``) found 15 V across the top device as PD fell. The model's channel charge, drawn from a floating drain, took that node to -11.6 V. The lowest device is gated now and the others are always on, so in power-down every node of the stack sits at VDDA. A run of the reference check with the bias alone at fast (PD falling at 1 us) keeps the stack's lowest node above 2.1 V and the flag between -0.03 and 2.6 V.
+   With IBIAS open every code read 0, as a black image does, VOUT floated (it crept by 235 mV in a conversion) and the column sat up to 0.63 V below VSSA. A reference check (``design/bias_check.spice``) now compares two unit sinks on vbn with a pull-up of eight series 0.3/10 um pMOS that needs no bias (0.36 to 0.41 uA over the corners). With the reference present the flag sits at 22 to 30 mV. Without it the flag rises to VDDA, a NOR with PD holds the sample-and-hold and the comparator in their power-down state, and a 0.3/4 um nMOS clamps the column to VSSA. VOUT then sits at VSSA and the comparator never turns, so every row reads 255, where a dark row reads 0 or 1. The no_reference bench runs one row of the chain with the pin open and holds VOUT within 6 uV and the column within 47 uV of VSSA, and the comparator's logic output at 6 uV or less, at every corner (``signoff sim signoff/fractia.toml no_reference``, extracted column, sample-and-hold and comparator). The check costs 1.2 uW at tt (active_power 87.24 against 86.02 uW) and nothing in power-down, where vbn is clamped, so the flag stays high at no current.
+
+   The column clamp also closes in power-down. The lit pixels' leakage had held the column 0.23 V below VSSA there (frame bench at fast), 3.83 V under the gate of the load cascode, for as long as PD stayed high.
+
+   The first cuts failed in four ways. One 0.3/200 um pMOS lay beyond the model's 10 um channel-length range, so the pull-up is a stack. With the stack gated by PD its inner nodes floated in power-down, and as PD fell the model's channel charge, drawn from a floating drain, took one of them to -11.6 V (``make stress``). A 0.5/1 um column clamp let go of the column so sharply at wake-up that the frame bench stopped with a timestep too small 8 ns after PD fell at fast, so the clamp is 0.3/4 um. With the flag held low in power-down, it rose as PD fell and fell again once the bias came up, so the chain's clamps let go, closed and let go again, and the wake bench stopped with a timestep too small at slow and fast, and the frame bench at tt and slow once a capacitor slowed the flag. The pull-up is now always on and the flag stays high through power-down, so the chain is released once, when the bias has come up, and the 25 fF flag capacitor keeps that edge slow.
 
 Whole macro
 -----------
@@ -207,17 +211,17 @@ Charge taken over 20 us
 
 
 Mismatch margin of the function row
-   The frame bench carries no mismatch, so the comparator's and the sample-and-hold's random offset reaches real codes but not the row function. The margin below adds three sigma of the code offset (the offset bench's sigma over 30 samples, at 5 mV per LSB) to the frame bench's worst code error at the same corner, against the row's 2 LSB. The offset bench is that of commit 133fd11 and the circuit that of commit 8ccc8a1, which 133fd11 leaves unchanged, with the extracted column, sample-and-hold and comparator.
+   The frame bench carries no mismatch, so the comparator's and the sample-and-hold's random offset reaches real codes but not the row function. The margin below adds three sigma of the code offset (the offset bench's sigma over 30 samples, at 5 mV per LSB) to the frame bench's worst code error at the same corner, against the row's 2 LSB. The offset figures come from the sign-off run of commit 0269d86 and the frame figures from ``signoff sim`` on commit 302192f, both with the extracted column, sample-and-hold and comparator.
 
    ======  ================  ============  =================  =========
    Corner  Frame code error  Offset sigma  Three sigma (LSB)  Sum (LSB)
    ======  ================  ============  =================  =========
-   tt      0.99 LSB          1.444 mV      0.87               1.86
-   slow    0.67 LSB          1.304 mV      0.78               1.45
-   fast    0.42 LSB          1.705 mV      1.02               1.45
+   tt      1.00 LSB          1.28 mV       0.77               1.77
+   slow    0.67 LSB          1.20 mV       0.72               1.39
+   fast    0.43 LSB          1.47 mV       0.88               1.31
    ======  ================  ============  =================  =========
 
-   The tt figure rose from 0.41 LSB before the droop repair, because the held level rose by 2.2 mV and put the code one step higher. The offset means are 2.10, 5.34 and -1.98 mV at tt, slow and fast.
+   The tt figure rose from 0.41 LSB before the droop repair, because the held level rose by 2.2 mV and put the code one step higher. The offset means are 2.72, 5.94 and -1.35 mV at tt, slow and fast.
 
 Relational operators in control scripts
    The first power-down run failed on ``let x = x + (a > b)``, because the control language reads ``>`` as output redirection. The benches use ``gt`` and ``lt``.
@@ -263,6 +267,59 @@ Pulls that moved the wake check
 
 Rail at power-down entry
    With the d_cosim controller, the switched rail had risen 78 mV above VDDD when PD rose mid-row. The wake bench now raises PD again at 1.9 us, at the end of the wake-up window, and runs to 2.05 us. With the controller as kit cells, the rail peaks 16 to 20 mV above VDDD, 13 to 41 ns after PD rises (1.220, 1.099 and 1.336 V at tt, slow and fast, ``signoff sim signoff/fractia.toml wake``). The limit is the 1.5 V maximum drain-source voltage of the kit's low-voltage MOS models, so the header's turn-off is unchanged. The cause of the smaller rise is not isolated, and the kit-cell controller's far larger rail capacitance is the likely reason.
+
+Device stress
+-------------
+
+``make stress`` (outside CI) runs the frame and powerdown benches at fast (ff, 3.6 V, 1.32 V, 85 C), then runs each deck again with every kit device's largest drain-source and gate-source voltage measured, and tabulates them by device class. The gate-source figure is the larger of gate to source and gate to drain, because the switches conduct both ways. Power-down is the powerdown bench with the controller as kit cells, wake-up the frame bench's 5 us after PD falls, and operation the rest of its two rows. The figures come from the run of commit 0269d86 (extracted column, sample-and-hold and comparator). The flag capacitor of the reference check came after it and loads one node of that block only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Power-down (V)
+     - Wake-up (V)
+     - Operation (V)
+     - Rating that the design takes
+   * - Thick-oxide nMOS, drain-source
+     - 3.600
+     - 3.680
+     - 3.661
+     - 3.6 V steady, drain breakdown at least 5.3 V
+   * - Thick-oxide nMOS, gate-source
+     - 3.600
+     - 3.869 (pd level shifter)
+     - 4.035 (hold level shifter)
+     - 3.6 V steady
+   * - Thick-oxide pMOS, drain-source
+     - 3.600
+     - 3.873 (pd level shifter)
+     - 4.039 (hold level shifter)
+     - 3.6 V steady, drain breakdown at least 5.3 V
+   * - Thick-oxide pMOS, gate-source
+     - 3.600
+     - 3.873 (pd level shifter)
+     - 4.039 (hold level shifter)
+     - 3.6 V steady
+   * - Thin-oxide nMOS and pMOS, any two terminals
+     - 1.320
+     - 1.329
+     - 1.352 (RAMP_GO buffer)
+     - 1.5 V
+   * - MIM
+     - 0.571
+     - 1.033
+     - 2.453
+     - 15 V
+   * - rppd
+     - 0.000
+     - 0.568
+     - 0.586
+     - no voltage limit is stated
+
+The ratings come from the kit's documents. The SG13G2 Process Specification (sections 2.4 HV-NMOS and 2.5 HV-PMOS) states a gate-source voltage of at most 3.3 V at 27 C and a drain breakdown of at least 5.3 V, and the thick-oxide model header gives 3.3 V as the largest drain-source voltage of its measurement data. The kit's I/O library, on the same thick-oxide devices, is characterised up to 3.6 V (its Liberty corner fast_1p32V_3p6V_m40C), and the specification's VDDA reaches 3.6 V, so the design takes 3.6 V in steady state. For the thin-oxide devices it takes the 1.5 V of their model header, under the 1.65 V at 125 C of the process specification (sections 2.1 and 2.2), as the row rail_at_pd_entry does. The MIM's breakdown is at least 15 V (section 2.12).
+
+No device passes its rating in steady state. Before the column clamp closed in power-down, the lit pixels held the column 0.23 V below VSSA there, and the load cascode saw 3.83 V from gate to drain for as long as PD stayed high. That case is mended (entry Missing reference read as a dark image). The level shifters' latch nodes still ring past the rails at each input edge, because the input's edge reaches the latch node through the wide pull-down's gate-drain capacitance, and the drain junctions clamp them 0.27 to 0.44 V beyond the rails. On the level_up bench at fast a latch node stays below -0.1 V for 0.49 ns and above VDDA + 0.1 V for 0.12 ns (one run, outside CI). The kit's documents give no rating for pulses of that length, so the circuit is not changed for them. A MOS capacitor on each latch node driven from the opposite input took the undershoot from 0.45 to 0.20 to 0.25 V, but not under the rail, because the input inverter's delay keeps the two kicks apart, so it was not kept.
 
 Run time
 --------

@@ -22,27 +22,27 @@ The pixel whose row is selected integrates its photocurrent on its own 25 fF fee
 
 ## Results
 
-The figures below come from the sign-off run of commit 3d2cdf0 in a clean clone (`.ci/run`, which ran `signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/fractia.toml` and `signoff/sample_hold.toml`, all four ending in SIGNOFF PASS). The run of commit 4b0001c gave the same figures. The frame bench's rows (wake_up, function_typical, function and first_row) come from the run of commit ec5223c, once that bench had a clock with 0.5 ns edges and a 20 ns step limit, and the worst value of every other row read the same there. The column, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.652 fF of extracted wiring from x to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
+The figures below come from the sign-off run of commit 0269d86 (`signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/sample_hold.toml` and `signoff/fractia.toml` in the working tree, 8 cores), in which the wake bench stopped with a timestep too small at slow and fast. The reference check was changed after it, so the rows of the frame, wake, powerdown and no_reference benches come from `signoff sim signoff/fractia.toml wake frame powerdown no_reference` on commit 302192f, and active_power from the same command with the power bench on commit 550d231, whose reference check draws the same current. The column, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.737 fF of extracted wiring from x and pix to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| conversion_gain (Cfb = MIM plus extracted wiring, 26.29 fF at tt) | 0.9 to 1.1 of 1/Cfb | 0.971 | 0.972 | 0.970 | gain |
+| conversion_gain (Cfb = MIM plus extracted wiring from x and pix to col) | 0.9 to 1.1 of 1/Cfb | 0.984 | 0.984 | 0.983 | gain |
 | linear_swing | at least 1.0 V at slow | | 2.10 V | | linearity |
-| offset, code path referred to VOUT | at most 3 mV sigma | 1.41 mV (30 samples, mean 1.9 mV) | | | offset |
+| offset, code path referred to VOUT, sigma of 30 samples | at most 3 mV | 1.28 mV (mean 2.7 mV) | 1.20 mV (mean 5.9 mV) | 1.47 mV (mean -1.4 mV) | offset |
 | noise at 85 C | at most 2.5 mV | 1.16 mV | 1.10 mV | 1.23 mV | noise (.noise estimate with kT/C terms) |
 | noise_stretch at 85 C | at most 1.5 mV | 1.16 mV | 1.10 mV | 1.23 mV | noise |
-| wake_up, PD falling to VOUT and the column within 2 mV | at most 5 us | 0.63 us | 0.48 us | 0.63 us | frame (logic in d_cosim) |
-| active_power | at most 330 uW at tt | 86.0 uW | | | power (macro deck, controller from its Liberty figures) |
-| powerdown_current | at most 500 nA at fast | | | 9.4 nA (5.0 nA VDDA, 4.4 nA VDDD) | powerdown (controller as kit cells) |
-| function_typical | at most 5% at tt | 2.89% | | | frame |
-| function | at most 2 LSB | 0.41 LSB | 0.96 LSB | 0.06 LSB | frame |
-| first_row | at most 2 mV | 0.32 mV | 0.23 mV | 0.38 mV | frame |
+| wake_up, PD falling to VOUT and the column within 2 mV | at most 5 us | 0.43 us | 0.47 us | 0.42 us | frame (logic in d_cosim) |
+| active_power | at most 330 uW at tt | 87.2 uW | | | power (macro deck, controller from its Liberty figures) |
+| powerdown_current | at most 500 nA at fast | | | 9.6 nA (5.2 nA VDDA, 4.4 nA VDDD) | powerdown (controller as kit cells) |
+| function_typical | at most 5% at tt | 0.85% | | | frame |
+| function | at most 2 LSB | 1.00 LSB | 0.67 LSB | 0.43 LSB | frame |
+| first_row | at most 2 mV | 0.14 mV | 0.19 mV | 0.12 mV | frame |
 | ctia_stability, worst of four states | at least 60 deg | 85.7 | 85.6 | 86.0 | ctia_loop (extracted column, schematic selected pixel) |
 | sh_stability | at least 60 deg | 88.7 | 89.4 | 87.6 | sh_loop |
-| model_gain | at most 5% | 0.36% | 0.34% | 0.37% | model (command) |
+| model_gain | at most 5% | 0.04% | 0.05% | 0.01% | model (command) |
 | logic_bench, logic_gates, logic_reset | 0 | 0, 0, 0 | | | Verilator bench, the same bench on the kit-cell netlist in Icarus, Icarus reset test |
 | flow_violations, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, 78.3 ns, 0.14 ns | | | kit's OpenROAD flow, timed at slow and fast with a 5% derate |
-| comparator_delay | at most 50 ns | 37.9 ns | 46.6 ns | 28.3 ns | comparator |
+| comparator_delay, worst of 0.505, 0.55 and 1.75 V | at most 50 ns | 38.2 ns | 46.8 ns | 28.5 ns | comparator |
 | level_up_delay (worst of four supply pairs) | at most 10 ns | 2.20 ns | 2.69 ns | 1.95 ns | level_up |
 | level_up_function, level_up_hold | 0 | 0 | 0 | 0 | level_up |
 | bias_wake | at most 1.0 us | 0.73 us | 0.74 us | 0.72 us | bias_wake |
@@ -50,14 +50,20 @@ The figures below come from the sign-off run of commit 3d2cdf0 in a clean clone 
 | controller_wake | 0 errors | 0 | 0 | 0 | wake (controller as kit cells) |
 | powerdown_vout, powerdown_comparator, powerdown_logic | at most 10 mV | 0.49, 0.49, 0.36 mV | 0.39, 0.39, 0.29 mV | 0.58, 0.58, 0.43 mV | wake, against 10 Mohm pulls to the opposite rail |
 | rail_at_pd_entry | at most 1.5 V | 1.220 V | 1.099 V | 1.336 V | wake |
-| dark_level | within 5 mV of V0 | 0.85 mV | 3.64 mV | -2.56 mV | gain |
-| column_gain (`signoff/column.toml`) | 0.97 to 1.01 of 1/Cfb | 0.998 | 0.999 | 0.997 | column_gain |
+| dark_level | within 5 mV of V0 | 0.98 mV | 2.91 mV | -1.08 mV | gain |
+| held_droop, RAMP_GO to the last conversion cycle | within 1 mV | -0.46 mV | -0.34 mV | 0.08 mV | gain |
+| pixel_spread, 16 pixels' conversion gain, largest less smallest over the mean | at most 0.1% | 0.019% | 0.017% | 0.020% | pixel_spread (extracted column) |
+| pixel_sigma, sigma over the mean in each of three mismatch samples at tt | at most 1.8% | 0.19, 0.29, 0.23% | | | pixel_spread |
+| no_reference_vout, no_reference_column, with IBIAS open | at most 10 mV | 0.005, 0.045 mV | 0.004, 0.035 mV | 0.006, 0.047 mV | no_reference |
+| no_reference_code, comparator's logic output with IBIAS open | at most 10 mV | 0.0001 mV | 0.000001 mV | 0.006 mV | no_reference |
+| reference_present_flag | at most 100 mV | 25.6 mV | 21.7 mV | 30.3 mV | no_reference |
+| column_gain (`signoff/column.toml`) | 0.97 to 1.01 of 1/Cfb | 1.001 | 1.002 | 1.000 | column_gain |
 | held_gain (`signoff/sample_hold.toml`) | 0.97 to 1.01 | 0.985 | 0.986 | 0.984 | sample_hold_gain |
-| comparator_trip, worst of 0.55 V and 1.75 V (`signoff/comparator.toml`) | 0 to 2.5 mV | 1.90 mV | 2.33 mV | 1.41 mV | comparator_trip |
+| comparator_trip, worst of 0.505, 0.55 and 1.75 V (`signoff/comparator.toml`) | 0 to 2.5 mV | 1.91 mV | 2.34 mV | 1.41 mV | comparator_trip |
 
-The drawn blocks pass the kit's DRC with no error and match their schematics in LVS. The column measures 29.7 x 166.3 um (4940 um2, 662 fF of extracted wiring), the sample-and-hold 65.7 x 56.8 um (3730 um2, 113 fF) and the comparator 51.8 x 45.8 um (2373 um2, 125 fF), and `doc/` holds a picture of each. The planted layout fault (the column line cut between pixels 7 and 8) is caught by LVS, the two circuit faults by ctia_stability and model_gain, and the logic fault by logic_bench.
+The drawn blocks pass the kit's DRC with no error and match their schematics in LVS. The column measures 29.7 x 166.3 um (4940 um2, 662 fF of extracted wiring), the sample-and-hold 66.3 x 56.7 um (3761 um2, 114 fF) and the comparator 51.8 x 45.8 um (2373 um2, 125 fF), and `doc/` holds a picture of each. Fill is blocked over every feedback capacitor and over the C1/C2 array. The two planted layout faults are caught, the column line cut between pixels 7 and 8 by LVS and a TopMetal2 strap on col over pixel 6's feedback capacitor by pixel_spread. The two circuit faults are caught by ctia_stability and model_gain, and the logic fault by logic_bench.
 
-The rows that the specification takes on extracted blocks, beside the same benches on the schematics:
+The rows that the specification takes on extracted blocks, beside the same benches on the schematics, both on the tree of commit 3d2cdf0, before the repairs of the integration time, the held level's droop and the dark level:
 
 | Row | Schematics | Extracted blocks |
 |---|---|---|

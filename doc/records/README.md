@@ -18,7 +18,7 @@ Noise at the held output adds the two frozen resets (kT on Cin + Cfb, carried on
 
 ## Parameters
 
-The model bench (`python3 -m fractia.model_bench`, bench `model`) takes every parameter from the corner's header and netlist. The typical figures below come from `make records` at commit 5fe6d40, with the column, the sample-and-hold and the comparator extracted. The sample-and-hold's decks of the model bench take its two halves, sh_network and sh_amp, from the schematic, because the extracted block is flat:
+The model bench (`python3 -m fractia.model_bench`, bench `model`) takes every parameter from the corner's header and netlist. The typical figures below come from `make records` at commit 9ca1486, with the column, the sample-and-hold and the comparator extracted. The sample-and-hold's decks of the model bench take its two halves, sh_network and sh_amp, from the schematic, because the extracted block is flat:
 
 | Parameter | Source | Typical |
 |---|---|---|
@@ -34,7 +34,7 @@ The pedestal is the one fitted figure. It holds the switch injection that the mo
 
 ## Agreement with the transistors
 
-The bench runs benches/gain.sp again at the corner (rows at 20 % and 70 % of full scale), reads the same figures as fractia/gain.py, and compares the model's conversion gain at the same two photocurrents. The specification's limit is 5 %. At typical, in the `make records` run of commit 5fe6d40 with the drawn blocks extracted, the model gives 0.97418 of 1/Cfb and the transistors 0.97067, an error of 0.36 %. The sign-off run's model_gain row holds the slow and fast corners (README, Results).
+The bench runs benches/gain.sp again at the corner (rows at 20 % and 70 % of full scale), reads the same figures as fractia/gain.py, and compares the model's conversion gain at the same two photocurrents. The specification's limit is 5 %. At typical, in the `make records` run of commit 9ca1486 with the drawn blocks extracted, the model gives 0.98402 of 1/Cfb and the transistors 0.98345, an error of 0.06 %. The sign-off run's model_gain row holds the slow and fast corners (README, Results).
 
 One corner takes about 35 s of CPU, 27 s of which is the transistor gain run.
 
@@ -48,15 +48,15 @@ Run `make records` to simulate the model and noise benches at typical (27 C) int
 | dnl_inl.csv, dnl_inl.png | photocurrent at each code edge, DNL and INL (end-point line) |
 | photon_transfer.csv, photon_transfer.png | signal, shot, read and quantization noise and SNR from 1 electron to full well |
 
-At typical the model gives (`make records` at commit 5fe6d40, drawn blocks extracted):
+At typical the model gives (`make records` at commit 9ca1486, drawn blocks extracted):
 
 | Figure | Value |
 |---|---|
-| First code that light reaches | 1 (dark level 0.5 mV below V0) |
+| First code that light reaches | 1 (dark level 0.4 mV below V0) |
 | Worst DNL | 0.005 LSB |
 | Worst INL | 0.18 LSB |
-| Read noise | 1.068 mV |
-| Full well (1.2 V over Cfb) | 196,900 electrons |
+| Read noise | 1.067 mV |
+| Full well (1.2 V over Cfb) | 197,560 electrons |
 | SNR at full well | 51.3 dB |
 
 The DNL and INL are those of the transfer from light to code, because the ramp itself is ideal in the model. The quantization noise (1.44 mV) is larger than the read noise, and shot noise passes it only above about 60,000 electrons.
