@@ -41,6 +41,6 @@ XNinv pd_chain pd_chainb vssa vssa sg13_hv_nmos w=1u l=0.45u  $ half the pMOS
 * The clamp holds it at VSSA in both cases. It is weak, because a 0.5/1 um
 * clamp let go of the column so sharply as PD fell that the frame bench
 * stopped with a timestep too small at fast.
-XNcol col pd_chain vssa vssa sg13_hv_nmos w=0.3u l=4u       $ small junction on col, 16 lit pixels' leakage gives about 1 mV
+XNcol col pd_chain vssa vssa sg13_hv_nmos w=0.3u l=4u       $ small junction on col, weak so that it lets go gently
 
 .ends bias_check

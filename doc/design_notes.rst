@@ -384,6 +384,9 @@ Clock gate load in the frame bench
 Wake bench steps
    At tt the wake bench takes about 148 time points a clock cycle, some 60 of them in the 1.5 ns after each clock edge while the flip-flops and the counter logic switch, at steps of 10 to 30 ps. A 10 ns maximum step instead of 5 ns gave 2,851 accepted points instead of 2,989 and took no less time. With a truncation tolerance of 20 instead of 7, the run stopped with a timestep too small at every corner, between PD's fall and just after the reset's release (0.386 us at tt, 0.411 us at slow, 0.332 us at fast), as did 50 at slow. At tt it stopped as rst_n rose through mid-rail with CLK high, while the internal latch of the first reset synchroniser flip-flop flipped. Trapezoidal integration stopped at 0.411 us at slow and 0.332 us at fast. ngspice named CLK as the node in trouble each time. The bench keeps Gear at 1e-4 and a truncation tolerance of 7.
 
+Two-core run with the offset row at three corners
+   The clean-clone ``.ci/run`` of commit 2a273c3, held to two cores with ``taskset -c 0,1``, took 2,773 s (46.2 minutes) and 83.6 CPU-minutes of user time, with all four configurations at SIGNOFF PASS. The offset row's 90 runs took 11.3 minutes, the frame bench 8.5 minutes at its longest corner and the wake bench 6.9. The two-core run of commit 44a8e95 had taken 69.5 minutes and 124 CPU-minutes with frame and wake runs of 12 to 13 and 10 to 11 minutes a corner. Why the whole-macro benches ran faster here was not isolated, and no 8-core run of this commit was made.
+
 Conversion control
 ------------------
 

@@ -77,33 +77,33 @@ The rows that the specification takes on extracted blocks, beside the same bench
 
 The schematic figures come from `signoff sim` runs with `--schematic` on the tree of commit 3d2cdf0 (`signoff/fractia.toml` gain and comparator at the three corners and offset at tt, and each drawn block's own bench in its configuration), where Cfb and the gain's reference are the MIM alone. The extracted figures are those of the sign-off run above. The drawn sample-and-hold moves the dark level up by 1.8 to 3.2 mV, so its samp dummy is sized for the drawn block (0.85 um), and with that size the schematic reads 5.37 mV at slow, outside the row's 5 mV. The layout's wiring on the comparator's internal nodes adds about 10 ns to its delay at every corner (design notes). The power figure is the macro over row 0 with the logic in d_cosim (61.7 uW from VDDA) plus the controller's Liberty power under the gate-level switching activity of row 0 (24.3 uW), which the controller power record in `doc/records/` compares with transients of its kit cells. The model's records (DNL, INL and photon transfer at typical) are in `doc/records/` and were made again on the drawn blocks.
 
-The run-time aim that is still missed is listed with its reason in `signoff/pending`, which CI prints.
+The aim that is still missed, the offset bench's cost at three corners, is listed with its reason and attempts in `signoff/pending`, which CI prints.
 
 Note these limits of the current design:
 
 - The power bench takes the controller's share from the kit's typical Liberty figures under the gate-level switching activity of row 0, not from a transient of its cells. The controller power record in `doc/records/` (`make power-record`, outside CI) compares the estimate with a transient of the kit cells over the wake-up wait, where it reads 6% high.
-- A dark row holds within a few millivolts of V0, on either side of it (row dark_level), and a level below the ramp's start gives code 0. The code offset of the offset bench's 30 samples at tt lies between -1.5 and 5.2 mV (sign-off run of commit 3d2cdf0), so a dark pixel reads code 0 or 1.
+- A dark row holds within a few millivolts of V0, on either side of it (row dark_level), and a level below the ramp's start gives code 0. The code offset of the offset bench's 30 samples lies between 0.1 and 6.1 mV at tt, 3.5 and 9.1 mV at slow and -4.5 and 2.6 mV at fast (sign-off run of commit 0269d86), so a dark pixel reads code 0 or 1.
 - The bench's 10 Mohm beside IBIAS takes about 90 nA at the pin's 0.9 V, so every bias unit runs at 0.88 to 0.95 uA instead of 1 uA (bias_wake bench, unit_n_ua and unit_p_ua at tt, slow and fast).
 - In the frame bench every pixel's photodiode is lit throughout, as in a sensor, so a deselected lit pixel's pix node runs below VSSA, clamped by the junctions, until its row's reset. The col strips of the drawn column keep it from coupling into the selected pixel (design notes).
-- The frame bench carries no mismatch, so the comparator's random offset (about 2 mV sigma in the code path with the sample-and-hold) reaches real codes but not the function rows.
+- The frame bench carries no mismatch, so the comparator's random offset (1.2 to 1.5 mV sigma in the code path with the sample-and-hold) reaches real codes but not the function rows. Three sigma of that offset added to the frame's worst code error gives 1.31 to 1.77 LSB against the function row's 2 LSB (design notes).
+- The frame, wake and power benches keep a 1 Tohm node shunt, because their operating point fails at slow with 100 Tohm. The shunt drains the sample-and-hold's input node and raises their held levels by about 1 mV against the gain and offset benches, which use 100 Tohm.
+- The level shifters' latch nodes ring up to 0.44 V past the rails for under 0.5 ns at each input edge, so a thick-oxide device sees up to 4.04 V for that time at fast and 3.6 V. Every device stays within its rating in steady state (design notes, section Device stress).
 
 ## Run time
 
-Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the sign-off run of commit ec5223c in a clean clone on 8 cores, taken from the times of each run's files in `build/signoff/fractia/spec` and `build/signoff/fractia/faults`, because `report.json` gives only the whole check's time. With the flow's 2 threads beside 8 ngspice runs the cores are oversubscribed for part of the run, so these elapsed times are somewhat above CPU time. `.ci/run` took 1,678 s (28.0 minutes) and 160.1 CPU-minutes of user time (161.4 with system time), builds and pytest included. The longest run took 17.8 minutes. The run is inside the aims of 30 minutes and of 20 minutes for any one run, but its CPU time is at the aim of 160 minutes rather than inside it. The next run, of commit 1e0b3db with the same benches, took 1,916 s (31.9 minutes) and 171.9 CPU-minutes, because the same wake decks took 45.7 minutes in all instead of 36.5. Its longest run took 18.3 minutes. The run of commit 82b8a25 took 1,817 s (30.3 minutes) and 165.3 CPU-minutes, with 17.5 minutes for its longest run. Builds and pytest take about 0.5 of those CPU-minutes. The run of commit cacbf36, with 1 ns clock edges and a 10 ns step limit in the frame bench, took 158.4 CPU-minutes in 28.8 minutes with the frame bench's fast corner at 21.2 minutes, and earlier runs took 165.6 to 178.4 CPU-minutes. `signoff/pending` lists the miss, and the design notes (section Run time) the attempts. Every bench's `minutes` is at least twice its longest run here.
+Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the clean-clone `.ci/run` of commit 2a273c3 held to two cores (`taskset -c 0,1`, so that signoff runs two jobs), taken from the times of each run's files in `build/signoff/fractia/spec` and `build/signoff/fractia/faults`, because `report.json` gives only the whole check's time. The run took 2,773 s (46.2 minutes) and 83.6 CPU-minutes of user time (84.2 with system time), builds and pytest included, and all four configurations ended in SIGNOFF PASS. Its longest run took 8.5 minutes. That is inside the aims of 80 minutes on two cores and of 20 minutes for any one run, and every bench's `minutes` is at least twice its longest run. On 8 cores each core runs slower while all are busy (the two-core run of commit 44a8e95 took 124 CPU-minutes, and its 8-core runs 160 to 172), so an 8-core run should take well under the specification's 30 minutes, but no 8-core run of this commit was made. The two-core run of commit 44a8e95 took 69.5 minutes and 124 CPU-minutes. The frame and wake benches took 8.5 and 6.9 minutes a corner here against 12 to 13 and 10 to 11 there, and the cause of that difference was not isolated.
 
 | Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
-| frame | 3 | 51.2 | 17.8 (slow) |
-| wake | 3 | 36.5 | 12.3 (slow) |
-| offset | 30 | 12.4 | 0.5 |
-| power | 1 | 11.0 | 11.0 |
-| flow | 1 | 8.7 (two threads) | 8.7 |
-| model, level_up, powerdown, sh_loop, gain | 3, 12, 1, 3, 3 | 6.6, 6.4, 5.9, 5.5, 4.9 | 2.3, 0.7, 5.9, 2.7, 1.8 |
-| power_switch | 3 | 4.4 | 1.5 |
-| ctia_loop, comparator, noise, linearity, bias_wake, logic benches | 1 to 3 each | 1.0 or less each | |
-| fault runs (model, ctia_loop and logic with a patch applied) | 7 | 4.4 | 1.2 |
+| frame | 3 | 22.8 | 8.5 |
+| wake | 3 | 19.8 | 6.9 |
+| offset | 90 | 11.3 | 0.2 |
+| fault runs (model, ctia_loop, logic and pixel_spread with a patch applied) | 14 | 11.1 | 3.2 |
+| power, flow, gain, model | 1, 1, 3, 3 | 3.8, 3.6 (two threads), 3.4, 3.1 | 3.8, 3.6, 1.9, 1.6 |
+| level_up, powerdown, sh_loop, power_switch | 12, 1, 3, 3 | 2.6, 2.5, 1.6, 1.2 | 0.4, 2.5, 0.7, 0.4 |
+| pixel_spread, no_reference, comparator, ctia_loop, noise, linearity, bias_wake, logic benches | 1 to 6 each | 0.9 or less each | |
 | column, sample_hold, comparator (DRC, LVS, extraction, each block's own row) | | under 0.5 each | |
-| whole `.ci/run` (CPU, user time) | | 160.1 | |
+| whole `.ci/run` (CPU, user time) | | 83.6 | |
 
 ## Running it
 
@@ -122,6 +122,16 @@ make check
 ```
 
 `make check` installs the packages in `requirements.txt`, builds the control for d_cosim and as kit cells, draws the column, the sample-and-hold and the comparator into `build/`, runs pytest, and then runs `signoff run` on each configuration in `signoff/`: `signoff/column.toml`, `signoff/sample_hold.toml` and `signoff/comparator.toml` (the drawn blocks, kind analog, each with DRC, LVS, extraction and a row of its own) and `signoff/fractia.toml` (every row of the specification, with the three drawn blocks simulated as extracted). CI runs the same command through `.ci/run`, which needs PDK_ROOT set and prints `signoff/pending` and each configuration's verdict.
+
+The records that take too long for CI are make targets, run by hand, whose results go into `doc/records/` and the design notes:
+
+| Target | What it makes | Cost |
+|---|---|---|
+| `make records` | the model's DNL, INL and photon-transfer records at typical | a few minutes |
+| `make crossings` | each block's shortest benches at the crossings of the ranges | about 20 minutes on 4 cores |
+| `make power-record` | the controller's power estimate against a transient of its kit cells | about 10 minutes |
+| `make stress` | every device's largest drain-source and gate-source voltage at fast | about 35 minutes on 2 cores |
+| `make offset-full-length` | the offset bench with the full 20 us integration at tt, against which the short bench was checked | about 10 minutes on 2 cores |
 
 ## Layout of the repository
 
