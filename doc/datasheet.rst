@@ -188,7 +188,7 @@ If IBIAS is left open, a reference check holds the sample-and-hold and the compa
 Figures
 -------
 
-The table lists every figure with the bench that made it. The figures come from the sign-off run of commit 0269d86, with the column, the sample-and-hold and the comparator extracted and the other blocks as schematics. In that run the wake bench stopped at slow and fast, and the reference check was changed after it, so the figures of the frame, wake, powerdown and no_reference benches come from ``signoff sim`` on commit 302192f, and active power from the same command on commit 550d231, whose reference check draws the same current. The specification's limits are in the second column.
+The table lists every figure with the bench that made it. The figures come from the clean-clone ``.ci/run`` of commit 2a273c3, held to two cores, in which all four configurations ended in SIGNOFF PASS, with the column, the sample-and-hold and the comparator extracted and the other blocks as schematics. The specification's limits are in the second column.
 
 .. list-table::
    :header-rows: 1

@@ -211,7 +211,7 @@ Charge taken over 20 us
 
 
 Mismatch margin of the function row
-   The frame bench carries no mismatch, so the comparator's and the sample-and-hold's random offset reaches real codes but not the row function. The margin below adds three sigma of the code offset (the offset bench's sigma over 30 samples, at 5 mV per LSB) to the frame bench's worst code error at the same corner, against the row's 2 LSB. The offset figures come from the sign-off run of commit 0269d86 and the frame figures from ``signoff sim`` on commit 302192f, both with the extracted column, sample-and-hold and comparator.
+   The frame bench carries no mismatch, so the comparator's and the sample-and-hold's random offset reaches real codes but not the row function. The margin below adds three sigma of the code offset (the offset bench's sigma over 30 samples, at 5 mV per LSB) to the frame bench's worst code error at the same corner, against the row's 2 LSB. The figures come from the clean-clone ``.ci/run`` of commit 2a273c3, with the extracted column, sample-and-hold and comparator.
 
    ======  ================  ============  =================  =========
    Corner  Frame code error  Offset sigma  Three sigma (LSB)  Sum (LSB)

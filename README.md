@@ -22,7 +22,7 @@ The pixel whose row is selected integrates its photocurrent on its own 25 fF fee
 
 ## Results
 
-The figures below come from the sign-off run of commit 0269d86 (`signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/sample_hold.toml` and `signoff/fractia.toml` in the working tree, 8 cores), in which the wake bench stopped with a timestep too small at slow and fast. The reference check was changed after it, so the rows of the frame, wake, powerdown and no_reference benches come from `signoff sim signoff/fractia.toml wake frame powerdown no_reference` on commit 302192f, and active_power from the same command with the power bench on commit 550d231, whose reference check draws the same current. The column, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.737 fF of extracted wiring from x and pix to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
+The figures below come from the clean-clone `.ci/run` of commit 2a273c3, held to two cores, which ran `signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/fractia.toml` and `signoff/sample_hold.toml`, all four ending in SIGNOFF PASS. The column, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.737 fF of extracted wiring from x and pix to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The aim that is still missed, the offset bench's cost at three corners, is liste
 Note these limits of the current design:
 
 - The power bench takes the controller's share from the kit's typical Liberty figures under the gate-level switching activity of row 0, not from a transient of its cells. The controller power record in `doc/records/` (`make power-record`, outside CI) compares the estimate with a transient of the kit cells over the wake-up wait, where it reads 6% high.
-- A dark row holds within a few millivolts of V0, on either side of it (row dark_level), and a level below the ramp's start gives code 0. The code offset of the offset bench's 30 samples lies between 0.1 and 6.1 mV at tt, 3.5 and 9.1 mV at slow and -4.5 and 2.6 mV at fast (sign-off run of commit 0269d86), so a dark pixel reads code 0 or 1.
+- A dark row holds within a few millivolts of V0, on either side of it (row dark_level), and a level below the ramp's start gives code 0. The code offset of the offset bench's 30 samples lies between 0.1 and 6.1 mV at tt, 3.5 and 9.1 mV at slow and -4.5 and 2.6 mV at fast (clean-clone run of commit 2a273c3), so a dark pixel reads code 0 or 1.
 - The bench's 10 Mohm beside IBIAS takes about 90 nA at the pin's 0.9 V, so every bias unit runs at 0.88 to 0.95 uA instead of 1 uA (bias_wake bench, unit_n_ua and unit_p_ua at tt, slow and fast).
 - In the frame bench every pixel's photodiode is lit throughout, as in a sensor, so a deselected lit pixel's pix node runs below VSSA, clamped by the junctions, until its row's reset. The col strips of the drawn column keep it from coupling into the selected pixel (design notes).
 - The frame bench carries no mismatch, so the comparator's random offset (1.2 to 1.5 mV sigma in the code path with the sample-and-hold) reaches real codes but not the function rows. Three sigma of that offset added to the frame's worst code error gives 1.31 to 1.77 LSB against the function row's 2 LSB (design notes).
