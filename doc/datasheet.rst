@@ -162,23 +162,23 @@ While PD is high, a thick-oxide header switches off the controller's rail, the b
 .. list-table::
    :header-rows: 1
 
-   * - Mode (sign-off run of commit 3d2cdf0)
+   * - Mode (clean-clone run of commit 2a273c3)
      - Condition
      - VDDA current
      - VDDD current
      - Source
    * - Active, converting a row
      - tt, 3.3 V, 1.2 V, 27 C
-     - 18.7 uA (61.7 uW)
+     - 19.1 uA (62.9 uW)
      - 20.3 uA (24.4 uW, of which the controller 24.3 uW)
      - power bench, macro deck with the logic in d_cosim over row 0, and the controller's Liberty power under its gate-level switching activity over the same row
    * - Power-down
      - fast, 3.6 V, 1.32 V, 85 C
-     - 5.0 nA
+     - 5.2 nA
      - 4.4 nA
      - powerdown bench, controller as kit cells, bench reference excluded
 
-After PD falls, VOUT and the column are within 2 mV of their settled levels after 0.63, 0.48 and 0.63 us at tt, slow and fast (frame bench, sign-off run of commit ec5223c), against 5 us. In power-down every output sits at a defined level. VOUT and the comparator output are held at VSSA, and every logic output at VSSD, within 0.6 mV against a 10 Mohm pull to the opposite rail at every corner (wake bench). When PD rises, the controller's switched rail peaks 16 to 20 mV above VDDD, at most 1.34 V at fast, under the 1.5 V rating of the thin-oxide devices. These levels come from the sign-off run of commit 3d2cdf0.
+After PD falls, VOUT and the column are within 2 mV of their settled levels after 0.43, 0.47 and 0.42 us at tt, slow and fast (frame bench, clean-clone run of commit 2a273c3), against 5 us. In power-down every output sits at a defined level. VOUT and the comparator output are held at VSSA, and every logic output at VSSD, within 0.6 mV against a 10 Mohm pull to the opposite rail at every corner (wake bench). When PD rises, the controller's switched rail peaks 16 to 20 mV above VDDD, at most 1.34 V at fast, under the 1.5 V rating of the thin-oxide devices. These levels come from the clean-clone run of commit 2a273c3.
 
 Missing reference
 -----------------
@@ -321,7 +321,7 @@ The table lists every figure with the bench that made it. The figures come from 
 Crossings
 ---------
 
-Each block's shortest benches were also run once at the crossings of the operating ranges, outside CI (``make crossings``): ss at -40 C with VDDA 3.6 V and VDDD 1.08 V, ff at 85 C with VDDA 3.0 V and VDDD 1.08 V, and each process corner with the resistors, capacitors and HBTs at the opposite end. Every row held there, with the three drawn blocks extracted (``make crossings`` at commit 3d2cdf0). The crossings record in doc/records lists every figure with the run that made it.
+Each block's shortest benches were also run once at the crossings of the operating ranges, outside CI (``make crossings``): ss at -40 C with VDDA 3.6 V and VDDD 1.08 V, ff at 85 C with VDDA 3.0 V and VDDD 1.08 V, and each process corner with the resistors, capacitors and HBTs at the opposite end. Every row held there, with the three drawn blocks extracted (``make crossings`` at commit 3d2cdf0). The crossings were not run again after the repairs of the sample-and-hold and the reference check of commit 2a273c3. The crossings record in doc/records lists every figure with the run that made it.
 
 .. list-table::
    :header-rows: 1
