@@ -4,49 +4,20 @@ import statistics
 import sys
 
 from fractia import gain
-from fractia.gain import MeasurementError, capacitors, run_paths, subcircuits
+from fractia.gain import MeasurementError, feedback_capacitance, run_paths
 
 ROWS = 16
 STEP_FIGURES = tuple(f"col_{end}_{row}" for row in range(ROWS) for end in ("start", "end"))
 FIGURES = STEP_FIGURES + ("photo_a", "window_s", "cap_carea")
-FEEDBACK_NET = "xpix{row}_xcore_x"
-INPUT_NET = "pix{row}"
-COLUMN_NET = "col"
 
 
 def read_figures(path):
     return gain.read_figures(path, FIGURES)
 
 
-def has_mim(lines):
-    return any("cap_cmim" in line.split() for line in lines)
-
-
 def pixel_feedback(path, area_f_per_um2, rows=ROWS):
-    # Cfb of each row: every MIM and wiring capacitor from its x or pix to col
-    bodies = subcircuits(path)
-    if "column" not in bodies:
-        raise MeasurementError(f"{path} holds no column subcircuit")
-    column = bodies["column"]
-
-    # A schematic keeps Cfb inside pixel_core, the same for every row, and has no wiring.
-    if not has_mim(column) and "pixel_core" in bodies:
-        mim, wiring = capacitors(bodies["pixel_core"], "x", COLUMN_NET, area_f_per_um2)
-        if len(mim) != 1:
-            raise MeasurementError(f"found {len(mim)} cap_cmim from x to col in pixel_core, expected one")
-        return [mim[0] + wiring] * rows
-
-    feedback = []
-    for row in range(rows):
-        mim, wiring = capacitors(column, FEEDBACK_NET.format(row=row), COLUMN_NET, area_f_per_um2)
-        input_mim, input_wiring = capacitors(column, INPUT_NET.format(row=row), COLUMN_NET, area_f_per_um2)
-        if len(mim) != 1 or input_mim:
-            raise MeasurementError(f"found {len(mim) + len(input_mim)} cap_cmim from x or pix of row {row} to col, "
-                                   "expected one from x")
-        if wiring < 0 or input_wiring < 0:
-            raise MeasurementError(f"the wiring capacitance from row {row} to col is negative")
-        feedback.append(mim[0] + wiring + input_wiring)
-    return feedback
+    # Cfb of each row, MIM and wiring from its x or pix to col, as the gain bench takes it
+    return [sum(feedback_capacitance(path, area_f_per_um2, pixel=row)) for row in range(rows)]
 
 
 def conversion_gains(figures):
