@@ -116,7 +116,7 @@ The last column names the bench, row or logic-bench case that covers each findin
    * - 20
      - The gain, frame and model benches took the injected charge over 20 us, while the phase table integrates for 198 cycles net (the signal sample at cycle 210 less the release at cycle 6, less the 6 cycles from the second reset's release to the track switch opening). conversion_gain read about 1% low and the ideal code of function_typical was 1% high. Cfb also left out the 0.086 fF from pix to the column.
      - major
-     - The net integration comes from one module that follows the phase table, and a test holds it to the controller's parameters and the gain bench's edges to the table. Cfb counts every extracted capacitor from x or pix to the column (1.737 fF of wiring for pixel 0 instead of 1.652 fF).
+     - The net integration comes from one module that follows the phase table, and a test holds it to the controller's parameters and the gain bench's edges to the table. Cfb counts every extracted capacitor from x or pix to the column (1.737 fF of wiring for pixel 0 instead of 1.652 fF, in the clean-clone run of commit 2a273c3).
      - gain bench (row conversion_gain), frame bench (row function_typical), model bench (row model_gain); tests of the phase table and of the benches' edges
    * - 21
      - The offset row ran its 30 samples at tt only, though the specification states every row at every corner, and the frame's function row carries no mismatch. At slow 0.96 LSB plus three sigma of the 1.41 mV code offset (0.85 LSB) came to 1.81 LSB against 2.
@@ -131,13 +131,13 @@ The last column names the bench, row or logic-bench case that covers each findin
    * - 23
      - The comparator rows crossed at 0.55 V and 1.75 V, but every dark code crosses near V0, where the input pair keeps 41 mV of drain-source margin at fast and leaves saturation at 0.45 V. The trip moved by 0.42 mV between 0.55 V and 0.505 V at fast.
      - minor
-     - Both comparator benches cross at 0.505 V too, with the ramp from 0.455 V. The trip there reads 1.79, 2.27 and 0.75 mV and the delay 35.8, 45.3 and 15.2 ns at tt, slow and fast on the extracted comparator, inside both rows. The input stage is not changed, because only the fast corner moves, by 0.08 LSB toward an earlier trip, and wider loads in the drawn common-centroid rows would move the offset and the slow delay.
+     - Both comparator benches cross at 0.505 V too, with the ramp from 0.455 V. The trip there reads 1.79, 2.27 and 0.75 mV and the delay 35.8, 45.3 and 15.2 ns at tt, slow and fast on the extracted comparator (clean-clone run of commit 2a273c3), inside both rows. The input stage is not changed, because only the fast corner moves, by 0.08 LSB toward an earlier trip, and wider loads in the drawn common-centroid rows would move the offset and the slow delay.
      - comparator bench (row comparator_delay) and comparator_trip bench of ``signoff/comparator.toml``, each at three crossings
    * - 24
      - No check compared pixels, because the gain and column_gain benches read pixel 0 only. A MIM one grid step wider, a TopMetal2 strap on col over one Cfb and a floating fill tile over one Cfb each passed every check. No fill-blocking layer was drawn, although the kit's TopMetal fill keeps no distance from MIM, and the column's end dummies were bare plates.
      - major
      - The pixel_spread bench lights all 16 pixels of the extracted column in turn, and its row holds the spread of their column steps to 0.1% at every corner, with a second row on the sigma of the 16 steps in three mismatch samples. NoMetFiller and the nofill layers of Activ and GatPoly block fill over every Cfb and its dummies and over the whole C1/C2 array, and the column's end dummies are kit MIMs with both plates on col. A second layout fault straps col on TopMetal2 over pixel 6's Cfb.
-     - pixel_spread bench (rows pixel_spread and pixel_sigma), and the fault ``col_strap_over_feedback``, which only that row catches (1.45 to 1.74% against 0.1%)
+     - pixel_spread bench (rows pixel_spread and pixel_sigma), and the fault ``col_strap_over_feedback``, which only that row catches (1.45 to 1.74% against 0.1%, ``signoff sim`` on a patched copy of commit 90e3180)
    * - 25
      - At fast and 3.6 V every off device across VDDA sees 3.6 V and the deselected selects 3.50 to 3.58 V, while the kit's thick-oxide model header gives 3.3 V as the largest drain-source voltage of its measurement data, and signoff does not check voltages across devices.
      - minor
@@ -151,5 +151,5 @@ The last column names the bench, row or logic-bench case that covers each findin
    * - 27
      - power.py was 909 lines, with a VCD reader, a VCD window writer, a Liberty rewriter and decks held as Python strings, and model_bench.py held its CTIA and sample-and-hold decks as strings too.
      - minor
-     - The gate-level testbench dumps only the window that it measures and OpenSTA reads that VCD. The Liberty copy is conditioned with liberty-parser, because OpenSTA adds the kit flip-flops' unconditioned clock-pin power at full weight. The macro run is the plain deck ``benches/power_macro.sp``, and the model bench runs ``benches/model_ctia.sp`` and ``benches/model_sh.sp`` as block decks. power.py is 314 lines, and the power figure reads 86.023 uW at tt before and after.
+     - The gate-level testbench dumps only the window that it measures and OpenSTA reads that VCD. The Liberty copy is conditioned with liberty-parser, because OpenSTA adds the kit flip-flops' unconditioned clock-pin power at full weight. The macro run is the plain deck ``benches/power_macro.sp``, and the model bench runs ``benches/model_ctia.sp`` and ``benches/model_sh.sp`` as block decks. power.py is 314 lines, and the power figure reads 86.023 uW at tt before and after (``signoff sim`` at tt on commits 7d99929 and 6bdeb4a).
      - power bench at tt (row active_power); model bench (row model_gain), with every model parameter unchanged at the three corners
