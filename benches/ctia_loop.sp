@@ -26,7 +26,7 @@ VRST rst vssa {vdd*reset}
 * The selected pixel is placed beside the column, so col carries 16 deselected pixels instead of 15 (about 2 fF more).
 XCOL p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 col
 + vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
-+ rst vcn vbp vcp vdda vssa column
++ rst vssa vcn vbp vcp vdda vssa column
 CP0 p0 vssa 30f
 CP1 p1 vssa 30f
 CP2 p2 vssa 30f
@@ -45,7 +45,7 @@ CP14 p14 vssa 30f
 CP15 p15 vssa 30f
 
 * selected pixel
-XAMP gate pix col vdda rst vcn vssa pixel_core
+XAMP gate pix col vdda rst vssa vcn vssa pixel_core
 CPD pix vssa 30f
 
 * replica of the input gate on pix

@@ -98,7 +98,7 @@ Rramp rampsrc ramp 1k
 * connect the column and the sample-and-hold
 Xcol pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 col
 + sel0 sel1 sel2 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ rst vcn vbp vcp vdda 0 column
++ rst 0 vcn vbp vcp vdda 0 column
 Xsh col ramp vout samp track trackb hold holdb pd vbn vcn vbp vcp vdda 0 sample_hold
 
 * load the output with its pin and the comparator

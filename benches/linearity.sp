@@ -47,7 +47,7 @@ CPD15 pix15 vssa 30f
 * column under test, unselected rows off
 XCOL pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 col
 + sel0 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
-+ rst vcn vbp vcp vdda vssa column
++ rst vssa vcn vbp vcp vdda vssa column
 
 * next stage
 * Keep the sample-and-hold tracking for the whole integration, which is its heaviest load on col.

@@ -18,7 +18,7 @@ Vcarea carea 0 {cap_carea}
 * Column with every row deselected
 Xcol p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 col
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 vcn vbp vcp vdda 0 column
++ 0 0 vcn vbp vcp vdda 0 column
 Cp0 p0 0 30f               $ photodiode
 Cp1 p1 0 30f               $ photodiode
 Cp2 p2 0 30f               $ photodiode
@@ -41,7 +41,7 @@ Cp15 p15 0 30f             $ photodiode
 * open at AC, where pix sees the capacitive divider of Cfb against Cin. Keep
 * the header's tolerances, because reltol 1e-5 or tighter lost the fast
 * corner's operating point and left steps of the sweep unconverged.
-Xamp gate pix col vdda 0 vcn 0 pixel_core
+Xamp gate pix col vdda 0 0 vcn 0 pixel_core
 Cpd pix 0 30f              $ photodiode
 Xrin rn1 pix 0 0 sg13_hv_nmos w=2u l=1u          $ pixel_core's input device, the gate load that the broken loop takes off pix
 Xrcas vdda vcn rn1 0 sg13_hv_nmos w=1u l=1u      $ pixel_core's cascode above it

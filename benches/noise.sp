@@ -62,7 +62,7 @@ CPD15 pix15 vssa 30f
 * signal chain
 XCOL pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 col
 + sel0 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
-+ rst vcn vbp vcp vdda vssa column
++ rst vssa vcn vbp vcp vdda vssa column
 XCMP ramp vout compout pd vbn vbp vdda vssa comparator
 CVOUT vout vssa 100f
 CCMP compout vssa 5f
@@ -103,7 +103,7 @@ ECOL colcopy vssa col_int vssa 1
 LCOL colcopy col_probe 1g
 CCOL col_probe vssa 1
 VSELPROBE selprobe vssa {vdd}
-XPROBE pix_probe col_probe selprobe vssa vcnprobe vssa pixel
+XPROBE pix_probe col_probe selprobe vssa vssa vcnprobe vssa pixel
 ECN vcnprobe vssa vcn_int vssa 1
 CPDPROBE pix_probe vssa 30f
 IPROBE pix_probe vssa DC 0 AC 1

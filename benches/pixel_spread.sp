@@ -95,7 +95,7 @@ CPD15 pix15 vssa 30f
 * column under test
 XCOL pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 col
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ rst vcn vbp vcp vdda vssa column
++ rst vssa vcn vbp vcp vdda vssa column
 
 * next stage
 * Load col with the sample-and-hold's C1 in track, about 200 fF of the kit's MIM.

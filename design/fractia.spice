@@ -22,7 +22,7 @@ xbias IBIAS pd_hv pdb_hv vbn vcn vbp vcp VDDA VSSA bias
 xbias_check vbn pd_hv col pd_chain VDDA VSSA bias_check
 
 * Signal chain
-xcolumn pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 col sel0_hv sel1_hv sel2_hv sel3_hv sel4_hv sel5_hv sel6_hv sel7_hv sel8_hv sel9_hv sel10_hv sel11_hv sel12_hv sel13_hv sel14_hv sel15_hv rst_hv vcn vbp vcp VDDA VSSA column
+xcolumn pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 col sel0_hv sel1_hv sel2_hv sel3_hv sel4_hv sel5_hv sel6_hv sel7_hv sel8_hv sel9_hv sel10_hv sel11_hv sel12_hv sel13_hv sel14_hv sel15_hv rst_hv dkr vcn vbp vcp VDDA VSSA column
 xsample_hold col RAMP VOUT samp_hv track_hv trackb_hv hold_hv holdb_hv pd_chain vbn vcn vbp vcp VDDA VSSA sample_hold
 xcomparator RAMP VOUT comp_hv pd_chain vbn vbp VDDA VSSA comparator
 xcomp_shift comp_hv comp vdd_ctrl VSSD level_down

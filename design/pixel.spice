@@ -1,7 +1,7 @@
 * Fractia CTIA pixel
 
 * The input gate has its own port here so that the loop bench can break the loop at the gate.
-.subckt pixel_core gate pix col sel rst vcn vssa
+.subckt pixel_core gate pix col sel rst dkr vcn vssa
 
 * amplifier path
 * input: 2/1 um runs in moderate inversion near 1 uA (gm about 15 uS at typical), and 1 um length keeps flicker noise and Vgs mismatch low
@@ -19,8 +19,14 @@ XCFB x col cap_cmim w=4u l=4u
 * reset: the kit's minimum hv size, which halves the pedestal of a 0.5/0.5 um switch (about 60 mV on col at typical), and the reference sample cancels the rest
 XMRST col rst x vssa sg13_hv_nmos w=0.3u l=0.45u
 
+* dark-current compensation
+* Cdk: 3.1 x 3.1 um gives 14.9 fF at typical, so a 6.7 mV step on dkr puts 100 aC on pix; bottom plate on dk so that its substrate parasitic loads the driven line, not the virtual ground
+XCDK pix dk cap_cmim w=3.1u l=3.1u
+* dkr select: the kit's minimum hv size for a small off junction on dkr, since the 15 deselected pixels load the line only through it
+XMDKSEL dk sel dkr vssa sg13_hv_nmos w=0.3u l=0.45u
+
 .ends pixel_core
 
-.subckt pixel pix col sel rst vcn vssa
-XCORE pix pix col sel rst vcn vssa pixel_core
+.subckt pixel pix col sel rst dkr vcn vssa
+XCORE pix pix col sel rst dkr vcn vssa pixel_core
 .ends pixel
