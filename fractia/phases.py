@@ -29,3 +29,34 @@ def net_integration_cycles():
 
 def net_integration_s():
     return net_integration_cycles() * CLOCK_S
+
+
+# Dark-current compensation pattern
+DARK_CODES = 32
+DARK_RESET_END = 5
+
+
+def dark_on_count(code):
+    # the integer nearest 198 x code / 32, a half rounded up
+    if not 0 <= code < DARK_CODES:
+        raise ValueError(f"dark code {code} is outside 0 to {DARK_CODES - 1}")
+    return (net_integration_cycles() * code + DARK_CODES // 2) // DARK_CODES
+
+
+def dark_on_cycles(code):
+    """Cycles of a row in which the unit current is steered into dkr.
+
+    An accumulator that starts half full adds the count every cycle of the
+    signal interval and turns the unit on each time it wraps, which spreads
+    the on-cycles evenly from the first reset's release to the signal sample.
+    """
+    count = dark_on_count(code)
+    window = signal_cycles()
+    total = window // 2
+    cycles = []
+    for cycle in range(INTEGRATE_START, SAMPLE_START):
+        total += count
+        if total >= window:
+            total -= window
+            cycles.append(cycle)
+    return cycles

@@ -34,3 +34,33 @@ def test_net_integration_is_198_cycles():
 def test_a_moved_release_changes_the_net_integration(monkeypatch):
     monkeypatch.setattr(phases, "RESET2_END", 216)
     assert phases.net_integration_cycles() == 196
+
+
+def test_dark_counts_follow_the_nearest_integer():
+    print("phases: dark on-cycle counts")
+    assert phases.dark_on_count(0) == 0
+    assert phases.dark_on_count(1) == 6
+    assert phases.dark_on_count(8) == 50
+    assert phases.dark_on_count(16) == 99
+    assert phases.dark_on_count(31) == 192
+    for code in range(32):
+        assert abs(phases.dark_on_count(code) - 198 * code / 32) <= 0.5
+
+
+def test_dark_cycles_are_spread_over_the_signal_interval():
+    for code in range(32):
+        cycles = phases.dark_on_cycles(code)
+        assert len(cycles) == phases.dark_on_count(code)
+        assert all(6 <= cycle < 210 for cycle in cycles)
+        if len(cycles) > 1:
+            gaps = [b - a for a, b in zip(cycles, cycles[1:])]
+            assert max(gaps) - min(gaps) <= 1, code
+
+
+def test_dark_code_out_of_range_fails():
+    for code in (-1, 32):
+        try:
+            phases.dark_on_count(code)
+        except ValueError:
+            continue
+        raise AssertionError(code)
