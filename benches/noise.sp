@@ -4,13 +4,14 @@ Fractia noise: read-out noise in integration and in hold
 .include design/sample_hold.spice
 .include design/comparator.spice
 .include design/bias.spice
+.include design/dark_ramp.spice
 
 * supplies
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
 
 * one read-out chain with its row and sample-and-hold controls held
-.subckt readout pix0 col vout ramp samp track trackb hold holdb pd vbn vcn vbp vcp vdda vssa
+.subckt readout pix0 col dkr vout ramp samp track trackb hold holdb pd vbn vcn vbp vcp vdda vssa
 + sel=0 rst=0 samp=0 track=0 hold=0
 
 * bias from IBIAS
@@ -62,7 +63,7 @@ CPD15 pix15 vssa 30f
 * signal chain
 XCOL pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 col
 + sel0 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
-+ rst vssa vcn vbp vcp vdda vssa column
++ rst dkr vcn vbp vcp vdda vssa column
 XCMP ramp vout compout pd vbn vbp vdda vssa comparator
 CVOUT vout vssa 100f
 CCMP compout vssa 5f
@@ -75,7 +76,7 @@ LDC cls pix0 1g
 .ends readout
 
 * integrating row with the sample-and-hold tracking
-XINT pix_int col_int vout_int ramp_int samp_int track_int trackb_int hold_int holdb_int
+XINT pix_int col_int dkr_int vout_int ramp_int samp_int track_int trackb_int hold_int holdb_int
 + pd_int vbn_int vcn_int vbp_int vcp_int vdda vssa readout sel=1 rst=0 samp=1 track=1 hold=0
 XSHINT col_int ramp_int vout_int samp_int track_int trackb_int hold_int holdb_int
 + pd_int vbn_int vcn_int vbp_int vcp_int vdda vssa sample_hold
@@ -83,12 +84,25 @@ XSHINT col_int ramp_int vout_int samp_int track_int trackb_int hold_int holdb_in
 * held level during conversion
 * Place the sample-and-hold as its two halves to reach its amplifier input, and hold that input at its trip point through 1 GH, because the open samp switch leaves it undefined at DC.
 * Keep row 0 selected here, because a deselected column fails the operating point at the slow corner. The open track switch keeps col off the output.
-XHELD pix_held col_held vout_held ramp_held samp_held track_held trackb_held hold_held holdb_held
+XHELD pix_held col_held vssa vout_held ramp_held samp_held track_held trackb_held hold_held holdb_held
 + pd_held vbn_held vcn_held vbp_held vcp_held vdda vssa readout sel=1 rst=0 samp=0 track=0 hold=1
 XSHNETHELD col_held ramp_held vout_held g_held samp_held track_held trackb_held hold_held holdb_held
 + vdda vssa sh_network
 XSHAMPHELD g_held vout_held pd_held vbp_held vcp_held vdda vssa sh_amp
 LTRIP vout_held g_held 1g
+
+* dark line at its start level
+VDKR dkr_int vssa DC 0.3 AC 0
+
+* dark unit at code 31
+* Steer the unit into its own dkr as in an on-cycle, and hold that line at 1 V through 1 GH, which is noiseless and open above 1 kHz. The unit's noise charge on dkr reaches the column through Cdk.
+VDKON dkonsource vssa {vdd}
+RDKON dkonsource dkon 2k
+VDKONB dkonbsource vssa 0
+RDKONB dkonbsource dkonb 2k
+XDARK dkon dkonb vssa vssa vbp_int vcp_int dkr_noise vdda vssa dark_ramp
+VDKLIFT dklift vssa 1.0
+LDKR dklift dkr_noise 1g
 
 * noise inputs
 * IPH0 is also the probe for the conversion capacitance. Take the held noise against a probe at g, because against a source with no path to the output ngspice wrote device noise sums about 1e4 too large.
@@ -154,6 +168,15 @@ echo "c1 $&c1" >> noise_caps.txt
 echo "c2 $&c2" >> noise_caps.txt
 echo "spectrum_gain $&spectrum_gain" >> noise_caps.txt
 
+* take the column's step per volt on dkr, Cdk over Cfb
+alter @iph0[acmag]=0
+alter @vdkr[acmag]=1
+ac lin 1 10k 10k
+let dark_ratio = abs(v(col_int))
+echo "dark_ratio $&dark_ratio" >> noise_caps.txt
+alter @iph0[acmag]=1
+alter @vdkr[acmag]=0
+
 * integrating column, taken twice by the delta-difference sampling
 noise v(col_int) IPH0 dec 20 100 10g 1
 setplot noise1
@@ -167,6 +190,11 @@ setplot noise3
 wrdata noise_hold_spectrum.txt onoise_spectrum
 setplot noise4
 print all > noise_hold_terms.txt
+
+* dkr with the unit steered into it
+noise v(dkr_noise) VDKLIFT dec 20 100 10g 1
+setplot noise5
+wrdata noise_dark_spectrum.txt onoise_spectrum
 .endc
 
 .end

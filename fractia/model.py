@@ -271,3 +271,38 @@ def photon_transfer(p, electrons, read_noise_v=None):
 
 def full_well(p):
     return FULL_SWING_V * p.cfb / ELECTRON
+
+
+# dark-current compensation
+# Each on-cycle puts the charge q = Cdk x dV(dkr) on the virtual ground against the photocurrent,
+# so a code cancels N(code) q over the net integration.
+
+def dark_charge(code, step_charge):
+    return phases.dark_on_count(code) * step_charge
+
+
+def compensated_current(code, step_charge, integrate_s=INTEGRATE_S):
+    return dark_charge(code, step_charge) / integrate_s
+
+
+def fit_step_charge(codes, currents, integrate_s=INTEGRATE_S):
+    # least-squares charge per on-cycle through the origin, from measured compensated currents
+    counts = np.array([phases.dark_on_count(code) for code in codes], dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if len(counts) != len(currents) or not np.any(counts > 0):
+        raise ModelError("the fit needs at least one code with on-cycles and one current per code")
+    if not np.all(np.isfinite(currents)):
+        raise ModelError("a compensated current is not a number")
+    charges = currents * integrate_s
+    step = float(np.dot(counts, charges) / np.dot(counts, counts))
+    if not step > 0:
+        raise ModelError(f"the charge per on-cycle must be positive, found {step}")
+    return step
+
+
+def nearest_dark_code(dark_current, step_charge, integrate_s=INTEGRATE_S):
+    # A code stands for code/32 of the unit running in every cycle of the net integration, and the
+    # count rounding is left out, because at half the range codes 15 and 16 lie 3 on-cycles either side.
+    full = phases.net_integration_cycles() * step_charge / integrate_s
+    code = math.floor(phases.DARK_CODES * dark_current / full + 0.5)
+    return int(min(max(code, 0), phases.DARK_CODES - 1))

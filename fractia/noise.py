@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from fractia import phases
 from fractia.gain import MeasurementError, subcircuits
 
 BOLTZMANN = 1.380649e-23
@@ -16,8 +17,9 @@ SPECTRUM_NAME = "noise_spectrum.txt"
 TERMS_NAME = "noise_terms.txt"
 HOLD_SPECTRUM_NAME = "noise_hold_spectrum.txt"
 HOLD_TERMS_NAME = "noise_hold_terms.txt"
+DARK_SPECTRUM_NAME = "noise_dark_spectrum.txt"
 NETLIST_NAME = "cells.spice"
-REQUIRED_KEYS = ("temperature_c", "cfb_effective", "c_island", "c1", "c2", "spectrum_gain")
+REQUIRED_KEYS = ("temperature_c", "cfb_effective", "c_island", "c1", "c2", "spectrum_gain", "dark_ratio")
 INTEGRATING_COLUMN = "xint.xcol"
 
 
@@ -42,11 +44,13 @@ def read_caps(path):
     for key in REQUIRED_KEYS:
         if not math.isfinite(values[key]):
             raise MeasurementError(f"{key} in {path} is not finite")
-    for key in ("cfb_effective", "c_island", "c1", "c2", "spectrum_gain"):
+    for key in ("cfb_effective", "c_island", "c1", "c2", "spectrum_gain", "dark_ratio"):
         if values[key] <= 0:
             raise MeasurementError(f"{key} in {path} must be positive, found {values[key]}")
     if not 5e-15 < values["cfb_effective"] < 1e-12 or not 5e-15 < values["c_island"] < 1e-12:
         raise MeasurementError(f"the capacitances in {path} are not in farads")
+    if values["dark_ratio"] >= 1:
+        raise MeasurementError(f"the dkr to column ratio in {path} must be Cdk over Cfb, under 1")
     if values["c_island"] <= values["cfb_effective"]:
         raise MeasurementError("the island capacitance must exceed Cfb, because it contains Cfb")
     return values
@@ -163,7 +167,12 @@ def cds_variance(frequency, density, spacing=SAMPLE_SPACING_S):
     return variance
 
 
-def noise_terms(caps, frequency, density, hold_frequency, hold_density):
+def dark_spacing_s():
+    # The unit runs in at most 192 of the 204 cycles, but the whole signal interval is taken, which overstates its white noise by 6% in power.
+    return phases.signal_cycles() * phases.CLOCK_S
+
+
+def noise_terms(caps, frequency, density, hold_frequency, hold_density, dark_frequency, dark_density):
     kelvin = caps["temperature_c"] + 273.15
     if kelvin <= 0:
         raise MeasurementError(f"temperature {caps['temperature_c']} C is below absolute zero")
@@ -177,6 +186,11 @@ def noise_terms(caps, frequency, density, hold_frequency, hold_density):
     # The samp switch stores the amplifier's slow noise up to 27.2 us before the last decision, so weight the held spectrum as a difference and halve it, because the first sample is already in the kT/C term.
     hold = 0.5 * cds_variance(hold_frequency, hold_density, spacing=HOLD_SPACING_S)
 
+    # dark unit at code 31
+    # dkr carries the unit's noise charge over the signal interval, so its voltage is taken as a difference across the interval, and Cdk over Cfb carries it to the column.
+    dark = cds_variance(dark_frequency, dark_density, spacing=dark_spacing_s()) \
+        * (caps["dark_ratio"] * caps["spectrum_gain"]) ** 2
+
     # two frozen resets, each kT on the island carried onto Cfb
     reset = 2.0 * kt * caps["c_island"] / caps["cfb_effective"] ** 2 * gain ** 2
 
@@ -188,7 +202,8 @@ def noise_terms(caps, frequency, density, hold_frequency, hold_density):
         "hold": math.sqrt(hold),
         "reset": math.sqrt(reset),
         "sample_hold": math.sqrt(sample_hold),
-        "output": math.sqrt(amplifier + hold + reset + sample_hold),
+        "dark": math.sqrt(dark),
+        "output": math.sqrt(amplifier + hold + reset + sample_hold + dark),
     }
 
 
@@ -208,7 +223,8 @@ def main(argv=None):
         switches = check_terms(os.path.join(folder, TERMS_NAME), devices)
         hold_frequency, hold_density = read_spectrum(os.path.join(folder, HOLD_SPECTRUM_NAME))
         check_terms(os.path.join(folder, HOLD_TERMS_NAME))
-        terms = noise_terms(caps, frequency, density, hold_frequency, hold_density)
+        dark_frequency, dark_density = read_spectrum(os.path.join(folder, DARK_SPECTRUM_NAME))
+        terms = noise_terms(caps, frequency, density, hold_frequency, hold_density, dark_frequency, dark_density)
     except MeasurementError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -217,7 +233,7 @@ def main(argv=None):
           f"{caps['temperature_c']:.1f} C", file=sys.stderr)
     for role, value in switches.items():
         print(f"noise: {role} switch {devices[role]} adds {value * 1e6:.2f} uV rms, sign checked", file=sys.stderr)
-    for name in ("amplifier", "hold", "reset", "sample_hold"):
+    for name in ("amplifier", "hold", "reset", "sample_hold", "dark"):
         print(f"{name}_mv = {terms[name] * 1e3:.4g}")
     print(f"output_mv = {terms['output'] * 1e3:.4g}")
     return 0

@@ -231,3 +231,41 @@ def test_non_inverting_sh_curve_fails():
     print("model: sample-and-hold transfer with the wrong sign")
     with pytest.raises(model.ModelError, match="inverting"):
         ideal(sh_output_v=[0.1, 1.0, 2.0], sh_input_v=[0.7, 0.75, 0.8])
+
+
+def test_compensated_current_follows_the_on_cycle_count():
+    # 192 on-cycles of 100 aC over 19.8 us: 0.9697 nA
+    print("model: compensated current at codes 0, 1 and 31")
+    assert model.compensated_current(0, 100e-18) == 0.0
+    assert model.compensated_current(1, 100e-18) == pytest.approx(6 * 100e-18 / 19.8e-6, rel=1e-9)
+    assert model.compensated_current(31, 100e-18) == pytest.approx(0.9697e-9, rel=1e-4)
+
+
+def test_step_charge_fit_returns_the_charge_per_cycle():
+    print("model: charge per on-cycle from four transistor points")
+    codes = [0, 1, 16, 31]
+    currents = [model.compensated_current(code, 87e-18) for code in codes]
+    assert model.fit_step_charge(codes, currents) == pytest.approx(87e-18, rel=1e-9)
+    halved = [current / 2 for current in currents]
+    assert model.fit_step_charge(codes, halved) == pytest.approx(43.5e-18, rel=1e-9)
+
+
+def test_step_charge_fit_refuses_bad_points():
+    print("model: fits without on-cycles, with a NaN or with a falling path")
+    with pytest.raises(model.ModelError):
+        model.fit_step_charge([0], [0.0])
+    with pytest.raises(model.ModelError):
+        model.fit_step_charge([1, 31], [1e-10, float("nan")])
+    with pytest.raises(model.ModelError):
+        model.fit_step_charge([1, 31], [-1e-11, -5e-10])
+    with pytest.raises(model.ModelError):
+        model.fit_step_charge([1, 31], [1e-10])
+
+
+def test_nearest_code_for_half_the_range_is_16():
+    print("model: nearest code to half the range at code 31")
+    step = 100e-18
+    half = model.compensated_current(31, step) / 2
+    assert model.nearest_dark_code(half, step) == 16
+    assert model.nearest_dark_code(model.compensated_current(5, step), step) == 5
+    assert model.nearest_dark_code(0.0, step) == 0

@@ -11,7 +11,7 @@ from fractia import noise
 
 CASES = Path(__file__).parent / "cases"
 CAPS = {"temperature_c": 85.0, "cfb_effective": 25e-15, "c_island": 62e-15,
-        "c1": 200e-15, "c2": 200e-15, "spectrum_gain": 1.0}
+        "c1": 200e-15, "c2": 200e-15, "spectrum_gain": 1.0, "dark_ratio": 0.6}
 TERMS = """inoise_total = 2.1e-06
 onoise_total = 3.0e-04
 onoise_total_n.xheld.xcol.xpix0.xcore.xmfbsel.nsg13_hv_nmos = 0.0
@@ -59,15 +59,18 @@ def write_spectrum(path, frequency, density):
 
 
 def run_folder(folder, caps=None, density=None, frequency=None, terms=TERMS, hold_density=None,
-               hold_frequency=None, netlist=SCHEMATIC):
+               hold_frequency=None, netlist=SCHEMATIC, dark_density=None, dark_frequency=None):
     caps = CAPS if caps is None else caps
     frequency = np.geomspace(100.0, 1e9, 141) if frequency is None else frequency
     density = np.full_like(frequency, 1e-15) if density is None else density
     hold_frequency = np.geomspace(100.0, 1e9, 141) if hold_frequency is None else hold_frequency
     hold_density = np.full_like(hold_frequency, 1e-15) if hold_density is None else hold_density
+    dark_frequency = np.geomspace(100.0, 1e9, 141) if dark_frequency is None else dark_frequency
+    dark_density = np.full_like(dark_frequency, 1e-15) if dark_density is None else dark_density
     (folder / noise.CAPS_NAME).write_text("".join(f"{key} {value!r}\n" for key, value in caps.items()))
     write_spectrum(folder / noise.SPECTRUM_NAME, frequency, density)
     write_spectrum(folder / noise.HOLD_SPECTRUM_NAME, hold_frequency, hold_density)
+    write_spectrum(folder / noise.DARK_SPECTRUM_NAME, dark_frequency, dark_density)
     (folder / noise.TERMS_NAME).write_text(terms)
     (folder / noise.HOLD_TERMS_NAME).write_text("onoise_total = 1.0e-04\n")
     (folder / noise.NETLIST_NAME).write_text(netlist)
@@ -120,6 +123,50 @@ def test_held_drift_is_stored_by_the_sampling(tmp_path, capsys):
     folder = run_folder(tmp_path, hold_density=density, hold_frequency=frequency)
     assert noise.main([str(folder)]) == 0
     assert figures(capsys)["hold_mv"] < 1e-3
+
+
+def test_white_dark_line_noise_is_taken_as_a_difference(tmp_path, capsys):
+    # 10 nV/rtHz to 1 GHz on dkr, in two uncorrelated samples, times Cdk/Cfb = 0.6: 0.6 x 0.4472 = 0.2683 mV
+    print("noise: white noise on dkr")
+    frequency = np.geomspace(100.0, 1e9, 141)
+    assert noise.main([str(run_folder(tmp_path, dark_density=np.full_like(frequency, 1e-8)))]) == 0
+    values = figures(capsys)
+    assert values["dark_mv"] == pytest.approx(0.2683, rel=0.005)
+    assert values["amplifier_mv"] < 1e-3
+
+
+def test_unit_current_noise_integrates_over_the_signal_interval(tmp_path, capsys):
+    # 0.1 pA/rtHz into 0.5 pF for 20.4 us: sqrt(1e-26 x 20.4e-6 / 2) / 0.5 pF = 0.6387 mV on dkr, 0.3832 mV at 0.6
+    print("noise: unit current noise integrated on dkr")
+    frequency = np.geomspace(100.0, 1e9, 281)
+    density = 1e-13 / (2 * np.pi * frequency * 0.5e-12)
+    assert noise.main([str(run_folder(tmp_path, dark_density=density, dark_frequency=frequency))]) == 0
+    assert figures(capsys)["dark_mv"] == pytest.approx(0.3832, rel=0.01)
+
+
+def test_dark_ratio_scales_the_dark_term(tmp_path, capsys):
+    print("noise: dkr term at two ratios")
+    frequency = np.geomspace(100.0, 1e9, 141)
+    found = []
+    for ratio in (0.3, 0.6):
+        folder = tmp_path / f"ratio{ratio}"
+        folder.mkdir()
+        caps = dict(CAPS, dark_ratio=ratio)
+        assert noise.main([str(run_folder(folder, caps=caps, dark_density=np.full_like(frequency, 1e-8)))]) == 0
+        found.append(figures(capsys)["dark_mv"])
+    assert found[1] == pytest.approx(2 * found[0], rel=1e-3)
+
+
+def test_dark_ratio_above_one_fails(tmp_path):
+    print("noise: a dkr ratio that is not Cdk over Cfb")
+    assert noise.main([str(run_folder(tmp_path, caps=dict(CAPS, dark_ratio=1.4)))]) == 1
+
+
+def test_missing_dark_spectrum_fails(tmp_path):
+    print("noise: no dkr spectrum")
+    run_folder(tmp_path)
+    (tmp_path / noise.DARK_SPECTRUM_NAME).unlink()
+    assert noise.main([str(tmp_path)]) == 1
 
 
 def test_negative_noise_in_hold_fails(tmp_path):
