@@ -91,8 +91,10 @@ XSHNETHELD col_held ramp_held vout_held g_held samp_held track_held trackb_held 
 XSHAMPHELD g_held vout_held pd_held vbp_held vcp_held vdda vssa sh_amp
 LTRIP vout_held g_held 1g
 
-* dark line at its start level
-VDKR dkr_int vssa DC 0.3 AC 0
+* dark line
+* Hold dkr at VSSA, because at its 0.3 V start level the operating point fails at fast, and its level does not bear on the noise.
+* Its AC drive serves only the dkr noise run below, and adds under 1 V to a column response near 1e9 V in the capacitance run.
+VDKR dkr_int vssa DC 0 AC 1
 
 * dark unit at code 31
 * Steer the unit into its own dkr as in an on-cycle, and hold that line at 1 V through 1 GH, which is noiseless and open above 1 kHz. The unit's noise charge on dkr reaches the column through Cdk.
@@ -101,7 +103,7 @@ RDKON dkonsource dkon 2k
 VDKONB dkonbsource vssa 0
 RDKONB dkonbsource dkonb 2k
 XDARK dkon dkonb vssa vssa vbp_int vcp_int dkr_noise vdda vssa dark_ramp
-VDKLIFT dklift vssa 1.0
+VDKLIFT dklift vssa DC 1.0 AC 1
 LDKR dklift dkr_noise 1g
 
 * noise inputs
@@ -127,8 +129,9 @@ BTEMP temperature vssa V = temper
 
 * DC convergence
 * Tie every node to ground through 1 Tohm, because the deselected pixels leave pix and x floating and the operating point fails without it. Its noise at the output is a few uV.
+* Start the dark unit near its levels, because its long devices at 40 nA defeat gmin stepping at fast.
 .options rshunt=1e12
-.nodeset v(pix_int)=0.65 v(col_int)=1.25 v(pix_probe)=0.65 v(g_held)=0.85 v(vout_held)=0.85 v(pix_held)=0.65 v(col_held)=1.25
+.nodeset v(dkr_noise)=1.0 v(xdark.src)=2.5 v(xdark.ona)=2.0 v(xdark.dump)=0.4 v(pix_int)=0.65 v(col_int)=1.25 v(pix_probe)=0.65 v(g_held)=0.85 v(vout_held)=0.85 v(pix_held)=0.65 v(col_held)=1.25
 
 .control
 set num_threads=1
@@ -168,15 +171,6 @@ echo "c1 $&c1" >> noise_caps.txt
 echo "c2 $&c2" >> noise_caps.txt
 echo "spectrum_gain $&spectrum_gain" >> noise_caps.txt
 
-* take the column's step per volt on dkr, Cdk over Cfb
-alter @iph0[acmag]=0
-alter @vdkr[acmag]=1
-ac lin 1 10k 10k
-let dark_ratio = abs(v(col_int))
-echo "dark_ratio $&dark_ratio" >> noise_caps.txt
-alter @iph0[acmag]=1
-alter @vdkr[acmag]=0
-
 * integrating column, taken twice by the delta-difference sampling
 noise v(col_int) IPH0 dec 20 100 10g 1
 setplot noise1
@@ -195,6 +189,13 @@ print all > noise_hold_terms.txt
 noise v(dkr_noise) VDKLIFT dec 20 100 10g 1
 setplot noise5
 wrdata noise_dark_spectrum.txt onoise_spectrum
+
+* take the column's step per volt on dkr, Cdk over Cfb
+* A noise run's gain comes from its input source alone, so the probe currents do not enter.
+noise v(col_int) VDKR lin 1 10k 10k
+setplot noise7
+let dark_ratio = onoise_spectrum / inoise_spectrum
+echo "dark_ratio $&dark_ratio" >> noise_caps.txt
 .endc
 
 .end

@@ -204,6 +204,7 @@ def noise_terms(caps, frequency, density, hold_frequency, hold_density, dark_fre
         "sample_hold": math.sqrt(sample_hold),
         "dark": math.sqrt(dark),
         "output": math.sqrt(amplifier + hold + reset + sample_hold + dark),
+        "output_dark_off": math.sqrt(amplifier + hold + reset + sample_hold),
     }
 
 
@@ -235,6 +236,7 @@ def main(argv=None):
         print(f"noise: {role} switch {devices[role]} adds {value * 1e6:.2f} uV rms, sign checked", file=sys.stderr)
     for name in ("amplifier", "hold", "reset", "sample_hold", "dark"):
         print(f"{name}_mv = {terms[name] * 1e3:.4g}")
+    print(f"output_dark_off_mv = {terms['output_dark_off'] * 1e3:.4g}")
     print(f"output_mv = {terms['output'] * 1e3:.4g}")
     return 0
 

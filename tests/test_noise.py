@@ -133,6 +133,7 @@ def test_white_dark_line_noise_is_taken_as_a_difference(tmp_path, capsys):
     values = figures(capsys)
     assert values["dark_mv"] == pytest.approx(0.2683, rel=0.005)
     assert values["amplifier_mv"] < 1e-3
+    assert values["output_mv"] ** 2 == pytest.approx(values["output_dark_off_mv"] ** 2 + 0.2683 ** 2, rel=0.01)
 
 
 def test_unit_current_noise_integrates_over_the_signal_interval(tmp_path, capsys):
