@@ -2,6 +2,7 @@ Bias wake-up from power-down
 
 .include design/bias.spice
 .include design/level_up.spice
+.include design/dark_ramp.spice
 
 * Supplies
 Vdda vdda 0 {vdd}
@@ -41,6 +42,9 @@ XPcascs vssa vcp psrcs vdda sg13_hv_pmos w=2u l=1u m=7
 
 * Pixel cascode gates on vcn, channels held at VSSA
 XNpixel vssa vcn vssa vssa sg13_hv_nmos w=1u l=1u m=16
+
+* Dark unit steered into dkr, its long source and cascodes on vbp and vcp
+XDark vdda vssa vssa pd vbp vcp dkr vdda vssa dark_ramp
 
 * Line wiring, about 50 fF each
 XCvbn vbn vssa cparasitic c=50f
