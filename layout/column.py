@@ -35,6 +35,8 @@ RST_X = 9.9
 VSSA_X = 11.39
 VCN_X = 12.5
 COL_X = 18.99
+# dkr runs at the far left, with the width of the cell between it and col and x.
+DKR_X = -2.8
 TRACK_WIDTH = 0.28
 VSSA_WIDTH = 0.5
 COL_WIDTH = 0.4
@@ -60,6 +62,14 @@ SHIELD_LEFT = 22.5
 SHIELD_RIGHT = 29.9
 SHIELD_Y = 10.7
 TOP_METAL1_WIDTH = 1.64
+
+# dark-compensation switch and Cdk over the select tracks, both plates led out to the left
+SWITCH_X = -2.2
+CDK_X = 1.0
+CDK_Y = 4.3
+CDK_SIZE = 3.1
+PLATE_STACK_X = -0.5
+DK_Y = 4.2
 
 # column ends
 BOTTOM = -14.0
@@ -146,10 +156,14 @@ def draw_pixel(kit):
     join(pixel, reset.right, feedback.left, ACTIVE_Y, ACTIVE_Y + 0.3)
     place(pixel, kit.via("Metal1", "Metal2"), VSSA_X, ACTIVE_Y + 0.39)
 
+    # dkr select: 0.3/0.45 um
+    dark_select = Transistor(kit, pixel, "nmosHV", "0.3u", "0.45u", SWITCH_X, ACTIVE_Y)
+
     # gate lanes from the tracks
+    select_start = dark_select.gate_contact(kit, pixel, SELECT_Y)
     select.gate_contact(kit, pixel, SELECT_Y)
     select_end = feedback.gate_contact(kit, pixel, SELECT_Y)
-    rectangle(pixel, METAL1, SELECT_X[0] - 0.2, SELECT_Y - 0.1, select_end + 0.13, SELECT_Y + 0.1)
+    rectangle(pixel, METAL1, select_start - 0.13, SELECT_Y - 0.1, select_end + 0.13, SELECT_Y + 0.1)
     vcn = cascode.gate_contact(kit, pixel, VCN_Y)
     rectangle(pixel, METAL1, VCN_X - 0.145, VCN_Y - 0.1, vcn + 0.13, VCN_Y + 0.1)
     place(pixel, kit.via("Metal1", "Metal2"), VCN_X, VCN_Y)
@@ -157,11 +171,21 @@ def draw_pixel(kit):
     rectangle(pixel, METAL1, RST_X - 0.145, RST_Y - 0.1, rst + 0.13, RST_Y + 0.1)
     place(pixel, kit.via("Metal1", "Metal2"), RST_X, RST_Y)
 
-    # pix from the feedback select to the input gate
+    # pix from the feedback select past the input gate to the Cdk top plate
     pix = input_device.gate_contact(kit, pixel, PIX_Y)
     strip = feedback.right
     rectangle(pixel, METAL1, strip[0], ACTIVE_Y, strip[1], PIX_Y + 0.1)
-    rectangle(pixel, METAL1, pix - 0.13, PIX_Y - 0.1, strip[1], PIX_Y + 0.1)
+    rectangle(pixel, METAL1, PLATE_STACK_X - 0.145, PIX_Y - 0.1, strip[1], PIX_Y + 0.1)
+
+    # dkr and dk from the dkr select
+    left, right = dark_select.left, dark_select.right
+    place(pixel, kit.via("Metal1", "Metal2"), DKR_X, ACTIVE_Y + 0.15)
+    rectangle(pixel, METAL1, DKR_X - 0.145, ACTIVE_Y, left[1], ACTIVE_Y + 0.3)
+    rectangle(pixel, METAL1, right[0], ACTIVE_Y, right[1], DK_Y + 0.1)
+    rectangle(pixel, METAL1, right[0], DK_Y - 0.1, PLATE_STACK_X, DK_Y + 0.1)
+    stack(kit, pixel, "Metal1", "Metal5", PLATE_STACK_X, DK_Y)
+    rectangle(pixel, METAL5, PLATE_STACK_X - 0.2, DK_Y - 0.2, CDK_X, DK_Y + 0.2)
+    draw_compensation_plates(kit, pixel, "Metal1")
 
     # col from the select and reset joint
     col_join = (select.right[1] + reset.left[0]) / 2
@@ -205,13 +229,32 @@ def draw_plates(kit, cell):
     block_fill(cell, MIM_X - 1.0, centre_y - PITCH / 2, SHIELD_RIGHT, centre_y + PITCH / 2)
 
 
+def draw_compensation_plates(kit, cell, bottom):
+    # Take the top plate out to the left on TopMetal1, level with the plate, as for Cfb.
+    stack(kit, cell, bottom, "TopMetal1", PLATE_STACK_X, PIX_Y)
+    half = TOP_METAL1_WIDTH / 2
+    rectangle(cell, TOP_METAL1, PLATE_STACK_X, PIX_Y - half, CDK_X + 0.6, PIX_Y + half)
+    place(cell, kit.pcell("cmim", w=f"{CDK_SIZE}u", l=f"{CDK_SIZE}u"), CDK_X, CDK_Y)
+
+    # Block the kit's fill over one pitch around Cdk, abutting the blocks of the neighbouring rows.
+    centre_y = CDK_Y + CDK_SIZE / 2
+    block_fill(cell, PLATE_STACK_X - 1.0, centre_y - PITCH / 2, CDK_X + CDK_SIZE + 1.0, centre_y + PITCH / 2)
+
+
 def draw_dummy(kit):
-    # Tie both plates of the dummy MIM to col, through the top plate's stack and a Metal5 bridge to the bottom plate.
+    # Tie both plates of the dummy Cfb to col, through the top plate's stack and a Metal5 bridge to the bottom plate.
     # The dummies give the end pixels the same neighbouring plates and col shields as the inner pixels, so that
     # every Cfb carries the same wiring.
     dummy = kit.layout.create_cell("dummy")
     draw_plates(kit, dummy)
     rectangle(dummy, METAL5, MIM_X + MIM_SIZE, TOP_STACK_Y - 0.2, TOP_STACK_X + 0.2, TOP_STACK_Y + 0.2)
+
+    # Tie both plates of the dummy Cdk to vssa, so that the end Cdk see a plate beyond them and no part of dk or
+    # dkr comes near col.
+    draw_compensation_plates(kit, dummy, "Metal5")
+    rectangle(dummy, METAL5, PLATE_STACK_X - 0.2, PIX_Y - 0.2, CDK_X, PIX_Y + 0.2)
+    rectangle(dummy, METAL5, CDK_X + CDK_SIZE, DK_Y - 0.2, VSSA_X + 0.2, DK_Y + 0.2)
+    stack(kit, dummy, "Metal2", "Metal5", VSSA_X, DK_Y)
     return dummy
 
 
@@ -269,7 +312,7 @@ def draw_column():
     # full-height tracks
     tracks = [(f"sel{row}", x, TRACK_WIDTH) for row, x in enumerate(SELECT_X)]
     tracks += [("vcn", VCN_X, TRACK_WIDTH), ("rst", RST_X, TRACK_WIDTH),
-               ("vssa", VSSA_X, VSSA_WIDTH), ("col", COL_X, COL_WIDTH)]
+               ("vssa", VSSA_X, VSSA_WIDTH), ("col", COL_X, COL_WIDTH), ("dkr", DKR_X, TRACK_WIDTH)]
     for name, x, width in tracks:
         rectangle(top, METAL2, x - width / 2, BOTTOM, x + width / 2, TOP)
         label(top, METAL2_TEXT, name, x, BOTTOM + 0.3)
