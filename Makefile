@@ -16,14 +16,16 @@ cosim: build/cosim/fractia_cosim.so
 
 ctrl: build/ctrl/fractia_ctrl.spice
 
-# Draw the column, the sample-and-hold and the comparator from the kit's PCells, then their pictures for the documents
+# Draw the column, the sample-and-hold, the comparator and the dark ramp from the kit's PCells, then their pictures for the documents
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/column.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/sample_hold.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/comparator.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/dark_ramp.py
 	$(KLAYOUT_PYTHON) layout/plot_layout.py column 360 1600
 	$(KLAYOUT_PYTHON) layout/plot_layout.py sample_hold 800 690
 	$(KLAYOUT_PYTHON) layout/plot_layout.py comparator 780 690
+	$(KLAYOUT_PYTHON) layout/plot_layout.py dark_ramp 1000 160
 
 # Compile the control for ngspice d_cosim
 build/cosim/fractia_cosim.so: $(RTL)
