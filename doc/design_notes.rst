@@ -419,3 +419,52 @@ Wire-load names read as numbers
 
 Model bench decks
    The model bench's CTIA and sample-and-hold decks are ``benches/model_ctia.sp`` and ``benches/model_sh.sp``, run like the gain and comparator decks. The CTIA deck carries its own copy of the pixel's input device and cascode, so the bench fails when that copy differs from pixel_core. At tt every model parameter was the same as in the run at commit 7d99929, and model_gain read 0.362% (``signoff sim signoff/fractia.toml model --corner tt``, commit 7bc750e, extracted column, sample-and-hold and comparator).
+
+Dark-compensation layout
+------------------------
+
+Each pixel of the drawn column carries its Cdk (3.1 x 3.1 um) over the select tracks and its dkr select (0.3/0.45 um) at the left edge. The dkr track runs the full height at the far left, so the whole width of the pixel lies between dk or dkr and the x and col nets. The top plate is led out to the left on TopMetal1 and reaches pix through a stack and the pix lane on Metal1. The bottom plate is dk, joined to the select by a stack beside it. Fill is blocked over one pitch around every Cdk, and the dummy rows beyond pixels 0 and 15 carry a dummy Cdk with both plates on vssa beside their dummy Cfb.
+
+The dark ramp is drawn as one device row with Metal3 tracks above and below it, like the sample-and-hold. The steering pair and the cascode pair each stand in one orientation between two dummies held off on vdda. The unit source matches the bias unit in another block and has no partner in the ramp. The 0.5 pF capacitor stands beside the row with its bottom plate on vssa, and the dkr track runs under it to a stack past its right edge.
+
+The areas, column_gain and dark_ramp_unit come from ``signoff run signoff/column.toml`` and ``signoff run signoff/dark_ramp.toml`` on the tree of commit 28368a8, with the first cut of ``design/dark_ramp.spice``. The capacitances come from that run's extracted column. The pixel_spread and gain figures come from ``signoff sim signoff/fractia.toml pixel_spread --corner tt`` and ``signoff sim signoff/fractia.toml gain --corner tt`` on commit fa9d617, whose column layout is the same (extracted column, the other blocks as schematics), and the strap figure from the same pixel_spread command on a copy of fa9d617 with ``tests/faults/col_strap_over_feedback.patch`` applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - column area
+     - 32.84 x 166.32 um (5463 um2, 4940 um2 before Cdk)
+   * - dark ramp area
+     - 162.45 x 19.40 um (3152 um2)
+   * - Cfb of pixel 0 at tt
+     - 24.64 fF MIM plus 1.738 fF wiring
+   * - Cdk of pixel 0 at tt
+     - 14.91 fF MIM plus 0.472 fF wiring from pix to dk
+   * - extracted coupling from dk or dkr to x or col
+     - none
+   * - column_gain at tt, slow, fast
+     - 1.002, 1.003, 1.001
+   * - pixel_spread at tt
+     - 0.019%
+   * - pixel_sigma at tt, seeds 1 to 3
+     - 0.29, 0.28, 0.21%
+   * - conversion_gain, dark_level, held_droop at tt
+     - 0.984, 1.17 mV, -0.46 mV
+   * - pixel_spread at tt with the col strap over pixel 6
+     - 1.59%
+   * - dark_ramp_unit at tt, slow, fast
+     - 36.4, 36.4, 36.6 nA
+
+Select coupling on the new lines
+   The pix lane now crosses the rst, vcn and select tracks on its way to Cdk, so pix of pixel 0 couples 0.107 fF to rst (0.045 fF before) and 0.275 fF to sel0 (0.082 fF before). The rst part is the same in every row, so the reference sample removes it. dark_level reads 1.17 mV at tt against 0.98 mV before Cdk. The dkr track couples 2.17 fF to sel0, its only neighbour, which would kick dkr by about 12 mV at a sel0 edge on 0.6 pF (a calculation). sel0 changes only at the start and end of row 0, and the first reset of the next row returns dkr to its start level.
+
+First DRC of the dark ramp
+   The 0.3 um strips of the small devices left Metal1 islands under 0.09 um2 (M1.d), and the long pMOS put most of their diffusion more than 20 um from a well tie at either end (LU.a). Every narrow strip now has a 0.4 um wide pad, and one well tie runs along the whole pMOS row. Well ties at the ends of the row beside that one then left nBuLay notches (NBL.b), so the row has the long tie alone.
+
+Dump diode stubs beside dkr
+   With the dump diode drawn as one 20 um finger, the upper tracks sat above it and every source and drain stub ran 20 um up. The reset switch's dkr and dump stubs ran side by side and dkr had 1.94 fF to dump, which moves at every steering edge. The diode is now four 5 um fingers, which LVS matches as one 20/0.45 um device, and dkr has 0.74 fF to dump.
+
+Dark-ramp capacitor over the tracks
+   The first layout placed the 0.5 pF capacitor over the device row. Once the row had shrunk, the dkr stack lay inside the bottom plate and extraction found dkr shorted to vssa. The capacitor now stands beside the row.
