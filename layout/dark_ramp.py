@@ -41,12 +41,13 @@ CAPACITOR_SIZE = 18.2
 CAPACITOR_GAP = 2.6
 CAPACITOR_Y = LOWER_BASE - (len(LOWER_ROWS) - 1) * TRACK_PITCH - TRACK_WIDTH / 2 + 0.6
 
-# devices left to right: name, model, w, l, left strip, gate, right strip
+# devices left to right: name, model, w, l, left strip, gate, right strip, and the fingers if more than one
 NMOS_GROUP = [
     ("ptap", None, None, None, "vssa", None, None),
     ("Xpddkr", "nmosHV", "0.3u", "0.45u", "dkr", "pd", "vssa"),
     ("Xrst", "nmosHV", "0.3u", "0.45u", "dkr", "reset", "dump"),
     ("Xpddump", "nmosHV", "0.3u", "0.45u", "dump", "pd", "vssa"),
+    # Draw the 20 um diode as four 5 um fingers, which LVS merges into one device, to keep every stub short.
     ("Xdump", "nmosHV", "20u", "0.45u", "vssa", "dump", "dump", 4),
     ("Xpdsrc", "nmosHV", "0.3u", "0.45u", "src", "pd", "vssa"),
     ("Xpdona", "nmosHV", "0.3u", "0.45u", "ona", "pd", "vssa"),
@@ -189,7 +190,7 @@ def draw_devices(kit, top, tracks):
     # Join the diode's gate to its drain beside it, and the dummies' gates to the vdda tracks between the wells.
     tracks.join("dump", placed["Xpdsrc"] - DEVICE_GAP / 2)
     tracks.join("vdda", (nmos_right + well_left) / 2)
-    return placed, well_right
+    return well_right
 
 
 def draw_capacitor(kit, top, tracks, left):
@@ -228,7 +229,7 @@ def draw_dark_ramp():
     top = layout.create_cell("dark_ramp")
     tracks = Tracks(kit, top)
 
-    _, row_end = draw_devices(kit, top, tracks)
+    row_end = draw_devices(kit, top, tracks)
     draw_capacitor(kit, top, tracks, row_end + CAPACITOR_GAP)
     tracks.draw()
     return layout
