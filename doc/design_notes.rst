@@ -468,3 +468,6 @@ Dump diode stubs beside dkr
 
 Dark-ramp capacitor over the tracks
    The first layout placed the 0.5 pF capacitor over the device row. Once the row had shrunk, the dkr stack lay inside the bottom plate and extraction found dkr shorted to vssa. The capacitor now stands beside the row.
+
+Held droop at fast after Cdk
+   With Cdk in every pixel, held_droop at fast reads 1.009 mV on the drawn column, outside the row's 1 mV, against 0.075 mV on the drawn column of commit ac7c61c before Cdk (``signoff sim signoff/fractia.toml gain --corner fast``, tree of commit 1d14aff and of ac7c61c, extracted column). dark_level at fast moved from -1.08 to 1.64 mV, and slow reads 2.90 mV and -0.33 mV. With the column simulated as a schematic (its ``[[cell]]`` entry left out on a copy of each tree), the two trees read 5.74 and 6.66 mV, so the rise of about 0.9 mV comes with Cdk in the schematic and not with the layout's wiring. In the drawn run, dk of pixel 0 sits 0.07 to 0.10 V below VSSA through row 0's conversion, with its dkr select off. The layout does not repair this.
