@@ -44,7 +44,7 @@ CAPACITOR_Y = LOWER_BASE - (len(LOWER_ROWS) - 1) * TRACK_PITCH - TRACK_WIDTH / 2
 # devices left to right: name, model, w, l, left strip, gate, right strip, and the fingers if more than one
 NMOS_GROUP = [
     ("ptap", None, None, None, "vssa", None, None),
-    ("Xpddkr", "nmosHV", "0.3u", "0.45u", "dkr", "pd", "vssa"),
+    ("Xpddkr", "nmosHV", "0.3u", "0.45u", "dkr", "pd", "dump"),
     ("Xrst", "nmosHV", "0.3u", "0.45u", "dkr", "reset", "dump"),
     ("Xpddump", "nmosHV", "0.3u", "0.45u", "dump", "pd", "vssa"),
     # Draw the 20 um diode as four 5 um fingers, which LVS merges into one device, to keep every stub short.
@@ -56,6 +56,9 @@ NMOS_GROUP = [
 # Draw the steering pair and the cascode pair each in one orientation between two dummies held off on vdda, so that
 # both halves of a pair see the same neighbours. The unit source matches the bias unit in another block and has no
 # partner here.
+# Take the dump side of the two switches on dkr down to the lower dump track, so that no dump stub runs up beside a
+# dkr stub.
+RIGHT_STRIP_DOWN = {"Xpddkr", "Xrst"}
 PMOS_GROUP = [
     ("Xpairdummy1", "pmosHV", "0.3u", "0.45u", "vdda", "vdda", "vdda"),
     ("Xon", "pmosHV", "0.3u", "0.45u", "src", "onb", "ona"),
@@ -148,19 +151,28 @@ def draw_device(kit, top, tracks, entry, x, placed):
     place(top, cell, x, 0.0)
     drawn = strips(cell)
     poly = gate_box(cell)
+    down = name in RIGHT_STRIP_DOWN
     contact = x + poly.center().x
     rectangle(top, GATE_POLY, x + poly.left, GATE_Y - 0.15, x + poly.right, poly.bottom)
+
+    # Move the contact left of the device when its right strip goes down beside the short gate.
+    if down:
+        contact = x + drawn[0].left - 0.55
+        rectangle(top, GATE_POLY, contact - 0.15, GATE_Y - 0.15, x + poly.left, GATE_Y + 0.15)
     place(top, kit.via("GatPoly", "Metal1"), contact, GATE_Y)
     pad(top, METAL1, contact, GATE_Y)
     tracks.stub("lower", gate_net, contact, GATE_Y)
 
-    # source and drain up to the tracks, with the narrow strips padded to the Metal1 area
+    # source and drain to the tracks, with the narrow strips padded to the Metal1 area
     for index, strip in enumerate(drawn):
         net = right_net if index % 2 else left_net
         centre = x + strip.center().x
         if strip.height() < 0.6:
             rectangle(top, METAL1, centre - 0.2, strip.bottom, centre + 0.2, strip.top)
-        tracks.stub("upper", net, centre, strip.top - 0.105)
+        if down and index == len(drawn) - 1:
+            tracks.stub("lower", net, centre, strip.bottom + 0.105)
+        else:
+            tracks.stub("upper", net, centre, strip.top - 0.105)
     return x + drawn[-1].right + 0.07
 
 
