@@ -427,7 +427,7 @@ Each pixel of the drawn column carries its Cdk (3.1 x 3.1 um) over the select tr
 
 The dark ramp is drawn as one device row with Metal3 tracks above and below it, like the sample-and-hold. The steering pair and the cascode pair each stand in one orientation between two dummies held off on vdda. The unit source matches the bias unit in another block and has no partner in the ramp. The 0.5 pF capacitor stands beside the row with its bottom plate on vssa, and the dkr track runs under it to a stack past its right edge.
 
-The areas, column_gain and dark_ramp_unit come from ``signoff run signoff/column.toml`` and ``signoff run signoff/dark_ramp.toml`` on the tree of commit 28368a8, with the first cut of ``design/dark_ramp.spice``. The capacitances come from that run's extracted column. The pixel_spread and gain figures come from ``signoff sim signoff/fractia.toml pixel_spread --corner tt`` and ``signoff sim signoff/fractia.toml gain --corner tt`` on commit fa9d617, whose column layout is the same (extracted column, the other blocks as schematics), and the strap figure from the same pixel_spread command on a copy of fa9d617 with ``tests/faults/col_strap_over_feedback.patch`` applied.
+The column's area, capacitances and column_gain come from ``signoff run signoff/column.toml`` on the tree of commit 28368a8. The dark ramp's area and dark_ramp_unit come from ``signoff run signoff/dark_ramp.toml`` on the tree of commit 9df824d, with ``design/dark_ramp.spice`` as of commit a880313. The pixel_spread and gain figures come from ``signoff sim signoff/fractia.toml pixel_spread --corner tt`` and ``signoff sim signoff/fractia.toml gain --corner tt`` on commit fa9d617, whose column layout is the same (extracted column, the other blocks as schematics), and the strap figure from the same pixel_spread command on a copy of fa9d617 with ``tests/faults/col_strap_over_feedback.patch`` applied.
 
 .. list-table::
    :header-rows: 1
@@ -464,7 +464,7 @@ First DRC of the dark ramp
    The 0.3 um strips of the small devices left Metal1 islands under 0.09 um2 (M1.d), and the long pMOS put most of their diffusion more than 20 um from a well tie at either end (LU.a). Every narrow strip now has a 0.4 um wide pad, and one well tie runs along the whole pMOS row. Well ties at the ends of the row beside that one then left nBuLay notches (NBL.b), so the row has the long tie alone.
 
 Dump diode stubs beside dkr
-   With the dump diode drawn as one 20 um finger, the upper tracks sat above it and every source and drain stub ran 20 um up. The reset switch's dkr and dump stubs ran side by side and dkr had 1.94 fF to dump, which moves at every steering edge. The diode is now four 5 um fingers, which LVS matches as one 20/0.45 um device, and dkr has 0.74 fF to dump.
+   With the dump diode drawn as one 20 um finger, the upper tracks sat above it and every source and drain stub ran 20 um up. The reset switch's dkr and dump stubs ran side by side and dkr had 1.94 fF to dump, which moves at every steering edge. The diode is now four 5 um fingers, which LVS matches as one 20/0.45 um device, and that left 0.74 fF. Once the dkr clamp went to dump instead of vssa, its two stubs ran side by side as well (1.43 fF), so both switches on dkr now take their dump side down to the lower dump track, and dkr has 0.35 fF to dump.
 
 Dark-ramp capacitor over the tracks
    The first layout placed the 0.5 pF capacitor over the device row. Once the row had shrunk, the dkr stack lay inside the bottom plate and extraction found dkr shorted to vssa. The capacitor now stands beside the row.
