@@ -40,10 +40,11 @@ def code_steps(figures):
 
 
 def spread_pct(steps):
+    # A negative mean still gives a spread, so that a reversed path reaches the step rows.
     mean = sum(steps) / len(steps)
-    if mean <= 0:
-        raise MeasurementError(f"the mean code step is {mean:.4g} mV, not positive")
-    return max(abs(step - mean) for step in steps) / mean * 100
+    if mean == 0:
+        raise MeasurementError("the mean code step is zero")
+    return max(abs(step - mean) for step in steps) / abs(mean) * 100
 
 
 def idle_mv(figures):
@@ -54,9 +55,9 @@ def idle_mv(figures):
 
 def check_residual_light(figures):
     # The residual row must have run with the light that the deck computed.
-    wanted = figures["residual_light_a"]
+    wanted = abs(figures["residual_light_a"])
     used = abs(figures["light_residual_a"])
-    if wanted <= 0 or abs(used - wanted) > 0.01 * wanted:
+    if wanted == 0 or abs(used - wanted) > 0.01 * wanted:
         raise MeasurementError(f"the residual row ran with {used:.4g} A, not {wanted:.4g} A")
 
 

@@ -48,6 +48,19 @@ def test_spread_takes_the_worst_step_in_either_order():
     assert dark.spread_pct([3.0, 6.0, 6.0]) == pytest.approx(40.0, rel=1e-6)
 
 
+def test_reversed_path_still_gives_its_figures():
+    print("dark: held level rising with code, as with a swapped steering pair")
+    figures = figures_of(CASES / "known.log")
+    figures["held_d1_v"], figures["held_d16_v"], figures["held_d31_v"] = 1.306, 1.396, 1.486
+    figures["residual_light_a"] = figures["light_residual_a"] = -1.55e-10
+    results = dark.summary(figures)
+    assert results["step_min_mv"] == pytest.approx(-6.0, rel=1e-6)
+    assert results["range_na"] == pytest.approx(-0.31, rel=1e-6)
+    assert results["step_spread_pct"] == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(dark.MeasurementError):
+        dark.spread_pct([6.0, -3.0, -3.0])
+
+
 def test_idle_takes_the_larger_excursion_in_either_direction():
     print("dark: dkr moving up more, then down more")
     figures = {"idle_start_v": 0.44, "idle_max_v": 0.4405, "idle_min_v": 0.4392, "idle_sample_v": 0.44}
