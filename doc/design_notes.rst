@@ -419,3 +419,15 @@ Wire-load names read as numbers
 
 Model bench decks
    The model bench's CTIA and sample-and-hold decks are ``benches/model_ctia.sp`` and ``benches/model_sh.sp``, run like the gain and comparator decks. The CTIA deck carries its own copy of the pixel's input device and cascode, so the bench fails when that copy differs from pixel_core. At tt every model parameter was the same as in the run at commit 7d99929, and model_gain read 0.362% (``signoff sim signoff/fractia.toml model --corner tt``, commit 7bc750e, extracted column, sample-and-hold and comparator).
+
+Dark-current compensation
+-------------------------
+
+Track edge echoed on dkr
+   In the first dark bench run at tt (``signoff sim`` with the schematic column, on the tree that became commit d18f174), dkr fell by 7.3 mV in the DARK = 0 row, against a 1 mV limit. The fall came 20 us into the row, as the track switch closed. The switch's edge kicks the selected pixel's pix by about 0.26 V, and dkr follows pix through Cdk until the loop has settled a few hundred ns later. No charge is lost, and dkr was back within 0.03 mV at the signal sample. The idle figure now takes dkr's extremes from one cycle after the pixel's reset release (0.7 us) to just before the track switch (19.95 us), where pix is a settled virtual ground, plus its level at the signal sample, so an echo that has not returned by the sample still counts.
+
+Residual row with no times
+   The residual run stopped with "unknown parameter on .tran", because a ``tran`` command in the control section takes no brace expression, and its measurements then failed because the first run's vectors belong to that run's plot. The deck now computes each stop time with ``let`` and passes it as ``$&stop``, and sets the measurement times again after the second ``tran``. The post script fails on any "failed!" or "Error" line in the log, because a failed ``meas`` keeps its old value.
+
+Reversed path gave no figures
+   With the steering pair's gates swapped, the post script stopped on the negative mean step and on the negative residual light, so the planted fault left every dark row unmeasured instead of failing dark_idle. The script now reports a reversed path's figures with their signs and stops only on input it cannot read. On a copy of commit 6455fd3 with the patch applied and the script of commit 41d74ba, run at tt with the schematic column, dark_idle read 1403.5 mV and dark_range -1.016 nA.
