@@ -30,9 +30,11 @@ XCDKR dkr vssa cap_cmim w=18.2u l=18.2u                   $ 0.5 pF, about 6.5 mV
 XMRST dkr reset dump vssa sg13_hv_nmos w=0.3u l=0.45u    $ minimum for a small junction on dkr, settles in about 20 ns
 
 * Power-down clamps
-* src and offa are joined through the off side's switch, whose gate is low
-* in power-down, so one clamp holds both.
-XMPDDKR dkr pd vssa vssa sg13_hv_nmos w=0.3u l=0.45u     $ minimum, dkr is a capacitor only
+* The dkr clamp goes to the dump node, which its own clamp takes to VSSA in
+* power-down, so in operation it sees no drain-source voltage and leaks
+* nothing from an idle dkr at 85 C. src and offa are joined through the off
+* side's switch, whose gate is low in power-down, so one clamp holds both.
+XMPDDKR dkr pd dump vssa sg13_hv_nmos w=0.3u l=0.45u     $ minimum, dkr is a capacitor only
 XMPDDUMP dump pd vssa vssa sg13_hv_nmos w=0.3u l=0.45u   $ minimum, the diode is off in power-down
 XMPDSRC src pd vssa vssa sg13_hv_nmos w=0.3u l=0.45u     $ minimum, the source is off in power-down
 XMPDONA ona pd vssa vssa sg13_hv_nmos w=0.3u l=0.45u     $ minimum, both switches of ona are off in power-down
