@@ -112,7 +112,7 @@ Xdark darkon darkonb darkreset pd vbp vcp dkr vdda 0 dark_ramp
 * stand in for the second column's selected Cdk
 * Its pix is a virtual ground, so the MIM's top plate goes to VSSA.
 XCDKB 0 dkb cap_cmim w=3.1u l=3.1u                     $ the pixel's Cdk
-XMDKSELB dkb sel0 dkr 0 sg13_hv_nmos w=0.3u l=0.45u    $ the pixel's dkr select
+XMDKSELB dkb sel0 dkr 0 sg13_hv_nmos w=0.3u l=1u       $ the pixel's dkr select
 
 * load the output with its pin and the comparator
 Cpin vout 0 100f
