@@ -431,3 +431,9 @@ Residual row with no times
 
 Reversed path gave no figures
    With the steering pair's gates swapped, the post script stopped on the negative mean step and on the negative residual light, so the planted fault left every dark row unmeasured instead of failing dark_idle. The script now reports a reversed path's figures with their signs and stops only on input it cannot read. On a copy of commit 6455fd3 with the patch applied and the script of commit 41d74ba, run at tt with the schematic column, dark_idle read 1403.5 mV and dark_range -1.016 nA.
+
+Idle dkr drained by the deselected selects
+   At fast (85 C) the DARK = 0 row's dkr fell by 1.97 mV between the pixel's reset release and the signal sample (commit 1c36db8, schematic column), against a 1 mV limit, while tt and slow read 0.03 and 0.02 mV. A dark deselected pixel's dk sits near VSSA, so each of the 15 off dkr selects (0.3/0.45 um, gate at VSSA) carried about 3.5 pA of off current from dkr, 52 pA in all. The dkr selects are now 1 um long, and the dark ramp's own power-down clamp of dkr goes to the dump node instead of VSSA, so that it sees no drain-source voltage in operation. In a one-row run at fast the drift fell to 0.17 mV, and to 0.35 mV with 1.5 um selects and the old clamp.
+
+Dark bench run time
+   The dark bench took 4.6, 10.4 and 4.5 minutes of wall time at tt, slow and fast (commit 8aa14cd, schematic column, two runs side by side on a shared machine), against an aim of about 3 minutes a corner. The five-row run takes about 28,600 time points and the one-row residual run about 16,100. The residual row and the main run's DARK = 16 row each steer the unit on and off 99 times, and every edge through the level shifter costs many short steps, so these two rows take most of the time. Slow needs about the same number of points as tt but more iterations at each. No faster setting was tried.
