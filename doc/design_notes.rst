@@ -430,7 +430,7 @@ Residual row with no times
    The residual run stopped with "unknown parameter on .tran", because a ``tran`` command in the control section takes no brace expression, and its measurements then failed because the first run's vectors belong to that run's plot. The deck now computes each stop time with ``let`` and passes it as ``$&stop``, and sets the measurement times again after the second ``tran``. The post script fails on any "failed!" or "Error" line in the log, because a failed ``meas`` keeps its old value.
 
 Reversed path gave no figures
-   With the steering pair's gates swapped, the post script stopped on the negative mean step and on the negative residual light, so the planted fault left every dark row unmeasured instead of failing dark_idle. The script now reports a reversed path's figures with their signs and stops only on input it cannot read. On a copy of commit 6455fd3 with the patch applied and the script of commit 41d74ba, run at tt with the schematic column, dark_idle read 1403.5 mV and dark_range -1.016 nA.
+   With the steering pair's gates swapped, the post script stopped on the negative mean step and on the negative residual light, so the planted fault left every dark row unmeasured instead of failing dark_idle. The script now reports a reversed path's figures with their signs and stops only on input it cannot read. On a copy of commit 6455fd3 with the patch applied and the script of commit 41d74ba, run at tt with the schematic column, dark_idle read 1403.5 mV and dark_range -1.016 nA. The same run on a copy of commit 8aa14cd read 1399.6 mV and -1.013 nA.
 
 Idle dkr drained by the deselected selects
    At fast (85 C) the DARK = 0 row's dkr fell by 1.97 mV between the pixel's reset release and the signal sample (commit 1c36db8, schematic column), against a 1 mV limit, while tt and slow read 0.03 and 0.02 mV. A dark deselected pixel's dk sits near VSSA, so each of the 15 off dkr selects (0.3/0.45 um, gate at VSSA) carried about 3.5 pA of off current from dkr, 52 pA in all. The dkr selects are now 1 um long, and the dark ramp's own power-down clamp of dkr goes to the dump node instead of VSSA, so that it sees no drain-source voltage in operation. In a one-row run at fast the drift fell to 0.17 mV, and to 0.35 mV with 1.5 um selects and the old clamp.
