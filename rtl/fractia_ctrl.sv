@@ -6,12 +6,15 @@ module fractia_ctrl #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        comp,
+    input  logic [4:0]  dark,
     output logic [15:0] sel,
     output logic        rst,
     output logic        samp,
     output logic        hold,
     output logic        track,
     output logic        ramp_go,
+    output logic        dark_on,
+    output logic        dark_reset,
     output logic [7:0]  code,
     output logic [3:0]  row,
     output logic        valid
@@ -33,6 +36,15 @@ module fractia_ctrl #(
     localparam int CONVERT_END     = 482;
     localparam int LAST_CYCLE      = ROW_CYCLES - 1;
 
+    // Dark-current compensation
+    // The unit is steered into dkr only in the signal interval, from the
+    // first reset's release to the signal sample, and dkr is reset in the
+    // first cycles of the row while the pixel is still held in reset.
+    localparam int DARK_RESET_END  = 5;
+    localparam int DARK_CODES      = 32;
+    localparam int DARK_WINDOW     = SAMPLE_START - INTEGRATE_START;
+    localparam int DARK_NET_CYCLES = DARK_WINDOW - (RELEASE_START - RESET2_END);
+
     // Two clock edges of the comparator synchroniser
     localparam int SYNC_LATENCY = 2;
 
@@ -42,6 +54,8 @@ module fractia_ctrl #(
     logic       waiting;
     logic [8:0] cycle;
     logic [3:0] row_index;
+    logic [4:0] dark_code;
+    logic [8:0] dark_total;
     logic [1:0] comp_sync;
     logic       comp_seen;
     logic [8:0] count;
@@ -122,55 +136,94 @@ module fractia_ctrl #(
     // Phase outputs, registered so that no decode glitch reaches a switch
     logic [15:0] sel_next;
     logic        rst_next, samp_next, hold_next, track_next, ramp_go_next;
+    logic        dark_on_next, dark_reset_next;
     logic [8:0]  next_cycle;
     logic        next_waiting;
+    logic        row_start;
+    logic [7:0]  dark_count;
+    logic [8:0]  dark_sum;
+    logic [8:0]  dark_total_next;
 
     always_comb begin
         next_waiting = waiting && !(wait_count == 6'(WAKE_CYCLES - 1));
         if (waiting)                          next_cycle = '0;
         else if (cycle == 9'(LAST_CYCLE))     next_cycle = '0;
         else                                  next_cycle = cycle + 9'd1;
+        row_start = !next_waiting && next_cycle == 9'd0;
 
-        sel_next     = '0;
-        rst_next     = 1'b0;
-        samp_next    = 1'b1;
-        hold_next    = 1'b0;
-        track_next   = 1'b0;
-        ramp_go_next = 1'b0;
+        sel_next        = '0;
+        rst_next        = 1'b0;
+        samp_next       = 1'b1;
+        hold_next       = 1'b0;
+        track_next      = 1'b0;
+        ramp_go_next    = 1'b0;
+        dark_on_next    = 1'b0;
+        dark_reset_next = 1'b0;
+
+        // Spread the row's on-cycles over the signal interval
+        // The accumulator starts half full and adds the count each cycle,
+        // and the unit is on in every cycle where it passes the window.
+        dark_count      = 8'((13'(DARK_NET_CYCLES) * 13'(dark_code) + 13'(DARK_CODES / 2)) / 13'(DARK_CODES));
+        dark_sum        = dark_total + 9'(dark_count);
+        dark_total_next = 9'(DARK_WINDOW / 2);
 
         // Hold row 0 in reset through the wait, so that the column has
         // settled at its reset level before the row starts and its step
         // does not reach VOUT in the wake-up window.
         if (next_waiting) begin
-            sel_next[0] = 1'b1;
-            rst_next    = 1'b1;
+            sel_next[0]     = 1'b1;
+            rst_next        = 1'b1;
+            dark_reset_next = 1'b1;
         end else begin
             if (next_cycle < 9'(RELEASE_START + 1))
                 sel_next[(waiting || cycle != 9'(LAST_CYCLE)) ? row_index : row_index + 4'd1] = 1'b1;
             rst_next = (next_cycle < 9'(INTEGRATE_START))
                     || (next_cycle >= 9'(REFERENCE_START) && next_cycle < 9'(RESET2_END));
-            samp_next  = next_cycle < 9'(SAMPLE_START);
-            hold_next  = next_cycle >= 9'(SAMPLE_START + 1);
-            track_next = next_cycle >= 9'(TRACK_START) && next_cycle < 9'(RELEASE_START);
-            ramp_go_next = next_cycle >= 9'(CONVERT_START) && next_cycle < 9'(CONVERT_END);
+            samp_next       = next_cycle < 9'(SAMPLE_START);
+            hold_next       = next_cycle >= 9'(SAMPLE_START + 1);
+            track_next      = next_cycle >= 9'(TRACK_START) && next_cycle < 9'(RELEASE_START);
+            ramp_go_next    = next_cycle >= 9'(CONVERT_START) && next_cycle < 9'(CONVERT_END);
+            dark_reset_next = next_cycle < 9'(DARK_RESET_END);
+            if (next_cycle >= 9'(INTEGRATE_START) && next_cycle < 9'(SAMPLE_START)) begin
+                dark_on_next    = dark_sum >= 9'(DARK_WINDOW);
+                dark_total_next = dark_on_next ? dark_sum - 9'(DARK_WINDOW) : dark_sum;
+            end
+        end
+    end
+
+    // Take the row's dark code at the edge that starts its cycle 0
+    // DARK is a static setting on VDDD and is not synchronised. It must
+    // not change near a row's first edge, which could give that row a mix
+    // of old and new bits.
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
+            dark_code  <= '0;
+            dark_total <= 9'(DARK_WINDOW / 2);
+        end else begin
+            if (row_start) dark_code <= dark;
+            dark_total <= dark_total_next;
         end
     end
 
     always_ff @(posedge clk or posedge reset) begin
         if (reset) begin
-            sel     <= '0;
-            rst     <= 1'b0;
-            samp    <= 1'b1;
-            hold    <= 1'b0;
-            track   <= 1'b0;
-            ramp_go <= 1'b0;
+            sel        <= '0;
+            rst        <= 1'b0;
+            samp       <= 1'b1;
+            hold       <= 1'b0;
+            track      <= 1'b0;
+            ramp_go    <= 1'b0;
+            dark_on    <= 1'b0;
+            dark_reset <= 1'b0;
         end else begin
-            sel     <= sel_next;
-            rst     <= rst_next;
-            samp    <= samp_next;
-            hold    <= hold_next;
-            track   <= track_next;
-            ramp_go <= ramp_go_next;
+            sel        <= sel_next;
+            rst        <= rst_next;
+            samp       <= samp_next;
+            hold       <= hold_next;
+            track      <= track_next;
+            ramp_go    <= ramp_go_next;
+            dark_on    <= dark_on_next;
+            dark_reset <= dark_reset_next;
         end
     end
 

@@ -5,9 +5,11 @@ import re
 
 from fractia import phases
 
-RTL = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "fractia_ctrl.sv"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "fractia_ctrl.sv"
+DARK_TABLE = ROOT / "tests" / "cases" / "dark_on_cycles.txt"
 NAMES = ("ROW_CYCLES", "INTEGRATE_START", "TRACK_START", "SAMPLE_START", "REFERENCE_START",
-         "RESET2_END", "RELEASE_START", "CONVERT_START", "CONVERT_END")
+         "RESET2_END", "RELEASE_START", "CONVERT_START", "CONVERT_END", "DARK_RESET_END", "DARK_CODES")
 
 
 def controller_parameters():
@@ -64,3 +66,29 @@ def test_dark_code_out_of_range_fails():
         except ValueError:
             continue
         raise AssertionError(code)
+
+
+def test_dark_cycles_of_code_one():
+    assert phases.dark_on_cycles(1) == [22, 56, 90, 124, 158, 192]
+    assert phases.dark_on_cycles(0) == []
+
+
+def test_dark_table_of_the_logic_bench_matches_the_phase_table():
+    # The logic bench checks its reference model against this file.
+    print("phases: comparing tests/cases/dark_on_cycles.txt with the phase table")
+    assert DARK_TABLE.read_text() == phases.dark_table()
+    rows = [line.split() for line in DARK_TABLE.read_text().splitlines() if not line.startswith("#")]
+    assert len(rows) == 32
+    for code, (number, count, pattern) in enumerate(rows):
+        assert int(number) == code
+        assert len(pattern) == 204
+        on = [phases.INTEGRATE_START + index for index, bit in enumerate(pattern) if bit == "1"]
+        assert on == phases.dark_on_cycles(code)
+        assert int(count) == len(on)
+
+
+def test_dark_table_writer(tmp_path):
+    target = tmp_path / "table.txt"
+    assert phases.main([str(target)]) == 0
+    assert target.read_text() == phases.dark_table()
+    assert phases.main([]) == 2
