@@ -60,3 +60,30 @@ def dark_on_cycles(code):
             total -= window
             cycles.append(cycle)
     return cycles
+
+
+def dark_table():
+    """Lines of every code's count and on-cycles, 1 in each on-cycle from 6 to 209."""
+    lines = ["# Dark on-cycles of every code, written by python3 -m fractia.phases from its phase table",
+             "# code, count, then one character a cycle from 6 to 209"]
+    for code in range(DARK_CODES):
+        cycles = set(dark_on_cycles(code))
+        pattern = "".join("1" if cycle in cycles else "0" for cycle in range(INTEGRATE_START, SAMPLE_START))
+        lines.append(f"{code} {dark_on_count(code)} {pattern}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    import sys
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m fractia.phases DARK_TABLE.txt", file=sys.stderr)
+        return 2
+    with open(argv[0], "w") as handle:
+        handle.write(dark_table())
+    print(f"phases: wrote {DARK_CODES} dark codes to {argv[0]}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

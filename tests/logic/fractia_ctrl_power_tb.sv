@@ -22,8 +22,9 @@ module fractia_ctrl_power_tb;
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        comp = 1'b0;
+    logic [4:0]  dark = 5'd0;
     logic [15:0] sel;
-    logic        rst, samp, hold, track, ramp_go, valid;
+    logic        rst, samp, hold, track, ramp_go, dark_on, dark_reset, valid;
     logic [7:0]  code;
     logic [3:0]  row;
 
@@ -34,9 +35,10 @@ module fractia_ctrl_power_tb;
     real   go_rise = -1.0, go_fall = -1.0;
 
     fractia_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .comp(comp),
+        .clk(clk), .rst_n(rst_n), .comp(comp), .dark(dark),
         .sel(sel), .rst(rst), .samp(samp), .hold(hold), .track(track),
-        .ramp_go(ramp_go), .code(code), .row(row), .valid(valid)
+        .ramp_go(ramp_go), .dark_on(dark_on), .dark_reset(dark_reset),
+        .code(code), .row(row), .valid(valid)
     );
 
     // Clock edges at 50 ns and every half period after, as in the transient decks

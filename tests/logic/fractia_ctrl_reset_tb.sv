@@ -7,33 +7,36 @@ module fractia_ctrl_reset_tb;
     logic        clk;
     logic        rst_n;
     logic        comp;
+    logic [4:0]  dark;
     logic [15:0] sel;
-    logic        rst, samp, hold, track, ramp_go, valid;
+    logic        rst, samp, hold, track, ramp_go, dark_on, dark_reset, valid;
     logic [7:0]  code;
     logic [3:0]  row;
 
     int unknown = 0;
 
     fractia_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .comp(comp),
+        .clk(clk), .rst_n(rst_n), .comp(comp), .dark(dark),
         .sel(sel), .rst(rst), .samp(samp), .hold(hold), .track(track),
-        .ramp_go(ramp_go), .code(code), .row(row), .valid(valid)
+        .ramp_go(ramp_go), .dark_on(dark_on), .dark_reset(dark_reset),
+        .code(code), .row(row), .valid(valid)
     );
 
     // Count unknown output bits
     function automatic int count_unknown();
-        logic [36:0] outputs;
+        logic [38:0] outputs;
         int n = 0;
-        outputs = {sel, rst, samp, hold, track, ramp_go, valid, code, row};
-        for (int i = 0; i < 37; i++)
+        outputs = {sel, rst, samp, hold, track, ramp_go, dark_on, dark_reset, valid, code, row};
+        for (int i = 0; i < $bits(outputs); i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) n++;
         return n;
     endfunction
 
     initial begin
-        // Start with the clock and comparator unknown, as on a rail that has just come up
+        // Start with the clock, comparator and dark code unknown, as on a rail that has just come up
         clk = 1'bx;
         comp = 1'bx;
+        dark = 5'bx;
         rst_n = 1'b0;
         #5;
         unknown += count_unknown();
@@ -42,6 +45,7 @@ module fractia_ctrl_reset_tb;
         // Clock in reset, then release and run into row 0
         clk = 1'b0;
         comp = 1'b0;
+        dark = 5'd19;
         repeat (4) begin #50 clk = 1'b1; #50 clk = 1'b0; end
         unknown += count_unknown();
         rst_n = 1'b1;
@@ -50,7 +54,8 @@ module fractia_ctrl_reset_tb;
             #50 clk = 1'b0;
             unknown += count_unknown();
         end
-        $display("after 300 cycles from release: sel %h samp %b hold %b track %b", sel, samp, hold, track);
+        $display("after 300 cycles from release: sel %h samp %b hold %b track %b dark_reset %b",
+                 sel, samp, hold, track, dark_reset);
         $display("unknown_outputs = %0d", unknown);
         $finish;
     end
