@@ -19,11 +19,18 @@ rclk clk_source clk 50
 vrst rst_n 0 pwl(0 0 200n 0 201n 1.2)
 vcomp comp 0 0
 
+* Dark code 0 from 50 ohm
+rdark0 dark0 0 50
+rdark1 dark1 0 50
+rdark2 dark2 0 50
+rdark3 dark3 0 50
+rdark4 dark4 0 50
+
 * Window of the wait, two cycles after the synchroniser lets go
 .csparam t_from=450n
 .csparam t_to=2450n
 
-xctrl clk rst_n comp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 rst samp hold track ramp_go code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 valid vddc 0 fractia_ctrl
+xctrl clk rst_n comp dark0 dark1 dark2 dark3 dark4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 rst samp hold track ramp_go dark_on dark_reset code0 code1 code2 code3 code4 code5 code6 code7 row0 row1 row2 row3 valid vddc 0 fractia_ctrl
 
 * One kit inverter on each output, on a supply of its own
 xload_sel0 load_sel0 sel0 vload 0 sg13g2_inv_1
@@ -47,6 +54,8 @@ xload_samp load_samp samp vload 0 sg13g2_inv_1
 xload_hold load_hold hold vload 0 sg13g2_inv_1
 xload_track load_track track vload 0 sg13g2_inv_1
 xload_ramp_go load_ramp_go ramp_go vload 0 sg13g2_inv_1
+xload_dark_on load_dark_on dark_on vload 0 sg13g2_inv_1
+xload_dark_reset load_dark_reset dark_reset vload 0 sg13g2_inv_1
 xload_code0 load_code0 code0 vload 0 sg13g2_inv_1
 xload_code1 load_code1 code1 vload 0 sg13g2_inv_1
 xload_code2 load_code2 code2 vload 0 sg13g2_inv_1

@@ -44,6 +44,13 @@ rclk clk_source CLK 50
 vpd pd_source 0 pwl(0 {vddd} {t_pd} {vddd} {t_pd+1n} 0)
 rpd pd_source PD 50
 
+* Dark code 0, each bit tied to VSSD through 50 ohm
+rdark0 DARK0 VSSD 50
+rdark1 DARK1 VSSD 50
+rdark2 DARK2 VSSD 50
+rdark3 DARK3 VSSD 50
+rdark4 DARK4 VSSD 50
+
 * Reference current with 10 Mohm beside it
 ibias 0 IBIAS 1u
 rbias IBIAS 0 10Meg
@@ -92,7 +99,7 @@ ipd15 pix15 0 0
 cpd15 pix15 0 30f
 
 * Macro
-xdut VDDA VSSA VDDD VSSD CLK PD IBIAS RAMP pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 VOUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 ROW0 ROW1 ROW2 ROW3 VALID RAMP_GO fractia
+xdut VDDA VSSA VDDD VSSD CLK PD IBIAS RAMP DARK0 DARK1 DARK2 DARK3 DARK4 pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 VOUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 ROW0 ROW1 ROW2 ROW3 VALID RAMP_GO fractia
 
 * Loads: 100 fF on VOUT, a kit cell input on each logic output
 * The load cells have a supply of their own, so that they stay out of VDDD's current.

@@ -9,7 +9,7 @@
 .include design/level_down.spice
 .include design/power_switch.spice
 
-.subckt fractia VDDA VSSA VDDD VSSD CLK PD IBIAS RAMP pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 VOUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 ROW0 ROW1 ROW2 ROW3 VALID RAMP_GO
+.subckt fractia VDDA VSSA VDDD VSSD CLK PD IBIAS RAMP DARK0 DARK1 DARK2 DARK3 DARK4 pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15 VOUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 ROW0 ROW1 ROW2 ROW3 VALID RAMP_GO
 
 * Always-on power-down input, clock gate, header and reset hold
 xpower PD CLK pd_hv pd_logic clk_ctrl rst_n CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 ROW0 ROW1 ROW2 ROW3 VALID RAMP_GO VDDD vdd_ctrl VSSD power_switch
@@ -28,7 +28,7 @@ xcomparator RAMP VOUT comp_hv pd_chain vbn vbp VDDA VSSA comparator
 xcomp_shift comp_hv comp vdd_ctrl VSSD level_down
 
 * Conversion control on the switched rail
-xctrl clk_ctrl rst_n comp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 rst samp hold track RAMP_GO CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 ROW0 ROW1 ROW2 ROW3 VALID vdd_ctrl VSSD fractia_ctrl
+xctrl clk_ctrl rst_n comp DARK0 DARK1 DARK2 DARK3 DARK4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 rst samp hold track RAMP_GO dark_on dark_reset CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 ROW0 ROW1 ROW2 ROW3 VALID vdd_ctrl VSSD fractia_ctrl
 
 * Level shifters to VDDA, held off in power-down
 xsel0_shift sel0 sel0_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
@@ -51,5 +51,7 @@ xrst_shift rst rst_hv rstb_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
 xsamp_shift samp samp_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
 xtrack_shift track track_hv trackb_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
 xhold_shift hold hold_hv holdb_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
+xdark_shift dark_on dark_on_hv dark_onb_hv pd_hv vdd_ctrl VSSD VDDA VSSA level_up
+xdkrst_shift dark_reset dark_reset_hv pd_hv pdb_hv vdd_ctrl VSSD VDDA VSSA level_up_single
 
 .ends fractia
