@@ -4,10 +4,11 @@
 .include build/ctrl/fractia_ctrl.spice
 
 * Give the unpowered controller's nodes a path to ground, because its
-* operating point with the rail off does not converge otherwise. Add 10 aF
+* operating point with the rail off does not converge otherwise. Add 100 aF
 * on every node too, because without it the run stopped with a timestep too
-* small on CLK as the reset was released.
-.options rshunt=1e12 cshunt=1e-17
+* small on CLK as the reset was released. 10 aF was enough until the
+* controller gained its dark-compensation logic.
+.options rshunt=1e12 cshunt=1e-16
 
 * Use the KLU solver, because factoring the matrix of some 16,700 equations
 * took over a quarter of the run with the default one.
