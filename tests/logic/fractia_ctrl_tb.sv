@@ -53,8 +53,9 @@ module fractia_ctrl_tb;
         return p;
     endfunction
 
-    // Dark on-cycles of one code: an accumulator from half of the 204-cycle
-    // signal interval adds the nearest count each cycle and wraps past 204
+    // Dark on-cycles of one code
+    // An accumulator starts at half of the 204-cycle signal interval, adds
+    // the nearest count each cycle and wraps past 204 in every on-cycle.
     function automatic logic [483:0] reference_dark(int dark_code);
         logic [483:0] on = '0;
         int count = (198 * dark_code + 16) / 32;
