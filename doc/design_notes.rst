@@ -408,6 +408,12 @@ Hold repair stopped the flow
 Liberty cells without directions
    Yosys's check reported every flop output as undriven, because the mapped cells were unknown modules. The synthesis script now reads the Liberty file as a cell library first.
 
+Dark-compensation control
+-------------------------
+
+Wake bench stopped at the reset release
+   Once the controller carried the row's dark code, the on-cycle accumulator and the two new outputs (92 flip-flops instead of 76), the wake bench at tt stopped with a timestep too small on CLK at 0.387 us, as the reset was released. The deck of commit 44b68db, with the same schematic column and 10 aF on every node, ran through. The bench now puts 100 aF on every node, which an earlier entry found to give the same result as 10 aF, and runs through with no wake error at tt, slow and fast. At tt the reset is released 0.0886 us after PD falls against 0.0856 us at 44b68db, most likely because the larger controller loads the switched rail more, and the VALID glitch reads 0.161 V against 0.163 V (``signoff sim`` wake with the column's layout left out, so the column is its schematic, commit 58dfe94 at all three corners and commit 44b68db at tt).
+
 Power and model benches
 -----------------------
 
