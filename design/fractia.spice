@@ -5,6 +5,7 @@
 .include design/comparator.spice
 .include design/bias.spice
 .include design/bias_check.spice
+.include design/dark_ramp.spice
 .include design/level_up.spice
 .include design/level_down.spice
 .include design/power_switch.spice
@@ -26,6 +27,9 @@ xcolumn pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix1
 xsample_hold col RAMP VOUT samp_hv track_hv trackb_hv hold_hv holdb_hv pd_chain vbn vcn vbp vcp VDDA VSSA sample_hold
 xcomparator RAMP VOUT comp_hv pd_chain vbn vbp VDDA VSSA comparator
 xcomp_shift comp_hv comp vdd_ctrl VSSD level_down
+
+* Dark-current compensation, held off with the chain
+xdark_ramp dark_on_hv dark_onb_hv dark_reset_hv pd_chain vbp vcp dkr VDDA VSSA dark_ramp
 
 * Conversion control on the switched rail
 xctrl clk_ctrl rst_n comp DARK0 DARK1 DARK2 DARK3 DARK4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 rst samp hold track RAMP_GO dark_on dark_reset CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 ROW0 ROW1 ROW2 ROW3 VALID vdd_ctrl VSSD fractia_ctrl

@@ -156,8 +156,9 @@ def draw_pixel(kit):
     join(pixel, reset.right, feedback.left, ACTIVE_Y, ACTIVE_Y + 0.3)
     place(pixel, kit.via("Metal1", "Metal2"), VSSA_X, ACTIVE_Y + 0.39)
 
-    # dkr select: 0.3/0.45 um
-    dark_select = Transistor(kit, pixel, "nmosHV", "0.3u", "0.45u", SWITCH_X, ACTIVE_Y)
+    # dkr select: 0.3/1 um
+    dark_select = Transistor(kit, pixel, "nmosHV", "0.3u", "1u", SWITCH_X, ACTIVE_Y)
+
 
     # gate lanes from the tracks
     select_start = dark_select.gate_contact(kit, pixel, SELECT_Y)
@@ -237,8 +238,10 @@ def draw_compensation_plates(kit, cell, bottom):
     place(cell, kit.pcell("cmim", w=f"{CDK_SIZE}u", l=f"{CDK_SIZE}u"), CDK_X, CDK_Y)
 
     # Block the kit's fill over one pitch around Cdk, abutting the blocks of the neighbouring rows.
+    # The block starts right of the dkr select's gate contact, because Magic leaves a poly contact under
+    # GatPoly's nofill datatype unconnected.
     centre_y = CDK_Y + CDK_SIZE / 2
-    block_fill(cell, PLATE_STACK_X - 1.0, centre_y - PITCH / 2, CDK_X + CDK_SIZE + 1.0, centre_y + PITCH / 2)
+    block_fill(cell, PLATE_STACK_X - 0.7, centre_y - PITCH / 2, CDK_X + CDK_SIZE + 1.0, centre_y + PITCH / 2)
 
 
 def draw_dummy(kit):
