@@ -6,7 +6,7 @@ CELLS    = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL      = rtl/fractia_ctrl.sv rtl/fractia_cosim.v
 export TMPDIR ?= /tmp
 
-.PHONY: all deps cosim ctrl layout power-record records crossings stress test check logic-bench logic-gates logic-reset flow frame offset-full-length signoff clean
+.PHONY: all deps cosim ctrl layout power-record records dark-record crossings stress test check logic-bench logic-gates logic-reset flow frame offset-full-length signoff clean
 
 OUT ?= build/logic
 
@@ -150,3 +150,8 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Record the compensated current of every dark code at three corners, model with transistor points, outside CI
+dark-record: all
+	signoff sim signoff/fractia.toml dark --corner tt,slow,fast -j 3 --out build/dark_record
+	$(PYTHON) -m fractia.dark_record build/dark_record/spec/dark doc/records

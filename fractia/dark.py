@@ -4,6 +4,7 @@ import os
 import re
 import sys
 
+from fractia import model
 from fractia.gain import LOG_NAME, MeasurementError, read_figures
 
 FIGURES = ("light_high_a", "light_low_a", "held_d0_v", "held_d0_low_v", "held_d1_v",
@@ -61,6 +62,23 @@ def check_residual_light(figures):
         raise MeasurementError(f"the residual row ran with {used:.4g} A, not {wanted:.4g} A")
 
 
+def compensated_na(figures, per_na):
+    # equivalent photocurrent that each measured code cancels
+    return {code: (figures["held_d0_v"] - figures[f"held_d{code}_v"]) / per_na for code in CODES}
+
+
+def model_fit(currents_na):
+    # charge per on-cycle through the transistor points, and the worst point against the fitted model
+    codes = sorted(currents_na)
+    try:
+        step = model.fit_step_charge(codes, [currents_na[code] * 1e-9 for code in codes])
+    except model.ModelError as error:
+        raise MeasurementError(str(error)) from None
+    full = model.compensated_current(CODES[-1], step) * 1e9
+    error = max(abs(currents_na[code] - model.compensated_current(code, step) * 1e9) for code in codes)
+    return step, error / full * 100
+
+
 def summary(figures):
     per_na = volts_per_na(figures)
     check_residual_light(figures)
@@ -68,7 +86,8 @@ def summary(figures):
     mean = sum(steps) / len(steps)
     spread = spread_pct(steps)
     residual_mv = (figures["held_residual_v"] - figures["rest_residual_v"]) * 1000
-    return {
+    currents = compensated_na(figures, per_na)
+    results = {
         "volts_per_na": per_na,
         "range_na": (figures["held_d0_v"] - figures["held_d31_v"]) / per_na,
         "step_0_1_mv": steps[0],
@@ -81,7 +100,16 @@ def summary(figures):
         "residual_steps": residual_mv / mean,
         "idle_mv": idle_mv(figures),
         "headroom_v": figures["top_vdda_v"] - figures["top_v"],
+        "compensated_1_na": currents[1],
+        "compensated_16_na": currents[16],
     }
+
+    # Fit the model only to a path that compensates, so that a reversed path still reaches the rows.
+    if min(steps) > 0:
+        step, error = model_fit(currents)
+        results["step_charge_ac"] = step * 1e18
+        results["model_error_pct"] = error
+    return results
 
 
 def main(argv=None):

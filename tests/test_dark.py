@@ -134,3 +134,26 @@ def test_reset_pulse_starts_high_at_each_row():
     assert points[1] == (pytest.approx(0.5e-6), "1")
     assert points[2] == (pytest.approx(0.501e-6), "0")
     assert points[3] == (pytest.approx(dark_pattern.row_s()), "0")
+
+
+def test_model_fit_returns_the_charge_per_on_cycle():
+    print("dark: held levels that follow the on-cycle counts of 100 aC")
+    figures = figures_of(CASES / "known.log")
+    per_na = dark.volts_per_na(figures)
+    for code in (1, 16, 31):
+        current_na = phases.dark_on_count(code) * 100e-18 / phases.net_integration_s() * 1e9
+        figures[f"held_d{code}_v"] = figures["held_d0_v"] - current_na * per_na
+    results = dark.summary(figures)
+    assert results["step_charge_ac"] == pytest.approx(100.0, rel=1e-6)
+    assert results["model_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert results["compensated_16_na"] == pytest.approx(99 * 100e-18 / 19.8e-6 * 1e9, rel=1e-6)
+
+
+def test_model_fit_reports_a_point_off_the_model():
+    print("dark: code 16 compensating 10% more than the counts give")
+    figures = figures_of(CASES / "known.log")
+    per_na = dark.volts_per_na(figures)
+    for code, scale in ((1, 1.0), (16, 1.1), (31, 1.0)):
+        current_na = scale * phases.dark_on_count(code) * 100e-18 / phases.net_integration_s() * 1e9
+        figures[f"held_d{code}_v"] = figures["held_d0_v"] - current_na * per_na
+    assert dark.summary(figures)["model_error_pct"] > 2.0
