@@ -32,11 +32,19 @@ XMRST dkr reset dump vssa sg13_hv_nmos w=0.3u l=0.45u    $ minimum for a small j
 * Power-down clamps
 * The dkr clamp goes to the dump node, which its own clamp takes to VSSA in
 * power-down, so in operation it sees no drain-source voltage and leaks
-* nothing from an idle dkr at 85 C. src and offa are joined through the off
-* side's switch, whose gate is low in power-down, so one clamp holds both.
+* nothing from an idle dkr at 85 C.
 XMPDDKR dkr pd dump vssa sg13_hv_nmos w=0.3u l=0.45u     $ minimum, dkr is a capacitor only
 XMPDDUMP dump pd vssa vssa sg13_hv_nmos w=0.3u l=0.45u   $ minimum, the diode is off in power-down
-XMPDSRC src pd vssa vssa sg13_hv_nmos w=0.3u l=0.45u     $ minimum, the source is off in power-down
-XMPDONA ona pd vssa vssa sg13_hv_nmos w=0.3u l=0.45u     $ minimum, both switches of ona are off in power-down
+
+* Unit nodes held at VDDA in power-down
+* src, offa and ona are held at VDDA, near their working level of about
+* 2.85 V. Held at VSSA, the unit's 37 nA took 2.5 us to charge them after
+* wake-up, and their rise pulled vcp through the cascodes' gates and put the
+* first row 6 mV off the second. src and offa are joined through the off
+* side's switch, whose gate is low in power-down, so one clamp holds both.
+XMPDBN pdb pd vssa vssa sg13_hv_nmos w=0.3u l=0.45u      $ minimum, drives two clamp gates
+XMPDBP pdb pd vdda vdda sg13_hv_pmos w=0.3u l=0.45u      $ minimum, static in both modes
+XMPDSRC src pdb vdda vdda sg13_hv_pmos w=0.3u l=0.45u    $ minimum, the source is off in power-down
+XMPDONA ona pdb vdda vdda sg13_hv_pmos w=0.3u l=0.45u    $ minimum, both switches of ona are off in power-down
 
 .ends dark_ramp

@@ -20,9 +20,13 @@ XCFB x col cap_cmim w=4u l=4u
 XMRST col rst x vssa sg13_hv_nmos w=0.3u l=0.45u
 
 * dark-current compensation
-* Cdk: 3.1 x 3.1 um gives 14.9 fF at typical, so a 6.7 mV step on dkr puts 100 aC on pix; bottom plate on dk so that its substrate parasitic loads the driven line, not the virtual ground
-XCDK pix dk cap_cmim w=3.1u l=3.1u
-* dkr select: the kit's minimum hv width for a small off junction on dkr, since the 15 deselected pixels load the line only through it; 1 um long because at 0.45 um the deselected switches' off current at fast and 85 C moved an idle dkr by 1.9 mV in a row
+* Cdk hangs on x, which the feedback select joins to pix while the row is
+* selected. On a deselected pixel x follows col, which never falls far below
+* its reset level, whereas a lit pix runs below VSSA. Cdk on pix took dk below
+* VSSA, opened the dkr select and drained dkr in other rows, so the line
+* followed the scene.
+* Cdk: 3.1 x 3.1 um gives 14.9 fF at typical, so a 6.7 mV step on dkr puts 100 aC on the virtual ground; bottom plate on dk so that its substrate parasitic loads the driven line
+XCDK x dk cap_cmim w=3.1u l=3.1u
 XMDKSEL dk sel dkr vssa sg13_hv_nmos w=0.3u l=1u
 
 .ends pixel_core

@@ -72,6 +72,10 @@ Pins
      - input
      - VDDA
      - single-slope ramp, rests at V0
+   * - DARK[4:0]
+     - input
+     - VDDD
+     - dark-compensation code, 0 is off, sampled at the start of each row
    * - pix0 to pix15
      - inout
      - VDDA

@@ -47,6 +47,7 @@ SELECT_Y = 2.3
 VCN_Y = 1.7
 RST_Y = 1.1
 PIX_Y = 5.6
+X_LANE_Y = 5.2
 JOIN_Y = 3.15
 
 # feedback capacitor
@@ -172,11 +173,11 @@ def draw_pixel(kit):
     rectangle(pixel, METAL1, RST_X - 0.145, RST_Y - 0.1, rst + 0.13, RST_Y + 0.1)
     place(pixel, kit.via("Metal1", "Metal2"), RST_X, RST_Y)
 
-    # pix from the feedback select past the input gate to the Cdk top plate
+    # pix from the feedback select to the input gate
     pix = input_device.gate_contact(kit, pixel, PIX_Y)
     strip = feedback.right
     rectangle(pixel, METAL1, strip[0], ACTIVE_Y, strip[1], PIX_Y + 0.1)
-    rectangle(pixel, METAL1, PLATE_STACK_X - 0.145, PIX_Y - 0.1, strip[1], PIX_Y + 0.1)
+    rectangle(pixel, METAL1, pix - 0.13, PIX_Y - 0.1, strip[1], PIX_Y + 0.1)
 
     # dkr and dk from the dkr select
     left, right = dark_select.left, dark_select.right
@@ -186,7 +187,7 @@ def draw_pixel(kit):
     rectangle(pixel, METAL1, right[0], DK_Y - 0.1, PLATE_STACK_X, DK_Y + 0.1)
     stack(kit, pixel, "Metal1", "Metal5", PLATE_STACK_X, DK_Y)
     rectangle(pixel, METAL5, PLATE_STACK_X - 0.2, DK_Y - 0.2, CDK_X, DK_Y + 0.2)
-    draw_compensation_plates(kit, pixel, "Metal1")
+    draw_compensation_plates(kit, pixel, "Metal3")
 
     # col from the select and reset joint
     col_join = (select.right[1] + reset.left[0]) / 2
@@ -198,6 +199,13 @@ def draw_pixel(kit):
     x_join = (reset.right[1] + feedback.left[0]) / 2
     place(pixel, kit.via("Metal1", "Metal2"), x_join, JOIN_Y)
     rectangle(pixel, METAL2, x_join - 0.145, JOIN_Y - 0.1, TOP_STACK_X + 0.145, JOIN_Y + 0.1)
+
+    # x on Metal3 from the joint to the Cdk top plate's stack, over the tracks
+    # The lane runs between dk's stack below and col's plate stack above.
+    place(pixel, kit.via("Metal2", "Metal3"), x_join, JOIN_Y)
+    rectangle(pixel, METAL3, x_join - 0.2, JOIN_Y - 0.15, x_join + 0.2, X_LANE_Y + 0.15)
+    rectangle(pixel, METAL3, PLATE_STACK_X - 0.2, X_LANE_Y - 0.15, x_join + 0.2, X_LANE_Y + 0.15)
+    rectangle(pixel, METAL3, PLATE_STACK_X - 0.2, X_LANE_Y - 0.15, PLATE_STACK_X + 0.2, PIX_Y + 0.2)
     rectangle(pixel, METAL2, TOP_STACK_X - 0.145, JOIN_Y - 0.1, TOP_STACK_X + 0.145, TOP_STACK_Y)
     draw_plates(kit, pixel)
     return pixel, pix

@@ -32,8 +32,10 @@ STUB_WIDTH = 0.3
 UPPER_BASE = 6.2
 LOWER_BASE = -1.4
 # Keep dkr on the outermost track with only vdda beside it, because dump, ona and offa move at every steering edge.
-UPPER_ROWS = ["vssa", "dump", "offa", "src", "ona", "vdda", "dkr"]
-LOWER_ROWS = ["pd", "reset", "dump", "onb", "on", "vcp", "vbp", "vdda"]
+# Keep src away from ona and offa too, because their coupling adds to the charge that each switch node drains
+# into its line after the switch opens, and with 5.4 fF each it raised every isolated on-cycle's charge by a third.
+UPPER_ROWS = ["ona", "vssa", "src", "dump", "offa", "pdb", "vdda", "dkr"]
+LOWER_ROWS = ["pd", "reset", "dump", "onb", "on", "pdb", "vcp", "vbp", "vdda"]
 PORTS = ["on", "onb", "reset", "pd", "vbp", "vcp", "dkr", "vdda", "vssa"]
 
 # dkr capacitor beside the row, its bottom plate level with the lowest track
@@ -49,26 +51,28 @@ NMOS_GROUP = [
     ("Xpddump", "nmosHV", "0.3u", "0.45u", "dump", "pd", "vssa"),
     # Draw the 20 um diode as four 5 um fingers, which LVS merges into one device, to keep every stub short.
     ("Xdump", "nmosHV", "20u", "0.45u", "vssa", "dump", "dump", 4),
-    ("Xpdsrc", "nmosHV", "0.3u", "0.45u", "src", "pd", "vssa"),
-    ("Xpdona", "nmosHV", "0.3u", "0.45u", "ona", "pd", "vssa"),
+    ("Xpdbn", "nmosHV", "0.3u", "0.45u", "pdb", "pd", "vssa"),
     ("ptap", None, None, None, "vssa", None, None),
 ]
-# Draw the steering pair and the cascode pair each in one orientation between two dummies held off on vdda, so that
-# both halves of a pair see the same neighbours. The unit source matches the bias unit in another block and has no
-# partner here.
+# Draw the steering pair in one orientation between two dummies held off on vdda, so that both switches see the same
+# neighbours. The on side's switch comes first and its cascode right after the pair, with no dummy between, because
+# every fF on ona drains into dkr after each on-cycle. The unit source matches the bias unit in another block and has
+# no partner here.
 # Take the dump side of the two switches on dkr down to the lower dump track, so that no dump stub runs up beside a
 # dkr stub.
 RIGHT_STRIP_DOWN = {"Xpddkr", "Xrst"}
 PMOS_GROUP = [
+    ("Xpdbp", "pmosHV", "0.3u", "0.45u", "vdda", "pd", "pdb"),
+    ("Xpdona", "pmosHV", "0.3u", "0.45u", "vdda", "pdb", "ona"),
     ("Xpairdummy1", "pmosHV", "0.3u", "0.45u", "vdda", "vdda", "vdda"),
-    ("Xon", "pmosHV", "0.3u", "0.45u", "src", "onb", "ona"),
+    ("Xon", "pmosHV", "0.3u", "0.45u", "ona", "onb", "src"),
     ("Xoff", "pmosHV", "0.3u", "0.45u", "src", "on", "offa"),
     ("Xpairdummy2", "pmosHV", "0.3u", "0.45u", "vdda", "vdda", "vdda"),
-    ("Xcasdummy1", "pmosHV", "1u", "12.5u", "vdda", "vdda", "vdda"),
     ("Xcason", "pmosHV", "1u", "12.5u", "ona", "vcp", "dkr"),
     ("Xcasoff", "pmosHV", "1u", "12.5u", "offa", "vcp", "dump"),
     ("Xcasdummy2", "pmosHV", "1u", "12.5u", "vdda", "vdda", "vdda"),
-    ("Xsrc", "pmosHV", "1u", "50u", "vdda", "vbp", "src"),
+    ("Xpdsrc", "pmosHV", "0.3u", "0.45u", "vdda", "pdb", "src"),
+    ("Xsrc", "pmosHV", "1u", "50u", "src", "vbp", "vdda"),
 ]
 
 
@@ -192,7 +196,7 @@ def draw_devices(kit, top, tracks):
     # well tie above the row, joined to the vdda stubs of the dummies that pass over it
     tie_width = round(well_right - well_left, 2)
     place(top, kit.pcell("ntap1", w=f"{tie_width}u", l="0.78u"), well_left, WELL_TIE_Y)
-    for name in ("Xpairdummy1", "Xcasdummy1", "Xcasdummy2"):
+    for name in ("Xpairdummy1", "Xcasdummy2"):
         place(top, kit.via("Metal1", "Metal2"), placed[name] + 0.15, WELL_TIE_Y + 0.39)
 
     # one n-well for the pMOS and one thick-oxide region for all
@@ -200,7 +204,8 @@ def draw_devices(kit, top, tracks):
     rectangle(top, THICK_OXIDE, -0.3, -1.0, well_right + 0.3, 5.52)
 
     # Join the diode's gate to its drain beside it, and the dummies' gates to the vdda tracks between the wells.
-    tracks.join("dump", placed["Xpdsrc"] - DEVICE_GAP / 2)
+    tracks.join("dump", placed["Xpdbn"] - DEVICE_GAP / 2)
+    tracks.join("pdb", placed["Xpdona"] - DEVICE_GAP / 2)
     tracks.join("vdda", (nmos_right + well_left) / 2)
     return well_right
 
