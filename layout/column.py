@@ -206,6 +206,7 @@ def draw_pixel(kit):
     rectangle(pixel, METAL3, x_join - 0.2, JOIN_Y - 0.15, x_join + 0.2, X_LANE_Y + 0.15)
     rectangle(pixel, METAL3, PLATE_STACK_X - 0.2, X_LANE_Y - 0.15, x_join + 0.2, X_LANE_Y + 0.15)
     rectangle(pixel, METAL3, PLATE_STACK_X - 0.2, X_LANE_Y - 0.15, PLATE_STACK_X + 0.2, PIX_Y + 0.2)
+    draw_cdk_shield(kit, pixel)
     rectangle(pixel, METAL2, TOP_STACK_X - 0.145, JOIN_Y - 0.1, TOP_STACK_X + 0.145, TOP_STACK_Y)
     draw_plates(kit, pixel)
     return pixel, pix
@@ -238,6 +239,16 @@ def draw_plates(kit, cell):
     block_fill(cell, MIM_X - 1.0, centre_y - PITCH / 2, SHIELD_RIGHT, centre_y + PITCH / 2)
 
 
+def draw_cdk_shield(kit, cell):
+    # Run a vssa strap on TopMetal1 between neighbouring Cdk, so that no x sees the next pixel's floating x. Without
+    # it each Cdk coupled 0.12 fF to the next one, whose x follows col, and the end pixels, with one such neighbour,
+    # read 0.4% more gain than the inner ones.
+    y = CDK_Y + CDK_SIZE + (PITCH - CDK_SIZE) / 2
+    half = TOP_METAL1_WIDTH / 2
+    stack(kit, cell, "Metal2", "TopMetal1", VSSA_X, y)
+    rectangle(cell, TOP_METAL1, PLATE_STACK_X - 1.0, y - half, VSSA_X + half, y + half)
+
+
 def draw_compensation_plates(kit, cell, bottom):
     # Take the top plate out to the left on TopMetal1, level with the plate, as for Cfb.
     stack(kit, cell, bottom, "TopMetal1", PLATE_STACK_X, PIX_Y)
@@ -266,6 +277,7 @@ def draw_dummy(kit):
     rectangle(dummy, METAL5, PLATE_STACK_X - 0.2, PIX_Y - 0.2, CDK_X, PIX_Y + 0.2)
     rectangle(dummy, METAL5, CDK_X + CDK_SIZE, DK_Y - 0.2, VSSA_X + 0.2, DK_Y + 0.2)
     stack(kit, dummy, "Metal2", "Metal5", VSSA_X, DK_Y)
+    draw_cdk_shield(kit, dummy)
     return dummy
 
 
