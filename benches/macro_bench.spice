@@ -11,12 +11,14 @@
 * the first 10 us, with the same time points and iterations.
 .options klu
 
-* Give floating nodes a path to ground and every node 10 aF, because the
+* Give floating nodes a path to ground and every node 100 aF, because the
 * operating point failed at the slow corner with the row selects all off.
 * The 1 Tohm shunt takes under 1 pA from a pixel, 0.1% of its photocurrent.
 * It also drains the sample-and-hold's input node, which raises the held
 * levels by about 1 mV, but with 100 Tohm the operating point fails at slow.
-.options rshunt=1e12 cshunt=1e-17
+* With 10 aF the frame bench stopped at tt 0.13 us after PD fell, once the
+* dark ramp's nodes were held at VDDA in power-down.
+.options rshunt=1e12 cshunt=1e-16
 
 * Light and timing
 * The light is 0.9 nA, 60% of the 1.2 V full scale on the nominal 25 fF

@@ -447,9 +447,9 @@ Dark bench run time
 Dark-compensation layout
 ------------------------
 
-Each pixel of the drawn column carries its Cdk (3.1 x 3.1 um) over the select tracks and its dkr select (0.3/0.45 um) at the left edge. The dkr track runs the full height at the far left, so the whole width of the pixel lies between dk or dkr and the x and col nets. The top plate is led out to the left on TopMetal1 and reaches pix through a stack and the pix lane on Metal1. The bottom plate is dk, joined to the select by a stack beside it. Fill is blocked over one pitch around every Cdk, and the dummy rows beyond pixels 0 and 15 carry a dummy Cdk with both plates on vssa beside their dummy Cfb.
+Each pixel of the drawn column carries its Cdk (3.1 x 3.1 um) over the select tracks and its dkr select (0.3/1 um) at the left edge. The dkr track runs the full height at the far left, so the whole width of the pixel lies between dk or dkr and the x and col nets. The top plate is led out to the left on TopMetal1 and reaches x through a stack and a lane on Metal3 from the reset and feedback-select joint, and a vssa strap on TopMetal1 runs between neighbouring Cdk. The bottom plate is dk, joined to the select by a stack beside it. Fill is blocked over one pitch around every Cdk, and the dummy rows beyond pixels 0 and 15 carry a dummy Cdk with both plates on vssa beside their dummy Cfb.
 
-The dark ramp is drawn as one device row with Metal3 tracks above and below it, like the sample-and-hold. The steering pair and the cascode pair each stand in one orientation between two dummies held off on vdda. The unit source matches the bias unit in another block and has no partner in the ramp. The 0.5 pF capacitor stands beside the row with its bottom plate on vssa, and the dkr track runs under it to a stack past its right edge.
+The dark ramp is drawn as one device row with Metal3 tracks above and below it, like the sample-and-hold. The steering pair stands in one orientation between two dummies held off on vdda, with the on side's cascode right after it, so that ona stays short. The unit source matches the bias unit in another block and has no partner in the ramp. The 0.5 pF capacitor stands beside the row with its bottom plate on vssa, and the dkr track runs under it to a stack past its right edge.
 
 The column's area, capacitances and column_gain come from ``signoff run signoff/column.toml`` on the tree of commit 28368a8. The dark ramp's area and dark_ramp_unit come from ``signoff run signoff/dark_ramp.toml`` on the tree of commit 9df824d, with ``design/dark_ramp.spice`` as of commit a880313. The pixel_spread and gain figures come from ``signoff sim signoff/fractia.toml pixel_spread --corner tt`` and ``signoff sim signoff/fractia.toml gain --corner tt`` on commit fa9d617, whose column layout is the same (extracted column, the other blocks as schematics), and the strap figure from the same pixel_spread command on a copy of fa9d617 with ``tests/faults/col_strap_over_feedback.patch`` applied.
 
@@ -494,4 +494,30 @@ Dark-ramp capacitor over the tracks
    The first layout placed the 0.5 pF capacitor over the device row. Once the row had shrunk, the dkr stack lay inside the bottom plate and extraction found dkr shorted to vssa. The capacitor now stands beside the row.
 
 Held droop at fast after Cdk
-   With Cdk in every pixel, held_droop at fast reads 1.009 mV on the drawn column, outside the row's 1 mV, against 0.075 mV on the drawn column of commit ac7c61c before Cdk (``signoff sim signoff/fractia.toml gain --corner fast``, tree of commit 1d14aff and of ac7c61c, extracted column). dark_level at fast moved from -1.08 to 1.64 mV, and slow reads 2.90 mV and -0.33 mV. With the column simulated as a schematic (its ``[[cell]]`` entry left out on a copy of each tree), the two trees read 5.74 and 6.66 mV, so the rise of about 0.9 mV comes with Cdk in the schematic and not with the layout's wiring. In the drawn run, dk of pixel 0 sits 0.07 to 0.10 V below VSSA through row 0's conversion, with its dkr select off. The layout does not repair this.
+   With Cdk on pix in every pixel, held_droop at fast read 1.009 mV on the drawn column, outside the row's 1 mV, against 0.075 mV on the drawn column of commit ac7c61c before Cdk (``signoff sim signoff/fractia.toml gain --corner fast``, tree of commit 1d14aff and of ac7c61c, extracted column). dark_level at fast moved from -1.08 to 1.64 mV, and slow reads 2.90 mV and -0.33 mV. With the column simulated as a schematic (its ``[[cell]]`` entry left out on a copy of each tree), the two trees read 5.74 and 6.66 mV, so the rise of about 0.9 mV comes with Cdk in the schematic and not with the layout's wiring. In the drawn run, dk of pixel 0 sits 0.07 to 0.10 V below VSSA through row 0's conversion, with its dkr select off. With Cdk on x (entry Lit deselected pixels drained dkr) held_droop at fast reads 0.013 mV.
+
+Dark path in the macro
+----------------------
+
+The figures of this section come from ``signoff run signoff/fractia.toml`` on commit ad02e7b on 8 cores, with the column, the sample-and-hold, the comparator and the dark ramp extracted, unless an entry names another run.
+
+Lit deselected pixels drained dkr
+   With Cdk on pix, first_row read 3.5 to 6.1 mV against 2 mV in the frame bench (commit 74a2f7c), and dkr fell by 12 mV through row 1's integration at tt while it held within 0.3 mV in row 0 (a probe run of the same deck). Pixel 0 stays lit after its row, so its pix runs down toward the junction clamp below VSSA and dk follows it through Cdk. Once dk is a few hundred mV below VSSA, the dkr select of that pixel, whose gate is at VSSA, conducts and recharges dk from dkr, so a scene in other rows moves the line. Cdk now hangs on x, which the feedback select joins to pix while the row is selected, so the injected charge still reaches the virtual ground. On a deselected pixel x follows col through Cfb, and col does not fall far below its reset level, so dk stays above VSSA. After the change first_row reads 0.50 and 0.29 mV at slow and fast, and held_droop at fast 0.013 mV. With Cdk on x the fifteen deselected pixels' dk nodes follow col instead, and in the dark bench, whose lit row swings col by about 0.9 V, they move dkr by 0.72 and 1.41 mV at tt and fast through their off selects, so dark_idle is missed at fast and stands in ``signoff/pending``.
+
+Neighbouring Cdk coupled their x nodes
+   With Cdk on x, each Cdk coupled 0.12 fF to the next pixel's, whose x floats and follows col, so that coupling acted as extra feedback capacitance. The end pixels have one such neighbour and the inner ones two, and pixel_spread read 0.44% against 0.1% (``signoff sim signoff/fractia.toml pixel_spread --corner tt``, tree of commit 9bf4665 before the strap). A vssa strap on TopMetal1 now runs between neighbouring Cdk, and a Metal3 shield along the x lane made no difference, so it was not kept. pixel_spread reads 0.061, 0.057 and 0.065% at tt, slow and fast, and conversion_gain rose from 0.974 to 0.983 at tt.
+
+Dark unit's nodes woke slowly
+   bias_wake read 2.55 to 2.98 us against 1 us once the dark ramp was drawn (run of commit 74a2f7c). The power-down clamps held src, offa and ona at VSSA, and after wake-up the 37 nA unit took about 2.5 us to charge them and the extracted wiring to about 2.85 V. Their rise pulled vcp through the gates of the two 12.5 um long cascodes. The unit's nodes are now held at VDDA in power-down by two pMOS clamps and a local inverter of pd, and bias_wake reads 0.83, 0.86 and 0.89 us at tt, slow and fast.
+
+Isolated on-cycles carry extra charge
+   A single on-cycle between long off-times puts about a third more charge on dkr than the unit's current over one cycle (the DARK = 1 row of the dark bench reads 4.8 mV at VOUT a step against 3.6 mV from dkr's own rise, tt). When the on side's switch opens, ona drains through its cascode into dkr for several microseconds, and the charge that restores ona at the next on-cycle comes mostly from src, which the unit refills during the off-time while it runs into the dump. Runs of consecutive on-cycles show the effect once, so the code-16 pattern, which alternates on and off cycles, compensates about 4% more than its share of code 31, and the residual row at half the range and code 16 reads below V0. The residual at fast read -1.13 code steps against +-1 on commit 74a2f7c. Three changes were tried, each at fast with ``signoff sim signoff/fractia.toml dark --corner fast``: the src track moved away from ona and offa in the ramp's layout (-1.01 steps), the on side's switch and cascode drawn side by side to shorten ona (-1.06), and Cdk moved to x with the shield strap (-1.29 steps at fast and -1.15 at tt, run of commit ad02e7b). A ramp whose unused cascode keeps its source charged, or a dump node that follows dkr, would remove the effect, and neither was built. The row stands in ``signoff/pending``.
+
+Noise bench with the dark unit
+   The noise bench now runs with the dark unit steered into dkr, as at code 31. The unit's noise charge over the signal interval reaches the column through Cdk, so the bench takes dkr's voltage noise as a difference across the 20.4 us interval and scales it by the column's step per volt on dkr, which it reads from a noise run's gain with dkr as the input (0.60 at every corner). The unit's node voltages are set with ``.nodeset``, because at fast gmin stepping failed on its long devices at 40 nA, and dkr is held at VSSA, because at its 0.3 V start level the operating point failed at fast. The dark term reads 0.26 to 0.31 mV and the output noise 1.19 to 1.33 mV at slow and fast, 85 C. Cdk's capacitance on the virtual ground raises the other terms by about 6% even with DARK = 0 (1.16 and 1.30 mV at slow and fast without the dark term, against 1.10 and 1.23 mV before Cdk in the clean-clone run of commit 2a273c3).
+
+Dark logic's clock when the code is 0
+   The dark registers (the row's code, the accumulator and the two outputs, 16 flip-flops) raise the controller's share of the power row from 24.30 to 28.39 uW at tt with DARK = 0, because their clock pins toggle every cycle (power bench at tt on commit 68c513c, schematic column). A clock gate from the kit's sg13g2_lgcp_1, open while the row's code is not 0 and for each edge that samples DARK or moves dark_reset, brought it to 24.59 uW and passed the logic benches, the reset test and the flow, but the wake bench, which runs the controller as kit cells, stopped with "timestep too small" at slow and fast while the controller's rail rose. The gate is not in the design, so the path costs about 4 uW of controller power when it is off.
+
+Poly contact under GatPoly's nofill datatype
+   Once the dkr select was 1 um long, its gate contact lay inside Cdk's fill block, and Magic left the gate unconnected, so LVS found 16 extra nets. The block now starts right of the contact.

@@ -7,6 +7,8 @@ The first circuit was then read as a design review reads it, with its benches, r
 
 The macro was read once more with its column, sample-and-hold and comparator drawn and extracted, with the extracted netlists, the layout scripts and their pictures. Findings 20 to 27 of that reading follow.
 
+The plan's dark-current compensation path was reviewed by reading and hand calculation before it was designed. Findings 28, 30, 32, 34 and 35 of that review are acted on in the table, and the other findings of the same review belong to the second column, which is not built.
+
 The last column names the bench, row or logic-bench case that covers each finding. Where that part is not built yet, the row stands in ``signoff/pending`` and the column says so.
 
 .. list-table::
@@ -153,3 +155,28 @@ The last column names the bench, row or logic-bench case that covers each findin
      - minor
      - The gate-level testbench dumps only the window that it measures and OpenSTA reads that VCD. The Liberty copy is conditioned with liberty-parser, because OpenSTA adds the kit flip-flops' unconditioned clock-pin power at full weight. The macro run is the plain deck ``benches/power_macro.sp``, and the model bench runs ``benches/model_ctia.sp`` and ``benches/model_sh.sp`` as block decks. power.py is 314 lines, and the power figure reads 86.023 uW at tt before and after (``signoff sim`` at tt on commits 7d99929 and 6bdeb4a).
      - power bench at tt (row active_power); model bench (row model_gain), with every model parameter unchanged at the three corners
+   * - 28
+     - dkr was planned as a floating line with every pixel's Cdk on it. A lit deselected pixel clamped at its junction loaded it with 10 fF and a dark one with 7.7 fF, so a scene in other rows moved the compensation by about 4%, and with DARK = 0 each deselected pixel coupled 0.125 fF into the selected virtual ground, which put first_row at 2.3 to 2.9 mV.
+     - critical
+     - Each pixel's Cdk reaches dkr through a 0.3/1 um switch on its row select, so only the selected pixel loads the line. Cdk hangs on x rather than pix, because with it on pix a lit deselected pixel took dk below VSSA, opened its switch and drained dkr by 12 mV in the next row (first_row 3.5 to 6.1 mV). On a deselected pixel x follows col, so dk stays above VSSA. A vssa strap on TopMetal1 between neighbouring Cdk keeps every x from its neighbours.
+     - first_row in the frame bench (0.50 and 0.29 mV at slow and fast, run of commit ad02e7b); dark bench rows at every corner, of which dark_idle and dark_residual stand in ``signoff/pending``. The crosstalk bench with DARK = 31 belongs to the second column and is not built.
+   * - 30
+     - The range at DARK = 31 was 0.73 nA only at nominal bias and load. With the bias units at 0.88 to 0.95 uA and dkr at 0.87 pF it was 0.59 to 0.63 nA, under 0.70.
+     - major
+     - Cdk of 14.9 fF, a unit of 37 nA (1/25 of the bias unit, 0.94 uA with the bench's 10 Mohm beside IBIAS) and 0.54 pF on dkr. The dark bench takes the range with the bench's own reference and a stand-in for a second column's selected Cdk and switch on dkr.
+     - dark bench, row dark_range: 0.921 and 0.918 nA at tt and fast (run of commit ad02e7b, extracted column and dark ramp)
+   * - 32
+     - The plan's CI figure was not recomputed for the added devices, the larger controller and a 32-code step sweep at three corners, about 80 CPU-minutes more.
+     - major
+     - The dark bench measures four codes (0, 1, 16 and 31) and the residual row, and the model covers every code from those points (``make dark-record``). The frame bench runs with DARK = 0, and the noise bench carries the unit at code 31 in its existing runs.
+     - the README's run-time table
+   * - 34
+     - "DARK of every 32 cycles" over the 204-cycle window gives 198 on-cycles at DARK = 31, "nearest 198 x DARK/32" gives 192, one code step apart.
+     - minor
+     - One rule: the integer nearest 198 x DARK/32, a half rounded up, spread by an accumulator over cycles 6 to 209, none in the reference interval. The phase table's generator writes the on-cycles of every code, which the logic bench reads as its reference.
+     - logic bench (count, cycles and spread of every code, a DARK change inside a row), logic_gates, and the test of the listing against the phase table
+   * - 35
+     - At DARK = 31 with no light the column falls 3 to 4 mV an on-cycle below its reset level and leaves the CTIA's range, so a step bench with a dark pixel reads no steps.
+     - minor
+     - The dark bench lights the pixel at 1.2 nA, above the 0.92 nA range, while it measures the steps of codes 0, 1, 16 and 31.
+     - dark bench, rows dark_step_positive and dark_step_spread

@@ -8,15 +8,36 @@ Fractia is a column read-out macro for a head-mounted brain-imaging sensor on IH
             | column                   |---->| sample_hold |--+-->| comparator |----->| level_down |--+
             | 16 pixels: input,        |     | DDS, C1, C2 |  |   | two-stage  |      +------------+  |
             | cascode, selects, reset, |     +------^------+  |   +-----^------+                      v
-            | Cfb; shared pMOS load    |            |         |         |           +-----------------------+
-            +------------^-------------+   RAMP ----+---------(---------+           | controller on its own |
-                         |                                    +--> VOUT pin         | switched rail: rows,  |
- IBIAS -> bias (cascode mirrors, PD gated) -> every bias line                       | wake-up wait, count,  |
-        -> bias_check: without IBIAS the chain is held as in PD; col at VSSA in both | latch                 |
-   sel[15:0], rst, samp, hold, track <---- level_up x 20 <--------------------------+-----------+-----------+
-   pd_hv <-------------------------------- level_up <-- power_switch <-- PD, CLK     CODE[7:0], ROW[3:0],
-                                                                                     VALID, RAMP_GO
+            | Cfb, Cdk on x with its   |            |         |         |           +-----------------------+
+            | dkr select; pMOS load    |   RAMP ----+---------(---------+           | controller on its own |
+            +-----^------------^-------+                      +--> VOUT pin         | switched rail: rows,  |
+                  | dkr        |                                                    | wake-up wait, count,  |
+            +-----+---------+  |                                                    | latch, dark pattern   |
+            | dark_ramp     |<-(-- dark_on, dark_reset <-- level_up x 2 <-----------+  <-- DARK[4:0]        |
+            | 37 nA unit,   |  |                                                    +-----------+-----------+
+            | steering, dkr |  |                                                                |
+            +---------------+  |                                                    CODE[7:0], ROW[3:0],
+ IBIAS -> bias (cascode mirrors, PD gated) -> every bias line                       VALID, RAMP_GO
+        -> bias_check: without IBIAS the chain is held as in PD; col at VSSA in both
+   sel[15:0], rst, samp, hold, track <---- level_up x 20 <---- controller
+   pd_hv <-------------------------------- level_up <-- power_switch <-- PD, CLK
 ```
+
+A dark-current compensation path removes a programmed share of the photodiode's dark or background current. DARK[4:0] selects how many clock cycles of each row's integration a 37 nA copy of the bias unit is steered onto the line dkr, and each on-cycle raises dkr by about 6.5 mV, which puts about 95 aC through the selected pixel's Cdk into its virtual ground. Code 31 cancels about 0.9 nA of the 1.52 nA full-scale photocurrent. With DARK = 0 the unit runs into its dump node and dkr holds still.
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| VDDA, VSSA | supply | 3.0 to 3.6 V | analog supply and ground |
+| VDDD, VSSD | supply | 1.08 to 1.32 V | logic supply and ground |
+| CLK | input | VDDD | conversion clock |
+| PD | input | VDDD | power-down, active high |
+| IBIAS | input | VDDA | 1 uA reference into the pin |
+| RAMP | input | VDDA | single-slope ramp, rests at V0 |
+| DARK[4:0] | input | VDDD | dark-compensation code, 0 is off, sampled at the start of each row |
+| pix0 to pix15 | inout | VDDA | photodiode nodes |
+| VOUT | output | VDDA | held analog level, VSSA in power-down |
+| CODE[7:0], ROW[3:0], VALID | output | VDDD | last code, its row and a one-cycle strobe |
+| RAMP_GO | output | VDDD | starts the ramp generator |
 
 The pixel whose row is selected integrates its photocurrent on its own 25 fF feedback capacitor, so the conversion gain is 1/Cfb (6.5 uV per electron). The feedback select sits on the photodiode side of Cfb, so it carries only photocurrent and never limits the column's swing. The sample-and-hold takes the difference between the end of integration and the level just after a second reset, and holds `VOUT = V0 + (C1/C2)(vsig - vrst)`, where V0 = 0.5 V is the ramp's rest level. The ramp's rest level is also the sample-and-hold reference, so the code's zero follows the ramp and the macro needs no internal voltage reference. The controller counts clock cycles from RAMP_GO until the comparator turns, through a two-flop synchroniser whose latency it subtracts. If IBIAS is left open, a reference check holds the sample-and-hold and the comparator in their power-down state and clamps the column to VSSA, so VOUT sits at VSSA and every row reads 255, where a dark row reads 0 or 1.
 
