@@ -86,6 +86,8 @@ XRHOLD gate_h pix_h col_h vdda vssa vbn vcn vbp vcp pd loop_state lift=0 reset=1
 * DC convergence
 * Tie every node to ground through 1 Tohm, because the deselected pixels leave pix and x floating and the operating point fails without it. It draws a few pA at most.
 .options rshunt=1e12
+* Loosen the absolute tolerances to 10 pA and 10 uV, because with Cdk on x the operating point failed at one corner (fast for the loop bench, tt for the noise bench), and the small-signal runs do not depend on them.
+.options abstol=1e-11 vntol=1e-5
 * Start the loops near their expected levels, because the fast corner fails gmin stepping without it.
 .nodeset v(gate_b)=0.6 v(pix_b)=0.6 v(col_b)=0.7 v(gate_t)=0.6 v(pix_t)=0.6 v(col_t)=1.95
 .nodeset v(gate_r)=0.6 v(pix_r)=0.6 v(col_r)=0.6 v(gate_h)=0.6 v(pix_h)=0.6 v(col_h)=0.6

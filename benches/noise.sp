@@ -131,6 +131,8 @@ BTEMP temperature vssa V = temper
 * Tie every node to ground through 1 Tohm, because the deselected pixels leave pix and x floating and the operating point fails without it. Its noise at the output is a few uV.
 * Start the dark unit near its levels, because its long devices at 40 nA defeat gmin stepping at fast.
 .options rshunt=1e12
+* Loosen the absolute tolerances to 10 pA and 10 uV, because with Cdk on x the operating point failed at one corner (fast for the loop bench, tt for the noise bench), and the small-signal runs do not depend on them.
+.options abstol=1e-11 vntol=1e-5
 .nodeset v(dkr_noise)=1.0 v(xdark.src)=2.5 v(xdark.ona)=2.0 v(xdark.dump)=0.4 v(pix_int)=0.65 v(col_int)=1.25 v(pix_probe)=0.65 v(g_held)=0.85 v(vout_held)=0.85 v(pix_held)=0.65 v(col_held)=1.25
 
 .control

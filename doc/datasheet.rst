@@ -161,7 +161,7 @@ A row takes 484 cycles of the controller's clock, which is CLK inverted by the c
 Dark-current compensation
 -------------------------
 
-A dark or background current at the photodiode integrates like light and takes range from every code. You can remove a share of it with DARK[4:0]. The controller samples DARK at the start of each row and steers a 37 nA copy of the bias unit onto the line dkr for the integer nearest 198 x DARK/32 of the row's cycles, spread evenly from the first reset's release (cycle 6) to the signal sample (cycle 210), and for none in the reference interval. Each on-cycle raises dkr by about 6.5 mV, and the selected pixel's 14.9 fF Cdk carries that step into its virtual ground as about 95 aC against the photodiode's charge. dkr returns to its start level (0.28 to 0.58 V over the corners) while the row's first reset holds the pixel, in cycles 0 to 4. With DARK = 0 nothing is injected. In power-down the unit is off and dkr is clamped.
+A dark or background current at the photodiode integrates like light and takes range from every code. You can remove a share of it with DARK[4:0]. The controller samples DARK at the start of each row and steers a 36 nA copy of the bias unit onto the line dkr for the integer nearest 198 x DARK/32 of the row's cycles, spread evenly from the first reset's release (cycle 6) to the signal sample (cycle 210), and for none in the reference interval. Each on-cycle raises dkr by about 6.3 mV at typical (5.8 to 7.0 mV over the corners), and the selected pixel's 14.9 fF Cdk carries that step into its virtual ground as about 96 aC against the photodiode's charge. dkr returns to its start level (0.27 to 0.57 V over the corners) while the row's first reset holds the pixel, in cycles 0 to 4. With DARK = 0 nothing is injected. In power-down the unit is off and dkr is clamped.
 
 To set the code, measure the dark current with DARK = 0 from a dark frame and take the nearest code from the curve below, or from DARK = 32 x I_dark / I_full, where I_full is the compensation at code 31 times 198/192. The remainder below one code step goes with the usual dark frame. Note that a code with the pixel's own current below the compensated one drives the column below its reset level, and far below it the CTIA leaves its range.
 

@@ -521,3 +521,34 @@ Dark logic's clock when the code is 0
 
 Poly contact under GatPoly's nofill datatype
    Once the dkr select was 1 um long, its gate contact lay inside Cdk's fill block, and Magic left the gate unconnected, so LVS found 16 extra nets. The block now starts right of the contact.
+
+Cost of the dark path
+   The table gives each block's current, area and share of the active power at tt with DARK = 0. The unit current and the ramp's area come from ``signoff run signoff/dark_ramp.toml`` (extracted ramp), the column's area from ``signoff run signoff/column.toml``, and the power from ``signoff sim signoff/fractia.toml power --corner tt`` on commit 4ec6946 (91.53 uW, of which 63.08 uW from VDDA and 28.39 uW for the controller), against 87.24 uW (62.88 and 24.30 uW) in the clean-clone run of commit 2a273c3 before the path.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Current
+        - Area
+        - Active power at tt
+      * - dark ramp (unit, steering, dkr capacitor, reset, clamps)
+        - 36.1 nA from VDDA, none in power-down
+        - 2963 um2
+        - 0.12 uW
+      * - Cdk and dkr select in each pixel
+        - none
+        - column 5463 um2, 4940 um2 before
+        - none
+      * - two level shifters, dark_on and dark_reset
+        - switching only
+        - schematic, not drawn
+        - included below
+      * - controller's dark registers and pattern logic
+        - switching only
+        - 302 to 461 cells in the flow
+        - 4.09 uW
+      * - the path in all
+        -
+        -
+        - about 4.3 uW, 4.7% of 91.53 uW

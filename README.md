@@ -14,7 +14,7 @@ Fractia is a column read-out macro for a head-mounted brain-imaging sensor on IH
                   | dkr        |                                                    | wake-up wait, count,  |
             +-----+---------+  |                                                    | latch, dark pattern   |
             | dark_ramp     |<-(-- dark_on, dark_reset <-- level_up x 2 <-----------+  <-- DARK[4:0]        |
-            | 37 nA unit,   |  |                                                    +-----------+-----------+
+            | 36 nA unit,   |  |                                                    +-----------+-----------+
             | steering, dkr |  |                                                                |
             +---------------+  |                                                    CODE[7:0], ROW[3:0],
  IBIAS -> bias (cascode mirrors, PD gated) -> every bias line                       VALID, RAMP_GO
@@ -23,7 +23,7 @@ Fractia is a column read-out macro for a head-mounted brain-imaging sensor on IH
    pd_hv <-------------------------------- level_up <-- power_switch <-- PD, CLK
 ```
 
-A dark-current compensation path removes a programmed share of the photodiode's dark or background current. DARK[4:0] selects how many clock cycles of each row's integration a 37 nA copy of the bias unit is steered onto the line dkr, and each on-cycle raises dkr by about 6.5 mV, which puts about 95 aC through the selected pixel's Cdk into its virtual ground. Code 31 cancels about 0.9 nA of the 1.52 nA full-scale photocurrent. With DARK = 0 the unit runs into its dump node and dkr holds still.
+A dark-current compensation path removes a programmed share of the photodiode's dark or background current. DARK[4:0] selects how many clock cycles of each row's integration a 36 nA copy of the bias unit is steered onto the line dkr, and each on-cycle raises dkr by about 6.3 mV at typical, which puts about 96 aC through the selected pixel's Cdk into its virtual ground. Code 31 cancels about 0.92 nA of the 1.52 nA full-scale photocurrent. With DARK = 0 the unit runs into its dump node and dkr holds still.
 
 | Pin | Direction | Domain | Description |
 |---|---|---|---|
