@@ -168,7 +168,7 @@ To set the code, measure the dark current with DARK = 0 from a dark frame and ta
 .. image:: records/dark_compensation.png
    :alt: Compensated current against DARK, model lines with the dark bench's transistor points at tt, slow and fast
 
-The figures come from the dark bench (column, sample-and-hold, comparator, bias and dark ramp, the column and the dark ramp extracted, controls through the level shifters with the phase table's on-cycle pattern) in the run named in the figures table. The curve is the model with its charge per on-cycle fitted to the bench's points at codes 0, 1, 16 and 31 (``make dark-record``).
+The figures come from the dark bench (column, sample-and-hold, comparator, bias and dark ramp, the column and the dark ramp extracted, controls through the level shifters with the phase table's on-cycle pattern) in the run named in the figures table. The curve is the model with its charge per on-cycle (95.8 to 96.4 aC over the corners) fitted to the bench's points at codes 0, 1, 16 and 31 (``make dark-record`` on the dark runs of the clean-clone run of commit 120d611). The points lie within 1.3 to 2.2% of the range from the lines. The first code steps are larger than the later ones, because an on-cycle between long off-times carries about a third more charge, so the residual at half the range and code 16 reads -1.15, -0.68 and -1.29 code steps at tt, slow and fast, outside the intended one step at tt and fast (design notes).
 
 Power modes and wake-up
 -----------------------
@@ -178,23 +178,23 @@ While PD is high, a thick-oxide header switches off the controller's rail, the b
 .. list-table::
    :header-rows: 1
 
-   * - Mode (clean-clone run of commit 2a273c3)
+   * - Mode (clean-clone run of commit 120d611)
      - Condition
      - VDDA current
      - VDDD current
      - Source
    * - Active, converting a row
      - tt, 3.3 V, 1.2 V, 27 C
-     - 19.1 uA (62.9 uW)
-     - 20.3 uA (24.4 uW, of which the controller 24.3 uW)
+     - 19.1 uA (63.1 uW)
+     - 23.7 uA (28.4 uW, of which the controller 28.4 uW)
      - power bench, macro deck with the logic in d_cosim over row 0, and the controller's Liberty power under its gate-level switching activity over the same row
    * - Power-down
      - fast, 3.6 V, 1.32 V, 85 C
-     - 5.2 nA
-     - 4.4 nA
+     - 6.1 nA
+     - 3.9 nA
      - powerdown bench, controller as kit cells, bench reference excluded
 
-After PD falls, VOUT and the column are within 2 mV of their settled levels after 0.43, 0.47 and 0.42 us at tt, slow and fast (frame bench, clean-clone run of commit 2a273c3), against 5 us. In power-down every output sits at a defined level. VOUT and the comparator output are held at VSSA, and every logic output at VSSD, within 0.6 mV against a 10 Mohm pull to the opposite rail at every corner (wake bench). When PD rises, the controller's switched rail peaks 16 to 20 mV above VDDD, at most 1.34 V at fast, under the 1.5 V rating of the thin-oxide devices. These levels come from the clean-clone run of commit 2a273c3.
+After PD falls, VOUT and the column are within 2 mV of their settled levels after 0.49, 0.53 and 0.49 us at tt, slow and fast (frame bench, clean-clone run of commit 120d611), against 5 us. In power-down every output sits at a defined level. VOUT and the comparator output are held at VSSA, and every logic output at VSSD, within 0.6 mV against a 10 Mohm pull to the opposite rail at every corner (wake bench). When PD rises, the controller's switched rail peaks 13 to 16 mV above VDDD, at most 1.33 V at fast, under the 1.5 V rating of the thin-oxide devices. These levels come from the clean-clone run of commit 120d611.
 
 Missing reference
 -----------------
@@ -204,7 +204,7 @@ If IBIAS is left open, a reference check holds the sample-and-hold and the compa
 Figures
 -------
 
-The table lists every figure with the bench that made it. The figures come from the clean-clone ``.ci/run`` of commit 2a273c3, held to two cores, in which all four configurations ended in SIGNOFF PASS, with the column, the sample-and-hold and the comparator extracted and the other blocks as schematics. The specification's limits are in the second column.
+The table lists every figure with the bench that made it. The figures come from the clean-clone ``.ci/run`` of commit 120d611, held to two cores, in which the column, comparator, dark ramp and sample-and-hold configurations ended in SIGNOFF PASS and the macro's in SIGNOFF OPEN with the two dark rows of ``signoff/pending``, with the column, the sample-and-hold and the comparator extracted and the other blocks as schematics. The specification's limits are in the second column.
 
 .. list-table::
    :header-rows: 1
@@ -215,23 +215,23 @@ The table lists every figure with the bench that made it. The figures come from 
      - Source
    * - Conversion gain, x 1/Cfb, Cfb being the MIM and its extracted wiring from x and pix to col
      - 0.9 to 1.1
-     - 0.984 / 0.984 / 0.983
+     - 0.983 / 0.983 / 0.982
      - gain bench, extracted blocks
    * - Linear swing at slow
      - at least 1.0 V
-     - 2.10 V at slow
+     - 2.09 V at slow
      - linearity bench, extracted blocks
    * - Offset of the code, referred to VOUT, sigma of 30 samples
      - at most 3 mV
      - 1.28 / 1.20 / 1.47 mV (means 2.7 / 5.9 / -1.4 mV)
      - offset bench, extracted blocks
-   * - Output noise at 85 C
+   * - Output noise at 85 C, dark unit at code 31
      - at most 2.5 mV, stretch 1.5 mV
-     - 1.16 / 1.10 / 1.23 mV
+     - 1.26 / 1.19 / 1.33 mV (1.22 / 1.16 / 1.30 mV without the dark unit's term)
      - noise bench, .noise estimate with kT/C terms, extracted blocks, with the schematic halves of the sample-and-hold for the held level's terms
    * - CTIA phase margin, worst of the two integrating states and reset closed with track open and closed
      - at least 60 deg
-     - 85.7 / 85.6 / 86.0 deg
+     - 87.1 / 87.0 / 87.3 deg
      - ctia_loop bench, extracted column with a schematic selected pixel
    * - Sample-and-hold phase margin
      - at least 60 deg
@@ -247,35 +247,35 @@ The table lists every figure with the bench that made it. The figures come from 
      - level_up bench, schematic
    * - Wake-up, PD falling to VOUT and the column within 2 mV
      - at most 5 us
-     - 0.43 / 0.47 / 0.42 us
+     - 0.49 / 0.53 / 0.49 us
      - frame bench, logic in d_cosim, extracted blocks
    * - Codes against the injected charge, 60% of full scale
      - at most 5% at tt
-     - 0.85% at tt
+     - 1.76% at tt
      - frame bench, extracted blocks
    * - Codes against their held levels
      - at most 2 LSB
-     - 1.00 / 0.67 / 0.43 LSB
+     - 0.16 / 0.54 / 0.84 LSB
      - frame bench, extracted blocks
    * - First row against the second
      - at most 2 mV
-     - 0.14 / 0.19 / 0.12 mV
+     - 0.40 / 0.44 / 0.34 mV
      - frame bench, extracted blocks
    * - Active power at tt
      - at most 330 uW
-     - 87.2 uW (macro 62.9 uW, controller 24.3 uW)
+     - 91.5 uW (macro 63.1 uW, controller 28.4 uW)
      - power bench, macro over row 0 with the logic in d_cosim, and the controller's Liberty power under its gate-level activity over row 0
    * - Power-down current at fast, both supplies
      - at most 500 nA
-     - 9.6 nA (VDDA 5.2 nA, VDDD 4.4 nA)
+     - 10.0 nA (VDDA 6.1 nA, VDDD 3.9 nA)
      - powerdown bench, controller as kit cells
    * - Model against transistors, conversion gain
      - at most 5%
-     - 0.04 / 0.05 / 0.01%
+     - 0.13 / 0.20 / 0.14%
      - model bench, extracted blocks, with the schematic halves of the sample-and-hold for the model's own decks
    * - Column conversion gain, x 1/Cfb
      - 0.97 to 1.01
-     - 1.001 / 1.002 / 1.000
+     - 1.001 / 1.002 / 1.003
      - column_gain bench of ``signoff/column.toml``, extracted column
    * - Held gain of the sample-and-hold alone
      - 0.97 to 1.01
@@ -287,19 +287,19 @@ The table lists every figure with the bench that made it. The figures come from 
      - comparator_trip bench of ``signoff/comparator.toml``, extracted comparator
    * - Dark level, held dark row less V0
      - within 5 mV
-     - 0.98 / 2.91 / -1.08 mV
+     - 0.60 / 2.42 / -1.66 mV
      - gain bench, extracted blocks
    * - Held level's change from RAMP_GO to the last conversion cycle
      - within 1 mV
-     - -0.46 / -0.34 / 0.08 mV
+     - -0.53 / -0.40 / 0.01 mV
      - gain bench, extracted blocks
    * - Spread of the 16 pixels' conversion gain, largest less smallest over the mean
      - at most 0.1%
-     - 0.019 / 0.017 / 0.020%
+     - 0.061 / 0.057 / 0.065%
      - pixel_spread bench, extracted column
    * - Sigma of the 16 pixels' conversion gain over the mean, three mismatch samples at tt
      - at most 1.8%
-     - 0.19, 0.29, 0.23%
+     - 0.29, 0.28, 0.21%
      - pixel_spread bench, extracted column with the kit's MIM and transistor mismatch
    * - VOUT and the column with IBIAS open, against VSSA
      - at most 10 mV
@@ -311,12 +311,40 @@ The table lists every figure with the bench that made it. The figures come from 
      - wake bench, controller as kit cells
    * - Controller rail at power-down entry
      - at most 1.5 V
-     - 1.220 / 1.099 / 1.336 V
+     - 1.216 / 1.095 / 1.333 V
      - wake bench, controller as kit cells
+   * - Dark compensation at DARK = 31
+     - at least 0.70 nA
+     - 0.921 / 0.928 / 0.918 nA
+     - dark bench, extracted column and dark ramp
+   * - Dark code steps, 0 to 1, 1 to 16 and 16 to 31, worst deviation from their mean
+     - within 50%
+     - 19.9 / 5.3 / 25.9%
+     - dark bench
+   * - Residual at half the range and code 16, in code steps from V0
+     - within 1 step (not met, listed)
+     - -1.15 / -0.68 / -1.29
+     - dark bench
+   * - dkr's movement in a row at DARK = 0
+     - under 1 mV (not met at fast, listed)
+     - 0.72 / 0.56 / 1.41 mV
+     - dark bench
+   * - VDDA less the top of dkr at DARK = 31
+     - at least 0.6 V
+     - 1.66 / 1.31 / 1.98 V
+     - dark bench
+   * - Dark unit current into dkr
+     - 30 to 50 nA
+     - 36.1 / 36.1 / 36.2 nA
+     - ``signoff/dark_ramp.toml``, extracted dark ramp
    * - Column area
      -
-     - 29.7 x 166.3 um, 4940 um2
+     - 32.8 x 166.3 um, 5463 um2
      - ``signoff/column.toml``, drawn column
+   * - Dark ramp area
+     -
+     - 152.7 x 19.4 um, 2963 um2
+     - ``signoff/dark_ramp.toml``, drawn dark ramp
    * - Sample-and-hold area
      -
      - 66.3 x 56.7 um, 3761 um2
@@ -373,9 +401,11 @@ Each block's shortest benches were also run once at the crossings of the operati
      - within 5 mV of V0
      - 4.01 mV (ss, -40 C, 3.6 V)
 
-The three drawn blocks are shown below: the column, the sample-and-hold with C1 and C2 as eight unit capacitors in a common-centroid array inside a ring of dummies, and the comparator with its input pair and loads in common-centroid rows with dummies at both ends.
+The four drawn blocks are shown below: the column with each pixel's Cfb and Cdk, the dark ramp with its 0.5 pF dkr capacitor beside the device row, the sample-and-hold with C1 and C2 as eight unit capacitors in a common-centroid array inside a ring of dummies, and the comparator with its input pair and loads in common-centroid rows with dummies at both ends.
 
 .. image:: column_layout.png
+
+.. image:: dark_ramp_layout.png
 
 .. image:: sample_hold_layout.png
 

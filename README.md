@@ -43,46 +43,52 @@ The pixel whose row is selected integrates its photocurrent on its own 25 fF fee
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 2a273c3, held to two cores, which ran `signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/fractia.toml` and `signoff/sample_hold.toml`, all four ending in SIGNOFF PASS. The column, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.737 fF of extracted wiring from x and pix to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
+The figures below come from the clean-clone `.ci/run` of commit 120d611, held to two cores, which ran `signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/dark_ramp.toml`, `signoff/fractia.toml` and `signoff/sample_hold.toml`. Four ended in SIGNOFF PASS and `signoff/fractia.toml` in SIGNOFF OPEN, because two rows of the dark path, dark_residual and dark_idle, are missed and listed in `signoff/pending`. The column, the dark ramp, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.892 fF of extracted wiring from x and pix to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| conversion_gain (Cfb = MIM plus extracted wiring from x and pix to col) | 0.9 to 1.1 of 1/Cfb | 0.984 | 0.984 | 0.983 | gain |
-| linear_swing | at least 1.0 V at slow | | 2.10 V | | linearity |
+| conversion_gain (Cfb = MIM plus extracted wiring from x and pix to col) | 0.9 to 1.1 of 1/Cfb | 0.983 | 0.983 | 0.982 | gain |
+| linear_swing | at least 1.0 V at slow | | 2.09 V | | linearity |
 | offset, code path referred to VOUT, sigma of 30 samples | at most 3 mV | 1.28 mV (mean 2.7 mV) | 1.20 mV (mean 5.9 mV) | 1.47 mV (mean -1.4 mV) | offset |
-| noise at 85 C | at most 2.5 mV | 1.16 mV | 1.10 mV | 1.23 mV | noise (.noise estimate with kT/C terms) |
-| noise_stretch at 85 C | at most 1.5 mV | 1.16 mV | 1.10 mV | 1.23 mV | noise |
-| wake_up, PD falling to VOUT and the column within 2 mV | at most 5 us | 0.43 us | 0.47 us | 0.42 us | frame (logic in d_cosim) |
-| active_power | at most 330 uW at tt | 87.2 uW | | | power (macro deck, controller from its Liberty figures) |
-| powerdown_current | at most 500 nA at fast | | | 9.6 nA (5.2 nA VDDA, 4.4 nA VDDD) | powerdown (controller as kit cells) |
-| function_typical | at most 5% at tt | 0.85% | | | frame |
-| function | at most 2 LSB | 1.00 LSB | 0.67 LSB | 0.43 LSB | frame |
-| first_row | at most 2 mV | 0.14 mV | 0.19 mV | 0.12 mV | frame |
-| ctia_stability, worst of four states | at least 60 deg | 85.7 | 85.6 | 86.0 | ctia_loop (extracted column, schematic selected pixel) |
+| noise at 85 C, dark unit at code 31 | at most 2.5 mV | 1.26 mV | 1.19 mV | 1.33 mV | noise (.noise estimate with kT/C terms) |
+| noise_stretch at 85 C | at most 1.5 mV | 1.26 mV | 1.19 mV | 1.33 mV | noise |
+| wake_up, PD falling to VOUT and the column within 2 mV | at most 5 us | 0.49 us | 0.53 us | 0.49 us | frame (logic in d_cosim) |
+| active_power | at most 330 uW at tt | 91.5 uW | | | power (macro deck, controller from its Liberty figures) |
+| powerdown_current | at most 500 nA at fast | | | 10.0 nA (6.1 nA VDDA, 3.9 nA VDDD) | powerdown (controller as kit cells) |
+| function_typical | at most 5% at tt | 1.76% | | | frame |
+| function | at most 2 LSB | 0.16 LSB | 0.54 LSB | 0.84 LSB | frame |
+| first_row | at most 2 mV | 0.40 mV | 0.44 mV | 0.34 mV | frame |
+| ctia_stability, worst of four states | at least 60 deg | 87.1 | 87.0 | 87.3 | ctia_loop (extracted column, schematic selected pixel) |
 | sh_stability | at least 60 deg | 88.7 | 89.4 | 87.6 | sh_loop |
-| model_gain | at most 5% | 0.04% | 0.05% | 0.01% | model (command) |
+| model_gain | at most 5% | 0.13% | 0.20% | 0.14% | model (command) |
 | logic_bench, logic_gates, logic_reset | 0 | 0, 0, 0 | | | Verilator bench, the same bench on the kit-cell netlist in Icarus, Icarus reset test |
-| flow_violations, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, 78.3 ns, 0.14 ns | | | kit's OpenROAD flow, timed at slow and fast with a 5% derate |
+| flow_violations, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, 78.2 ns, 0.14 ns | | | kit's OpenROAD flow, timed at slow and fast with a 5% derate |
 | comparator_delay, worst of 0.505, 0.55 and 1.75 V | at most 50 ns | 38.2 ns | 46.8 ns | 28.5 ns | comparator |
 | level_up_delay (worst of four supply pairs) | at most 10 ns | 2.20 ns | 2.69 ns | 1.95 ns | level_up |
 | level_up_function, level_up_hold | 0 | 0 | 0 | 0 | level_up |
-| bias_wake | at most 1.0 us | 0.73 us | 0.74 us | 0.72 us | bias_wake |
+| bias_wake, with the dark ramp on vbp and vcp | at most 1.0 us | 0.83 us | 0.86 us | 0.89 us | bias_wake |
 | rail_wake, reset_hold | at most 1.0 us | 0.10, 0.11 us | 0.16, 0.18 us | 0.07, 0.08 us | power_switch |
 | controller_wake | 0 errors | 0 | 0 | 0 | wake (controller as kit cells) |
 | powerdown_vout, powerdown_comparator, powerdown_logic | at most 10 mV | 0.49, 0.49, 0.36 mV | 0.39, 0.39, 0.29 mV | 0.58, 0.58, 0.43 mV | wake, against 10 Mohm pulls to the opposite rail |
-| rail_at_pd_entry | at most 1.5 V | 1.220 V | 1.099 V | 1.336 V | wake |
-| dark_level | within 5 mV of V0 | 0.98 mV | 2.91 mV | -1.08 mV | gain |
-| held_droop, RAMP_GO to the last conversion cycle | within 1 mV | -0.46 mV | -0.34 mV | 0.08 mV | gain |
-| pixel_spread, 16 pixels' conversion gain, largest less smallest over the mean | at most 0.1% | 0.019% | 0.017% | 0.020% | pixel_spread (extracted column) |
-| pixel_sigma, sigma over the mean in each of three mismatch samples at tt | at most 1.8% | 0.19, 0.29, 0.23% | | | pixel_spread |
-| no_reference_vout, no_reference_column, with IBIAS open | at most 10 mV | 0.005, 0.045 mV | 0.004, 0.035 mV | 0.006, 0.047 mV | no_reference |
+| rail_at_pd_entry | at most 1.5 V | 1.216 V | 1.095 V | 1.333 V | wake |
+| dark_level | within 5 mV of V0 | 0.60 mV | 2.42 mV | -1.66 mV | gain |
+| held_droop, RAMP_GO to the last conversion cycle | within 1 mV | -0.53 mV | -0.40 mV | 0.01 mV | gain |
+| pixel_spread, 16 pixels' conversion gain, largest less smallest over the mean | at most 0.1% | 0.061% | 0.057% | 0.065% | pixel_spread (extracted column) |
+| pixel_sigma, sigma over the mean in each of three mismatch samples at tt | at most 1.8% | 0.29, 0.28, 0.21% | | | pixel_spread |
+| no_reference_vout, no_reference_column, with IBIAS open | at most 10 mV | 0.005, 0.043 mV | 0.004, 0.030 mV | 0.006, 0.045 mV | no_reference |
 | no_reference_code, comparator's logic output with IBIAS open | at most 10 mV | 0.0001 mV | 0.000001 mV | 0.006 mV | no_reference |
 | reference_present_flag | at most 100 mV | 25.6 mV | 21.7 mV | 30.3 mV | no_reference |
-| column_gain (`signoff/column.toml`) | 0.97 to 1.01 of 1/Cfb | 1.001 | 1.002 | 1.000 | column_gain |
+| dark_range, compensated current at DARK = 31 | at least 0.70 nA | 0.921 nA | 0.928 nA | 0.918 nA | dark (extracted column and dark ramp) |
+| dark_step_positive, dark_step_spread, steps per code from 0 to 1, 1 to 16 and 16 to 31 | above 0, within 50% of their mean | 20.7 mV, 19.9% | 19.5 mV, 5.3% | 22.5 mV, 25.9% | dark |
+| dark_residual, dark current at half the range and code 16 (not met, in `signoff/pending`) | within 1 code step of V0 | -1.15 steps | -0.68 steps | -1.29 steps | dark |
+| dark_idle, dkr's movement in a row at DARK = 0 (not met at fast, in `signoff/pending`) | under 1 mV | 0.72 mV | 0.56 mV | 1.41 mV | dark |
+| dark_headroom, VDDA less the top of dkr at DARK = 31 | at least 0.6 V | 1.66 V | 1.31 V | 1.98 V | dark |
+| column_gain (`signoff/column.toml`) | 0.97 to 1.01 of 1/Cfb | 1.001 | 1.002 | 1.003 | column_gain |
+| dark_ramp_unit (`signoff/dark_ramp.toml`), unit current into dkr | 30 to 50 nA | 36.1 nA | 36.1 nA | 36.2 nA | dark_ramp_unit (extracted dark ramp) |
 | held_gain (`signoff/sample_hold.toml`) | 0.97 to 1.01 | 0.985 | 0.986 | 0.984 | sample_hold_gain |
 | comparator_trip, worst of 0.505, 0.55 and 1.75 V (`signoff/comparator.toml`) | 0 to 2.5 mV | 1.91 mV | 2.34 mV | 1.41 mV | comparator_trip |
 
-The drawn blocks pass the kit's DRC with no error and match their schematics in LVS. The column measures 29.7 x 166.3 um (4940 um2, 662 fF of extracted wiring), the sample-and-hold 66.3 x 56.7 um (3761 um2, 114 fF) and the comparator 51.8 x 45.8 um (2373 um2, 125 fF), and `doc/` holds a picture of each. Fill is blocked over every feedback capacitor and over the C1/C2 array. The two planted layout faults are caught, the column line cut between pixels 7 and 8 by LVS and a TopMetal2 strap on col over pixel 6's feedback capacitor by pixel_spread. The two circuit faults are caught by ctia_stability and model_gain, and the logic fault by logic_bench.
+The drawn blocks pass the kit's DRC with no error and match their schematics in LVS. The column measures 32.8 x 166.3 um (5463 um2, 766 fF of extracted wiring, 4940 um2 before each pixel gained its Cdk and dkr select), the dark ramp 152.7 x 19.4 um (2963 um2, 119 fF), the sample-and-hold 66.3 x 56.7 um (3761 um2, 114 fF) and the comparator 51.8 x 45.8 um (2373 um2, 125 fF), and `doc/` holds a picture of each. Fill is blocked over every feedback capacitor, every Cdk, the dkr capacitor and the C1/C2 array. The two planted layout faults are caught, the column line cut between pixels 7 and 8 by LVS and a TopMetal2 strap on col over pixel 6's feedback capacitor by pixel_spread. The three circuit faults are caught by ctia_stability, model_gain and dark_idle (the dark ramp's steering pair with its gates swapped), and the logic fault by logic_bench.
 
 The rows that the specification takes on extracted blocks, beside the same benches on the schematics, both on the tree of commit 3d2cdf0, before the repairs of the integration time, the held level's droop and the dark level:
 
@@ -96,9 +102,9 @@ The rows that the specification takes on extracted blocks, beside the same bench
 | held_gain, tt / slow / fast | 0.985 / 0.985 / 0.983 | 0.985 / 0.986 / 0.984 |
 | comparator_trip, worst, tt / slow / fast | 1.40 / 1.86 / 0.88 mV | 1.90 / 2.33 / 1.41 mV |
 
-The schematic figures come from `signoff sim` runs with `--schematic` on the tree of commit 3d2cdf0 (`signoff/fractia.toml` gain and comparator at the three corners and offset at tt, and each drawn block's own bench in its configuration), where Cfb and the gain's reference are the MIM alone. The extracted figures are those of the sign-off run above. The drawn sample-and-hold moves the dark level up by 1.8 to 3.2 mV, so its samp dummy is sized for the drawn block (0.85 um), and with that size the schematic reads 5.37 mV at slow, outside the row's 5 mV. The layout's wiring on the comparator's internal nodes adds about 10 ns to its delay at every corner (design notes). The power figure is the macro over row 0 with the logic in d_cosim (61.7 uW from VDDA) plus the controller's Liberty power under the gate-level switching activity of row 0 (24.3 uW), which the controller power record in `doc/records/` compares with transients of its kit cells. The model's records (DNL, INL and photon transfer at typical) are in `doc/records/` and were made again on the drawn blocks.
+The schematic figures come from `signoff sim` runs with `--schematic` on the tree of commit 3d2cdf0 (`signoff/fractia.toml` gain and comparator at the three corners and offset at tt, and each drawn block's own bench in its configuration), where Cfb and the gain's reference are the MIM alone. The extracted figures are those of the sign-off run above. The drawn sample-and-hold moves the dark level up by 1.8 to 3.2 mV, so its samp dummy is sized for the drawn block (0.85 um), and with that size the schematic reads 5.37 mV at slow, outside the row's 5 mV. The layout's wiring on the comparator's internal nodes adds about 10 ns to its delay at every corner (design notes). The power figure is the macro over row 0 with the logic in d_cosim (63.1 uW from VDDA) plus the controller's Liberty power under the gate-level switching activity of row 0 (28.4 uW, of which about 4.1 uW are the dark registers' clock with DARK = 0). The controller power record in `doc/records/` is from before the dark logic (24.3 uW) and was not made again. The model's records (DNL, INL and photon transfer at typical) are in `doc/records/` and were made again on the drawn blocks.
 
-The aim that is still missed, the offset bench's cost at three corners, is listed with its reason and attempts in `signoff/pending`, which CI prints.
+The items that are still missed are listed with their reasons and attempts in `signoff/pending`, which CI prints: the offset bench's cost at three corners, and the dark path's residual at half the range and dkr's stillness at DARK = 0 at fast.
 
 Note these limits of the current design:
 
@@ -108,23 +114,26 @@ Note these limits of the current design:
 - In the frame bench every pixel's photodiode is lit throughout, as in a sensor, so a deselected lit pixel's pix node runs below VSSA, clamped by the junctions, until its row's reset. The col strips of the drawn column keep it from coupling into the selected pixel (design notes).
 - The frame bench carries no mismatch, so the comparator's random offset (1.2 to 1.5 mV sigma in the code path with the sample-and-hold) reaches real codes but not the function rows. Three sigma of that offset added to the frame's worst code error gives 1.31 to 1.77 LSB against the function row's 2 LSB (design notes).
 - The frame, wake and power benches keep a 1 Tohm node shunt, because their operating point fails at slow with 100 Tohm. The shunt drains the sample-and-hold's input node and raises their held levels by about 1 mV against the gain and offset benches, which use 100 Tohm.
+- The dark path misses two rows of its own, listed in `signoff/pending`. A single on-cycle between long off-times carries about a third more charge than the unit's current over one cycle, so code 16 compensates about 4% more than its share of code 31 and the residual at half the range reads 1.15 and 1.29 code steps below V0 at tt and fast. With DARK = 0, dkr moves 1.41 mV at fast in the dark bench's lit row, because the deselected pixels' dk nodes follow col through their Cdk on x and reach dkr through their off selects (design notes, section Dark path in the macro).
+- The dark registers of the controller are clocked every cycle, so the path costs about 4 uW of controller power with DARK = 0. A clock gate that removed it made the wake bench stop at slow and fast and is not in the design.
 - The level shifters' latch nodes ring up to 0.44 V past the rails for under 0.5 ns at each input edge, so a thick-oxide device sees up to 4.04 V for that time at fast and 3.6 V. Every device stays within its rating in steady state (design notes, section Device stress).
 
 ## Run time
 
-Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the clean-clone `.ci/run` of commit 2a273c3 held to two cores (`taskset -c 0,1`, so that signoff runs two jobs), taken from the times of each run's files in `build/signoff/fractia/spec` and `build/signoff/fractia/faults`, because `report.json` gives only the whole check's time. The run took 2,773 s (46.2 minutes) and 83.6 CPU-minutes of user time (84.2 with system time), builds and pytest included, and all four configurations ended in SIGNOFF PASS. Its longest run took 8.5 minutes. That is inside the aims of 80 minutes on two cores and of 20 minutes for any one run, and every bench's `minutes` is at least twice its longest run. On 8 cores each core runs slower while all are busy (the two-core run of commit 44a8e95 took 124 CPU-minutes, and its 8-core runs 160 to 172), so an 8-core run should take well under the specification's 30 minutes, but no 8-core run of this commit was made. The two-core run of commit 44a8e95 took 69.5 minutes and 124 CPU-minutes. The frame and wake benches took 8.5 and 6.9 minutes a corner here against 12 to 13 and 10 to 11 there, and the cause of that difference was not isolated.
+Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the clean-clone `.ci/run` of commit 120d611 held to two cores (`taskset -c 0,1`, so that signoff runs two jobs), taken from the times of each run's files in `build/signoff/fractia/spec` and `build/signoff/fractia/faults`, because `report.json` gives only the whole check's time. The run took WALLS s (WALLM minutes) and CPUM CPU-minutes of user time, builds and pytest included. The clean-clone run of commit 2a273c3 before the dark path took 46.2 minutes and 83.6 CPU-minutes, so the path added DELTAM minutes on two cores. Its longest run was the dark bench at slow, 20.1 minutes, just over the aim of 20 minutes for any one run. The dark bench's rows of codes 16 and its residual row steer the unit on and off 99 times each, and each edge through the level shifter costs many short time steps. Every bench's `minutes` is at least twice its longest run, except the dark bench's 40 against its 20.1, which leaves it short by 0.2 minutes. No 8-core run of this commit was timed as a whole.
 
 | Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
-| frame | 3 | 22.8 | 8.5 |
-| wake | 3 | 19.8 | 6.9 |
-| offset | 90 | 11.3 | 0.2 |
-| fault runs (model, ctia_loop, logic and pixel_spread with a patch applied) | 14 | 11.1 | 3.2 |
-| power, flow, gain, model | 1, 1, 3, 3 | 3.8, 3.6 (two threads), 3.4, 3.1 | 3.8, 3.6, 1.9, 1.6 |
-| level_up, powerdown, sh_loop, power_switch | 12, 1, 3, 3 | 2.6, 2.5, 1.6, 1.2 | 0.4, 2.5, 0.7, 0.4 |
-| pixel_spread, no_reference, comparator, ctia_loop, noise, linearity, bias_wake, logic benches | 1 to 6 each | 0.9 or less each | |
-| column, sample_hold, comparator (DRC, LVS, extraction, each block's own row) | | under 0.5 each | |
-| whole `.ci/run` (CPU, user time) | | 83.6 | |
+| wake | 3 | 25.2 | 8.5 |
+| dark | 3 | 29.3 | 20.1 |
+| frame | 3 | 18.3 | 6.3 |
+| offset | 90 | 8.9 | 0.1 |
+| fault runs (model, ctia_loop, logic, pixel_spread and dark with a patch applied) | FAULTRUNS | FAULTMIN | FAULTLONG |
+| flow, model, gain, power, powerdown | 1, 3, 3, 1, 1 | 5.2 (two threads), 3.9, 3.6, 3.5, 3.1 | 5.2, 2.4, 2.4, 3.5, 3.1 |
+| level_up, sh_loop, pixel_spread, power_switch | 12, 3, 6, 3 | 2.8, 1.5, 1.3, 1.2 | 0.3, 0.7, 0.2, 0.4 |
+| comparator, no_reference, ctia_loop, noise, linearity, bias_wake, logic benches | 1 to 3 each | 0.8 or less each | |
+| column, dark_ramp, sample_hold, comparator (DRC, LVS, extraction, each block's own row) | | under 0.5 each | |
+| whole `.ci/run` (CPU, user time) | | CPUM | |
 
 ## Running it
 

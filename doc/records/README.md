@@ -68,3 +68,7 @@ The DNL and INL are those of the transfer from light to code, because the ramp i
 - Clipping of the pixel past the swing of its DC sweep (1.5 V above the gate level). The last gain of the sweep is kept beyond it.
 - Ramp nonlinearity, clock jitter and the droop of the held level during conversion (0.46 mV in 25 us at typical).
 - Noise of the comparator and the clock.
+
+## Dark compensation
+
+`make dark-record` runs the dark bench at tt, slow and fast and writes `dark_compensation.csv` and `dark_compensation.png` with `fractia.dark_record`. The model's compensated current of a code is N(code) q / 19.8 us, where N is the integer nearest 198 x code / 32 and q the charge that one on-cycle puts on the virtual ground. q is fitted through the origin to the bench's compensated currents at codes 1, 16 and 31 (95.8, 96.4 and 96.0 aC at fast, slow and tt), and the largest deviation of a transistor point from the fitted line is 1.3 to 2.2% of the range. The files in this folder were made by `fractia.dark_record` from the dark runs of the clean-clone CI run of commit 120d611 (extracted column and dark ramp), so unlike the other records here their points come from transistors and their lines from the model.
