@@ -120,7 +120,7 @@ Note these limits of the current design:
 
 ## Run time
 
-Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the clean-clone `.ci/run` of commit 120d611 held to two cores (`taskset -c 0,1`, so that signoff runs two jobs), taken from the times of each run's files in `build/signoff/fractia/spec` and `build/signoff/fractia/faults`, because `report.json` gives only the whole check's time. The run took 5,546 s (92.4 minutes) and 144.8 CPU-minutes of user time, builds and pytest included, and it failed: the planted steering fault could not be judged while dark_idle fails in the design itself (now listed in `signoff/pending`, not run again), and `signoff/sample_hold.toml` stopped with SIGNOFF ERROR because an earlier, aborted run in the same folder had left files in `build/signoff/sample_hold` (the same configuration ends in SIGNOFF PASS when run alone on commit 120d611). The clean-clone run of commit 2a273c3 before the dark path took 46.2 minutes and 83.6 CPU-minutes, so the path added 46.2 minutes on two cores against an allowance of 10, most of it the dark bench (29.3 minutes) and the planted fault's copy of it (80.6 minutes). Its longest runs were the planted fault's dark bench at slow (23.8 minutes) and the dark bench at slow (20.1 minutes), both over the aim of 20 minutes for any one run. The dark bench's rows of codes 16 and its residual row steer the unit on and off 99 times each, and each edge through the level shifter costs many short time steps. Every bench's `minutes` is at least twice its longest run, except the dark bench's 40 against its 20.1, which leaves it short by 0.2 minutes. No 8-core run of this commit was timed as a whole.
+Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the clean-clone `.ci/run` of commit 120d611 held to two cores (`taskset -c 0,1`, so that signoff runs two jobs), taken from the times of each run's files in `build/signoff/fractia/spec` and `build/signoff/fractia/faults`, because `report.json` gives only the whole check's time. The run took 5,546 s (92.4 minutes) and 144.8 CPU-minutes of user time, builds and pytest included, and it failed: the planted steering fault could not be judged while dark_idle fails in the design itself (now listed in `signoff/pending`, not run again), and `signoff/sample_hold.toml` stopped with SIGNOFF ERROR because an earlier, aborted run in the same folder had left files in `build/signoff/sample_hold` (the same configuration ends in SIGNOFF PASS when run alone on commit 120d611). The clean-clone run of commit 2a273c3 before the dark path took 46.2 minutes and 83.6 CPU-minutes, so the path added 46.2 minutes on two cores against an allowance of 10, most of it the dark bench (29.3 minutes) and the planted fault's copy of it (80.6 minutes). Its longest runs were a planted fault's dark run (28.5 minutes by the folder times, the slow corner 23.8 minutes) and the dark bench at slow (20.1 minutes), both over the aim of 20 minutes for any one run. The dark bench's rows of codes 16 and its residual row steer the unit on and off 99 times each, and each edge through the level shifter costs many short time steps. Every bench's `minutes` is at least twice its longest run, except the dark bench's 40 against its 20.1, which leaves it short by 0.2 minutes. No 8-core run of this commit was timed as a whole.
 
 | Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
@@ -128,7 +128,7 @@ Each bench run is one ngspice thread, so its elapsed time is close to its CPU ti
 | dark | 3 | 29.3 | 20.1 |
 | frame | 3 | 18.3 | 6.3 |
 | offset | 90 | 8.9 | 0.1 |
-| fault runs (dark with a patch applied) | 3 | 80.6 | 23.8 |
+| fault runs (dark with a patch applied, as counted from the run folders' file times) | 4 | 80.6 | 28.5 |
 | fault runs (model, ctia_loop, logic and pixel_spread with a patch applied) | 14 | 14.2 | 4.0 |
 | flow, model, gain, power, powerdown | 1, 3, 3, 1, 1 | 5.2 (two threads), 3.9, 3.6, 3.5, 3.1 | 5.2, 2.4, 2.4, 3.5, 3.1 |
 | level_up, sh_loop, pixel_spread, power_switch | 12, 3, 6, 3 | 2.8, 1.5, 1.3, 1.2 | 0.3, 0.7, 0.2, 0.4 |
