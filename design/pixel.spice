@@ -27,6 +27,7 @@ XMRST col rst x vssa sg13_hv_nmos w=0.3u l=0.45u
 * followed the scene.
 * Cdk: 3.1 x 3.1 um gives 14.9 fF at typical, so a 6.7 mV step on dkr puts 100 aC on the virtual ground; bottom plate on dk so that its substrate parasitic loads the driven line
 XCDK x dk cap_cmim w=3.1u l=3.1u
+* dkr select: the kit's minimum width for a small junction on dkr, and 1 um long because at 85 C the off current of the 15 deselected 0.45 um selects moved an idle dkr by 2 mV a row
 XMDKSEL dk sel dkr vssa sg13_hv_nmos w=0.3u l=1u
 
 .ends pixel_core
