@@ -53,16 +53,20 @@ rdark2 DARK2 VSSD 50
 rdark3 DARK3 VSSD 50
 rdark4 DARK4 VSSD 50
 
-* Reference current with 10 Mohm beside it
+* Reference current with 10 Mohm and 1 pF beside it, the source that the
+* datasheet names: in power-down IBIAS sits at VSSA, so after PD falls the
+* reference charges this capacitance again before the bias lines settle
 ibias 0 IBIAS 1u
 rbias IBIAS 0 10Meg
+cbias IBIAS 0 1p
 
-* Ramp generator, 5 mV a cycle from 0.5 V while RAMP_GO is high, from 1 kohm
-bramp_charge 0 ramp_state i = v(RAMP_GO) > {vddd/2} ? 50u : 0
+* Ramp generator, 5 mV a cycle from 0.5 V while RAMP_GO is high, from 1 kohm.
+* The 1 nF state charges at 50 uA while RAMP_GO is high and is reset through
+* 10 ohm while it is low; ramp_on turns between the two smoothly within
+* 0.1 V of VDDD/2.
+.func ramp_on(x) {0.5*(1 + tanh(50*(x - vddd/2)))}
+bramp_charge 0 ramp_state i = 50u*ramp_on(v(RAMP_GO)) - (1 - ramp_on(v(RAMP_GO)))*v(ramp_state)/10
 cramp_state ramp_state 0 1n
-sramp_reset ramp_state 0 ramp_idle 0 ramp_switch
-bramp_idle ramp_idle 0 v = v(RAMP_GO) > {vddd/2} ? 0 : 1
-.model ramp_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 bramp_sum ramp_out 0 v = 0.5 + v(ramp_state)
 rramp ramp_out RAMP 1k
 
