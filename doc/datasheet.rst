@@ -31,8 +31,12 @@ Operating conditions
      -
    * - IBIAS, into the pin
      -
-     - 1 uA
+     - 1 uA, from a source with at most 1 pF on the pin
      -
+   * - VOUT load, besides the macro's own comparator
+     -
+     -
+     - at most 100 fF
    * - RAMP rest level V0, step
      -
      - 0.5 V, 5 mV a cycle
@@ -83,7 +87,7 @@ Pins
    * - VOUT
      - output
      - VDDA
-     - held analog level, VSSA in power-down
+     - held analog level, VSSA in power-down; drives at most 100 fF; buffer it for a pad or a probe, because a larger load is still settling when the ramp starts
    * - CODE[7:0], ROW[3:0], VALID
      - output
      - VDDD
@@ -194,7 +198,7 @@ While PD is high, a thick-oxide header switches off the controller's rail, the b
      - 3.9 nA
      - powerdown bench, controller as kit cells, bench reference excluded
 
-After PD falls, VOUT and the column are within 2 mV of their settled levels after 0.49, 0.53 and 0.49 us at tt, slow and fast (frame bench, clean-clone run of commit 120d611), against 5 us. In power-down every output sits at a defined level. VOUT and the comparator output are held at VSSA, and every logic output at VSSD, within 0.6 mV against a 10 Mohm pull to the opposite rail at every corner (wake bench). When PD rises, the controller's switched rail peaks 13 to 16 mV above VDDD, at most 1.33 V at fast, under the 1.5 V rating of the thin-oxide devices. These levels come from the clean-clone run of commit 120d611.
+After PD falls, VOUT and the column are within 2 mV of their settled levels after 1.73, 1.74 and 1.70 us at tt, slow and fast with 1 pF on IBIAS (frame bench, ``signoff sim`` at each corner on commit e44f87f), against 5 us. In power-down IBIAS is taken to VSSA, so after PD falls the reference charges the pin again, and more capacitance there lengthens wake-up. In power-down every output sits at a defined level. VOUT and the comparator output are held at VSSA, and every logic output at VSSD, within 0.6 mV against a 10 Mohm pull to the opposite rail at every corner (wake bench). When PD rises, the controller's switched rail peaks 13 to 16 mV above VDDD, at most 1.33 V at fast, under the 1.5 V rating of the thin-oxide devices. These levels come from the clean-clone run of commit 120d611.
 
 Missing reference
 -----------------
@@ -204,7 +208,7 @@ If IBIAS is left open, a reference check holds the sample-and-hold and the compa
 Figures
 -------
 
-The table lists every figure with the bench that made it. The figures come from the clean-clone ``.ci/run`` of commit 120d611, held to two cores, in which the column, comparator, dark ramp and sample-and-hold configurations ended in SIGNOFF PASS and the macro's in SIGNOFF OPEN with the two dark rows of ``signoff/pending``, with the column, the sample-and-hold and the comparator extracted and the other blocks as schematics. The specification's limits are in the second column.
+The table lists every figure with the bench that made it. The figures come from the clean-clone ``.ci/run`` of commit 120d611, held to two cores, with the column, the sample-and-hold, the comparator and the dark ramp extracted and the other blocks as schematics. In that run the column, comparator and dark ramp configurations ended in SIGNOFF PASS. The sample-and-hold's ended in SIGNOFF ERROR, because files of an aborted earlier run lay in the same folder; run alone on that commit it ends in SIGNOFF PASS. The macro's specification rows ended OPEN with the two dark rows of ``signoff/pending``, but its fault runs failed, because signoff cannot credit the planted steering fault while dark_idle fails without it; that fault is now listed in ``signoff/pending`` too. The four rows of the frame bench (wake-up, codes against the injected charge, codes against their held levels, first row) come from ``signoff sim`` at each corner on commit e44f87f, whose macro bench has 1 pF on IBIAS. The specification's limits are in the second column.
 
 .. list-table::
    :header-rows: 1
@@ -245,9 +249,9 @@ The table lists every figure with the bench that made it. The figures come from 
      - at most 10 ns
      - 2.20 / 2.69 / 1.95 ns
      - level_up bench, schematic
-   * - Wake-up, PD falling to VOUT and the column within 2 mV
+   * - Wake-up, PD falling to VOUT and the column within 2 mV, 1 pF on IBIAS
      - at most 5 us
-     - 0.49 / 0.53 / 0.49 us
+     - 1.73 / 1.74 / 1.70 us
      - frame bench, logic in d_cosim, extracted blocks
    * - Codes against the injected charge, 60% of full scale
      - at most 5% at tt
@@ -255,11 +259,11 @@ The table lists every figure with the bench that made it. The figures come from 
      - frame bench, extracted blocks
    * - Codes against their held levels
      - at most 2 LSB
-     - 0.16 / 0.54 / 0.84 LSB
+     - 0.16 / 0.54 / 0.83 LSB
      - frame bench, extracted blocks
    * - First row against the second
      - at most 2 mV
-     - 0.40 / 0.44 / 0.34 mV
+     - 0.31 / 0.38 / 0.22 mV
      - frame bench, extracted blocks
    * - Active power at tt
      - at most 330 uW

@@ -250,6 +250,9 @@ Wake bench too long at slow
 Frame run time
    The first frame run did not finish in 30 minutes of CPU time. A 12 us slice took 3 min 47 s at a relative tolerance of 1e-4 and 2 min 5 s at 1e-3, so the frame bench sets 1e-3 for itself.
 
+Frame bench stopped at the comparator's edge
+   With 1 pF on IBIAS the frame bench stopped at tt with "timestep too small" at 41.89 us, while the comparator's output and its level shifter switched at row 0's code. ngspice named the ramp generator's switch, but a ramp reset through a discontinuous current source with no switch stopped at the same time and named no device. The ramp generator now resets its state through 10 ohm that turns on smoothly within 0.1 V of VDDD/2, and the bench runs through at every corner; slow and fast gave the same figures with either generator (``signoff sim signoff/fractia.toml frame`` on commit e44f87f). Why the edge stopped the run is not isolated.
+
 Operating point of the unpowered controller
    With the controller as kit cells and its rail off, the operating point of the wake bench failed through gmin and source stepping. A 1 Tohm shunt on every node lets it converge. The power-down bench does not use the shunt, because it would add current to the figure it measures.
 

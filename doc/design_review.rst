@@ -180,3 +180,8 @@ The last column names the bench, row or logic-bench case that covers each findin
      - minor
      - The dark bench lights the pixel at 1.2 nA, above the 0.92 nA range, while it measures the steps of codes 0, 1, 16 and 31.
      - dark bench, rows dark_step_positive and dark_step_spread
+   * - 36
+     - A few pF on IBIAS nearly used up the 5 us wake-up, and a pad on VOUT was still settling when the ramp started.
+     - major
+     - Datasheet limits IBIAS to 1 pF and VOUT's load to 100 fF.
+     - frame bench, row wake_up, with 1 pF on IBIAS

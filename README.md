@@ -31,11 +31,11 @@ A dark-current compensation path removes a programmed share of the photodiode's 
 | VDDD, VSSD | supply | 1.08 to 1.32 V | logic supply and ground |
 | CLK | input | VDDD | conversion clock |
 | PD | input | VDDD | power-down, active high |
-| IBIAS | input | VDDA | 1 uA reference into the pin |
+| IBIAS | input | VDDA | 1 uA reference into the pin, at most 1 pF on the pin |
 | RAMP | input | VDDA | single-slope ramp, rests at V0 |
 | DARK[4:0] | input | VDDD | dark-compensation code, 0 is off, sampled at the start of each row |
 | pix0 to pix15 | inout | VDDA | photodiode nodes |
-| VOUT | output | VDDA | held analog level, VSSA in power-down |
+| VOUT | output | VDDA | held analog level, VSSA in power-down; drives at most 100 fF; buffer it for a pad or a probe, because a larger load is still settling when the ramp starts |
 | CODE[7:0], ROW[3:0], VALID | output | VDDD | last code, its row and a one-cycle strobe |
 | RAMP_GO | output | VDDD | starts the ramp generator |
 
@@ -43,7 +43,7 @@ The pixel whose row is selected integrates its photocurrent on its own 25 fF fee
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 120d611, held to two cores, which ran `signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/dark_ramp.toml`, `signoff/fractia.toml` and `signoff/sample_hold.toml`. Four ended in SIGNOFF PASS and `signoff/fractia.toml` in SIGNOFF OPEN, because two rows of the dark path, dark_residual and dark_idle, are missed and listed in `signoff/pending`. The column, the dark ramp, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.892 fF of extracted wiring from x and pix to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
+The figures below come from the clean-clone `.ci/run` of commit 120d611, held to two cores, which ran `signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/dark_ramp.toml`, `signoff/fractia.toml` and `signoff/sample_hold.toml`. `signoff/column.toml`, `signoff/comparator.toml` and `signoff/dark_ramp.toml` ended in SIGNOFF PASS. `signoff/sample_hold.toml` ended in SIGNOFF ERROR, because files of an aborted earlier run lay in the same folder; run alone on that commit it ends in SIGNOFF PASS. The specification rows of `signoff/fractia.toml` ended OPEN, because two rows of the dark path, dark_residual and dark_idle, are missed and listed in `signoff/pending`, but its fault runs failed, because signoff cannot credit the planted steering fault while dark_idle fails without it; that fault is now listed in `signoff/pending` too. The frame bench's rows come from `signoff sim signoff/fractia.toml frame` at each corner on commit e44f87f, whose macro bench has 1 pF on IBIAS. The column, the dark ramp, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.892 fF of extracted wiring from x and pix to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -52,12 +52,12 @@ The figures below come from the clean-clone `.ci/run` of commit 120d611, held to
 | offset, code path referred to VOUT, sigma of 30 samples | at most 3 mV | 1.28 mV (mean 2.7 mV) | 1.20 mV (mean 5.9 mV) | 1.47 mV (mean -1.4 mV) | offset |
 | noise at 85 C, dark unit at code 31 | at most 2.5 mV | 1.26 mV | 1.19 mV | 1.33 mV | noise (.noise estimate with kT/C terms) |
 | noise_stretch at 85 C | at most 1.5 mV | 1.26 mV | 1.19 mV | 1.33 mV | noise |
-| wake_up, PD falling to VOUT and the column within 2 mV | at most 5 us | 0.49 us | 0.53 us | 0.49 us | frame (logic in d_cosim) |
+| wake_up, PD falling to VOUT and the column within 2 mV, 1 pF on IBIAS | at most 5 us | 1.73 us | 1.74 us | 1.70 us | frame (logic in d_cosim) |
 | active_power | at most 330 uW at tt | 91.5 uW | | | power (macro deck, controller from its Liberty figures) |
 | powerdown_current | at most 500 nA at fast | | | 10.0 nA (6.1 nA VDDA, 3.9 nA VDDD) | powerdown (controller as kit cells) |
 | function_typical | at most 5% at tt | 1.76% | | | frame |
-| function | at most 2 LSB | 0.16 LSB | 0.54 LSB | 0.84 LSB | frame |
-| first_row | at most 2 mV | 0.40 mV | 0.44 mV | 0.34 mV | frame |
+| function | at most 2 LSB | 0.16 LSB | 0.54 LSB | 0.83 LSB | frame |
+| first_row | at most 2 mV | 0.31 mV | 0.38 mV | 0.22 mV | frame |
 | ctia_stability, worst of four states | at least 60 deg | 87.1 | 87.0 | 87.3 | ctia_loop (extracted column, schematic selected pixel) |
 | sh_stability | at least 60 deg | 88.7 | 89.4 | 87.6 | sh_loop |
 | model_gain | at most 5% | 0.13% | 0.20% | 0.14% | model (command) |
