@@ -208,7 +208,7 @@ If IBIAS is left open, a reference check holds the sample-and-hold and the compa
 Figures
 -------
 
-The table lists every figure with the bench that made it. The figures come from the clean-clone ``.ci/run`` of commit 120d611, held to two cores, with the column, the sample-and-hold, the comparator and the dark ramp extracted and the other blocks as schematics. In that run the column, comparator and dark ramp configurations ended in SIGNOFF PASS. The sample-and-hold's ended in SIGNOFF ERROR, because files of an aborted earlier run lay in the same folder; run alone on that commit it ends in SIGNOFF PASS. The macro's specification rows ended OPEN with the two dark rows of ``signoff/pending``, but its fault runs failed, because signoff cannot credit the planted steering fault while dark_idle fails without it; that fault is now listed in ``signoff/pending`` too. The four rows of the frame bench (wake-up, codes against the injected charge, codes against their held levels, first row) come from ``signoff sim`` at each corner on commit e44f87f, whose macro bench has 1 pF on IBIAS. The specification's limits are in the second column.
+The table lists every figure with the bench that made it. The figures come from the clean-clone ``.ci/run`` of commit 120d611, held to two cores, with the column, the sample-and-hold, the comparator and the dark ramp extracted and the other blocks as schematics. In that run the column, comparator and dark ramp configurations ended in SIGNOFF PASS. The sample-and-hold's ended in SIGNOFF ERROR, because files of an aborted earlier run lay in the same folder; run alone on that commit it ends in SIGNOFF PASS. The macro's specification rows ended OPEN with the two dark rows of ``signoff/pending``, but its fault runs failed, because signoff cannot credit the planted steering fault while dark_idle fails without it; that fault is now listed in ``signoff/pending`` too. The four rows of the frame bench (wake-up, codes against the injected charge, codes against their held levels, first row) come from ``signoff sim`` at each corner on commit e44f87f, whose macro bench has 1 pF on IBIAS. The clean-clone ``.ci/run`` of commit 6255219 then passed, with the macro's configuration in SIGNOFF OPEN and the others in SIGNOFF PASS, and each row's worst figure in its report agrees with the table. The specification's limits are in the second column.
 
 .. list-table::
    :header-rows: 1

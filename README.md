@@ -43,7 +43,7 @@ The pixel whose row is selected integrates its photocurrent on its own 25 fF fee
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 120d611, held to two cores, which ran `signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/dark_ramp.toml`, `signoff/fractia.toml` and `signoff/sample_hold.toml`. `signoff/column.toml`, `signoff/comparator.toml` and `signoff/dark_ramp.toml` ended in SIGNOFF PASS. `signoff/sample_hold.toml` ended in SIGNOFF ERROR, because files of an aborted earlier run lay in the same folder; run alone on that commit it ends in SIGNOFF PASS. The specification rows of `signoff/fractia.toml` ended OPEN, because two rows of the dark path, dark_residual and dark_idle, are missed and listed in `signoff/pending`, but its fault runs failed, because signoff cannot credit the planted steering fault while dark_idle fails without it; that fault is now listed in `signoff/pending` too. The frame bench's rows come from `signoff sim signoff/fractia.toml frame` at each corner on commit e44f87f, whose macro bench has 1 pF on IBIAS. The column, the dark ramp, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.892 fF of extracted wiring from x and pix to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
+The figures below come from the clean-clone `.ci/run` of commit 120d611, held to two cores, which ran `signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/dark_ramp.toml`, `signoff/fractia.toml` and `signoff/sample_hold.toml`. `signoff/column.toml`, `signoff/comparator.toml` and `signoff/dark_ramp.toml` ended in SIGNOFF PASS. `signoff/sample_hold.toml` ended in SIGNOFF ERROR, because files of an aborted earlier run lay in the same folder; run alone on that commit it ends in SIGNOFF PASS. The specification rows of `signoff/fractia.toml` ended OPEN, because two rows of the dark path, dark_residual and dark_idle, are missed and listed in `signoff/pending`, but its fault runs failed, because signoff cannot credit the planted steering fault while dark_idle fails without it; that fault is now listed in `signoff/pending` too. The frame bench's rows come from `signoff sim signoff/fractia.toml frame` at each corner on commit e44f87f, whose macro bench has 1 pF on IBIAS. The clean-clone `.ci/run` of commit 6255219 then passed: four configurations ended in SIGNOFF PASS and `signoff/fractia.toml` in SIGNOFF OPEN, with the two dark rows and the planted steering fault open as listed, and each row's worst figure in its report agrees with the tables below. The column, the dark ramp, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.892 fF of extracted wiring from x and pix to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -120,21 +120,20 @@ Note these limits of the current design:
 
 ## Run time
 
-Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the clean-clone `.ci/run` of commit 120d611 held to two cores (`taskset -c 0,1`, so that signoff runs two jobs), taken from the times of each run's files in `build/signoff/fractia/spec` and `build/signoff/fractia/faults`, because `report.json` gives only the whole check's time. The run took 5,546 s (92.4 minutes) and 144.8 CPU-minutes of user time, builds and pytest included, and it failed: the planted steering fault could not be judged while dark_idle fails in the design itself (now listed in `signoff/pending`, not run again), and `signoff/sample_hold.toml` stopped with SIGNOFF ERROR because an earlier, aborted run in the same folder had left files in `build/signoff/sample_hold` (the same configuration ends in SIGNOFF PASS when run alone on commit 120d611). The clean-clone run of commit 2a273c3 before the dark path took 46.2 minutes and 83.6 CPU-minutes, so the path added 46.2 minutes on two cores against an allowance of 10, most of it the dark bench (29.3 minutes) and the planted fault's copy of it (80.6 minutes). Its longest runs were a planted fault's dark run (28.5 minutes by the folder times, the slow corner 23.8 minutes) and the dark bench at slow (20.1 minutes), both over the aim of 20 minutes for any one run. The dark bench's rows of codes 16 and its residual row steer the unit on and off 99 times each, and each edge through the level shifter costs many short time steps. Every bench's `minutes` is at least twice its longest run, except the dark bench's 40 against its 20.1, which leaves it short by 0.2 minutes. No 8-core run of this commit was timed as a whole.
+Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the clean-clone `.ci/run` of commit 6255219 held to two cores (`taskset -c 0,1`, so that signoff runs two jobs), taken from the times of each run's files in `build/signoff/fractia/spec` and `build/signoff/fractia/faults`, because `report.json` gives only the whole check's time. The run passed, and it took 8,210 s (136.8 minutes) and 221.2 CPU-minutes of user time, builds and pytest included: over the CI's 120 minutes and the aim of 100 minutes on two cores (MISSED). The macro's specification rows took 94.0 minutes and its fault runs 40.8. The same benches ran slower on the machine of this run than in the clean-clone run of commit 120d611, which took 92.4 minutes and 144.8 CPU-minutes: the wake bench, whose deck did not change, took 36.7 CPU-minutes against 25.2, and the dark bench 39.3 against 29.3. The clean-clone run of commit 2a273c3 before the dark path took 46.2 minutes and 83.6 CPU-minutes, so the dark path's cost is far over its allowance of 10 minutes, most of it the dark bench and the planted steering fault's copy of it. Two runs were over the aim of 20 minutes for any one run: the dark bench at slow (24.4 minutes) and the planted fault's copy of it at slow (30.9 minutes). The dark bench's rows of codes 16 and its residual row steer the unit on and off 99 times each, and each edge through the level shifter costs many short time steps. The dark bench's `minutes` of 40 is less than twice its 24.4-minute run; those of the frame (60), wake (40), power (45) and flow (25) benches are more than twice theirs. No 8-core run of this commit was timed as a whole.
 
 | Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
-| wake | 3 | 25.2 | 8.5 |
-| dark | 3 | 29.3 | 20.1 |
-| frame | 3 | 18.3 | 6.3 |
-| offset | 90 | 8.9 | 0.1 |
-| fault runs (dark with a patch applied, as counted from the run folders' file times) | 4 | 80.6 | 28.5 |
-| fault runs (model, ctia_loop, logic and pixel_spread with a patch applied) | 14 | 14.2 | 4.0 |
-| flow, model, gain, power, powerdown | 1, 3, 3, 1, 1 | 5.2 (two threads), 3.9, 3.6, 3.5, 3.1 | 5.2, 2.4, 2.4, 3.5, 3.1 |
-| level_up, sh_loop, pixel_spread, power_switch | 12, 3, 6, 3 | 2.8, 1.5, 1.3, 1.2 | 0.3, 0.7, 0.2, 0.4 |
-| comparator, no_reference, ctia_loop, noise, linearity, bias_wake, logic benches | 1 to 3 each | 0.8 or less each | |
-| column, dark_ramp, sample_hold, comparator (DRC, LVS, extraction, each block's own row) | | under 0.5 each | |
-| whole `.ci/run` (CPU, user time) | | 144.8 | |
+| dark | 3 | 39.3 | 24.4 |
+| wake | 3 | 36.7 | 12.5 |
+| frame | 3 | 33.6 | 11.7 |
+| offset | 90 | 14.4 | 0.2 |
+| fault runs (dark with the steering fault applied, by each run's log) | 3 | 47.2 | 30.9 |
+| fault runs (model, ctia_loop, logic and pixel_spread with a patch applied) | 10 | 12.3 | 4.4 |
+| flow, power, model, level_up, powerdown, gain | 1, 1, 3, 12, 1, 3 | 10.5 (two threads), 6.4, 5.9, 5.6, 4.6, 4.5 | 10.5, 6.4, 3.3, 0.7, 4.6, 2.7 |
+| sh_loop, power_switch, pixel_spread, comparator | 3, 3, 6, 3 | 2.7, 2.3, 2.0, 1.1 | 1.3, 0.9, 0.4, 0.6 |
+| no_reference, ctia_loop, noise, linearity, bias_wake, logic benches | 1 to 3 each | 0.9 or less each | |
+| whole `.ci/run` (CPU, user time) | | 221.2 | |
 
 ## Running it
 
