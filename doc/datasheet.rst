@@ -227,8 +227,8 @@ The table lists every figure with the bench that made it. The figures come from 
      - linearity bench, extracted blocks
    * - Offset of the code, referred to VOUT, sigma of 30 samples
      - at most 3 mV
-     - 1.28 / 1.20 / 1.47 mV (means 2.7 / 5.9 / -1.4 mV)
-     - offset bench, extracted blocks
+     - 1.74 / 1.44 / 2.03 mV (means 1.5 / 5.1 / -4.5 mV)
+     - offset bench, extracted blocks, clean-clone run of commit 6255219
    * - Output noise at 85 C, dark unit at code 31
      - at most 2.5 mV, stretch 1.5 mV
      - 1.26 / 1.19 / 1.33 mV (1.22 / 1.16 / 1.30 mV without the dark unit's term)

@@ -49,7 +49,7 @@ The figures below come from the clean-clone `.ci/run` of commit 120d611, held to
 |---|---|---|---|---|---|
 | conversion_gain (Cfb = MIM plus extracted wiring from x and pix to col) | 0.9 to 1.1 of 1/Cfb | 0.983 | 0.983 | 0.982 | gain |
 | linear_swing | at least 1.0 V at slow | | 2.09 V | | linearity |
-| offset, code path referred to VOUT, sigma of 30 samples | at most 3 mV | 1.28 mV (mean 2.7 mV) | 1.20 mV (mean 5.9 mV) | 1.47 mV (mean -1.4 mV) | offset |
+| offset, code path referred to VOUT, sigma of 30 samples | at most 3 mV | 1.74 mV (mean 1.5 mV) | 1.44 mV (mean 5.1 mV) | 2.03 mV (mean -4.5 mV) | offset (clean-clone run of commit 6255219) |
 | noise at 85 C, dark unit at code 31 | at most 2.5 mV | 1.26 mV | 1.19 mV | 1.33 mV | noise (.noise estimate with kT/C terms) |
 | noise_stretch at 85 C | at most 1.5 mV | 1.26 mV | 1.19 mV | 1.33 mV | noise |
 | wake_up, PD falling to VOUT and the column within 2 mV, 1 pF on IBIAS | at most 5 us | 1.73 us | 1.74 us | 1.70 us | frame (logic in d_cosim) |
@@ -112,7 +112,7 @@ Note these limits of the current design:
 - A dark row holds within a few millivolts of V0, on either side of it (row dark_level), and a level below the ramp's start gives code 0. The code offset of the offset bench's 30 samples lies between 0.1 and 6.1 mV at tt, 3.5 and 9.1 mV at slow and -4.5 and 2.6 mV at fast (clean-clone run of commit 2a273c3), so a dark pixel reads code 0 or 1.
 - The bench's 10 Mohm beside IBIAS takes about 90 nA at the pin's 0.9 V, so every bias unit runs at 0.88 to 0.95 uA instead of 1 uA (bias_wake bench, unit_n_ua and unit_p_ua at tt, slow and fast).
 - In the frame bench every pixel's photodiode is lit throughout, as in a sensor, so a deselected lit pixel's pix node runs below VSSA, clamped by the junctions, until its row's reset. The col strips of the drawn column keep it from coupling into the selected pixel (design notes).
-- The frame bench carries no mismatch, so the comparator's random offset (1.2 to 1.5 mV sigma in the code path with the sample-and-hold) reaches real codes but not the function rows. Three sigma of that offset added to the frame's worst code error gives 1.31 to 1.77 LSB against the function row's 2 LSB (design notes).
+- The frame bench carries no mismatch, so the random offset of the comparator and the sample-and-hold (1.44 to 2.03 mV sigma in the code path, clean-clone run of commit 6255219) reaches real codes but not the function rows. Three sigma of that offset added to the frame's worst code error at the same corner gives 1.21, 1.40 and 2.05 LSB at tt, slow and fast against the function row's 2 LSB, so a three-sigma sample at fast would miss the row. The design notes' margin table holds the run of commit 2a273c3, before the dark path, when the sigma was 1.20 to 1.47 mV; what raised it since is not isolated.
 - The frame, wake and power benches keep a 1 Tohm node shunt, because their operating point fails at slow with 100 Tohm. The shunt drains the sample-and-hold's input node and raises their held levels by about 1 mV against the gain and offset benches, which use 100 Tohm.
 - The dark path misses two rows of its own, listed in `signoff/pending`. A single on-cycle between long off-times carries about a third more charge than the unit's current over one cycle, so code 16 compensates about 4% more than its share of code 31 and the residual at half the range reads 1.15 and 1.29 code steps below V0 at tt and fast. With DARK = 0, dkr moves 1.41 mV at fast in the dark bench's lit row, because the deselected pixels' dk nodes follow col through their Cdk on x and reach dkr through their off selects (design notes, section Dark path in the macro).
 - The dark registers of the controller are clocked every cycle, so the path costs about 4 uW of controller power with DARK = 0. A clock gate that removed it made the wake bench stop at slow and fast and is not in the design.
