@@ -71,6 +71,7 @@ class Channel:
         self.y = {}
         self.xs = {}
         self.stubs = []
+        self.ties = []
         self.vias = {}
         for index, key in enumerate(tracks):
             if key in self.y:
@@ -111,6 +112,16 @@ class Channel:
         self.xs[key].append(x)
         return self.y[key]
 
+    def tie(self, kit, cell, net, side, x):
+        # A substrate tie centred on a track, joined to it by one via, where no stub of another net passes.
+        tap = kit.device(("ptap1", net))
+        active = layer_box(tap, ACTIVE)
+        y = self.add(net, side, x)
+        place(cell, tap, x - active.center().x, y - active.center().y)
+        place(cell, kit.via("Metal1", "Metal2"), x, y)
+        metal = layer_box(tap, METAL1)
+        self.ties.append((net, x, y - metal.height() / 2, y + metal.height() / 2, metal.width() / 2))
+
     def balance(self, nets, side):
         # Give matched tracks one common length.
         keys = [self.key(net, side) for net in nets]
@@ -125,6 +136,11 @@ class Channel:
                 if net != other and not apart:
                     raise RuntimeError(f"stubs of {net} and {other} meet at x = {x:.2f} and {other_x:.2f} um, "
                                        f"y = {max(low, other_low):.2f} um")
+        for net, x, low, high, half in self.ties:
+            for other, other_x, other_low, other_high in self.stubs:
+                apart = abs(x - other_x) >= half + 0.4 or low > other_high + 0.4 or other_low > high + 0.4
+                if net != other and not apart:
+                    raise RuntimeError(f"the {net} tie at x = {x:.2f} um meets a stub of {other} at x = {other_x:.2f} um")
 
     def draw(self, cell):
         self.check()
@@ -347,6 +363,11 @@ def draw_comparator():
     upper_items = matched(["x1", "d1", "d2", "x2"], load_units, ptap, load_dummy)
     upper_loads = Row(kit, top, "up", c2.top, centred(kit, upper_items, 1, 6), offset=-1.5)
     upper_loads.wire("gate", c2)
+
+    # The taps at the row ends leave the middle units of both load rows and of the mirror more than 20 um from a
+    # substrate tie (LU.b), so one more tie sits on the common axis between the load rows, which keeps every
+    # nMOS within 16 um of a tie and lies equally far from the two units of each matched pair.
+    c2.tie(kit, top, "vssa", "both", CENTRE)
     check_centroid([upper_loads, lower_loads], [("d1", "d2", "x1", "x2")])
     check_centroid([mirror], [("ma", "mb")])
 
