@@ -172,7 +172,7 @@ To set the code, measure the dark current with DARK = 0 from a dark frame and ta
 .. image:: records/dark_compensation.png
    :alt: Compensated current against DARK, model lines with the dark bench's transistor points at tt, slow and fast
 
-The figures come from the dark bench (column, sample-and-hold, comparator, bias and dark ramp, the column and the dark ramp extracted, controls through the level shifters with the phase table's on-cycle pattern) in the run named in the figures table. The curve is the model with its charge per on-cycle (95.8 to 96.4 aC over the corners) fitted to the bench's points at codes 0, 1, 16 and 31 (``make dark-record`` on the dark runs of the clean-clone run of commit 120d611). The points lie within 1.3 to 2.2% of the range from the lines. The first code steps are larger than the later ones, because an on-cycle between long off-times carries about a third more charge, so the residual at half the range and code 16 reads -1.15, -0.68 and -1.29 code steps at tt, slow and fast, outside the intended one step at tt and fast (design notes).
+The figures come from the dark bench (column, sample-and-hold, comparator, bias and dark ramp, the column and the dark ramp extracted, controls through the level shifters with the phase table's on-cycle pattern) in the clean-clone run of commit 120d611. The curve is the model with its charge per on-cycle (95.8 to 96.4 aC over the corners) fitted to the bench's points at codes 0, 1, 16 and 31 (``make dark-record`` on the dark runs of the clean-clone run of commit 120d611). The points lie within 1.3 to 2.2% of the range from the lines. The first code steps are larger than the later ones, because an on-cycle between long off-times carries about a third more charge, so the residual at half the range and code 16 reads -1.15, -0.68 and -1.29 code steps at tt, slow and fast, outside the intended one step at tt and fast (design notes).
 
 Power modes and wake-up
 -----------------------
@@ -208,7 +208,7 @@ If IBIAS is left open, a reference check holds the sample-and-hold and the compa
 Figures
 -------
 
-The table lists every figure with the bench that made it. The figures come from the clean-clone ``.ci/run`` of commit 120d611, held to two cores, with the column, the sample-and-hold, the comparator and the dark ramp extracted and the other blocks as schematics. In that run the column, comparator and dark ramp configurations ended in SIGNOFF PASS. The sample-and-hold's ended in SIGNOFF ERROR, because files of an aborted earlier run lay in the same folder; run alone on that commit it ends in SIGNOFF PASS. The macro's specification rows ended OPEN with the two dark rows of ``signoff/pending``, but its fault runs failed, because signoff cannot credit the planted steering fault while dark_idle fails without it; that fault is now listed in ``signoff/pending`` too. The four rows of the frame bench (wake-up, codes against the injected charge, codes against their held levels, first row) come from ``signoff sim`` at each corner on commit e44f87f, whose macro bench has 1 pF on IBIAS. The clean-clone ``.ci/run`` of commit 6255219 then passed, with the macro's configuration in SIGNOFF OPEN and the others in SIGNOFF PASS, and each row's worst figure in its report agrees with the table. The specification's limits are in the second column.
+The table lists every figure with the bench that made it. The figures come from the clean-clone ``.ci/run`` of commit 5fa348b, held to two cores, with the column, the sample-and-hold, the comparator and the dark ramp extracted and the other blocks as schematics. The run passed: the column, comparator, dark ramp and sample-and-hold configurations ended in SIGNOFF PASS, and the macro's in SIGNOFF OPEN, with the two dark rows and the planted steering fault that ``signoff/pending`` lists. The specification's limits are in the second column.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +228,7 @@ The table lists every figure with the bench that made it. The figures come from 
    * - Offset of the code, referred to VOUT, sigma of 30 samples
      - at most 3 mV
      - 1.74 / 1.44 / 2.03 mV (means 1.5 / 5.1 / -4.5 mV)
-     - offset bench, extracted blocks, clean-clone run of commit 6255219
+     - offset bench, extracted blocks
    * - Output noise at 85 C, dark unit at code 31
      - at most 2.5 mV, stretch 1.5 mV
      - 1.26 / 1.19 / 1.33 mV (1.22 / 1.16 / 1.30 mV without the dark unit's term)
@@ -275,7 +275,7 @@ The table lists every figure with the bench that made it. The figures come from 
      - powerdown bench, controller as kit cells
    * - Model against transistors, conversion gain
      - at most 5%
-     - 0.13 / 0.20 / 0.14%
+     - 0.13 / 0.16 / 0.14%
      - model bench, extracted blocks, with the schematic halves of the sample-and-hold for the model's own decks
    * - Column conversion gain, x 1/Cfb
      - 0.97 to 1.01
@@ -291,7 +291,7 @@ The table lists every figure with the bench that made it. The figures come from 
      - comparator_trip bench of ``signoff/comparator.toml``, extracted comparator
    * - Dark level, held dark row less V0
      - within 5 mV
-     - 0.60 / 2.42 / -1.66 mV
+     - 0.61 / 2.40 / -1.66 mV
      - gain bench, extracted blocks
    * - Held level's change from RAMP_GO to the last conversion cycle
      - within 1 mV
@@ -323,7 +323,7 @@ The table lists every figure with the bench that made it. The figures come from 
      - dark bench, extracted column and dark ramp
    * - Dark code steps, 0 to 1, 1 to 16 and 16 to 31, worst deviation from their mean
      - within 50%
-     - 19.9 / 5.3 / 25.9%
+     - 19.6 / 5.3 / 25.8%
      - dark bench
    * - Residual at half the range and code 16, in code steps from V0
      - within 1 step (not met, listed)

@@ -43,13 +43,13 @@ The pixel whose row is selected integrates its photocurrent on its own 25 fF fee
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 120d611, held to two cores, which ran `signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/dark_ramp.toml`, `signoff/fractia.toml` and `signoff/sample_hold.toml`. `signoff/column.toml`, `signoff/comparator.toml` and `signoff/dark_ramp.toml` ended in SIGNOFF PASS. `signoff/sample_hold.toml` ended in SIGNOFF ERROR, because files of an aborted earlier run lay in the same folder; run alone on that commit it ends in SIGNOFF PASS. The specification rows of `signoff/fractia.toml` ended OPEN, because two rows of the dark path, dark_residual and dark_idle, are missed and listed in `signoff/pending`, but its fault runs failed, because signoff cannot credit the planted steering fault while dark_idle fails without it; that fault is now listed in `signoff/pending` too. The frame bench's rows come from `signoff sim signoff/fractia.toml frame` at each corner on commit e44f87f, whose macro bench has 1 pF on IBIAS. The clean-clone `.ci/run` of commit 6255219 then passed: four configurations ended in SIGNOFF PASS and `signoff/fractia.toml` in SIGNOFF OPEN, with the two dark rows and the planted steering fault open as listed, and each row's worst figure in its report agrees with the tables below. The column, the dark ramp, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.892 fF of extracted wiring from x and pix to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
+The figures below come from the clean-clone `.ci/run` of commit 5fa348b, held to two cores, which ran `signoff run` on `signoff/column.toml`, `signoff/comparator.toml`, `signoff/dark_ramp.toml`, `signoff/fractia.toml` and `signoff/sample_hold.toml`. The run passed: four configurations ended in SIGNOFF PASS and `signoff/fractia.toml` in SIGNOFF OPEN, because two rows of the dark path, dark_residual and dark_idle, are missed and signoff cannot credit the planted steering fault while dark_idle fails without it; all three are listed in `signoff/pending`. Each row's worst figure in the run's reports agrees with the tables below. The column, the dark ramp, the sample-and-hold and the comparator are drawn, and every bench that holds one of them simulates Magic's extracted netlist of it. The other blocks are schematics. signoff labels the rows of `signoff/fractia.toml` "met on the schematic", because that configuration is of kind models, but the run folders' netlists hold the extracted blocks (the gain bench reads 1.892 fF of extracted wiring from x and pix to the column). The specification's rows are in `signoff/fractia.limits.toml`, and the project's own rows are in `signoff/fractia.toml` and the drawn blocks' configurations.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | conversion_gain (Cfb = MIM plus extracted wiring from x and pix to col) | 0.9 to 1.1 of 1/Cfb | 0.983 | 0.983 | 0.982 | gain |
 | linear_swing | at least 1.0 V at slow | | 2.09 V | | linearity |
-| offset, code path referred to VOUT, sigma of 30 samples | at most 3 mV | 1.74 mV (mean 1.5 mV) | 1.44 mV (mean 5.1 mV) | 2.03 mV (mean -4.5 mV) | offset (clean-clone run of commit 6255219) |
+| offset, code path referred to VOUT, sigma of 30 samples | at most 3 mV | 1.74 mV (mean 1.5 mV) | 1.44 mV (mean 5.1 mV) | 2.03 mV (mean -4.5 mV) | offset |
 | noise at 85 C, dark unit at code 31 | at most 2.5 mV | 1.26 mV | 1.19 mV | 1.33 mV | noise (.noise estimate with kT/C terms) |
 | noise_stretch at 85 C | at most 1.5 mV | 1.26 mV | 1.19 mV | 1.33 mV | noise |
 | wake_up, PD falling to VOUT and the column within 2 mV, 1 pF on IBIAS | at most 5 us | 1.73 us | 1.74 us | 1.70 us | frame (logic in d_cosim) |
@@ -60,7 +60,7 @@ The figures below come from the clean-clone `.ci/run` of commit 120d611, held to
 | first_row | at most 2 mV | 0.31 mV | 0.38 mV | 0.22 mV | frame |
 | ctia_stability, worst of four states | at least 60 deg | 87.1 | 87.0 | 87.3 | ctia_loop (extracted column, schematic selected pixel) |
 | sh_stability | at least 60 deg | 88.7 | 89.4 | 87.6 | sh_loop |
-| model_gain | at most 5% | 0.13% | 0.20% | 0.14% | model (command) |
+| model_gain | at most 5% | 0.13% | 0.16% | 0.14% | model (command) |
 | logic_bench, logic_gates, logic_reset | 0 | 0, 0, 0 | | | Verilator bench, the same bench on the kit-cell netlist in Icarus, Icarus reset test |
 | flow_violations, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, 78.2 ns, 0.14 ns | | | kit's OpenROAD flow, timed at slow and fast with a 5% derate |
 | comparator_delay, worst of 0.505, 0.55 and 1.75 V | at most 50 ns | 38.2 ns | 46.8 ns | 28.5 ns | comparator |
@@ -69,9 +69,9 @@ The figures below come from the clean-clone `.ci/run` of commit 120d611, held to
 | bias_wake, with the dark ramp on vbp and vcp | at most 1.0 us | 0.83 us | 0.86 us | 0.89 us | bias_wake |
 | rail_wake, reset_hold | at most 1.0 us | 0.10, 0.11 us | 0.16, 0.18 us | 0.07, 0.08 us | power_switch |
 | controller_wake | 0 errors | 0 | 0 | 0 | wake (controller as kit cells) |
-| powerdown_vout, powerdown_comparator, powerdown_logic | at most 10 mV | 0.49, 0.49, 0.36 mV | 0.39, 0.39, 0.29 mV | 0.58, 0.58, 0.43 mV | wake, against 10 Mohm pulls to the opposite rail |
+| powerdown_vout, powerdown_comparator, powerdown_logic | at most 10 mV | 0.49, 0.49, 0.36 mV | 0.39, 0.39, 0.28 mV | 0.58, 0.58, 0.43 mV | wake, against 10 Mohm pulls to the opposite rail |
 | rail_at_pd_entry | at most 1.5 V | 1.216 V | 1.095 V | 1.333 V | wake |
-| dark_level | within 5 mV of V0 | 0.60 mV | 2.42 mV | -1.66 mV | gain |
+| dark_level | within 5 mV of V0 | 0.61 mV | 2.40 mV | -1.66 mV | gain |
 | held_droop, RAMP_GO to the last conversion cycle | within 1 mV | -0.53 mV | -0.40 mV | 0.01 mV | gain |
 | pixel_spread, 16 pixels' conversion gain, largest less smallest over the mean | at most 0.1% | 0.061% | 0.057% | 0.065% | pixel_spread (extracted column) |
 | pixel_sigma, sigma over the mean in each of three mismatch samples at tt | at most 1.8% | 0.29, 0.28, 0.21% | | | pixel_spread |
@@ -79,7 +79,7 @@ The figures below come from the clean-clone `.ci/run` of commit 120d611, held to
 | no_reference_code, comparator's logic output with IBIAS open | at most 10 mV | 0.0001 mV | 0.000001 mV | 0.006 mV | no_reference |
 | reference_present_flag | at most 100 mV | 25.6 mV | 21.7 mV | 30.3 mV | no_reference |
 | dark_range, compensated current at DARK = 31 | at least 0.70 nA | 0.921 nA | 0.928 nA | 0.918 nA | dark (extracted column and dark ramp) |
-| dark_step_positive, dark_step_spread, steps per code from 0 to 1, 1 to 16 and 16 to 31 | above 0, within 50% of their mean | 20.7 mV, 19.9% | 19.5 mV, 5.3% | 22.5 mV, 25.9% | dark |
+| dark_step_positive, dark_step_spread, steps per code from 0 to 1, 1 to 16 and 16 to 31 | above 0, within 50% of their mean | 20.7 mV, 19.6% | 19.5 mV, 5.3% | 22.5 mV, 25.8% | dark |
 | dark_residual, dark current at half the range and code 16 (not met, in `signoff/pending`) | within 1 code step of V0 | -1.15 steps | -0.68 steps | -1.29 steps | dark |
 | dark_idle, dkr's movement in a row at DARK = 0 (not met at fast, in `signoff/pending`) | under 1 mV | 0.72 mV | 0.56 mV | 1.41 mV | dark |
 | dark_headroom, VDDA less the top of dkr at DARK = 31 | at least 0.6 V | 1.66 V | 1.31 V | 1.98 V | dark |
@@ -120,20 +120,20 @@ Note these limits of the current design:
 
 ## Run time
 
-Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the clean-clone `.ci/run` of commit 6255219 held to two cores (`taskset -c 0,1`, so that signoff runs two jobs), taken from the times of each run's files in `build/signoff/fractia/spec` and `build/signoff/fractia/faults`, because `report.json` gives only the whole check's time. The run passed, and it took 8,210 s (136.8 minutes) and 221.2 CPU-minutes of user time, builds and pytest included: over the CI's 120 minutes and the aim of 100 minutes on two cores (MISSED). The macro's specification rows took 94.0 minutes and its fault runs 40.8. The same benches ran slower on the machine of this run than in the clean-clone run of commit 120d611, which took 92.4 minutes and 144.8 CPU-minutes: the wake bench, whose deck did not change, took 36.7 CPU-minutes against 25.2, and the dark bench 39.3 against 29.3. The clean-clone run of commit 2a273c3 before the dark path took 46.2 minutes and 83.6 CPU-minutes, so the dark path's cost is far over its allowance of 10 minutes, most of it the dark bench and the planted steering fault's copy of it. Two runs were over the aim of 20 minutes for any one run: the dark bench at slow (24.4 minutes) and the planted fault's copy of it at slow (30.9 minutes). The dark bench's rows of codes 16 and its residual row steer the unit on and off 99 times each, and each edge through the level shifter costs many short time steps. The dark bench's `minutes` of 40 is less than twice its 24.4-minute run; those of the frame (60), wake (40), power (45) and flow (25) benches are more than twice theirs. No 8-core run of this commit was timed as a whole.
+Each bench run is one ngspice thread, so its elapsed time is close to its CPU time on an idle core. The table gives the runs of the clean-clone `.ci/run` of commit 5fa348b held to two cores (`taskset -c 0,1`, so that signoff runs two jobs), taken from the times of each run's files in `build/signoff/fractia/spec` and `build/signoff/fractia/faults`, because `report.json` gives only the whole check's time. The run passed, and it took 10,981 s (183.0 minutes) and 294.2 CPU-minutes of user time, builds and pytest included: over the CI's 120 minutes and the aim of 100 minutes on two cores (MISSED). The macro's specification rows took 122.1 minutes and its fault runs 58.7. The machine of this run was slower than that of the clean-clone run of commit 6255219 (136.8 minutes, 221.2 CPU-minutes), from which this commit differs by one substrate tie in the comparator's layout: the wake bench took 47.6 minutes against 36.7, and the dark bench 56.4 against 39.3. The clean-clone run of commit 2a273c3 before the dark path took 46.2 minutes and 83.6 CPU-minutes, so the dark path's cost is far over its allowance of 10 minutes, most of it the dark bench and the planted steering fault's copy of it. Two runs were over the aim of 20 minutes for any one run: the dark bench at slow (33.5 minutes) and the planted fault's copy of it at slow (46.8 minutes by its files' times, more than the dark bench's `minutes` of 40; signoff, which counts a run's CPU time against it, passed the run). The dark bench's rows of codes 16 and its residual row steer the unit on and off 99 times each, and each edge through the level shifter costs many short time steps. The dark bench's `minutes` of 40 is less than twice its 33.5-minute run; those of the frame (60), wake (40), power (45) and flow (25) benches are more than twice theirs. No 8-core run of this commit was timed as a whole.
 
 | Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
-| dark | 3 | 39.3 | 24.4 |
-| wake | 3 | 36.7 | 12.5 |
-| frame | 3 | 33.6 | 11.7 |
-| offset | 90 | 14.4 | 0.2 |
-| fault runs (dark with the steering fault applied, by each run's log) | 3 | 47.2 | 30.9 |
-| fault runs (model, ctia_loop, logic and pixel_spread with a patch applied) | 10 | 12.3 | 4.4 |
-| flow, power, model, level_up, powerdown, gain | 1, 1, 3, 12, 1, 3 | 10.5 (two threads), 6.4, 5.9, 5.6, 4.6, 4.5 | 10.5, 6.4, 3.3, 0.7, 4.6, 2.7 |
-| sh_loop, power_switch, pixel_spread, comparator | 3, 3, 6, 3 | 2.7, 2.3, 2.0, 1.1 | 1.3, 0.9, 0.4, 0.6 |
-| no_reference, ctia_loop, noise, linearity, bias_wake, logic benches | 1 to 3 each | 0.9 or less each | |
-| whole `.ci/run` (CPU, user time) | | 221.2 | |
+| dark | 3 | 56.4 | 33.5 |
+| wake | 3 | 47.6 | 16.7 |
+| frame | 3 | 42.1 | 14.7 |
+| offset | 90 | 20.0 | 0.3 |
+| fault runs (dark with the steering fault applied, by each run's log) | 3 | 69.3 | 46.8 |
+| fault runs (model, ctia_loop, logic and pixel_spread with a patch applied) | 10 | 19.1 | 6.7 |
+| flow, power, model, level_up, powerdown, gain | 1, 1, 3, 12, 1, 3 | 10.9 (two threads), 9.0, 6.4, 5.6, 5.8, 6.4 | 10.9, 9.0, 3.5, 0.7, 5.8, 3.6 |
+| sh_loop, power_switch, pixel_spread, comparator | 3, 3, 6, 3 | 3.3, 2.4, 2.3, 1.7 | 1.4, 0.9, 0.4, 0.7 |
+| no_reference, ctia_loop, noise, linearity, bias_wake, logic benches | 1 to 3 each | 1.4 or less each | |
+| whole `.ci/run` (CPU, user time) | | 294.2 | |
 
 ## Running it
 
