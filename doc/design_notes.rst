@@ -159,7 +159,7 @@ First DRC of the comparator
    The first sign-off DRC found three faults (``signoff run signoff/comparator.toml --only drc,lvs``). A stub from Xdt's gate contact to the o2 track was 0.2 um wide between a 0.26 um contact pad and a 0.29 um via pad 0.165 um apart, which left two Metal1 notches (M1.b). Two stubs that met one track 0.28 um apart gave overlapping Via1 cuts (V1.a). The tail track in the lowest channel ended at its only via, 0.08 um2 of Metal2 (M2.d). Stubs shorter than 0.6 um now take the via pad's width, a stub within 0.5 um of a via on the same track joins it on Metal1 instead of placing a second cut, and every track is at least 0.8 um long.
 
 Comparator's nMOS far from a substrate tie
-   The substrate ties at the ends of the two load rows and the mirror row alone leave the middle units of those rows 22.0, 20.7 and 20.6 um from the nearest tie, against the kit's 20 um for every part of an nMOS diffusion (LU.b). The kit's KLayout deck does not flag them, because it flags only a diffusion that no part of comes within its sized tie region. One more tie sits on the vssa track between the load rows, on the common axis, so it is equally far from the two units of each matched pair, and every part of the cell's nMOS diffusion is within 15.6 um of a tie (measured point by point on the drawn cell with a script run once outside CI, and the kit's deck run with its default tables less density passes). With the tie the comparator_trip row reads 1.91, 2.34 and 1.41 mV at tt, slow and fast and the extracted wiring is 125 fF (``signoff run signoff/comparator.toml -j 2``).
+   The substrate ties at the ends of the two load rows and the mirror row alone leave the middle units of those rows 22.0, 20.7 and 20.6 um from the nearest tie, against the kit's 20 um for every part of an nMOS diffusion (LU.b). The kit's KLayout deck does not flag them, because it flags only a diffusion that no part of comes within its sized tie region. One more tie sits on the vssa track between the load rows, on the common axis, so it is equally far from the two units of each matched pair, and every part of the cell's nMOS diffusion is within 15.6 um of a tie (measured point by point on the drawn cell of commit 5fa348b with a script run once outside CI, and the kit's deck run with its default tables less density passes). With the tie the comparator_trip row reads 1.91, 2.34 and 1.41 mV at tt, slow and fast and the extracted wiring is 125 fF (``signoff run signoff/comparator.toml -j 2`` on the same tree, and the clean-clone run of that commit).
 
 Comparator crossing near V0
    The comparator rows crossed at 0.55 V and 1.75 V, while every dark code crosses near V0, where the ramp starts at 0.5 V (0.475 V in the offset bench) and the input pair has its least drain-source margin. Both comparator benches now cross at 0.505 V as well, with the ramp starting 50 mV below. On the extracted comparator the trip reads 1.79, 2.27 and 0.75 mV at tt, slow and fast at 0.505 V, against 1.83, 2.28 and 1.17 mV at 0.55 V, and the delay 35.8, 45.3 and 15.2 ns against 36.6, 45.5 and 23.6 ns (``signoff sim signoff/comparator.toml comparator_trip --corner tt,slow,fast -j 2`` and ``signoff sim signoff/fractia.toml comparator --corner tt,slow,fast -j 2``). Only the fast corner moves, by 0.42 mV (0.08 LSB) toward an earlier trip, where the pair's drains sit at the diode loads' Vgs and the pair leaves saturation at the lowest ramp. The input stage is not changed for it. Both rows hold with margin at 0.505 V, and a lower diode Vgs would need wider loads in the drawn common-centroid rows, which would move the offset and the slow delay that the other rows hold.
